@@ -1,0 +1,30 @@
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC) layout/batch.tcl </dev/null
+CHAINS = copump_n8
+LAYOUTS = layout/copump_half.mag $(CHAINS:%=build/mag/%.mag)
+
+.PHONY: all layouts leaf check-ring test signoff clean
+
+all: layouts
+
+layouts: $(CHAINS:%=build/mag/%.mag)
+
+build/mag/copump_n%.mag: layout/tile.tcl layout/copump_half.mag
+	rm -f $@ build/gds/copump_n$*.gds build/cells/copump_n$*.spice
+	TILE_N=$* MAGIC_SCRIPT=layout/tile.tcl $(MAGIC)
+	test -s $@ && test -s build/gds/copump_n$*.gds && test -s build/cells/copump_n$*.spice
+
+leaf:
+	MAGIC_SCRIPT=layout/draw_half.tcl $(MAGIC)
+
+check-ring: layouts
+	RING_LAYOUTS="$(LAYOUTS)" MAGIC_SCRIPT=layout/check_ring.tcl $(MAGIC)
+
+test: layouts
+	tclsh tests/all.tcl
+
+signoff: layouts
+	signoff run signoff/rectifier.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and its findings are kept here with the test or run that covers each. A finding whose part is not built yet names the part and the pending row that holds it open. Severity is the review's own: serious where the finding would sign off a wrong design or stop a run, minor otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - DR1
+     - The printed low-power power line of equation (6) adds a current to a power. At Va = 0.66 V a settled chain drew 3.88 µW, the printed line gives 6.08 µW and a Vo 36% low.
+     - serious
+     - Use P_in = N·Va·(I_Load + α_C)·I1/I0, derived again in doc/model.md.
+     - Not built yet: the solver's hand-value tcltest (copump:tool:solve_low).
+   * - DR2
+     - The high-power regime test reduces to Vov > Vc and always passes at Vc = 0, so the sensitivity point becomes a tie.
+     - serious
+     - The low-power solution's peak overdrive decides, with a ±2nV_T band flagged as boundary. A set that did not converge is never a candidate.
+     - Not built yet: regime tests on both sides of the band (copump:tool:regime) and the agree bench for regime_swap (copump:fault:regime_swap).
+   * - DR3
+     - The lossy solve starts where R'in ∥ R_P equals Rs, so the match Q is zero and sqrt fails in 80 of 140 cases.
+     - serious
+     - Start from the converged lossless solution and reject any trial point with Q² ≤ 0.
+     - Not built yet: lossy solves at -20, -14 and -5 dBm for Q = 10 and 100 (copump:tool:match_lossy).
+   * - DR4
+     - Settling OUT alone keeps the seed's shape, and Vo comes out 6 to 15% low.
+     - serious
+     - Settle every chain node by a quasi-Newton step on all node charges, with a second seed shape and a long transient as checks.
+     - Not built yet: the operating-point engine (copump:bench:operating_point).
+   * - DR5
+     - One ngspice process per point spends 6 s a point on model loading, and the benches need 57 to 87 minutes.
+     - serious
+     - One process per bench run in pipe mode, with alterparam and reset for each point.
+     - Not built yet: the operating-point engine, and its times in doc/budget.md.
+   * - DR6
+     - One coupler at a tenth of its size costs only about 0.2 dB, while the design sits about 5 dB inside the sensitivity row.
+     - serious
+     - Keep the entry that must fail spec:sensitivity and list it as a miss while it does not catch. A second entry is caught by the stage steps, held to at least 0.9 by a project row.
+     - Not built yet: the sens bench (copump:fault:coupling_cap_shrunk).
+   * - DR7
+     - Under a layout fault a bench can reach only nets labelled in the top cell, and the tiler labelled only RF, OUT and VSS.
+     - serious
+     - The tiler labels every chain node n1 to n(N-1) on met2 paint of the top cell, with the schematic's names.
+     - tests/labels.test reads every built chain and fails on a chain with one node label removed, a label on poly and a label away from its paint. The sens run under the fault is not built yet.
+   * - DR8
+     - Cin left out the bottom plates on the RF net, about 40 fF for N = 8, and L1 was 21% off the optimum.
+     - serious
+     - -parasitics adds every extracted capacitor on RF to Cin, and the tool's Cin is compared once with the measured quadrature current.
+     - Not built yet: the match (copump:tool:match_lossless) and the agree bench.
+   * - DR9
+     - The C1 search covered 0.75 to 1.25 of the tool's value, narrower than the optima that the row accepts.
+     - serious
+     - Tune C1 by a fixed-point loop on the measured admittance, accept 0.6 to 1.5 times the tool's value and fail outside it.
+     - Not built yet: the match bench (rectifier:spec:match_c).
+   * - DR10
+     - Under regime_swap an unsettled point made the bench exit non-zero, and a crash is no catch.
+     - serious
+     - An unsettled point prints settled = 0 and the bench goes on. A project row holds settled to 1.
+     - Not built yet: the operating-point engine and the agree bench.
+   * - DR11
+     - Drawn power is too flat at the optimum to place L1 within 5% by power alone.
+     - serious
+     - Find the optimum by driving the measured reflection to zero, cross-check one point by a five-point power fit, and show that the figure moves less than 1% when record and settling are doubled.
+     - Not built yet: the match bench (rectifier:spec:match_l).
+   * - DR12
+     - nan passes `string is double`, 010 reads as 8 and 0x10 as 16, and N = 26 ran.
+     - minor
+     - Decimal pattern, finite value and range check on every option.
+     - Not built yet for the tool (copump:tool:solve_low). The tiler reads TILE_N the same way, and tests/tile.test refuses 7, 26 and 0x8. The 0x8 case passed before the fix, because expr read it as 8.
+   * - DR13
+     - -5 dBm into 1 MΩ drives the chain near the source-junction breakdown, while leakage is fitted at small Vds.
+     - minor
+     - Characterise the reverse branch out to the largest reverse voltage, and print device voltages at every point.
+     - Not built yet: characterisation (copump:tool:characterise) and the agree bench.
+   * - DR14
+     - A bar typed into bench code could be loosened by a patch that leaves the lock intact.
+     - minor
+     - The sens bench reads the row's power and voltage from the locked limits file and fails if it cannot.
+     - Not built yet: the sens bench (rectifier:spec:sensitivity).
+   * - DR15
+     - Area was budgeted as a sum of parts, while signoff measures the bounding box.
+     - minor
+     - Two rows of four leaves with Cs beside them, and the tiler prints its box.
+     - tests/tile.test holds the printed box of copump_n8 to the floorplan sum, 170.12 x 76.00 um. signoff measures 12,929 um² against the 20,000 um² of area_n8.
+   * - DR16
+     - At the boundary a high-power point can take acos of more than 1.
+     - minor
+     - α = 0 where the argument is 1 or more, with tests on both sides.
+     - Not built yet: the capacitance (copump:tool:capacitance).
+   * - DR17
+     - The top gate sits on node N-1, which peaks near (N-1)·Vo/N + Va', about 2.0 V at Va = 0.85 V into 200 kΩ.
+     - minor
+     - The plan gives the right formula, and the datasheet states where the pce point lies against the 1.8 V rating.
+     - Not built yet: the benches' device-voltage prints and the datasheet (copump:doc:datasheet).

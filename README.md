@@ -1,0 +1,43 @@
+# Copump
+
+Copump sizes and proves Dickson RF rectifiers for battery-free sensor tags on SKY130. It has two halves that check each other. The model tool (Tcl, `bin/copump`, not built yet) solves the power-based rectifier model of "Systematic Co-Design of Matching Networks and Rectifiers for CMOS Radio Frequency Energy Harvesters" (Karami and Moez, Sections II to V) and sizes the L-section match. The silicon half is a drawn half-stage leaf, a Magic tiler that builds a chain of leaves, and the sign-off of every cell at the three locked corners.
+
+## Design
+
+The rectifier is a single-ended Dickson chain of N diode-connected NMOS devices, N/2 stages. Node k lies between device k and device k+1. Node 0 is VSS and node N is OUT. Odd nodes are coupled to RF and even nodes to VSS through equal MIM capacitors, and OUT has its own storage capacitor Cs.
+
+| port | direction | meaning |
+|---|---|---|
+| RF | in | RF input from the matching network |
+| OUT | out | rectified output, loaded by RL |
+| VSS | supply | ground, substrate and guard rings |
+
+The leaf copump_half holds one sky130_fd_pr__nfet_01v8_lvt (W = 10 um in four fingers, L = 0.15 um) with gate and drain on the lower node and source on the upper node, a 22.2 um square sky130_fd_pr__cap_mim_m3_1 (about 1 pF) from the upper node to the far plate, and a p+ substrate guard ring on VSS around the device. The MIM bottom plate (met3) is on the far-plate side, so its substrate capacitance loads RF or VSS and not the chain node. The leaf is drawn by layout/draw_half.tcl, which writes layout/copump_half.mag, and its schematic cells/copump_half.spice is hand-written.
+
+| leaf port | layer | meaning |
+|---|---|---|
+| lower | met2, left edge | node below: gate and drain |
+| upper | met2, right edge | node above: source and capacitor top plate |
+| far | met3 | capacitor bottom plate, joined to RF or VSS by the tiler |
+| VSS | met1, bottom edge | guard ring and body |
+
+The tiler layout/tile.tcl places N leaves in two rows that abut on their lower and upper ports, the second row turned 180 degrees so that the rows share one VSS rail. It joins odd far plates to an RF rail on met3 and even ones over it to a VSS rail on met4, places Cs (four 25 um cap_mim_m3_1 units, about 5 pF) beside the rows, and labels RF, OUT, VSS and every chain node n1 to n(N-1) on metal in the top cell, so that a bench can reach every node under a layout fault. It writes build/mag, build/gds and the chain netlist build/cells, and prints its bounding box. cells/copump_n8.spice is the committed copy of that netlist for N = 8, the 4-stage core.
+
+| cell | area | wiring capacitance | run |
+|---|---|---|---|
+| copump_half | 801.6 um² | 62.2 fF | signoff run, 2026-12-23 |
+| copump_n8 | 12,929 um² (170.12 x 76.00 um) | 721.2 fF | signoff run, 2026-12-23 |
+
+The guard ring is checked by layout/check_ring.tcl, because neither the kit's DRC nor its LVS needs one. doc/design_review.rst holds the design review and the test or run that covers each finding, and doc/budget.md the run times.
+
+## Use
+
+| command | does |
+|---|---|
+| `make` | builds the default design: the chain layouts, GDS and netlists in build/ |
+| `make test` | runs the tests (tcltest, tests/all.tcl) |
+| `make check-ring` | runs the guard-ring check on the leaf and every chain |
+| `make leaf` | draws layout/copump_half.mag again from layout/draw_half.tcl |
+| `make signoff` | runs `signoff run signoff/rectifier.toml` |
+
+The project needs Magic 8.3, Netgen, KLayout, ngspice, tclsh 8.6 with tcllib, the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`. The cells, corners and specification rows are judged by `signoff run signoff/rectifier.toml`, and only a run whose last line is SIGNOFF PASS is signed off. Rows not yet met are listed in signoff/pending, and .ci/run prints them.
