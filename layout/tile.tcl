@@ -200,8 +200,11 @@ set box_w [expr {($bx2 - $bx1) / 200.0}]
 set box_h [expr {($by2 - $by1) / 200.0}]
 puts [format "tile: %s bounding box %.2f x %.2f um, %.0f um2" $top $box_w $box_h [expr {$box_w * $box_h}]]
 
+# the leaf is copied beside the chain, so the chain's use lines carry no path
 file mkdir $folder/mag $folder/gds $folder/cells
 gds write $folder/gds/$top.gds
+file copy -force layout/copump_half.mag $folder/mag/copump_half.mag
+cellname filepath copump_half $folder/mag
 save $folder/mag/$top
 
 # chain netlist
