@@ -1,5 +1,9 @@
-* copump_half: one diode-connected stage device and its coupling capacitor
+* copump_half: one diode-connected stage device in four fingers and its coupling capacitor
+* fingers are separate instances because nf is read differently without ngbehavior=hsa
 .subckt copump_half lower upper far VSS
-XM1 lower lower upper VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=4
+XM1 lower lower upper VSS sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.15
+XM2 lower lower upper VSS sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.15
+XM3 lower lower upper VSS sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.15
+XM4 lower lower upper VSS sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.15
 XC1 upper far sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 .ends

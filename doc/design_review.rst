@@ -100,3 +100,56 @@ First review
      - minor
      - The plan gives the right formula, and the datasheet states where the pce point lies against the 1.8 V rating.
      - Not built yet: the benches' device-voltage prints and the datasheet (copump:doc:datasheet).
+
+Second review
+-------------
+
+Four cases came from a second reading of the plan. Each was run as the shortest simulation or calculation that shows it, with the decks and scripts in bench/review and the figures in bench/review/results.md. Three held and are listed below. The fourth, a lower stable state after a start from 0 V, did not hold: an N = 8 schematic chain at tt behind a Q = 50 match reached the same Vo from 0 V and from charged levels within 0.04% in three cases (`tclsh cold_start.tcl a`, b and c). Those runs showed a slowest time constant of 4 to 5 µs behind the match, against 1.5 µs with an ideal drive, so a long check run of four time constants must last about 20 µs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - R1
+     - Only the match bench fixed the coil Q, and the sensitivity row turns on it. At the chain's 1 V point a consistent lossy match needs -11.4 dBm at Q = 10 and -19.4 dBm at Q = 50, so a bench with its own Q could pass or fail the -14 dBm row.
+     - serious
+     - The coil is Q = 50 at 915 MHz for the sens, pce, agree and match benches and for the tool, held in one committed file that all of them read and printed with each figure.
+     - `tclsh inductor_q.tcl` in bench/review. Not built yet: the benches (rectifier:spec:sensitivity, pce_m10, model_vo).
+   * - R2
+     - The swept optimum was the 50 Ω match, which with a lossy coil is not the point of most power into the rectifier. For Rin = 30 kΩ, Cin = 0.15 pF and Q = 50 the two lie at 83.4 and 93.2 nH, and at the chain's 1 V point at 147.5 and 182.8 nH.
+     - serious
+     - The swept optimum is the L1 and C1 that deliver the most power into the rectifier with the coil loss included, and the tool's lossy match solves for the same maximum.
+     - `tclsh swept_optimum.tcl` in bench/review. Not built yet: the match bench and the lossy match (rectifier:spec:match_l, match_c, copump:tool:match_lossy).
+   * - R3
+     - In one ngspice process every reset draws new mismatch, so a sample that is settled over several resets blends several chips.
+     - serious
+     - Each sample keeps one draw, by `.option seed=N` in its deck or by setseed with its own seed before every reset, and nothing is measured before the first seeded reset. A test shows that two resets in one sample give the same device threshold and that two samples differ.
+     - `ngspice -b mismatch_reset.sp` and `mismatch_seed_option.sp` in bench/review. Not built yet: the operating-point engine (copump:bench:operating_point).
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - B1
+     - A kit device written with nf = 4 is read as four fingers only with ngbehavior=hsa. Without it the drain current of the N = 8 schematic chain's devices came out 32% high.
+     - serious
+     - The leaf schematic writes its four fingers as four W = 2.5 um instances, which is also what Magic extracts. Decks that use nf set ngbehavior=hsa in their .spiceinit, as bench/review does.
+     - lvs of copump_half matches five devices without merging. The 32% comes from the scratch runs of bench/review, which were repeated with the .spiceinit in place.
+   * - B2
+     - A chain layout written with its leaf in layout/ carried that folder in its use lines, which Magic reads relative to the chain's own file, so a chain opened on its own found no leaf.
+     - minor
+     - The tiler copies the leaf beside each chain in build/mag, and the use lines carry no folder.
+     - `make check-ring` reads build/mag/copump_n8.mag on its own and finds 32 devices.
