@@ -144,10 +144,10 @@ Found while building
      - fix or reason
      - covering test or run
    * - B1
-     - A kit device written with nf = 4 is read as four fingers only with ngbehavior=hsa. Without it the drain current of the N = 8 schematic chain's devices came out 32% high.
+     - A kit device written with nf = 4 is read as four fingers only with ngbehavior=hsa. Without it the device carries 32% more current than its four fingers would.
      - serious
      - The leaf schematic writes its four fingers as four W = 2.5 um instances, which is also what Magic extracts. Decks that use nf set ngbehavior=hsa in their .spiceinit, as bench/review does.
-     - lvs of copump_half matches five devices without merging. The 32% comes from the scratch runs of bench/review, which were repeated with the .spiceinit in place.
+     - `ngspice -b nf_fingers.sp` in bench/review, with and without its .spiceinit (1.767 against 1.342 µA). lvs of copump_half matches five devices without merging.
    * - B2
      - A chain layout written with its leaf in layout/ carried that folder in its use lines, which Magic reads relative to the chain's own file, so a chain opened on its own found no leaf.
      - minor

@@ -89,3 +89,14 @@ The match is the lossy L-section at Q = 50 computed from the ideal-drive Rin and
 Command: `tclsh cold_start.tcl a` (and b, c), which writes its deck from chain_matched.sp into /tmp/copump_review. Each case took 151 to 158 s for both starts in one process, which is 70 us of simulated time. In case C the chain drew 99.7% of the available power and reached 0.977 V against 0.984 V with the ideal drive, which confirms the match.
 
 Does not hold. From 0 V and from the charged levels the chain reaches the same Vo within 0.04% in all three cases, and the cold start of case C settles at 0.977 V, not at a lower state. The runs show another figure, though. Behind the match the chain approaches its final state with a time constant of about 4 to 5 us (Vo of the cold run in case C was 0.854, 0.935 and 0.963 V at 10, 15 and 20 us), about three times the 1.5 us seen with an ideal drive. A long check run of four slowest time constants must therefore last about 20 us, not 6 us.
+
+## nf against separate fingers
+
+One nfet_01v8_lvt written as W = 10 um with nf = 4 is compared with four W = 2.5 um instances at Vgs = 0.45 V and Vds = 0.9 V. ngspice reads the .spiceinit that lies beside the deck, so the same deck gives both rows.
+
+| deck location | nf = 4 (uA) | four instances (uA) |
+|---|---|---|
+| bench/review, with ngbehavior=hsa | 1.3422 | 1.3422 |
+| a folder with no .spiceinit | 1.7671 | 1.3422 |
+
+Commands: `ngspice -b nf_fingers.sp` here, and the same after copying nf_fingers.sp alone to an empty folder. The leaf schematic therefore writes its fingers as four instances, which read the same under either setting.
