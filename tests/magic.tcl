@@ -1,6 +1,6 @@
 set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 
-# runs a project magic script from the root with extra environment; returns {status output}
+# runs a project magic script from the root with extra environment; returns {exit status, output}
 proc run_magic {script settings} {
     global env magicrc
     lappend settings MAGIC_SCRIPT $script
@@ -20,8 +20,12 @@ proc run_magic {script settings} {
     foreach {name value} $saved {
         set env($name) $value
     }
-    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+    if {$status == 0} {
+        return [list 0 $output]
+    }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] ne "CHILDSTATUS"} {
         error "magic did not run: $output"
     }
-    return [list $status $output]
+    return [list [lindex $code 2] [regsub {\n?child process exited abnormally$} $output ""]]
 }

@@ -11,25 +11,9 @@ namespace eval ring_test {
     variable middle_fingers "(30.28, 2.90), (30.76, 2.90), (31.24, 2.90), (31.72, 2.90) um"
 }
 
-# runs the check as make check-ring does; returns {exit status, output}
+# runs the check as make check-ring does
 proc ring_test::check {args} {
-    global env magicrc
-    set saved [array get env RING_LAYOUTS]
-    set env(RING_LAYOUTS) [join $args " "]
-    set env(MAGIC_SCRIPT) layout/check_ring.tcl
-    set status [catch {
-        exec magic -dnull -noconsole -rcfile $magicrc layout/batch.tcl < /dev/null 2>@1
-    } output options]
-    unset env(RING_LAYOUTS) env(MAGIC_SCRIPT)
-    array set env $saved
-    if {$status == 0} {
-        return [list 0 $output]
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS"} {
-        error "magic did not run: $output"
-    }
-    return [list [lindex $code 2] [regsub {\n?child process exited abnormally$} $output ""]]
+    run_magic layout/check_ring.tcl [list RING_LAYOUTS [join $args " "]]
 }
 
 proc ring_test::case {name} {
