@@ -49,6 +49,15 @@ test labels-4 {a label away from its paint fails} -body {
     check_labels [variant moved_rf {^flabel metal3 -?\d+ -?\d+ -?\d+ -?\d+ (.*) RF$} {flabel metal3 -90000 -90000 -89990 -89990 \1 RF}]
 } -result {{RF is not labelled on metal paint in the top cell}}
 
+# the OUT wire spans y = -610 to -550 at the label, so centres at -549 and -551 straddle its edge
+test labels-4a {a label centred one unit off its paint fails} -body {
+    check_labels [variant off_edge {^flabel metal2 -?\d+ -?\d+ -?\d+ -?\d+ (.*) OUT$} {flabel metal2 -820 -550 -780 -548 \1 OUT}]
+} -result {{OUT is not labelled on metal paint in the top cell}}
+
+test labels-4b {a label centred one unit inside its paint passes} -body {
+    check_labels [variant on_edge {^flabel metal2 -?\d+ -?\d+ -?\d+ -?\d+ (.*) OUT$} {flabel metal2 -820 -552 -780 -550 \1 OUT}]
+} -result {}
+
 test labels-5 {a missing layout fails} -body {
     check_labels [file join $scratch missing copump_n8.mag]
 } -returnCodes error -match glob -result {cannot read *}

@@ -6,7 +6,7 @@ CI runs .ci/run on a clean clone. The times below come from that script, run on 
 |---|---|---|
 | packages (apt-get, tool look-up) | 3 s | |
 | build of the chain layouts and netlists | under 1 s | 3 min |
-| make test (31 tcltest cases, about 30 Magic runs) | 11 s | 3 min |
+| make test (35 tcltest cases, about 30 Magic runs) | 11 s | 3 min |
 | signoff run, whole | 12 s | |
 | all of .ci/run | 26 s | 45 min |
 
