@@ -3,7 +3,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC) layout/batch.tcl </dev/null
 CHAINS = copump_n8
 LAYOUTS = layout/copump_half.mag $(CHAINS:%=build/mag/%.mag)
 
-.PHONY: all layouts leaf check-ring test signoff clean
+.PHONY: all layouts leaf check-ring magic test signoff clean
 
 all: layouts
 
@@ -16,6 +16,10 @@ build/mag/copump_n%.mag: layout/tile.tcl layout/copump_half.mag
 
 leaf:
 	MAGIC_SCRIPT=layout/draw_half.tcl $(MAGIC)
+
+magic:
+	test -n "$(SCRIPT)"
+	MAGIC_SCRIPT=$(SCRIPT) $(MAGIC)
 
 check-ring: layouts
 	RING_LAYOUTS="$(LAYOUTS)" MAGIC_SCRIPT=layout/check_ring.tcl $(MAGIC)

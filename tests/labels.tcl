@@ -72,7 +72,10 @@ proc check_labels {path} {
             lassign $box x1 y1 x2 y2
             set cx [expr {($x1 + $x2) / 2.0}]
             set cy [expr {($y1 + $y2) / 2.0}]
-            foreach r [expr {[dict exists $paint $layer] ? [dict get $paint $layer] : {}}] {
+            if {![dict exists $paint $layer]} {
+                continue
+            }
+            foreach r [dict get $paint $layer] {
                 lassign $r rx1 ry1 rx2 ry2
                 if {$cx >= $rx1 && $cx <= $rx2 && $cy >= $ry1 && $cy <= $ry2} {
                     set found 1

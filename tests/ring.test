@@ -4,6 +4,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source [file join $root tests magic.tcl]
+source [file join $root tests labels.tcl]
 
 namespace eval ring_test {
     variable cases [file join $::root build tests ring]
@@ -36,15 +37,11 @@ proc ring_test::last {output} {
 }
 
 proc ring_test::metal1_at {path x y} {
-    set in [open $path]
-    set lines [split [read $in] \n]
-    close $in
-    set layer ""
+    lassign [read_mag $path] paint
     set count 0
-    foreach line $lines {
-        regexp {^<< (\S+) >>$} $line -> layer
-        if {$layer eq "metal1" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)$} $line -> x1 y1 x2 y2]
-                && $x1 <= $x && $x <= $x2 && $y1 <= $y && $y <= $y2} {
+    foreach r [dict get $paint metal1] {
+        lassign $r x1 y1 x2 y2
+        if {$x1 <= $x && $x <= $x2 && $y1 <= $y && $y <= $y2} {
             incr count
         }
     }

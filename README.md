@@ -38,6 +38,7 @@ The guard ring is checked by layout/check_ring.tcl, because neither the kit's DR
 | `make test` | runs the tests (tcltest, tests/all.tcl) |
 | `make check-ring` | runs the guard-ring check on the leaf and every chain |
 | `make leaf` | draws layout/copump_half.mag again from layout/draw_half.tcl |
+| `make magic SCRIPT=FILE` | runs one Magic Tcl script in batch, failing on any Tcl error |
 | `make signoff` | runs `signoff run signoff/rectifier.toml` |
 
 The project needs Magic 8.3, Netgen, KLayout, ngspice, tclsh 8.6 with tcllib, the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`. The cells, corners and specification rows are judged by `signoff run signoff/rectifier.toml`, and only a run whose last line is SIGNOFF PASS is signed off. Rows not yet met are listed in signoff/pending, and .ci/run prints them.
