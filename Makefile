@@ -3,9 +3,9 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC) layout/batch.tcl </dev/null
 CHAINS = copump_n8
 LAYOUTS = layout/copump_half.mag $(CHAINS:%=build/mag/%.mag)
 
-.PHONY: all layouts leaf check-ring magic test signoff clean
+.PHONY: all layouts params build-params leaf check-ring magic test signoff clean
 
-all: layouts
+all: layouts build-params
 
 layouts: $(CHAINS:%=build/mag/%.mag)
 
@@ -13,6 +13,12 @@ build/mag/copump_n%.mag: layout/tile.tcl layout/copump_half.mag
 	rm -f $@ build/gds/copump_n$*.gds build/cells/copump_n$*.spice
 	TILE_N=$* MAGIC_SCRIPT=layout/tile.tcl $(MAGIC)
 	test -s $@ && test -s build/gds/copump_n$*.gds && test -s build/cells/copump_n$*.spice
+
+build-params:
+	tclsh device/build_params.tcl build/params signoff/rectifier.limits.toml
+
+params:
+	tclsh device/build_params.tcl device/params signoff/rectifier.limits.toml
 
 leaf:
 	MAGIC_SCRIPT=layout/draw_half.tcl $(MAGIC)

@@ -74,12 +74,12 @@ First review
      - nan passes `string is double`, 010 reads as 8 and 0x10 as 16, and N = 26 ran.
      - minor
      - Decimal pattern, finite value and range check on every option.
-     - Not built yet for the tool (copump:tool:solve_low). The tiler reads TILE_N the same way, and tests/tile.test refuses 7, 26 and 0x8. The 0x8 case passed before the fix, because expr read it as 8.
+     - The tool's option parser matches every number against the decimal pattern before converting it, and tests/tool.test refuses 010, 0x10, nan, inf and 1e999 and checks both ends of each range. The range of N comes with the solver (copump:tool:solve_low). The tiler reads TILE_N the same way, and tests/tile.test refuses 7, 26 and 0x8. The 0x8 case passed before the fix, because expr read it as 8.
    * - DR13
      - -5 dBm into 1 MΩ drives the chain near the source-junction breakdown, while leakage is fitted at small Vds.
      - minor
      - Characterise the reverse branch out to the largest reverse voltage, and print device voltages at every point.
-     - Not built yet: characterisation (copump:tool:characterise) and the agree bench.
+     - characterise sweeps the diode-connected device in reverse from 0 to 5 V and keeps the current in every parameter file, with its largest departure from the weak-inversion law as the reverse residual (doc/characterisation.md, Reverse branch). At 5 V the nfet_01v8_lvt leaks 109 to 1,010 times what the law gives. The device-voltage prints come with the agree bench (rectifier:spec:model_vo).
    * - DR14
      - A bar typed into bench code could be loosened by a patch that leaves the lock intact.
      - minor
@@ -131,6 +131,71 @@ Four cases came from a second reading of the plan. Each was run as the shortest 
      - Each sample keeps one draw, by `.option seed=N` in its deck or by setseed with its own seed before every reset, and nothing is measured before the first seeded reset. A test shows that two resets in one sample give the same device threshold and that two samples differ.
      - `ngspice -b mismatch_reset.sp` and `mismatch_seed_option.sp` in bench/review. Not built yet: the operating-point engine (copump:bench:operating_point).
 
+Later reviews
+-------------
+
+The revised match and bench plan, and then the queued work, were each read once more against the requirements. The findings that belong to parts not yet built are held by the pending rows named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - R5
+     - A 20 µs long check, a second-seed settle, a Jacobian and a characterisation in each of 50 bench runs did not fit the bench budget.
+     - serious
+     - Only corner runs recheck. Sample runs skip it and seed from the typical corner's committed parameter file.
+     - Not built yet: the operating-point engine (copump:bench:operating_point) and doc/budget.md.
+   * - R6
+     - A C1 window taken around the tool's C1 at the optimum fails a correct tool at the outer trial points of the L1 sweep.
+     - serious
+     - The window is taken around the C1 that the tool's Rin and Cin give at each trial L1.
+     - Not built yet: the match bench (rectifier:spec:match_c).
+   * - R7
+     - A [[goal]] entry cannot hold a bench figure or be the target of a fault.
+     - serious
+     - The project's own rows are [[spec]] entries of signoff/rectifier.toml, outside the lock.
+     - Not built yet: the agree and sens benches, which add those rows.
+   * - R8
+     - A failed recheck made the bench exit and brought DR10 back.
+     - serious
+     - Only a settled point is rechecked, and the recheck prints figures for project rows instead of exiting.
+     - Not built yet: the operating-point engine and the agree bench.
+   * - R9
+     - Sorting extracted capacitance per node put both of an even node's ground capacitors into its parasitic load.
+     - serious
+     - Every extracted capacitor is placed between its two nets and the node amplitudes are solved from that network.
+     - Not built yet: -parasitics (copump:tool:capacitance).
+   * - R10
+     - The trend over Vc had no input, and the regime rule holds only at Vc = 0.
+     - minor
+     - The tool takes no Vc until threshold compensation has its own regime rule.
+     - copump:next:threshold_compensation.
+   * - R11
+     - The matched answer used the printed (27) and (28), which carry the faults of (6) and (12).
+     - serious
+     - The matched answer adds the coil loss and the Rs condition of (26) to the project's own sets.
+     - Not built yet: the lossy match (copump:tool:match_lossy).
+   * - R12
+     - A point that the patched tool could not answer crashed the agree bench.
+     - serious
+     - Such a point counts as not settled and, in the agree bench, as Vo_tool = 0.
+     - Not built yet: the engine and the agree bench.
+   * - R13
+     - ngspice's level-1 MOSFET has no weak-inversion current, so a check of the whole fit on it could only fail.
+     - serious
+     - The level-1 device checks the strong-inversion, body-effect and capacitance fits, and a behavioural source with a known I_S0, n and λ_sub checks the weak-inversion fit, both through the product's own deck and fit procedures.
+     - tests/characterise.test recovers every parameter of both stand-ins, and shows that the whole command on the level-1 device fails at its weak-inversion fit and writes nothing.
+   * - R14
+     - The body-effect fit stopped at a source voltage of 3 V, while the top device reaches about 11 V.
+     - minor
+     - Fit out to 11 V and keep the fitted range in the parameter file.
+     - Every parameter file holds Vth at 17 source voltages from 0 to 11 V and vsb_max = 11 (doc/characterisation.md, Body effect). The flag for a stage outside the range comes with the solver (copump:tool:solve_low).
+
 Found while building
 --------------------
 
@@ -153,3 +218,18 @@ Found while building
      - minor
      - The tiler copies the leaf beside each chain in build/mag, and the use lines carry no folder.
      - `make check-ring` reads build/mag/copump_n8.mag on its own and finds 32 devices.
+   * - B3
+     - The kit's models are binned by instance width, and a single 10 um nfet_01v8_lvt falls in another bin than the leaf's 2.5 um fingers. At Vds = 0.1 V in weak inversion the four fingers carry about 0.6 times the current of the single device.
+     - serious
+     - characterise takes -fingers and draws the device as that many equal instances, and the committed parameter files use four fingers of 2.5 um as the leaf does.
+     - `tclsh device/w_scaling.tcl` (doc/characterisation.md, Width scaling).
+   * - B4
+     - In the kit's nfet_01v8_lvt at L = 0.15 um the threshold rises only up to a source-body voltage near 3 V and falls again above it, to 0.54 V at 11 V at tt. A square-root body-effect law cannot follow that, and its fit ran to the end of its range.
+     - minor
+     - The body-effect fit carries a linear term κ·Vsb beside γ, and every file keeps the whole Vth(Vsb) table for the per-stage form.
+     - `make params`: body residual 2.3 to 7.4 mV for nfet_01v8_lvt and under 1 mV for nfet_03v3_nvt.
+   * - B5
+     - The weak-inversion current of nfet_03v3_nvt rises almost in proportion to Vds, so the law's (1 + λ_sub·Vds) fits it poorly, with λ_sub from 38 to 164 /V and a residual of 27 to 100%.
+     - minor
+     - Recorded in the parameter files and here. The rival's agreement with ngspice is judged when its chain is built (copump:cell:nvt_rival).
+     - `make params` (doc/characterisation.md, Results).

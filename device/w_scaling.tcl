@@ -1,0 +1,29 @@
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tool]
+package require copump
+
+# width, fingers; fingers of 2.5 um as the leaf draws them, and single instances
+set cases {
+    nfet_01v8_lvt 0.15e-6 {{1e-6 1} {10e-6 4} {100e-6 40} {10e-6 1} {100e-6 1}}
+    nfet_03v3_nvt 0.5e-6 {{1e-6 1} {10e-6 4} {100e-6 40} {10e-6 1} {100e-6 1}}
+}
+
+set rows {}
+foreach {device length sizes} $cases {
+    foreach size $sizes {
+        lassign $size width fingers
+        set name ${device}_[format %g [expr {$width * 1e6}]]u_$fingers
+        set out build/w_scaling/$name.tcl
+        exec tclsh bin/copump characterise -device $device -process tt -temp 27 -w $width -l $length \
+            -fingers $fingers -dir build/characterise/w_$name -out $out > /dev/null
+        set params [copump::params::read $out]
+        lappend rows [list $device [format %g [expr {$width * 1e6}]] $fingers [format %g [expr {$width / $fingers * 1e6}]] \
+            [format %.4g [dict get $params is0]] [format %.4g [dict get $params vth]] [format %.4g [dict get $params n]] \
+            [format %.4g [expr {[dict get $params cov] * 1e12}]] [format %.4g [expr {[dict get $params cj] * 1e3}]] \
+            [format %.4g [expr {[dict get $params cjsw] * 1e12}]] [format %.4g [expr {[lindex [dict get $params cedge] 0 1] * 1e12}]]]
+    }
+}
+puts "| device | W (um) | fingers | finger (um) | is0 (A) | vth (V) | n | cov (fF/um) | cj (fF/um2) | cjsw (fF/um) | cedge at 0 V (fF/um) |"
+puts "|---|---|---|---|---|---|---|---|---|---|---|"
+foreach row $rows {
+    puts "| [join $row { | }] |"
+}

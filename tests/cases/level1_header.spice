@@ -1,0 +1,9 @@
+* level-1 stand-in for the kit device: vto 0.45 kp 2e-4 gamma 0.5 phi 0.7 lambda 0.05
+* with overlap, junction and oxide capacitance; it has no weak-inversion current
+.option scale=1u
+.temp 27
+.subckt sky130_fd_pr__nfet_01v8_lvt d g s b w=1 l=1 as=0 ad=0 ps=0 pd=0
+m1 d g s b standin w={w} l={l} as={as} ad={ad} ps={ps} pd={pd}
+.ends
+.model standin nmos level=1 vto=0.45 kp=2e-4 gamma=0.5 phi=0.7 lambda=0.05
++ cgso=3e-10 cgdo=3e-10 cgbo=0 cj=1e-3 mj=0.4 cjsw=3e-10 mjsw=0.3 pb=0.8 tox=4e-9

@@ -1,0 +1,150 @@
+package require Tcl 8.6
+package require json::write
+
+namespace eval copump {
+    variable commands [dict create]
+}
+package provide copump 0.1
+
+proc copump::register {name summary spec command} {
+    variable commands
+    if {![regexp {^[a-z][a-z0-9-]*$} $name] || $name eq "help"} {
+        error "cannot register subcommand $name: not a usable name"
+    }
+    if {[dict exists $commands $name]} {
+        error "cannot register subcommand $name: registered twice"
+    }
+    dict set commands $name [dict create summary $summary spec $spec command $command]
+}
+
+proc copump::fail {message} {
+    error $message {} {COPUMP FAIL}
+}
+
+proc copump::usage {} {
+    variable commands
+    set rows [list {help {lists the subcommands, or with a name prints its options}}]
+    foreach name [lsort [dict keys $commands]] {
+        lappend rows [list $name [dict get $commands $name summary]]
+    }
+    return [join [list \
+        "usage: copump SUBCOMMAND OPTIONS" \
+        "       copump SUBCOMMAND --help" \
+        "" \
+        [report::table {subcommand does} $rows]] \n]
+}
+
+proc copump::command_usage {name} {
+    variable commands
+    set entry [dict get $commands $name]
+    set spec [dict get $entry spec]
+    options::check $spec
+    set rows {}
+    foreach option $spec {
+        set kind [dict get $option kind]
+        set limits [options::limits $option]
+        if {$kind eq "choice"} {
+            set limits [join [dict get $option choices]]
+        }
+        set unit [expr {[dict exists $option unit] ? [dict get $option unit] : ""}]
+        if {[dict exists $option required] && [dict get $option required]} {
+            set default required
+        } elseif {[dict exists $option default]} {
+            set default [dict get $option default]
+        } else {
+            set default ""
+        }
+        lappend rows [list [dict get $option name] $kind $unit $limits $default \
+            [dict get $option help]]
+    }
+    return [join [list \
+        "usage: copump $name OPTIONS" \
+        "" \
+        [dict get $entry summary] \
+        "" \
+        [report::table {option value unit range default meaning} $rows]] \n]
+}
+
+proc copump::complain {name message} {
+    puts stderr "copump $name: $message"
+}
+
+# returns the exit code for the help forms and unknown names, and 0 after a subcommand ran
+proc copump::run {argv} {
+    variable commands
+    if {[llength $argv] == 0} {
+        puts stderr [usage]
+        return 2
+    }
+    set arguments [lassign $argv name]
+
+    # help forms
+    if {$name in {help -h --help}} {
+        if {[llength $arguments] == 0 || $arguments eq "help"} {
+            puts [usage]
+            return 0
+        }
+        if {[llength $arguments] > 1} {
+            complain help "expected at most one subcommand name"
+            return 2
+        }
+        set name [lindex $arguments 0]
+        if {[dict exists $commands $name]} {
+            puts [command_usage $name]
+            return 0
+        }
+    }
+    if {![dict exists $commands $name]} {
+        complain $name "unknown subcommand, expected one of [join [list help {*}[lsort [dict keys $commands]]]]"
+        return 2
+    }
+
+    # subcommand
+    set entry [dict get $commands $name]
+    try {
+        set options [options::parse [dict get $entry spec] $arguments]
+    } trap {COPUMP HELP} {} {
+        puts [command_usage $name]
+        return 0
+    }
+    {*}[dict get $entry command] $options
+    return 0
+}
+
+# returns the exit code: 0 done, 1 failed, 2 usage error
+proc copump::main {argv} {
+    set status [catch {run $argv} result details]
+    if {$status == 0} {
+        return $result
+    }
+    set name [lindex $argv 0]
+    set code [expr {$status == 1 ? [lrange [dict get $details -errorcode] 0 1] : ""}]
+    switch -- $code {
+        {COPUMP USAGE} {
+            complain $name $result
+            return 2
+        }
+        {COPUMP FAIL} {
+            complain $name $result
+            return 1
+        }
+    }
+
+    # a tcl error or a stray break is a bug, so it must not pass as success
+    if {$status == 1} {
+        complain $name "internal error: $result"
+        puts stderr [dict get $details -errorinfo]
+    } else {
+        complain $name "internal error: return code $status"
+    }
+    return 1
+}
+
+# the other tool files only define procs and register subcommands, so any order works
+apply {{directory} {
+    foreach path [lsort [glob -nocomplain -directory $directory *.tcl]] {
+        if {[file tail $path] ni {pkgIndex.tcl copump.tcl}} {
+            uplevel #0 [list source $path]
+        }
+    }
+}} [file dirname [file normalize [info script]]]

@@ -1,0 +1,76 @@
+namespace eval copump::limits {}
+
+proc copump::limits::value {path count text} {
+    set text [string trim $text]
+    if {[regexp {^"([^"]*)"$} $text -> word]} {
+        return $word
+    }
+    if {[regexp {^[-+]?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $text]} {
+        return [expr {double($text)}]
+    }
+    copump::fail "$path line $count: '$text' is neither a quoted word nor a decimal number"
+}
+
+# the corners of a locked limits file: name, process, temp and the specification's conditions
+proc copump::limits::corners {path} {
+    if {![file readable $path]} {
+        copump::fail "limits file $path cannot be read"
+    }
+    set in [open $path]
+    set lines [split [read $in] \n]
+    close $in
+
+    set corners {}
+    set inside 0
+    set count 0
+    foreach line $lines {
+        incr count
+        set line [string trim [regsub {^([^"#]*("[^"]*"[^"#]*)*)#.*$} $line {\1}]]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^\[\[?([a-z_]+)\]\]?$} $line -> table]} {
+            if {$inside} {
+                lappend corners $corner
+            }
+            set inside [expr {$line eq "\[\[corner\]\]"}]
+            set corner [dict create]
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {![regexp {^([a-z_]+)\s*=\s*(.*)$} $line -> key text]} {
+            copump::fail "$path line $count: '$line' is not a key = value line"
+        }
+        if {$key eq "params"} {
+            if {![regexp {^\{(.*)\}$} [string trim $text] -> inner]} {
+                copump::fail "$path line $count: params is not an inline table"
+            }
+            set params [dict create]
+            foreach item [split $inner ,] {
+                if {![regexp {^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$} $item -> name number]} {
+                    copump::fail "$path line $count: params entry '[string trim $item]' is not name = number"
+                }
+                dict set params $name [value $path $count $number]
+            }
+            dict set corner params $params
+        } else {
+            dict set corner $key [value $path $count $text]
+        }
+    }
+    if {$inside} {
+        lappend corners $corner
+    }
+    if {[llength $corners] == 0} {
+        copump::fail "limits file $path holds no corner"
+    }
+    foreach corner $corners {
+        foreach key {name process temp params} {
+            if {![dict exists $corner $key]} {
+                copump::fail "limits file $path: a corner has no $key"
+            }
+        }
+    }
+    return $corners
+}
