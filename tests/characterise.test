@@ -461,6 +461,29 @@ test characterise-5.12 {a line through two points is refused} -body {
     characterise_test::failure {copump::fit::line {0 1} {1 3} two}
 } -result {{COPUMP FAIL} {two fit did not converge: 2 points, at least 3 needed}}
 
+# json
+
+test characterise-6.1 {a committed parameter file prints as json with every key} -body {
+    package require json
+    set params [copump::params::read [file join $characterise_test::root device params nfet_03v3_nvt_ss_cold.tcl]]
+    set parsed [json::json2dict [copump::report::json $params [copump::params::json_types]]]
+    list [lsort [dict keys $parsed]] [expr {[dict get $parsed cj] == [dict get $params cj]}] \
+        [llength [dict get $parsed vth_vsb]] [dict get $parsed residual body]
+} -result [list [lsort {device process temp models w l fingers e vt vth_current vth_vds vth is0 n lambda_sub
+    mu_cox vth_sat lambda_sat sat_vds gamma kappa phi vsb_max vth_vsb cov cox cj mj pbj cjsw mjsw pbsw cedge
+    reverse residual}] 1 17 0.000194544]
+
+test characterise-6.2 {a kit run with -json prints what it writes} -body {
+    package require json
+    set out [file join $characterise_test::scratch json lvt.tcl]
+    lassign [run_copump characterise -device nfet_01v8_lvt -process tt -temp 27 -fingers 4 \
+        -dir [file join $characterise_test::scratch json run] -out $out -json] status text
+    set parsed [json::json2dict $text]
+    set written [copump::params::read $out]
+    list $status [format %.6g [dict get $parsed vth]] [dict get $written vth] \
+        [format %.6g [dict get $parsed residual weak]] [dict get $written residual weak]
+} -result {0 0.585057 0.585057 0.0113766 0.0113766}
+
 namespace delete characterise_test
 
 cleanupTests

@@ -149,7 +149,7 @@ proc copump::characterise::deck {options} {
     lappend lines [dut copump_dut $options $area $perimeter]
     lappend lines [dut copump_dut_area $options [expr {2 * $area}] $perimeter]
     lappend lines [dut copump_dut_edge $options $area [expr {$perimeter + $extra_perimeter * 1e6}]]
-    lappend lines {
+    lappend lines [string map [list @vds_low@ $vds_low] {
 * transfer grid at vsb = 0
 vgrid_g gg 0 0
 vgrid_d gd 0 0
@@ -157,7 +157,7 @@ xgrid gd gg 0 0 copump_dut
 
 * threshold against source-body voltage
 vbody_g bg bs 0
-vbody_d bd bs 0
+vbody_d bd bs @vds_low@
 vbody_s bs 0 0
 xbody bd bg bs 0 copump_dut
 
@@ -182,32 +182,33 @@ vgate_d cd 0 0
 vgate_s cs 0 0
 vgate_b cb 0 0
 xgate cd cg cs cb copump_dut
-}
+}]
 
     set grid_vds [concat {0.05 0.1 0.15 0.2 0.3 0.4 0.5} [steps 0.6 $rating 0.1]]
     set body_vsb {0 0.25 0.5 0.75 1 1.5 2 2.5 3 4 5 6 7 8 9 10 11}
     set junction_vr {0 0.1 0.25 0.5 0.75 1 1.5 2 3 4 5 6 7 8 9 10 11}
     set gate_vg [steps $sweep_low $rating 0.05]
 
+    # each sweep starts after a reset, because a 40-finger device took minutes to
+    # leave the operating point on which the body sweep ended
     lappend lines .control "set wr_singlescale" "set wr_vecnames" "set appendwrite"
-    lappend lines "alter vbody_d dc = $vds_low"
     lappend lines "foreach vds $grid_vds" \
         "  alter vgrid_d dc = \$vds" \
         "  dc vgrid_g $sweep_low $rating $step" \
         "  let vds_grid = v(gd)" \
         "  let id = -i(vgrid_d)" \
         "  wrdata grid.txt vds_grid id" \
-        end
+        end reset
     lappend lines "foreach vsb $body_vsb" \
         "  alter vbody_s dc = \$vsb" \
         "  dc vbody_g $sweep_low $body_high $step" \
         "  let vsb_body = v(bs)" \
         "  let id = -i(vbody_d)" \
         "  wrdata body.txt vsb_body id" \
-        end
+        end reset
     lappend lines "dc vreverse_s 0 $reverse_max 0.05" \
         "let ir = i(vreverse_d)" \
-        "wrdata reverse.txt ir"
+        "wrdata reverse.txt ir" reset
     lappend lines "foreach vr $junction_vr" \
         "  alter vjunction dc = \$vr" \
         "  alter vjunction_g dc = \$vr" \
@@ -218,7 +219,7 @@ xgate cd cg cs cb copump_dut
         "  let c2 = imag(i(vjunction_b2)) / omega" \
         "  let c3 = imag(i(vjunction_b3)) / omega" \
         "  wrdata junction.txt vr_junction c1 c2 c3" \
-        end
+        end reset
     lappend lines "foreach vg $gate_vg" \
         "  alter vgate_g dc = \$vg" \
         "  ac lin 1 $frequency $frequency" \
@@ -537,13 +538,13 @@ proc copump::characterise::run {options} {
         process [dict get $options process] temp [dict get $options temp] models $models \
         w [dict get $options w] l [dict get $options l] fingers [dict get $options fingers] e [dict get $options e]]
     set params [dict merge $params $fitted]
-    copump::params::write $out $params [command_line $options]
-
     if {[dict get $options json]} {
-        puts [copump::report::json $params [copump::params::json_types]]
+        set text [copump::report::json $params [copump::params::json_types]]
     } else {
-        puts [report $params]
+        set text [report $params]
     }
+    copump::params::write $out $params [command_line $options]
+    puts $text
 }
 
 proc copump::characterise::report {params} {

@@ -95,5 +95,5 @@ proc copump::params::json_types {} {
         dict set residual_types $group number
     }
     dict set types residual [list object $residual_types]
-    return $types
+    return [list object $types]
 }
