@@ -461,6 +461,39 @@ test characterise-5.12 {a line through two points is refused} -body {
     characterise_test::failure {copump::fit::line {0 1} {1 3} two}
 } -result {{COPUMP FAIL} {two fit did not converge: 2 points, at least 3 needed}}
 
+test characterise-5.13 {the weak-inversion slope factor is held to 1 to 5} -body {
+    set vt 0.0258649
+    set context [dict create current 1e-6 vt $vt ratio 10.0]
+    lmap n {0.99 1.01 4.99 5.01} {
+        set rows {}
+        foreach vds {0.1 0.2 0.3 0.4 0.5} {
+            for {set index 0} {$index <= 200} {incr index} {
+                set vgs [expr {$index * 0.01}]
+                lappend rows [list $vgs $vds [expr {1e-13 * 10 * exp($vgs / ($n * $vt)) * (1 - exp(-$vds / $vt)) * (1 + 0.3 * $vds)}]]
+            }
+        }
+        set result [characterise_test::failure {copump::characterise::fit_weak [dict create grid $rows] $context 0}]
+        if {[lindex $result 0] eq "accepted"} {
+            format %.3f [dict get [lindex $result 1] n]
+        } else {
+            lindex $result 1
+        }
+    }
+} -result {{weak-inversion fit did not converge: slope factor n = 0.99 is outside 1 to 5} 1.010 4.990 {weak-inversion fit did not converge: slope factor n = 5.01 is outside 1 to 5}}
+
+test characterise-5.14 {a junction capacitance that rises with reverse voltage is refused past m = -0.01} -body {
+    set vs {0 0.1 0.25 0.5 0.75 1 1.5 2 3 5 8 11}
+    lmap m {-0.009 -0.011} {
+        set cs [lmap v $vs {expr {1e-3 / (1 + $v / 0.75) ** $m}}]
+        set result [characterise_test::failure {copump::fit::graded $vs $cs junction}]
+        if {[lindex $result 0] eq "accepted"} {
+            format %.4f [lindex $result 1 1]
+        } else {
+            lindex $result 1
+        }
+    }
+} -result {-0.0090 {junction fit did not converge: the capacitance rises with reverse voltage (m = -0.011)}}
+
 # json
 
 test characterise-6.1 {a committed parameter file prints as json with every key} -body {

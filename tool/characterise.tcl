@@ -56,7 +56,7 @@ proc copump::characterise::thermal_voltage {temp} {
 proc copump::characterise::steps {low high step} {
     set count [expr {round(($high - $low) / $step)}]
     return [lmap index [lsearch -all [lrepeat [expr {$count + 1}] x] x] {
-        format %.6g [expr {$low + $index * $step}]
+        format %.6g [expr {round(($low + $index * $step) * 1e6) / 1e6}]
     }]
 }
 
@@ -189,23 +189,9 @@ xgate cd cg cs cb copump_dut
     set junction_vr {0 0.1 0.25 0.5 0.75 1 1.5 2 3 4 5 6 7 8 9 10 11}
     set gate_vg [steps $sweep_low $rating 0.05]
 
-    # each sweep starts after a reset, because a 40-finger device took minutes to
-    # leave the operating point on which the body sweep ended
+    # the body sweep runs last: a 40-finger device took minutes over the reverse
+    # sweep after it, even with a reset between them
     lappend lines .control "set wr_singlescale" "set wr_vecnames" "set appendwrite"
-    lappend lines "foreach vds $grid_vds" \
-        "  alter vgrid_d dc = \$vds" \
-        "  dc vgrid_g $sweep_low $rating $step" \
-        "  let vds_grid = v(gd)" \
-        "  let id = -i(vgrid_d)" \
-        "  wrdata grid.txt vds_grid id" \
-        end reset
-    lappend lines "foreach vsb $body_vsb" \
-        "  alter vbody_s dc = \$vsb" \
-        "  dc vbody_g $sweep_low $body_high $step" \
-        "  let vsb_body = v(bs)" \
-        "  let id = -i(vbody_d)" \
-        "  wrdata body.txt vsb_body id" \
-        end reset
     lappend lines "dc vreverse_s 0 $reverse_max 0.05" \
         "let ir = i(vreverse_d)" \
         "wrdata reverse.txt ir" reset
@@ -229,6 +215,20 @@ xgate cd cg cs cb copump_dut
         "  let cgs = imag(i(vgate_s)) / omega" \
         "  let cgb = imag(i(vgate_b)) / omega" \
         "  wrdata gate.txt vg_gate cgd cgs cgb" \
+        end reset
+    lappend lines "foreach vds $grid_vds" \
+        "  alter vgrid_d dc = \$vds" \
+        "  dc vgrid_g $sweep_low $rating $step" \
+        "  let vds_grid = v(gd)" \
+        "  let id = -i(vgrid_d)" \
+        "  wrdata grid.txt vds_grid id" \
+        end reset
+    lappend lines "foreach vsb $body_vsb" \
+        "  alter vbody_s dc = \$vsb" \
+        "  dc vbody_g $sweep_low $body_high $step" \
+        "  let vsb_body = v(bs)" \
+        "  let id = -i(vbody_d)" \
+        "  wrdata body.txt vsb_body id" \
         end
     lappend lines .endc .end
     return [join $lines \n]\n
