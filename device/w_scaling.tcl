@@ -1,10 +1,10 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tool]
 package require copump
 
-# width, fingers; fingers of 2.5 um as the leaf draws them, and single instances
+# width, fingers; single instances, and the leaf's 2.5 um finger alone and four times
 set cases {
-    nfet_01v8_lvt 0.15e-6 {{1e-6 1} {10e-6 4} {100e-6 40} {10e-6 1} {100e-6 1}}
-    nfet_03v3_nvt 0.5e-6 {{1e-6 1} {10e-6 4} {100e-6 40} {10e-6 1} {100e-6 1}}
+    nfet_01v8_lvt 0.15e-6 {{1e-6 1} {10e-6 1} {100e-6 1} {2.5e-6 1} {10e-6 4}}
+    nfet_03v3_nvt 0.5e-6 {{1e-6 1} {10e-6 1} {100e-6 1} {2.5e-6 1} {10e-6 4}}
 }
 
 set rows {}

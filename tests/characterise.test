@@ -494,6 +494,16 @@ test characterise-5.14 {a junction capacitance that rises with reverse voltage i
     }
 } -result {-0.0090 {junction fit did not converge: the capacitance rises with reverse voltage (m = -0.011)}}
 
+test characterise-5.15 {a capacitance that changes by less than 1% is taken as constant} -body {
+    set vs {0 0.1 0.25 0.5 0.75 1 1.5 2 3 5 8 11}
+    lmap change {0.009 0.011} {
+        set m [expr {-log(1 - $change) / log(1 + 11 / 0.75)}]
+        set cs [lmap v $vs {expr {1e-10 / (1 + $v / 0.75) ** $m}}]
+        lassign [copump::fit::graded $vs $cs perimeter] c0 fitted phi
+        list [format %.4f $fitted] [format %.3f $phi]
+    }
+} -result {{0.0000 1.000} {0.0040 0.750}}
+
 # json
 
 test characterise-6.1 {a committed parameter file prints as json with every key} -body {

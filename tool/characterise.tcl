@@ -6,9 +6,9 @@ namespace eval copump::characterise {
     variable vsb_max 11.0
     variable reverse_max 5.0
     variable sweep_low -1.2
-    variable body_high 3.5
+    variable body_high 2.0
     variable step 0.005
-    variable extra_perimeter 2e-6
+    variable extra_perimeter 20e-6
     variable frequency 1e6
 
     variable spec {

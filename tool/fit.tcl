@@ -91,6 +91,17 @@ proc copump::fit::graded {vs cs what} {
             copump::fail "$what fit did not converge: a capacitance of [format %g $c] F is not positive"
         }
     }
+    # a built-in potential cannot be read from a flat curve, so that is held constant
+    set low [tcl::mathfunc::min {*}$cs]
+    set high [tcl::mathfunc::max {*}$cs]
+    if {$high / $low - 1.0 < 0.01} {
+        set mean [expr {[tcl::mathop::+ {*}$cs] / double([llength $cs])}]
+        set sum 0.0
+        foreach c $cs {
+            set sum [expr {$sum + log($c / $mean) ** 2}]
+        }
+        return [list $mean 0.0 1.0 [expr {sqrt($sum / [llength $cs])}]]
+    }
     lassign [golden [list copump::fit::graded_rms $vs $cs] 0.02 5.0 $what] phi
     lassign [graded_at $vs $cs $phi] c0 m rms
     if {$m < -0.01} {
