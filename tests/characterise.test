@@ -481,6 +481,20 @@ test characterise-5.13 {the weak-inversion slope factor is held to 1 to 5} -body
     }
 } -result {{weak-inversion fit did not converge: slope factor n = 0.99 is outside 1 to 5} 1.010 4.990 {weak-inversion fit did not converge: slope factor n = 5.01 is outside 1 to 5}}
 
+test characterise-5.13a {the weak-inversion window of a small device leaves out its leakage floor} -body {
+    set vt 0.0258649
+    set context [dict create current 1e-7 vt $vt ratio 1.0]
+    set rows {}
+    foreach vds {0.1 0.2 0.3 0.4 0.5} {
+        for {set index 0} {$index <= 300} {incr index} {
+            set vgs [expr {-0.5 + $index * 0.005}]
+            lappend rows [list $vgs $vds [expr {1e-13 * exp($vgs / (1.5 * $vt)) * (1 - exp(-$vds / $vt)) * (1 + 0.3 * $vds) + 1e-14}]]
+        }
+    }
+    set fitted [copump::characterise::fit_weak [dict create grid $rows] $context 0]
+    characterise_test::outside [list n [dict get $fitted n] 1.5 0.01 is0 [dict get $fitted is0] 1e-13 0.02]
+} -result {}
+
 test characterise-5.14 {a junction capacitance that rises with reverse voltage is refused past m = -0.01} -body {
     set vs {0 0.1 0.25 0.5 0.75 1 1.5 2 3 5 8 11}
     lmap m {-0.009 -0.011} {
@@ -523,9 +537,11 @@ test characterise-6.2 {a kit run with -json prints what it writes} -body {
         -dir [file join $characterise_test::scratch json run] -out $out -json] status text
     set parsed [json::json2dict $text]
     set written [copump::params::read $out]
-    list $status [format %.6g [dict get $parsed vth]] [dict get $written vth] \
-        [format %.6g [dict get $parsed residual weak]] [dict get $written residual weak]
-} -result {0 0.585057 0.585057 0.0113766 0.0113766}
+    set committed [copump::params::read [file join $characterise_test::root device params nfet_01v8_lvt_tt.tcl]]
+    list $status [expr {[format %.6g [dict get $parsed vth]] == [dict get $written vth]}] \
+        [expr {[format %.6g [dict get $parsed residual weak]] == [dict get $written residual weak]}] \
+        [expr {[dict get $written is0] == [dict get $committed is0]}]
+} -result {0 1 1 1}
 
 namespace delete characterise_test
 

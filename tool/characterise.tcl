@@ -234,11 +234,14 @@ xgate cd cg cs cb copump_dut
     return [join $lines \n]\n
 }
 
+# rows whose column lies in [low, high]; the margin is relative, since a window may be
+# of currents of a few nA as well as of volts
 proc copump::characterise::select {rows column low high} {
+    set margin [expr {1e-9 * max(abs($low), abs($high))}]
     set kept {}
     foreach row $rows {
         set x [lindex $row $column]
-        if {$x >= $low - 1e-9 && $x <= $high + 1e-9} {
+        if {$x >= $low - $margin && $x <= $high + $margin} {
             lappend kept $row
         }
     }
