@@ -11,7 +11,10 @@ set cases {
 # devices named on the command line, or both
 set wanted [expr {[llength $argv] ? $argv : [dict keys $cases]}]
 
-set rows {}
+puts "| device | W (um) | fingers | finger (um) | is0 (A) | vth (V) | n | cov (fF/um) | cj (fF/um2) | cjsw (fF/um) | cedge at 0 V (fF/um) |"
+puts "|---|---|---|---|---|---|---|---|---|---|---|"
+flush stdout
+
 foreach {device length sizes} $cases {
     if {$device ni $wanted} {
         continue
@@ -20,23 +23,21 @@ foreach {device length sizes} $cases {
         lassign $size width fingers
         set name ${device}_[format %g [expr {$width * 1e6}]]u_$fingers
         set out build/w_scaling/$name.tcl
-        set size [list $device [format %g [expr {$width * 1e6}]] $fingers [format %g [expr {$width / $fingers * 1e6}]]]
+        set label [list $device [format %g [expr {$width * 1e6}]] $fingers [format %g [expr {$width / $fingers * 1e6}]]]
         if {[catch {
             exec tclsh bin/copump characterise -device $device -process tt -temp 27 -w $width -l $length \
                 -fingers $fingers -dir build/characterise/w_$name -out $out > /dev/null
         } message]} {
-            lappend rows [list {*}$size "failed: [lindex [split $message \n] 0]" {} {} {} {} {} {}]
+            puts "| [join $label { | }] | failed: [lindex [split $message \n] 0] | | | | | | |"
+            flush stdout
             continue
         }
         set params [copump::params::read $out]
-        lappend rows [list {*}$size \
+        set row [list {*}$label \
             [format %.4g [dict get $params is0]] [format %.4g [dict get $params vth]] [format %.4g [dict get $params n]] \
             [format %.4g [expr {[dict get $params cov] * 1e12}]] [format %.4g [expr {[dict get $params cj] * 1e3}]] \
             [format %.4g [expr {[dict get $params cjsw] * 1e12}]] [format %.4g [expr {[lindex [dict get $params cedge] 0 1] * 1e12}]]]
+        puts "| [join $row { | }] |"
+        flush stdout
     }
-}
-puts "| device | W (um) | fingers | finger (um) | is0 (A) | vth (V) | n | cov (fF/um) | cj (fF/um2) | cjsw (fF/um) | cedge at 0 V (fF/um) |"
-puts "|---|---|---|---|---|---|---|---|---|---|---|"
-foreach row $rows {
-    puts "| [join $row { | }] |"
 }

@@ -219,7 +219,7 @@ Found while building
      - The tiler copies the leaf beside each chain in build/mag, and the use lines carry no folder.
      - `make check-ring` reads build/mag/copump_n8.mag on its own and finds 32 devices.
    * - B3
-     - The kit's models are binned by instance width, and a single 10 um nfet_01v8_lvt falls in another bin than the leaf's 2.5 um fingers. At Vds = 0.1 V in weak inversion the four fingers carry about 0.6 times the current of the single device.
+     - The kit's models are binned by instance width, and a single 10 um nfet_01v8_lvt falls in another bin than the leaf's 2.5 um fingers. In weak inversion the four fingers carry 0.57 times the current per square of the single device, and their threshold is 17 mV higher.
      - serious
      - characterise takes -fingers and draws the device as that many equal instances, and the committed parameter files use four fingers of 2.5 um as the leaf does.
      - `tclsh device/w_scaling.tcl` (doc/characterisation.md, Width scaling).

@@ -1,14 +1,15 @@
 # Budget
 
-CI runs .ci/run on a clean clone. The times below come from that script, run on a clean clone of main with an empty HOME on the 8-core development machine on 2026-12-23. CI may get a 2-core machine, where the signoff checks take longer.
+CI runs .ci/run on a clean clone. The times below come from that script, run on a clean clone of main with an empty HOME on the 8-core development machine on 2026-12-24. CI may get a 2-core machine, where the signoff checks take longer.
 
 | step of .ci/run | time | budget |
 |---|---|---|
 | packages (apt-get, tool look-up) | 3 s | |
 | build of the chain layouts and netlists | under 1 s | 3 min |
-| make test (35 tcltest cases, about 30 Magic runs) | 11 s | 3 min |
-| signoff run, whole | 12 s | |
-| all of .ci/run | 26 s | 45 min |
+| build of the six parameter files | @PARAMS@ | |
+| make test (@TESTS@ tcltest cases, about 30 Magic runs and 9 ngspice runs) | @TEST@ | 3 min |
+| signoff run, whole | @SIGNOFF@ | |
+| all of .ci/run | @ALL@ | 45 min |
 
 The signoff run's own step times, from the same run:
 
@@ -19,6 +20,17 @@ The signoff run's own step times, from the same run:
 | pex | 2 s |
 | spec (area only, no bench yet) | 1 s |
 | faults, gate_miswired and ring_removed | 3 s |
-| lock and rebuilt | under 1 s |
+| lock and rebuilt (the chain netlist and six parameter files) | under 1 s |
 
-No bench runs yet, so the model load and simulation times of the plan are still estimates.
+## Characterisation
+
+One `copump characterise` run is one ngspice process. Loading the kit's models takes 4.4 to 4.7 s of it (three runs of a deck that holds only the models and one device), and the sweeps and fits take the rest.
+
+| device (W = 10 um in four fingers) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| nfet_01v8_lvt | @LVT@ |
+| nfet_03v3_nvt | @NVT@ |
+
+The times are those that `make` printed in the same CI run. Widths drawn as single instances of 100 um do not finish in reasonable time (doc/characterisation.md, Width scaling), and CI runs none.
+
+No bench runs yet, so the settling and bench times of the plan are still estimates.

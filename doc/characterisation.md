@@ -1,0 +1,182 @@
+# Device characterisation
+
+The model's equations need the parameters of one device: the weak-inversion law of the co-design paper ("Systematic Co-Design of Matching Networks and Rectifiers for CMOS Radio Frequency Energy Harvesters", Section II-A, equation (4)), the saturation law of Section II-B (11), and the capacitances of Section III-A (14) to (19). `copump characterise` takes them from the kit's own models. It writes one ngspice deck with its control script, runs it in one process with one thread, reads the sweep files and fits every group in Tcl. The result is a Tcl dict file whose first line says that it is generated and by which command.
+
+    bin/copump characterise -device nfet_01v8_lvt -process tt -temp 27 -w 10e-6 -l 0.15e-6 -fingers 4 -out device/params/nfet_01v8_lvt_tt.tcl
+
+| option | default | range | meaning |
+|---|---|---|---|
+| -device | required | nfet_01v8_lvt, nfet_03v3_nvt (short or full kit name) | device |
+| -process | required | tt, ss, ff, sf, fs | section of the kit's sky130.lib.spice |
+| -temp | required | -40 to 125 C | temperature |
+| -header | none | a readable file | deck header that loads the models instead of the kit's section, such as $SIGNOFF_HEADER; a .temp in it must equal -temp |
+| -w | 10e-6 m | each finger inside the device's model range | whole width |
+| -l | the device's minimum | 0.15 to 20.2 um (lvt), 0.5 to 0.908 um (nvt) | length |
+| -fingers | 1 | 1 to 64 | equal instances of width w/fingers in parallel, as drawn |
+| -e | 0.29e-6 m | 0.1 to 5 um | source and drain extension E of the junction geometry |
+| -out | required | | parameter file; nothing is written when any step fails |
+| -dir | $SIGNOFF_DIR/characterise, else build/characterise/NAME | | run folder with the deck, its log and the sweep files |
+| -json | off | | print the parameters as JSON instead of a table |
+
+A device is written as -fingers separate instances with no multiplier, each with AS = AD = (w/fingers)·E and PS = PD = 2(w/fingers + E). The kit's models are binned by instance width, so a single 10 um device and four 2.5 um fingers do not carry the same current (see Width scaling). The committed files therefore use four fingers of 2.5 um, as the leaf copump_half is drawn. E is a drawn dimension and not a property of the models, so it is an input. The default of 0.29 um is a contacted, unshared diffusion. The drawn leaf extracts to 0.165 um on its shared lower node and 0.2375 um on its upper node (signoff pex of copump_half, 2026-12-24).
+
+The deck runs with reltol = 1e-6, abstol = 1e-15 A, vntol = 1e-9 V and gmin = 1e-15 S. A tighter reltol of 1e-7 with abstol = 1e-18 made ngspice fall back to source stepping and a transient operating point at Vsb = 0.75 V, where one point took minutes.
+
+## Sweeps
+
+Every sweep holds the body at 0 V.
+
+| sweep | bias | gives |
+|---|---|---|
+| transfer grid | Vgs from -1.2 V to the rating in 5 mV steps, at Vds of 0.05 to 0.5 V and then to the rating in 0.1 V steps, Vsb = 0 | threshold, weak inversion, saturation |
+| body | Vgs from -1.2 to 2 V in 5 mV steps at Vds = 0.1 V, with the source at 17 voltages from 0 to 11 V | threshold against Vsb |
+| reverse | gate and drain at 0 V, source from 0 to 5 V in 50 mV steps | reverse branch, Vgs = Vds from 0 to -5 V |
+| junction | source and drain together at 17 reverse voltages from 0 to 11 V, gate at the same voltage, small signal at 1 MHz into the body, three geometries | Cj, Cjsw and their grading |
+| gate | Vgs from -1.2 V to the rating in 50 mV steps at Vds = Vsb = 0, small signal at 1 MHz on the gate | overlap and oxide capacitance |
+
+The rating is 1.8 V for nfet_01v8_lvt and 3.3 V for nfet_03v3_nvt. The top source voltage of 11 V is the largest that the study and agree points reach (the top device of an N = 8 chain at -5 dBm into 1 MΩ), below the models' junction breakdown of 11.9 V (lvt) and 12.69 V (nvt).
+
+## Parameters
+
+| key | unit | definition |
+|---|---|---|
+| vth | V | threshold: the Vgs at which Id = 100 nA·W/L at Vds = 0.1 V, read on the transfer grid by log-linear interpolation; the same definition is used everywhere in the tool |
+| is0, n | A, 1 | weak-inversion law Id = is0·(W/L)·exp(Vgs/(n·VT))·(1 − exp(−Vds/VT))·(1 + λ_sub·Vds), fitted in ln Id from 1/1000 to 1/10 of the threshold current at Vds = 0.1 V; is0 is the current per square at Vgs = 0, the paper's I_S |
+| lambda_sub | 1/V | Id/(1 − exp(−Vds/VT)) against Vds from 0.1 to 0.5 V, at the grid Vgs where Id is a hundredth of the threshold current |
+| mu_cox, vth_sat | A/V², V | √Id against Vgs from vth + 0.1 to vth + 0.4 V at the rated Vds, corrected by (1 + λ_sat·Vds) |
+| lambda_sat | 1/V | Id against Vds from half the rating to the rating at Vgs = vth + 0.25 V |
+| gamma, kappa, phi | V^0.5, 1, V | vth(Vsb) − vth(0) = γ(√(φ + Vsb) − √φ) + κ·Vsb over the whole body sweep; vth_vsb keeps the table and vsb_max its top |
+| cov | F/m | Cgd/W at Vds = 0, averaged over gate voltages 0.6 to 1 V below vth, where no channel charge adds to the overlap |
+| cox | F/m² | (Cgs + Cgd at vth + 1 V, or at the rating if lower, less the same below threshold)/(W·L), for the paper's (2/3)·W·L·Cox of (19) |
+| cj, mj, pbj | F/m², 1, V | area junction capacitance C = cj/(1 + V_R/pbj)^mj, from the geometry with doubled AS and AD |
+| cjsw, mjsw, pbsw | F/m, 1, V | perimeter junction capacitance, from the geometry with PS and PD 20 um longer |
+| cedge | table, F/m | what remains of the nominal geometry's body capacitance per width and per junction after the area and perimeter parts, against V_R; it holds the gate-edge junction and intrinsic charge, follows no grading law, and is kept as a table |
+| reverse | table, A | reverse current at 0.25 V steps to 5 V |
+| residual | | one figure per fitted group (below) |
+
+The residuals are the rms of ln Id for weak, relative rms for lambda_sub, sat, lambda_sat, cj and cjsw, rms volts for body, the spread (max − min)/mean of the overlap samples, and for reverse the largest |ln(I/I_law)| from 0.1 to 5 V, where I_law is the weak-inversion law with source and drain swapped (Vgs = 0, Vds = V_R).
+
+A junction capacitance that changes by less than 1% over the sweep has no readable built-in potential, so it is taken as constant, with m = 0 and pb = 1 V. The kit's nfet_01v8_lvt sidewall is such a case: its grading coefficient is 0.001 in the models, and in a single 10 um instance two of its samples step by up to 0.3% off the smooth curve, which drove the search for its built-in potential to the end of its bracket.
+
+A fit that cannot be made fails the command with a message that names the group, and no file is written: fewer than three points in a window, a criterion that the sweep never crosses, a slope factor outside 1 to 5, a current or capacitance that is not positive, a golden-section search for φ or a built-in potential (log bracket of 0.05 or 0.02 to 5 V, 60 steps) whose minimum sits at the end of its bracket, or a capacitance that rises with reverse voltage.
+
+## Results
+
+Fitted by `make params` on 2026-12-24, W = 10 um in four fingers of 2.5 um, L = 0.15 um (lvt) and 0.5 um (nvt), E = 0.29 um. The tables below are written by `tclsh device/params_table.tcl` from the committed files.
+
+| parameter | unit | 01v8_lvt tt | 01v8_lvt ss_cold | 01v8_lvt ff_hot | 03v3_nvt tt | 03v3_nvt ss_cold | 03v3_nvt ff_hot |
+|---|---|---|---|---|---|---|---|
+| vth | V | 0.5851 | 0.6875 | 0.4816 | -0.1898 | -0.0600 | -0.3204 |
+| is0 | A | 6.273e-14 | 3.256e-17 | 5.520e-12 | 2.271e-06 | 5.328e-08 | 1.827e-05 |
+| n |  | 1.600 | 1.574 | 1.639 | 1.568 | 1.535 | 1.599 |
+| lambda_sub | 1/V | 4.44 | 4.3 | 6.8 | 52.9 | 164 | 38.3 |
+| mu_cox | uA/V2 | 65.3 | 95.4 | 30.6 | 29.4 | 36.1 | 19.4 |
+| vth_sat | V | 0.4372 | 0.5499 | 0.2795 | -0.5596 | -0.5554 | -0.6245 |
+| lambda_sat | 1/V | 0.842 | 0.511 | 1.948 | 1.276 | 0.722 | 2.317 |
+| gamma | V^0.5 | 0.411 | 0.530 | 0.221 | 0.161 | 0.180 | 0.143 |
+| kappa |  | -0.1012 | -0.1301 | -0.0549 | 0.0073 | 0.0010 | 0.0131 |
+| phi | V | 0.709 | 0.875 | 0.292 | 0.631 | 0.733 | 0.485 |
+| cov | fF/um | 257.076 | 244.794 | 272.941 | 271.807 | 258.005 | 286.932 |
+| cox | fF/um2 | 6.355 | 6.439 | 6.230 | 2.309 | 2.341 | 2.280 |
+| cj | fF/um2 | 1.2071 | 1.3122 | 1.0573 | 0.8292 | 0.8987 | 0.7273 |
+| mj |  | 0.422 | 0.422 | 0.422 | 0.282 | 0.283 | 0.283 |
+| pbj | V | 0.751 | 0.834 | 0.680 | 0.661 | 0.801 | 0.555 |
+| cjsw | fF/um | 32.2042 | 36.9500 | 26.9688 | 88.8762 | 102.0400 | 74.3901 |
+| mjsw |  | 0.0000 | 0.0000 | 0.0000 | 0.0576 | 0.0579 | 0.0579 |
+| pbsw | V | 1.000 | 1.000 | 1.000 | 0.993 | 1.070 | 0.945 |
+
+The nfet_01v8_lvt threshold at 100 nA·W/L is 0.48 to 0.69 V over the corners, and its saturation threshold lies 0.14 to 0.20 V lower, because barrier lowering at 1.8 V shifts it. The nfet_03v3_nvt threshold is negative at every corner, so its is0, the current per square extrapolated to Vgs = 0, lies above threshold and is large. The overlap capacitance holds the overlap and the fringing field together, as the models give them at Vds = 0.
+
+The nfet_03v3_nvt junction grading is poorly determined. While the deck was built, runs that differed only in the order of the sweeps and in the perimeter step moved the perimeter pair at ff_hot between mjsw = 0.055 and 0.074 and pbsw = 0.85 and 1.60 V, while cjsw stayed within 0.4% and the fitted curve hardly moved. Only the curve, and not the pair, should be read from these files.
+
+| residual | 01v8_lvt tt | 01v8_lvt ss_cold | 01v8_lvt ff_hot | 03v3_nvt tt | 03v3_nvt ss_cold | 03v3_nvt ff_hot |
+|---|---|---|---|---|---|---|
+| weak | 0.011 | 0.0121 | 0.0114 | 0.0103 | 0.0109 | 0.00937 |
+| lambda_sub | 0.0463 | 0.0395 | 0.1 | 0.345 | 1 | 0.269 |
+| sat | 0.0128 | 0.0142 | 0.00979 | 0.0219 | 0.0178 | 0.0242 |
+| lambda_sat | 0.000756 | 0.000231 | 0.00342 | 0.00476 | 0.00201 | 0.0107 |
+| body | 0.00335 | 0.00233 | 0.00739 | 0.000389 | 0.000195 | 0.000713 |
+| overlap | 0.0827 | 0.0478 | 0.118 | 0.0456 | 0.0267 | 0.0458 |
+| cj | 3.55e-09 | 3.6e-09 | 0.000607 | 0.00121 | 4.18e-09 | 4.06e-09 |
+| cjsw | 0.00143 | 0.00141 | 0.00141 | 0.000228 | 1.86e-09 | 2.95e-09 |
+| reverse | 5.45 | 4.67 | 6.92 | 2.78 | 1.04 | 4.35 |
+
+The weak-inversion law fits both devices within 0.9 to 1.2% rms in current over two decades. The drain term of nfet_01v8_lvt λ_sub is large (4.3 to 6.8 /V) because barrier lowering at L = 0.15 um raises the current steeply with Vds, which the linear term follows only to 4 to 10% rms from 0.1 to 0.5 V. The weak-inversion current of nfet_03v3_nvt rises almost in proportion to Vds, so its λ_sub of 38 to 164 /V carries a residual of 27 to 100%, and the law describes this device poorly at any drain voltage away from 0.1 V. The square law fits both devices within 1 to 2.4% over 0.3 V of overdrive.
+
+## Body effect
+
+The threshold at each source voltage of the body sweep, from the files' vth_vsb tables:
+
+| vsb (V) | 01v8_lvt tt | 01v8_lvt ss_cold | 01v8_lvt ff_hot | 03v3_nvt tt | 03v3_nvt ss_cold | 03v3_nvt ff_hot |
+|---|---|---|---|---|---|---|
+| 0 | 0.585 | 0.687 | 0.482 | -0.190 | -0.060 | -0.320 |
+| 1 | 0.673 | 0.786 | 0.556 | -0.105 | 0.024 | -0.233 |
+| 2 | 0.714 | 0.830 | 0.591 | -0.041 | 0.086 | -0.168 |
+| 3 | 0.730 | 0.846 | 0.605 | 0.012 | 0.137 | -0.113 |
+| 5 | 0.717 | 0.827 | 0.598 | 0.101 | 0.222 | -0.020 |
+| 7 | 0.669 | 0.767 | 0.565 | 0.178 | 0.293 | 0.062 |
+| 9 | 0.603 | 0.682 | 0.530 | 0.248 | 0.356 | 0.137 |
+| 11 | 0.540 | 0.593 | 0.518 | 0.313 | 0.414 | 0.210 |
+
+In nfet_01v8_lvt at L = 0.15 um the threshold rises only up to a source voltage near 3 V and falls again above it, to 0.54 V at 11 V at tt, where the kit's short-channel terms take over. A square-root law cannot follow that, so the fit carries a linear term κ·Vsb, with κ from -0.13 to -0.05, and stays within 2.3 to 7.4 mV rms over 0 to 11 V. The per-stage form of the model should interpolate the table itself rather than use the fit. nfet_03v3_nvt follows the square-root law within 0.2 to 0.7 mV rms, with a small body coefficient (γ of 0.14 to 0.18 V^0.5 against 0.22 to 0.53 for lvt).
+
+## Reverse branch
+
+The chain's devices see about 2·Va' in reverse. The reverse sweep lifts the source of the diode-connected device from 0 to 5 V with gate and drain at 0 V. The current and, in brackets, its ratio to the weak-inversion law with source and drain swapped (Vgs = 0, Vds = V):
+
+| reverse (V) | 01v8_lvt tt | 01v8_lvt ss_cold | 01v8_lvt ff_hot | 03v3_nvt tt | 03v3_nvt ss_cold | 03v3_nvt ff_hot |
+|---|---|---|---|---|---|---|
+| 0.5 | 1.07e-11 (0.798) | 4.09e-15 (0.598) | 1.47e-09 (0.907) | 0.000115 (0.0919) | 3.14e-05 (0.355) | 0.000229 (0.031) |
+| 1 | 2.67e-11 (1.17) | 9.86e-15 (0.857) | 4.45e-09 (1.55) | 0.000181 (0.0739) | 6.31e-05 (0.359) | 0.000311 (0.0217) |
+| 2 | 1.53e-10 (3.71) | 5.16e-14 (2.48) | 3.8e-08 (7.08) | 0.000316 (0.0651) | 0.000133 (0.379) | 0.000461 (0.0163) |
+| 3 | 8.37e-10 (14) | 2.51e-13 (8.3) | 2.99e-07 (38) | 0.000456 (0.0628) | 0.000208 (0.395) | 0.000609 (0.0144) |
+| 4 | 4.42e-09 (56.3) | 1.16e-12 (29.4) | 2.1e-06 (203) | 0.000599 (0.0621) | 0.000285 (0.407) | 0.000759 (0.0135) |
+| 5 | 2.27e-08 (234) | 5.23e-12 (107) | 1.3e-05 (1.01e+03) | 0.000746 (0.0619) | 0.000364 (0.416) | 0.000911 (0.0129) |
+
+Below 1 V the nfet_01v8_lvt leakage lies within 0.6 to 1.6 times the law. Above it barrier lowering takes over, and at 5 V the device leaks 109 to 1,010 times what the law gives. A model that uses the law for leakage therefore understates the reverse loss of the upper stages at high drive. The nfet_03v3_nvt conducts 30 to 900 µA in reverse at 0.5 to 5 V, which is the low input resistance that the architecture records for ideal-drive runs of that device.
+
+## Width scaling
+
+The contours will scale the parameters of one width to others, so the parameters per square and per width must stay constant with W. `tclsh device/w_scaling.tcl` characterises both devices at tt and 27 °C, as single instances and in the leaf's 2.5 um fingers, and prints one row a case. The table is its output from the run of 2026-12-24.
+
+| device | W (um) | fingers | finger (um) | is0 (A) | vth (V) | n | cov (fF/um) | cj (fF/um2) | cjsw (fF/um) | cedge at 0 V (fF/um) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | 1 | 1 | 1 | 4.58e-14 | 0.5968 | 1.581 | 247.1 | 1.207 | 32.2 | 146.9 |
+| nfet_01v8_lvt | 2.5 | 1 | 2.5 | 6.273e-14 | 0.5851 | 1.6 | 257.1 | 1.207 | 32.2 | 154.1 |
+| nfet_01v8_lvt | 10 | 1 | 10 | 1.103e-13 | 0.5684 | 1.616 | 262.6 | 1.207 | 32.2 | 158 |
+| nfet_01v8_lvt | 10 | 4 | 2.5 | 6.273e-14 | 0.5851 | 1.6 | 257.1 | 1.207 | 32.2 | 154.1 |
+| nfet_03v3_nvt | 1 | 1 | 1 | 3.169e-06 | -0.1958 | 1.535 | 271.3 | 0.8292 | 88.88 | -1.006 |
+| nfet_03v3_nvt | 2.5 | 1 | 2.5 | 2.271e-06 | -0.1898 | 1.568 | 271.8 | 0.8292 | 88.88 | -1.527 |
+| nfet_03v3_nvt | 10 | 1 | 10 | 2.289e-06 | -0.1915 | 1.549 | 271.5 | 0.8286 | 88.88 | -1.879 |
+
+Four fingers of 2.5 um give exactly the parameters of one 2.5 um finger, so a width drawn in the leaf's fingers scales exactly with the finger count, and the parameter files hold for any W that is a whole number of 2.5 um fingers. Single instances do not scale. The kit's models are binned by instance width, and a single 10 um nfet_01v8_lvt carries 1.76 times the weak-inversion current per square of the same width in four fingers (is0 1.10e-13 against 6.27e-14 A), with a threshold 17 mV lower. A single 1 um device carries 0.73 times the finger's current per square. The capacitances per width move less: cov by -4% at 1 um and +2% at 10 um against the finger, cj and cjsw not at all, and the gate-edge remainder by -5% and +2.5%. The nfet_03v3_nvt single instances stay within 1% of the finger in is0 at 10 um and are 40% higher at 1 um.
+
+@W100@
+## Checks
+
+tests/characterise.test holds the fits to known answers and the refusals. Each stand-in is a header that defines a subcircuit under the kit device's name, so it goes through the product's own deck and fit procedures. A level-1 MOSFET has no weak-inversion current, so it checks the strong-inversion, body-effect and capacitance fits, and a behavioural source with the weak-inversion law checks that fit.
+
+| stand-in | figure | set | fitted | tolerance |
+|---|---|---|---|---|
+| level-1 | vth | 0.481544 V (VTO plus the saturated overdrive at 100 nA per square) | 0.481628 V | 1 mV |
+| level-1 | mu_cox | 2e-4 A/V² | 2.0000e-4 | 1% |
+| level-1 | vth_sat | 0.45 V | 0.45000 | 5 mV |
+| level-1 | lambda_sat | 0.05 /V | 0.05000 | 2% |
+| level-1 | gamma, phi, kappa | 0.5, 0.7 V, 0 | 0.50049, 0.70197, -7.6e-5 | 2%, 5%, ±0.01 |
+| level-1 | cov | 3e-10 F/m | 3.0000e-10 | 1% |
+| level-1 | cox | 8.6328e-3 F/m² (3.9·ε0/TOX) | 8.6329e-3 | 1% |
+| level-1 | cj, mj, pbj | 1e-3 F/m², 0.4, 0.8 V | 1.0000e-3, 0.4000, 0.8000 | 1%, 2%, 2% |
+| level-1 | cjsw, mjsw, pbsw | 3e-10 F/m, 0.3, 0.8 V | 3.0000e-10, 0.3000, 0.8000 | 2%, 2%, 5% |
+| behavioural | is0 | 1e-13 A | 1.00001e-13 | 2% |
+| behavioural | n | 1.4 | 1.40000 | 1% |
+| behavioural | lambda_sub | 0.3 /V | 0.30000 | 2% |
+| behavioural | vth | 0.499968 V (from the law) | 0.499971 V | 1 mV |
+| behavioural | gamma, phi | 0.5, 0.7 V | 0.50000, 0.70000 | 2%, 5% |
+
+The weak-inversion fit of the level-1 device fails with "did not converge" (slope factor 116.5), and so does the whole command on it, which writes no file.
+
+The hand calculation evaluates the fitted law of each committed tt file at Vds = 0.1 V and at Vgs = vth - 0.25 V and vth - 0.15 V, and a separate deck simulates the kit device in the same four fingers at those points. The kit over the law is 0.9995 and 1.0047 for nfet_01v8_lvt, and 0.9980 and 1.0053 for nfet_03v3_nvt, against a bar of 10%. These points lie inside the fitted window, so they check the fit and its units, not the law at other drain voltages (see Results).
+
+A synthetic transfer grid with a leakage floor of 10 fA checks that the weak-inversion window of a small device (W/L = 1) leaves the floor out, and synthetic slope factors of 0.99 and 5.01 and gradings of m = -0.011 are refused while 1.01, 4.99 and -0.009 pass.
+
+Each of these fails with a message and leaves no output file: a device that is not in the table (nokit), a missing header, a header that is a directory, a header whose .temp differs from -temp, an ngspice that writes a sweep file with a cut line, an ngspice killed by a signal, a sweep with a missing drain-voltage block, the level-1 run above, and every option just outside its range (-temp -41 and 126, -w 0.41 um in one finger and -l 0.14 um for lvt, -l 0.49 and 0.92 um for nvt, -fingers 0 and 65, -e 0.09 and 5.1 um, -process xx, and 0x10, nan and 010 as numbers).
