@@ -233,3 +233,8 @@ Found while building
      - minor
      - Recorded in the parameter files and here. The rival's agreement with ngspice is judged when its chain is built (copump:cell:nvt_rival).
      - `make params` (doc/characterisation.md, Results).
+   * - B6
+     - At W = 100 um the body sweep of nfet_01v8_lvt does not converge at high source voltage. A single 100 um instance fails with "timestep too small" from 8 V, and 10 or 40 fingers fall back on gmin and source stepping at nearly every point from 5 to 8 V on, so a run does not finish in minutes.
+     - minor
+     - A width drawn in the leaf's 2.5 um fingers scales exactly with the finger count, so the committed files serve it. A wide single instance stays out of the tool's use until its sweep converges.
+     - `tclsh device/w_scaling.tcl` (doc/characterisation.md, Width scaling). Not solved.
