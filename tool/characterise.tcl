@@ -3,7 +3,6 @@ namespace eval copump::characterise {
     # threshold criterion, per square, and the drain voltage it is read at
     variable criterion 1e-7
     variable vds_low 0.1
-    variable vsb_max 11.0
     variable reverse_max 5.0
     variable sweep_low -1.2
     variable body_high 2.0
@@ -129,7 +128,6 @@ proc copump::characterise::dut {name options area perimeter} {
 # the sweeps of one device, as an ngspice deck with its control script
 proc copump::characterise::deck {options} {
     variable vds_low
-    variable vsb_max
     variable reverse_max
     variable sweep_low
     variable body_high
