@@ -543,6 +543,29 @@ test characterise-6.2 {a kit run with -json prints what it writes} -body {
         [expr {[dict get $written is0] == [dict get $committed is0]}]
 } -result {0 1 1 1}
 
+# header
+
+test characterise-7.1 {the kit's models through a header give the committed file} -body {
+    global env
+    set folder [file join $characterise_test::scratch header]
+    set header [characterise_test::write [file join $folder kit_tt.spice] [join [list \
+        "* tt models as a signoff header holds them" \
+        ".lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt" \
+        ".option seed=1" ".temp 27" ".param vdd=1.8"] \n]\n]
+    set out [file join $folder lvt.tcl]
+    lassign [run_copump characterise -device nfet_01v8_lvt -process tt -temp 27 -fingers 4 \
+        -header $header -dir [file join $folder run] -out $out] status
+    set built [copump::params::read $out]
+    set committed [copump::params::read [file join $characterise_test::root device params nfet_01v8_lvt_tt.tcl]]
+    set differ {}
+    dict for {key value} $committed {
+        if {$key ne "models" && [dict get $built $key] ne $value} {
+            lappend differ $key
+        }
+    }
+    list $status [expr {[dict get $built models] eq [file normalize $header]}] $differ
+} -result {0 1 {}}
+
 namespace delete characterise_test
 
 cleanupTests

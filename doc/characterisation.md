@@ -180,6 +180,8 @@ The weak-inversion fit of the level-1 device fails with "did not converge" (slop
 
 The hand calculation evaluates the fitted law of each committed tt file at Vds = 0.1 V and at Vgs = vth - 0.25 V and vth - 0.15 V, and a separate deck simulates the kit device in the same four fingers at those points. The kit over the law is 0.9995 and 1.0047 for nfet_01v8_lvt, and 0.9980 and 1.0053 for nfet_03v3_nvt, against a bar of 10%. These points lie inside the fitted window, so they check the fit and its units, not the law at other drain voltages (see Results).
 
+The kit's tt section given through a header, with a seed and a temperature as a signoff header carries them, gives exactly the committed nfet_01v8_lvt file but for its models line.
+
 A synthetic transfer grid with a leakage floor of 10 fA checks that the weak-inversion window of a small device (W/L = 1) leaves the floor out, and synthetic slope factors of 0.99 and 5.01 and gradings of m = -0.011 are refused while 1.01, 4.99 and -0.009 pass. A junction curve that changes by 0.9% over the sweep is held constant, and one that changes by 1.1% is graded.
 
 The command fails with a message and leaves no output file for a device that is not in the table (nokit), a missing header, a header that is a directory, a header whose .temp differs from -temp, an ngspice that writes a sweep file with a cut line, the level-1 run above, and every option just outside its range (-temp -41 and 126, -w 0.41 um in one finger and -l 0.14 um for lvt, -l 0.49 and 0.92 um for nvt, -fingers 0 and 65, -e 0.09 and 5.1 um, -process xx, and 0x10, nan and 010 as numbers). The ngspice runner fails on an ngspice killed by a signal, and the threshold fit on a sweep without its 0.1 V block.
