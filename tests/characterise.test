@@ -402,13 +402,15 @@ test characterise-5.4 {the signoff limits hold three corners with process, tempe
     }
 } -result {{tt tt 27.0 {coil_q 50.0 f_rf 915000000.0 rs_ohm 50.0 sens_vo 1.0 sens_rl 1000000.0 pce_pav_dbm -10.0 pce_rl 200000.0}} {ss_cold ss -40.0 {coil_q 50.0 f_rf 915000000.0 rs_ohm 50.0 sens_vo 1.0 sens_rl 1000000.0 pce_pav_dbm -10.0 pce_rl 200000.0}} {ff_hot ff 85.0 {coil_q 50.0 f_rf 915000000.0 rs_ohm 50.0 sens_vo 1.0 sens_rl 1000000.0 pce_pav_dbm -10.0 pce_rl 200000.0}}}
 
-test characterise-5.5 {a garbled params line and a corner without params are refused} -body {
+test characterise-5.5 {a garbled params line, a corner without params and an octal-looking number are refused} -body {
     set garbled [file join $characterise_test::cases limits_garbled_params.toml]
     set bare [file join $characterise_test::cases limits_no_params.toml]
+    set octal [file join $characterise_test::cases limits_octal_params.toml]
     string map [list $characterise_test::cases/ {}] [list \
         [characterise_test::failure {copump::limits::corners $garbled}] \
-        [characterise_test::failure {copump::limits::corners $bare}]]
-} -result {{{COPUMP FAIL} {limits_garbled_params.toml line 10: params entry 'f_rf = 915e6 rs_ohm = 50' is not name = number}} {{COPUMP FAIL} {limits file limits_no_params.toml: a corner has no params}}}
+        [characterise_test::failure {copump::limits::corners $bare}] \
+        [characterise_test::failure {copump::limits::corners $octal}]]
+} -result {{{COPUMP FAIL} {limits_garbled_params.toml line 10: params entry 'f_rf = 915e6 rs_ohm = 50' is not name = number}} {{COPUMP FAIL} {limits file limits_no_params.toml: a corner has no params}} {{COPUMP FAIL} {limits_octal_params.toml line 10: '050' is neither a quoted word nor a decimal number}}}
 
 # row pickers
 

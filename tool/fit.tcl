@@ -28,7 +28,6 @@ proc copump::fit::line {xs ys what} {
     return [list $a $b [expr {sqrt($sum / $count)}]]
 }
 
-
 # first x at which ys rises through target, linear between samples
 proc copump::fit::crossing {xs ys target what} {
     set previous_x ""

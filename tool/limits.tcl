@@ -5,7 +5,8 @@ proc copump::limits::value {path count text} {
     if {[regexp {^"([^"]*)"$} $text -> word]} {
         return $word
     }
-    if {[regexp {^[-+]?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $text]} {
+    # no leading zeros, since expr reads 010 as octal
+    if {[regexp {^[-+]?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $text]} {
         return [expr {double($text)}]
     }
     copump::fail "$path line $count: '$text' is neither a quoted word nor a decimal number"
