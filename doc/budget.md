@@ -31,6 +31,6 @@ One `copump characterise` run is one ngspice process. Loading the kit's models t
 | nfet_01v8_lvt | 13.5 s | 11.6 s | 10.7 s |
 | nfet_03v3_nvt | 22.5 s | 16.3 s | 16.5 s |
 
-The times are those that `make` printed in the same CI run, while two runs of the width-scaling study shared the machine; one run of `make params` alone gave 9.5 to 10.5 s for nfet_01v8_lvt and 14.5 to 16.1 s for nfet_03v3_nvt the same day. At W = 100 um the body sweep fails or stalls (doc/characterisation.md, Width scaling), and CI runs no such width.
+The times are those that `make` printed in the same CI run, while two runs of the width-scaling study shared the machine; one run of `make params` alone gave 9.5 to 10.5 s for nfet_01v8_lvt and 14.5 to 16.1 s for nfet_03v3_nvt the same day. At W = 100 um the body sweep of nfet_01v8_lvt fails or stalls (doc/characterisation.md, Width scaling), and CI runs no such width.
 
 No bench runs yet, so the settling and bench times of the plan are still estimates.

@@ -153,7 +153,7 @@ The contours will scale the parameters of one width to others, so the parameters
 
 Four fingers of 2.5 um give exactly the parameters of one 2.5 um finger, so a width drawn in the leaf's fingers scales exactly with the finger count, and the parameter files hold for any W that is a whole number of 2.5 um fingers. Single instances do not scale. The kit's models are binned by instance width, and a single 10 um nfet_01v8_lvt carries 1.76 times the weak-inversion current per square of the same width in four fingers (is0 1.10e-13 against 6.27e-14 A), with a threshold 17 mV lower. A single 1 um device carries 0.73 times the finger's current per square. The capacitances per width move less: cov by -4% at 1 um and +2% at 10 um against the finger, cj and cjsw not at all, and the gate-edge remainder by -5% and +2.5%. The nfet_03v3_nvt single instances stay within 1% of the finger in is0 at 10 um and are 40% higher at 1 um.
 
-At W = 100 um the body sweep does not converge. The single 100 um nfet_01v8_lvt fails with "Transient op failed, timestep too small" at source voltages of 8 V and above, and the command refuses it. In 10 fingers of 10 um or in 40 fingers of 2.5 um the sweep falls back on gmin and source stepping at nearly every point from a source voltage of 5 to 8 V on, and such runs were stopped after 7 minutes without a file, against 10 to 20 s for the committed widths. More iterations (itl1 = itl2 = 500) and the default gmin did not help. A width of 100 um drawn in the leaf's fingers needs no run of its own, since the finger scales exactly. A single instance that wide cannot be characterised yet. The table holds the rows that had finished when it was taken: the runs of 100 um in fingers, and of nfet_03v3_nvt at 100 um, were still going then.
+At W = 100 um the body sweep of nfet_01v8_lvt does not converge. The single 100 um device fails with "Transient op failed, timestep too small" at source voltages of 8 V and above, and the command refuses it. In 10 fingers of 10 um or in 40 fingers of 2.5 um the sweep falls back on gmin and source stepping at nearly every point from a source voltage of 5 to 8 V on, and such runs were stopped after 7 minutes without a file, against 10 to 20 s for the committed widths. More iterations (itl1 = itl2 = 500) and the default gmin did not help. A width of 100 um drawn in the leaf's fingers needs no run of its own, since the finger scales exactly. A single instance that wide cannot be characterised yet. The table holds the rows that had finished when it was taken: the runs of 100 um in fingers, and of nfet_03v3_nvt at 100 um, were still going then.
 
 ## Checks
 
