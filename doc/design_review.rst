@@ -79,7 +79,7 @@ First review
      - -5 dBm into 1 MΩ drives the chain near the source-junction breakdown, while leakage is fitted at small Vds.
      - minor
      - Characterise the reverse branch out to the largest reverse voltage, and print device voltages at every point.
-     - characterise sweeps the diode-connected device in reverse from 0 to 5 V and keeps the current in every parameter file, with its largest departure from the weak-inversion law as the reverse residual (doc/characterisation.md, Reverse branch). At 5 V the nfet_01v8_lvt leaks 109 to 1,010 times what the law gives. The device-voltage prints come with the agree bench (rectifier:spec:model_vo).
+     - characterise sweeps the diode-connected device in reverse from 0 to 5 V and keeps the current in every parameter file, with its largest departure from the weak-inversion law as the reverse residual (doc/characterisation.md, Reverse branch). At 5 V the nfet_01v8_lvt leaks 107 to 1,010 times what the law gives. The device-voltage prints come with the agree bench (rectifier:spec:model_vo).
    * - DR14
      - A bar typed into bench code could be loosened by a patch that leaves the lock intact.
      - minor

@@ -133,7 +133,7 @@ The chain's devices see about 2·Va' in reverse. The reverse sweep lifts the sou
 | 4 | 4.42e-09 (56.3) | 1.16e-12 (29.4) | 2.1e-06 (203) | 0.000599 (0.0621) | 0.000285 (0.407) | 0.000759 (0.0135) |
 | 5 | 2.27e-08 (234) | 5.23e-12 (107) | 1.3e-05 (1.01e+03) | 0.000746 (0.0619) | 0.000364 (0.416) | 0.000911 (0.0129) |
 
-Below 1 V the nfet_01v8_lvt leakage lies within 0.6 to 1.6 times the law. Above it barrier lowering takes over, and at 5 V the device leaks 109 to 1,010 times what the law gives. A model that uses the law for leakage therefore understates the reverse loss of the upper stages at high drive. The nfet_03v3_nvt conducts 30 to 900 µA in reverse at 0.5 to 5 V, which is the low input resistance that the architecture records for ideal-drive runs of that device.
+Below 1 V the nfet_01v8_lvt leakage lies within 0.6 to 1.6 times the law. Above it barrier lowering takes over, and at 5 V the device leaks 107 to 1,010 times what the law gives. A model that uses the law for leakage therefore understates the reverse loss of the upper stages at high drive. The nfet_03v3_nvt conducts 30 to 900 µA in reverse at 0.5 to 5 V, so a diode-connected native device blocks poorly.
 
 ## Width scaling
 
