@@ -1,3 +1,4 @@
+source [file join [file dirname [file normalize [info script]]] child.tcl]
 set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 
 # runs a project magic script from the root with extra environment; returns {exit status, output}
@@ -20,12 +21,5 @@ proc run_magic {script settings} {
     foreach {name value} $saved {
         set env($name) $value
     }
-    if {$status == 0} {
-        return [list 0 $output]
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS"} {
-        error "magic did not run: $output"
-    }
-    return [list [lindex $code 2] [regsub {\n?child process exited abnormally$} $output ""]]
+    return [child_result magic $status $output $options]
 }
