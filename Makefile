@@ -1,3 +1,4 @@
+PYTHON = /usr/bin/python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC) layout/batch.tcl </dev/null
 CHAINS = copump_n8
@@ -32,6 +33,7 @@ check-ring: layouts
 
 test: layouts
 	tclsh tests/all.tcl
+	$(PYTHON) -m pytest -q tests/python
 
 signoff: layouts
 	signoff run signoff/rectifier.toml

@@ -373,8 +373,14 @@ test tool-6.3 {json refuses nan and infinity} -body {
 test tool-6.4 {json refuses a missing key and a key outside the type} -body {
     list [catch {copump::report::json {a 1} {object {a number b {object {c number}}}}} message] $message \
         [catch {copump::report::json {a 1 b {c 2 d 3}} {object {a number b {object {c number}}}}} message] $message \
-        [catch {copump::report::json {a 1} {list number}} message] $message
-} -result {1 {json: missing key b} 1 {json.b: key d is not in the type, expected c} 1 {json: unknown type list number}}
+        [catch {copump::report::json {a 1} {array number}} message] $message
+} -result {1 {json: missing key b} 1 {json.b: key d is not in the type, expected c} 1 {json: unknown type array number}}
+
+test tool-6.7 {json writes a list of one type and names a bad item by its index} -body {
+    json::write indented 0
+    list [copump::report::write {{a 1} {a 2.5}} {list {object {a number}}} ""] \
+        [catch {copump::report::json {{a 1} {a x}} {list {object {a number}}}} message] $message
+} -result {{[{"a":1},{"a":2.5}]} 1 {json.1.a: not a number: x}}
 
 test tool-6.5 {table aligns text left and numbers right} -body {
     copump::report::table {corner vout pce note} {

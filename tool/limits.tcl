@@ -75,3 +75,45 @@ proc copump::limits::corners {path} {
     }
     return $corners
 }
+
+namespace eval copump::limits {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+proc copump::limits::default_path {} {
+    variable root
+    return [file join $root signoff rectifier.limits.toml]
+}
+
+# a condition of the specification: signoff's SIGNOFF_ variable, else the corner's params in the limits file
+proc copump::limits::condition {key {corner ""} {path ""}} {
+    global env
+    set name SIGNOFF_[string toupper $key]
+    if {[info exists env($name)]} {
+        set text $env($name)
+        if {![regexp {^[-+]?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $text]} {
+            copump::fail "$name '$text' is not a plain decimal number"
+        }
+        return [expr {double($text)}]
+    }
+    if {$path eq ""} {
+        set path [default_path]
+    }
+    set values {}
+    foreach entry [corners $path] {
+        if {$corner ne "" && [dict get $entry name] ne $corner} {
+            continue
+        }
+        if {![dict exists $entry params $key]} {
+            copump::fail "limits file $path: corner [dict get $entry name] has no $key in its params"
+        }
+        lappend values [dict get $entry params $key]
+    }
+    if {[llength $values] == 0} {
+        copump::fail "limits file $path has no corner $corner"
+    }
+    if {[llength [lsort -unique -real $values]] > 1} {
+        copump::fail "limits file $path: $key differs between corners, so a corner must be named"
+    }
+    return [lindex $values 0]
+}

@@ -94,6 +94,15 @@ proc copump::report::write {value type where} {
             return [json::write array {*}$rows]
         }
     }
+    if {![catch {dict size $type}] && [dict size $type] == 1 && [dict exists $type list]} {
+        set items {}
+        set i 0
+        foreach item $value {
+            lappend items [write $item [dict get $type list] $where.$i]
+            incr i
+        }
+        return [json::write array {*}$items]
+    }
     if {[catch {dict size $type}] || [dict size $type] != 1 || ![dict exists $type object]} {
         error "json$where: unknown type $type"
     }

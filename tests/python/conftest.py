@@ -1,0 +1,36 @@
+import functools
+import json
+import pathlib
+import subprocess
+
+import pytest
+
+from rectifier import read_params
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+
+
+@pytest.fixture(scope="session")
+def root():
+    return ROOT
+
+
+@pytest.fixture(scope="session")
+def params():
+    return read_params(ROOT / "device" / "params" / "nfet_01v8_lvt_tt.tcl")
+
+
+@functools.lru_cache(maxsize=None)
+def run_solve(pav, rl, form):
+    command = ["tclsh", str(ROOT / "bin" / "copump"), "solve",
+               "-device", "nfet_01v8_lvt", "-corner", "tt",
+               "-pav", repr(pav), "-rl", repr(rl), "-n", "8",
+               "-w", "10e-6", "-l", "0.15e-6", "-form", form, "-json"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, f"copump solve {pav} dBm {rl} ohm {form}: {done.stderr.strip()}"
+    return json.loads(done.stdout)
+
+
+@pytest.fixture(scope="session")
+def solve_tool():
+    return run_solve

@@ -1,0 +1,330 @@
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests copump.tcl]
+lappend auto_path [file join $root tool]
+package require copump
+package require json
+
+set cases [file join $root tests cases]
+set tt_params [copump::params::read [file join $root device params nfet_01v8_lvt_tt.tcl]]
+set point {-device nfet_01v8_lvt -corner tt -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6}
+
+proc lvt_chain {dbm rl args} {
+    set settings [dict create n 8 w 10e-6 l 0.15e-6 rl $rl pin [expr {1e-3 * 10 ** ($dbm / 10.0)}] \
+        form stage high derived]
+    return [copump::model::chain $::tt_params [dict merge $settings $args]]
+}
+
+proc solve_json {args} {
+    lassign [run_copump solve {*}$args -json] code output
+    if {$code != 0} {
+        error "copump solve failed: $output"
+    }
+    return [json::json2dict $output]
+}
+
+proc relative {a b} {
+    return [expr {abs($a - $b) / abs($b)}]
+}
+
+# bessel
+
+test solve-1.1 {scaled bessel functions hold the small-argument values} -body {
+    list [format %.7f [copump::bessel::i0e 0]] [format %.7f [copump::bessel::i1e 0]] \
+        [format %.6f [copump::bessel::i0e 1]] [format %.6f [copump::bessel::i1e 1]]
+} -result {1.0000000 0.0000000 0.465760 0.207910}
+
+test solve-1.2 {scaled bessel functions stay finite up to x = 1000} -body {
+    set x 1000.0
+    list [expr {abs([copump::bessel::i0e $x] * sqrt(2 * acos(-1) * $x) - 1) < 1e-3}] \
+        [expr {[copump::bessel::ln_i0 $x] > 990}]
+} -result {1 1}
+
+test solve-1.3 {a negative or garbled bessel argument is an error} -body {
+    list [catch {copump::bessel::i0e -1}] [catch {copump::bessel::i1e nan}] [catch {copump::bessel::i0e 0x10}]
+} -result {1 1 1}
+
+# power line held to the hand value of doc/model.md: Va 0.66 V, I_L 1 uA, N 8, tt
+test solve-2.1 {the low-power power line gives the hand value} -body {
+    set chain [lvt_chain 0 1e6 form single]
+    set power [lindex [copump::model::march $chain low 0.66 1.0] 1]
+    expr {[relative $power 5.1117e-6] < 1e-4}
+} -result 1
+
+test solve-2.2 {the printed power line of (6) would miss the hand value by far more than the tolerance} -body {
+    set alpha [dict get [lvt_chain 0 1e6 pin 1] alpha]
+    set nvt [dict get [lvt_chain 0 1e6 pin 1] nvt]
+    set x [expr {0.66 / $nvt}]
+    set printed [expr {8 * (1e-6 + $alpha * 0.66 * [copump::bessel::ratio $x])}]
+    expr {$printed / 5.1117e-6 > 1.5}
+} -result 1
+
+test solve-2.3 {the closed form starts near the low-power answer where Va is above 5 nVT} -body {
+    set chain [lvt_chain -10 1e6 form single]
+    set answer [copump::model::solve $chain]
+    lassign [copump::model::closed_form $chain [expr {[dict get $answer low vo] / 1e6}]] va vo
+    list [expr {[relative $va [dict get $answer low va]] < 0.1}] [expr {[relative $vo [dict get $answer low vo]] < 0.1}]
+} -result {1 1}
+
+# regime rule
+test solve-3.1 {the largest overdrive decides, in either order} -body {
+    list [copump::model::regime {0.1 0.01} 0.08] [copump::model::regime {0.01 0.1} 0.08] \
+        [copump::model::regime {-0.2 -0.1} 0.08] [copump::model::regime {-0.1 -0.2} 0.08]
+} -result {{high 0 0.1 0} {high 0 0.1 1} {low 0 -0.1 1} {low 0 -0.1 0}}
+
+test solve-3.2 {the band edges: just outside is decided, the edges are boundary} -body {
+    set band 0.08
+    list [lrange [copump::model::regime [list [expr {$band * (1 + 1e-9)}]] $band] 0 1] \
+        [lrange [copump::model::regime [list $band] $band] 0 1] \
+        [lrange [copump::model::regime [list [expr {-$band}]] $band] 0 1] \
+        [lrange [copump::model::regime [list [expr {-$band * (1 + 1e-9)}]] $band] 0 1]
+} -result {{high 0} {low 1} {low 1} {low 0}}
+
+test solve-3.3 {the rule refuses an empty or garbled list} -body {
+    list [catch {copump::model::regime {} 0.08}] [catch {copump::model::regime {0.1 x} 0.08}] \
+        [catch {copump::model::regime {nan} 0.08}]
+} -result {1 1 1}
+
+test solve-3.4 {a point just below the band is low-power and not boundary} -body {
+    set answer [solve_json {*}[lreplace $point 5 5 3e5] -pav -35]
+    list [dict get $answer regime] [dict get $answer boundary] \
+        [expr {[dict get $answer overdrive] < -[dict get $answer band]}]
+} -result {low 0 1}
+
+test solve-3.5 {a point inside the band is the low-power answer, flagged boundary} -body {
+    set answer [solve_json {*}$point -pav -20]
+    list [dict get $answer regime] [dict get $answer boundary] \
+        [expr {[relative [dict get $answer vo] [dict get $answer low vo]] < 1e-9}]
+} -result {low 1 1}
+
+test solve-3.6 {a point just above the band is the high-power answer} -body {
+    set answer [solve_json {*}$point -pav -15]
+    list [dict get $answer regime] [dict get $answer boundary] \
+        [expr {[dict get $answer overdrive] > [dict get $answer band]}] \
+        [expr {[relative [dict get $answer vo] [dict get $answer high vo]] < 1e-9}]
+} -result {high 0 1 1}
+
+test solve-3.7 {a high-power set that does not converge above the band is an error} -body {
+    run_copump_apart solve -device nfet_01v8_lvt -params [file join $cases no_saturation_params.tcl] \
+        -pav -10 -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6
+} -match glob -result {1 {} {copump solve: no answer: peak overdrive * V is above the band, and the high-power set is not converged (*), residual *}}
+
+test solve-3.8 {below the band the same high-power failure is reported and the answer stands} -body {
+    set answer [solve_json -device nfet_01v8_lvt -params [file join $cases no_saturation_params.tcl] \
+        -pav -35 -rl 3e5 -n 8 -w 10e-6 -l 0.15e-6]
+    list [dict get $answer regime] [dict get $answer high converged]
+} -result {low 0}
+
+# convergence
+test solve-4.1 {a solve cut to one iteration is reported as not converged} -body {
+    run_copump_apart solve {*}$point -pav -10 -iterations 1
+} -match glob -result {1 {} {copump solve: no answer: low-power set not converged (no convergence in 1 iterations), residual *}}
+
+test solve-4.2 {newton reports a system without a root as not converged} -body {
+    proc no_root {x} {list [expr {[lindex $x 0] ** 2 + 1}]}
+    dict get [copump::newton::solve no_root {1.0}] converged
+} -result 0
+
+test solve-4.3 {newton counts a start outside the domain as not converged} -body {
+    proc walled {x} {copump::newton::outside "wall"}
+    dict get [copump::newton::solve walled {1.0}] reason
+} -result {start outside the domain: wall}
+
+test solve-4.4 {every set converges over the paper's range for both devices} -body {
+    set failures {}
+    foreach {device length} {nfet_01v8_lvt 0.15e-6 nfet_03v3_nvt 0.5e-6} {
+        foreach n {4 8 12} {
+            lassign [run_copump sweep -device $device -corner tt -pav {-20 -15 -10 -5} -rl {3e5} \
+                -n $n -w 10e-6 -l $length] code output
+            if {$code != 0} {
+                lappend failures "$device N $n: $output"
+            }
+        }
+    }
+    set failures
+} -result {}
+
+# answer
+test solve-5.1 {json carries the answer keys in SI units} -body {
+    set answer [solve_json {*}$point -pav -15]
+    set missing {}
+    foreach key {va vo pin rin cin regime boundary nodes f} {
+        if {![dict exists $answer $key]} {
+            lappend missing $key
+        }
+    }
+    list $missing [llength [dict get $answer nodes]] [format %.6g [dict get $answer pin]] [dict get $answer f]
+} -result {{} 8 3.16228e-05 915000000.0}
+
+test solve-5.2 {rin is va squared over twice the power, and out is the last node} -body {
+    set answer [solve_json {*}$point -pav -12]
+    list [expr {[relative [dict get $answer rin] [expr {[dict get $answer va] ** 2 / (2 * [dict get $answer pin])}]] < 1e-12}] \
+        [expr {[lindex [dict get $answer nodes] end] == [dict get $answer vo]}]
+} -result {1 1}
+
+test solve-5.3 {node levels rise up the chain with falling steps in the stage form} -body {
+    set levels [dict get [solve_json {*}$point -pav -15] nodes]
+    set steps {}
+    set below 0.0
+    foreach level $levels {
+        lappend steps [expr {$level - $below}]
+        set below $level
+    }
+    list [expr {[lsort -real $levels] eq $levels}] [expr {[lindex $steps 0] > [lindex $steps end]}]
+} -result {1 1}
+
+test solve-5.4 {the single form spaces the nodes evenly} -body {
+    set answer [solve_json {*}$point -pav -15 -form single]
+    set vo [dict get $answer vo]
+    set worst 0.0
+    set k 0
+    foreach level [dict get $answer nodes] {
+        incr k
+        set worst [expr {max($worst, abs($level - $vo * $k / 8.0))}]
+    }
+    expr {$worst < 1e-12}
+} -result 1
+
+test solve-5.5 {the frequency comes from the locked limits unless given} -body {
+    list [dict get [solve_json {*}$point -pav -15] f] [dict get [solve_json {*}$point -pav -15 -f 2.45e9] f]
+} -result {915000000.0 2450000000.0}
+
+test solve-5.6 {the printed high-power set is kept as an option of the single form} -body {
+    set answer [solve_json {*}$point -pav -10 -form single -high printed]
+    list [dict get $answer high_form] [dict exists $answer high converged]
+} -result {printed 1}
+
+test solve-5.7 {the printed set with the stage form is refused} -body {
+    run_copump_apart solve {*}$point -pav -10 -high printed
+} -result {2 {} {copump solve: -high printed: the printed set has one threshold, so it needs -form single}}
+
+# input capacitance
+test solve-6.1 {low-power cin is (18) summed at the odd node levels} -body {
+    set chain [lvt_chain -20 1e6 form single]
+    set levels {0.25 0.5 0.75 1.0}
+    set chain [dict replace $chain n 4 ratios {1 1 1 1}]
+    set w 10e-6
+    set expected [expr {4 * $w * [dict get $chain cov]
+        + 2 * [copump::model::junction $chain 0.25] + 2 * [copump::model::junction $chain 0.75]}]
+    expr {[relative [copump::model::capacitance $chain 0.8 $levels low] $expected] < 1e-12}
+} -result 1
+
+test solve-6.2 {high-power cin adds the conducting fraction of (19)} -body {
+    set chain [dict replace [lvt_chain -20 1e6 form single] n 2 ratios {1 1}]
+    set levels {0.5 1.0}
+    set low [copump::model::capacitance $chain 2.0 $levels low]
+    set high [copump::model::capacitance $chain 2.0 $levels high]
+    set vth [dict get $chain vth]
+    set fraction [expr {acos((0.5 + $vth) / 2.0) / acos(-1)}]
+    set expected [expr {2 * $fraction * 2.0 / 3.0 * 10e-6 * 0.15e-6 * [dict get $chain cox]}]
+    expr {[relative [expr {$high - $low}] $expected] < 1e-9}
+} -result 1
+
+test solve-6.3 {the conducting fraction is zero where the acos argument reaches 1, on both sides} -body {
+    set chain [dict replace [lvt_chain -20 1e6 form single] n 2 ratios {1 1}]
+    set vth [dict get $chain vth]
+    set at [expr {0.5 + $vth}]
+    set levels {0.5 1.0}
+    list [expr {[copump::model::capacitance $chain $at $levels high] == [copump::model::capacitance $chain $at $levels low]}] \
+        [expr {[copump::model::capacitance $chain [expr {$at * 0.99}] $levels high] == [copump::model::capacitance $chain [expr {$at * 0.99}] $levels low]}] \
+        [expr {[copump::model::capacitance $chain [expr {$at * 1.01}] $levels high] > [copump::model::capacitance $chain [expr {$at * 1.01}] $levels low]}]
+} -result {1 1 1}
+
+test solve-6.4 {a junction loses capacitance with reverse bias} -body {
+    set chain [lvt_chain -20 1e6]
+    expr {[copump::model::junction $chain 0.0] > [copump::model::junction $chain 3.0]}
+} -result 1
+
+# bad input: every refusal names the option and prints nothing on stdout
+set refusals {
+    {-pav nan} {-pav nan: not a plain decimal number}
+    {-pav 010} {-pav 010: not a plain decimal number}
+    {-pav 0x10} {-pav 0x10: not a plain decimal number}
+    {-pav 11} {-pav 11: must be from -40 to 10 dBm}
+    {-pav -40.01} {-pav -40.01: must be from -40 to 10 dBm}
+    {-n 3} {-n 3: must be even}
+    {-n 0} {-n 0: must be from 2 to 24}
+    {-n 26} {-n 26: must be from 2 to 24}
+    {-rl 0} {-rl 0: must be above zero}
+    {-rl nan} {-rl nan: not a plain decimal number}
+    {-w 0.4e-6} {-w 4e-07: must be from 4.2e-07 to 0.00101 m}
+    {-l 0.14e-6} {-l 1.4e-07: must be from 1.5e-07 to 2.02e-05 m}
+    {-l 0.5e-6} {-l 5e-07: the parameter file device/params/nfet_01v8_lvt_tt.tcl was fitted at L = 1.5e-07 m, so characterise that length first}
+    {-corner ss} {-corner ss: no committed parameter file device/params/nfet_01v8_lvt_ss.tcl}
+    {-device nfet_01v8} {-device nfet_01v8: not a kit device that copump models; expected one of nfet_01v8_lvt, nfet_03v3_nvt}
+}
+set count 0
+foreach {change message} $refusals {
+    incr count
+    set arguments [dict merge [dict create -device nfet_01v8_lvt -corner tt -pav -10 -rl 1e6 -n 8 \
+        -w 10e-6 -l 0.15e-6] $change]
+    test solve-7.$count "solve refuses $change" -body {
+        run_copump_apart solve {*}$arguments
+    } -result [list 2 {} "copump solve: $message"]
+}
+
+test solve-7.20 {a missing parameter file fails and names the option} -body {
+    run_copump_apart solve -device nfet_01v8_lvt -params [file join $cases no_such_params.tcl] \
+        -pav -10 -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6
+} -match glob -result {1 {} {copump solve: -params: parameter file *no_such_params.tcl: no such file}}
+
+test solve-7.21 {a garbled parameter file fails and names the option} -body {
+    run_copump_apart solve -device nfet_01v8_lvt -params [file join $cases garbled_params.tcl] \
+        -pav -10 -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6
+} -match glob -result {1 {} {copump solve: -params: parameter file *garbled_params.tcl: not a dict of keys and values}}
+
+test solve-7.22 {a parameter file of the other device fails} -body {
+    run_copump_apart solve -device nfet_03v3_nvt -params [file join $root device params nfet_01v8_lvt_tt.tcl] \
+        -pav -10 -rl 1e6 -n 8 -w 10e-6 -l 0.5e-6
+} -match glob -result {1 {} {copump solve: -params *: characterises nfet_01v8_lvt, not nfet_03v3_nvt}}
+
+test solve-7.23 {-corner and -params together, or neither, are refused} -body {
+    list [run_copump_apart solve -device nfet_01v8_lvt -corner tt -params x -pav -10 -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6] \
+        [run_copump_apart solve -device nfet_01v8_lvt -pav -10 -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6]
+} -result {{2 {} {copump solve: -corner and -params: give one of them}} {2 {} {copump solve: -corner or -params: one of them is required}}}
+
+test solve-7.24 {a garbled frequency from signoff fails} -body {
+    set env(SIGNOFF_F_RF) 0x10
+    try {
+        run_copump_apart solve {*}$point -pav -10
+    } finally {
+        unset env(SIGNOFF_F_RF)
+    }
+} -result {1 {} {copump solve: SIGNOFF_F_RF '0x10' is not a plain decimal number}}
+
+test solve-7.25 {the frequency of signoff wins over the limits file} -body {
+    set env(SIGNOFF_F_RF) 2.45e9
+    try {
+        dict get [solve_json {*}$point -pav -10] f
+    } finally {
+        unset env(SIGNOFF_F_RF)
+    }
+} -result 2450000000.0
+
+# sweep
+test solve-8.1 {sweep solves each value of the listed option} -body {
+    lassign [run_copump sweep {*}$point -pav {-20 -15 -10} -json] code output
+    set result [json::json2dict $output]
+    list $code [dict get $result swept] [lmap entry [dict get $result points] {dict get $entry pav_dbm}] \
+        [dict get $result failed]
+} -result {0 pav {-20.0 -15.0 -10.0} {}}
+
+test sweep-8.2 {sweep checks every value before the first solve} -body {
+    run_copump_apart sweep {*}$point -pav {-20 -15 011}
+} -result {2 {} {copump sweep: -pav 011: not a plain decimal number}}
+
+test solve-8.3 {sweep refuses two lists and no list} -body {
+    list [run_copump_apart sweep {*}[lreplace $point 5 5 {3e5 1e6}] -pav {-20 -15}] \
+        [lindex [run_copump_apart sweep {*}$point -pav -20] 0]
+} -result {{2 {} {copump sweep: -pav and -rl: only one option can be a list}} 2}
+
+test solve-8.4 {a sweep point without an answer is listed, the others printed, and the exit is 1} -body {
+    lassign [run_copump_apart sweep -device nfet_01v8_lvt -params [file join $cases no_saturation_params.tcl] \
+        -pav {-35 -10} -rl 3e5 -n 8 -w 10e-6 -l 0.15e-6 -json] code output errors
+    set result [json::json2dict $output]
+    list $code [llength [dict get $result points]] [lmap entry [dict get $result failed] {dict get $entry value}] $errors
+} -result {1 1 -10.0 {copump sweep: 1 of 2 points have no answer}}
+
+cleanupTests

@@ -1,0 +1,568 @@
+namespace eval copump::model {
+    variable pi [expr {acos(-1.0)}]
+    variable quadrature {}
+    # regime band, in units of n*VT either side of zero peak overdrive
+    variable band_width 2.0
+}
+
+# gauss-legendre nodes and weights on [-1, 1]
+proc copump::model::legendre {count} {
+    variable pi
+    set points {}
+    for {set i 1} {$i <= $count} {incr i} {
+        set x [expr {cos($pi * ($i - 0.25) / ($count + 0.5))}]
+        for {set pass 0} {$pass < 100} {incr pass} {
+            set p0 1.0
+            set p1 $x
+            for {set k 2} {$k <= $count} {incr k} {
+                set p2 [expr {((2 * $k - 1) * $x * $p1 - ($k - 1) * $p0) / $k}]
+                set p0 $p1
+                set p1 $p2
+            }
+            set slope [expr {$count * ($x * $p1 - $p0) / ($x * $x - 1)}]
+            set change [expr {$p1 / $slope}]
+            set x [expr {$x - $change}]
+            if {abs($change) < 1e-15} {
+                break
+            }
+        }
+        lappend points [list $x [expr {2.0 / ((1 - $x * $x) * $slope * $slope)}]]
+    }
+    return $points
+}
+set copump::model::quadrature [copump::model::legendre 20]
+
+proc copump::model::interpolate {table x} {
+    set first [lindex $table 0]
+    set last [lindex $table end]
+    if {[llength $table] == 1} {
+        return [lindex $first 1]
+    }
+    # straight on past either end, along the end segment
+    set index 1
+    while {$index < [llength $table] - 1 && [lindex $table $index 0] < $x} {
+        incr index
+    }
+    lassign [lindex $table [expr {$index - 1}]] x0 y0
+    lassign [lindex $table $index] x1 y1
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# the chain's constants from a parameter file and the point's conditions
+proc copump::model::chain {params settings} {
+    set n [dict get $settings n]
+    set w [dict get $settings w]
+    set l [dict get $settings l]
+    set ratios [expr {[dict exists $settings ratios] ? [dict get $settings ratios] : [lrepeat $n 1.0]}]
+    if {[llength $ratios] != $n} {
+        error "chain: [llength $ratios] swing ratios for $n devices"
+    }
+    set finger [expr {[dict get $params w] / [dict get $params fingers]}]
+    set chain [dict create \
+        n $n w $w l $l rl [dict get $settings rl] pin [dict get $settings pin] \
+        form [dict get $settings form] high [dict get $settings high] ratios $ratios \
+        alpha [expr {[dict get $params is0] * $w / $l}] \
+        beta [expr {[dict get $params mu_cox] * $w / $l}] \
+        vt [dict get $params vt] nvt [expr {[dict get $params n] * [dict get $params vt]}] \
+        fingers [expr {max(1, round($w / $finger))}]]
+    foreach key {vth vth_sat lambda_sub lambda_sat vth_vsb vsb_max e cov cox cj mj pbj cjsw mjsw pbsw cedge} {
+        dict set chain $key [dict get $params $key]
+    }
+    set scale [expr {$w / [dict get $params w]}]
+    dict set chain reverse_log [lmap row [dict get $params reverse] {
+        list [lindex $row 0] [expr {log([lindex $row 1] * $scale)}]
+    }]
+    return $chain
+}
+
+# threshold shift from the body effect at a source level; zero in the single form
+proc copump::model::shift {chain vsb} {
+    if {[dict get $chain form] eq "single"} {
+        return 0.0
+    }
+    return [expr {[interpolate [dict get $chain vth_vsb] $vsb] - [dict get $chain vth]}]
+}
+
+# per device: swing, step, and the body-shifted constants, from node levels
+proc copump::model::devices {chain va levels} {
+    set nvt [dict get $chain nvt]
+    set devices {}
+    set below 0.0
+    set k 0
+    foreach level $levels ratio [dict get $chain ratios] {
+        incr k
+        set delta [shift $chain $level]
+        lappend devices [dict create k $k swing [expr {$ratio * $va}] step [expr {$level - $below}] \
+            source $level alpha [expr {[dict get $chain alpha] * exp(-$delta / $nvt)}] \
+            vth [expr {[dict get $chain vth] + $delta}] vts [expr {[dict get $chain vth_sat] + $delta}]]
+        set below $level
+    }
+    return $devices
+}
+
+# low-power step of one device from the first line of (6); the body shift makes it a fixed point
+proc copump::model::low_step {chain swing below load} {
+    set nvt [dict get $chain nvt]
+    set alpha [dict get $chain alpha]
+    set lni0 [copump::bessel::ln_i0 [expr {$swing / $nvt}]]
+    set step [expr {$nvt * (log($alpha) + $lni0 - log($load + $alpha))}]
+    if {[dict get $chain form] eq "single"} {
+        return [list $step $alpha]
+    }
+    # contracts by the slope of vth(vsb), which stays well below one
+    for {set pass 0} {$pass < 60} {incr pass} {
+        set ln_shifted [expr {log($alpha) - [shift $chain [expr {$below + $step}]] / $nvt}]
+        set shifted [expr {exp($ln_shifted)}]
+        set next [expr {$nvt * ($ln_shifted + $lni0 - log($load + $shifted))}]
+        if {abs($next - $step) < 1e-13} {
+            return [list $next $shifted]
+        }
+        set step $next
+    }
+    copump::newton::outside "low-power step not settled"
+}
+
+# ln of forward over load plus reverse current for a high-power step, with its slope
+proc copump::model::high_balance {chain swing below load step} {
+    set delta [shift $chain [expr {$below + $step}]]
+    set vts [expr {[dict get $chain vth_sat] + $delta}]
+    lassign [forward $chain $swing $step $vts] forward_current forward_power forward_slope
+    lassign [reverse $chain $swing $step] reverse_current reverse_power reverse_slope
+    if {$forward_current <= 0} {
+        copump::newton::outside "no forward current"
+    }
+    set sink [expr {$load + $reverse_current}]
+    return [list [expr {log($forward_current) - log($sink)}] \
+        [expr {$forward_slope / $forward_current - $reverse_slope / $sink}] \
+        [expr {$forward_power + $reverse_power}]]
+}
+
+# high-power step of one device: newton on the balance, kept inside a bracket that bisection shrinks
+proc copump::model::high_step {chain swing below load guess} {
+    set low [expr {-0.999 * $swing}]
+    set high $swing
+    if {[catch {high_balance $chain $swing $below $load $low} balance] || [lindex $balance 0] <= 0} {
+        copump::newton::outside "device cannot carry the load"
+    }
+    set step [expr {$guess > $low && $guess < $high ? $guess : ($low + $high) / 2.0}]
+    for {set pass 0} {$pass < 100} {incr pass} {
+        try {
+            lassign [high_balance $chain $swing $below $load $step] value slope power
+        } trap {COPUMP DOMAIN} {} {
+            set high $step
+            set step [expr {($low + $high) / 2.0}]
+            continue
+        }
+        if {$value > 0} {
+            set low $step
+        } else {
+            set high $step
+        }
+        if {abs($value) < 1e-12 || $high - $low < 1e-13} {
+            return [list $step $power]
+        }
+        set next [expr {$slope < 0 ? $step - $value / $slope : $low - 1.0}]
+        if {$next <= $low || $next >= $high} {
+            set next [expr {($low + $high) / 2.0}]
+        }
+        set step $next
+    }
+    copump::newton::outside "high-power step not settled"
+}
+
+# walks up the chain for a trial va and vo; returns the node levels and the power drawn
+proc copump::model::march {chain set va vo} {
+    set load [expr {$vo / [dict get $chain rl]}]
+    set nvt [dict get $chain nvt]
+    set below 0.0
+    set power 0.0
+    set levels {}
+    set guess [expr {$vo / [dict get $chain n]}]
+    foreach ratio [dict get $chain ratios] {
+        set swing [expr {$ratio * $va}]
+        if {$set eq "low"} {
+            lassign [low_step $chain $swing $below $load] step alpha
+            set power [expr {$power + $swing * ($load + $alpha) * [copump::bessel::ratio [expr {$swing / $nvt}]]}]
+        } else {
+            lassign [high_step $chain $swing $below $load $guess] step device_power
+            set guess $step
+            set power [expr {$power + $device_power}]
+        }
+        set below [expr {$below + $step}]
+        lappend levels $below
+    }
+    return [list $levels $power]
+}
+
+# residuals in ln va and ln vo: the top level against vo, and the power against pin
+proc copump::model::residual {chain set x} {
+    lassign $x ln_va ln_vo
+    set va [expr {exp($ln_va)}]
+    set vo [expr {exp($ln_vo)}]
+    lassign [march $chain $set $va $vo] levels power
+    if {!($power > 0)} {
+        copump::newton::outside "power not positive"
+    }
+    return [list [expr {([lindex $levels end] - $vo) / ([dict get $chain n] * [dict get $chain nvt])}] \
+        [expr {log($power) - log([dict get $chain pin])}]]
+}
+
+# forward current and power of one device in saturation, by quadrature over the window
+proc copump::model::forward {chain swing step vts} {
+    variable pi
+    variable quadrature
+    set floor [expr {max($vts, 0.0)}]
+    set c [expr {($step + $floor) / $swing}]
+    if {$c >= 1.0} {
+        copump::newton::outside "no forward window"
+    }
+    set whole [expr {$c <= -1.0}]
+    set edge [expr {$whole ? $pi : acos($c)}]
+    set half_beta [expr {[dict get $chain beta] / 2.0}]
+    set lambda [dict get $chain lambda_sat]
+    set current 0.0
+    set power 0.0
+    set slope 0.0
+    foreach point $quadrature {
+        lassign $point node weight
+        set theta [expr {$edge * (1 + $node) / 2.0}]
+        # cos(theta) - cos(edge) as a product, which keeps its digits near the edge
+        if {$whole} {
+            set gap [expr {cos($theta) - $c}]
+        } else {
+            set gap [expr {2 * sin(($edge + $theta) / 2.0) * sin(($edge - $theta) / 2.0)}]
+        }
+        set overdrive [expr {$swing * $gap + $floor - $vts}]
+        set v [expr {$swing * cos($theta) - $step}]
+        set i [expr {$half_beta * $overdrive * $overdrive * (1 + $lambda * $v)}]
+        set current [expr {$current + $weight * $i}]
+        set power [expr {$power + $weight * $swing * cos($theta) * $i}]
+        set slope [expr {$slope - $weight * $half_beta * $overdrive * (2 * (1 + $lambda * $v) + $lambda * $overdrive)}]
+    }
+    set scale [expr {$edge / 2.0 / $pi}]
+
+    # the window edge moves with the step, which matters where the current is not zero there
+    set edge_slope 0.0
+    if {!$whole && $floor > $vts} {
+        set at_edge [expr {$half_beta * ($floor - $vts) ** 2 * (1 + $lambda * $floor)}]
+        set edge_slope [expr {-$at_edge / ($swing * sin($edge)) / $pi}]
+    }
+    return [list [expr {$current * $scale}] [expr {$power * $scale}] [expr {$slope * $scale + $edge_slope}]]
+}
+
+# reverse current of the characterised diode-connected device and its slope, log-linear in its
+# table and linear to zero below it
+proc copump::model::reverse_current {chain vr} {
+    set table [dict get $chain reverse_log]
+    lassign [lindex $table 0] v1 ln1
+    if {$vr <= $v1} {
+        set slope [expr {$vr > 0 ? exp($ln1) / $v1 : 0.0}]
+        return [list [expr {max($vr, 0.0) / $v1 * exp($ln1)}] $slope]
+    }
+    set index 1
+    while {$index < [llength $table] - 1 && [lindex $table $index 0] < $vr} {
+        incr index
+    }
+    lassign [lindex $table [expr {$index - 1}]] x0 y0
+    lassign [lindex $table $index] x1 y1
+    set rise [expr {($y1 - $y0) / ($x1 - $x0)}]
+    set i [expr {exp($y0 + $rise * ($vr - $x0))}]
+    return [list $i [expr {$i * $rise}]]
+}
+
+# reverse current, power and slope of one device while it is reversed, by quadrature over that part
+proc copump::model::reverse {chain swing step} {
+    variable pi
+    variable quadrature
+    set c [expr {$step / $swing}]
+    set edge [expr {$c >= 1.0 ? 0.0 : ($c <= -1.0 ? $pi : acos($c))}]
+    set span [expr {$pi - $edge}]
+    set current 0.0
+    set power 0.0
+    set slope 0.0
+    foreach point $quadrature {
+        lassign $point node weight
+        set theta [expr {$edge + $span * (1 + $node) / 2.0}]
+        lassign [reverse_current $chain [expr {$step - $swing * cos($theta)}]] i di
+        set current [expr {$current + $weight * $i}]
+        set power [expr {$power - $weight * $swing * cos($theta) * $i}]
+        set slope [expr {$slope + $weight * $di}]
+    }
+    set scale [expr {$span / 2.0 / $pi}]
+    return [list [expr {$current * $scale}] [expr {$power * $scale}] [expr {$slope * $scale}]]
+}
+
+# (12) and (13) as printed, for comparison only; one threshold and no compensation
+proc copump::model::residual_printed {chain x} {
+    variable pi
+    lassign $x ln_va ln_vo
+    set va [expr {exp($ln_va)}]
+    set vo [expr {exp($ln_vo)}]
+    set load [expr {$vo / [dict get $chain rl]}]
+    set n [dict get $chain n]
+    set nvt [dict get $chain nvt]
+    set alpha [dict get $chain alpha]
+    set lambda [dict get $chain lambda_sub]
+    set vth [dict get $chain vth_sat]
+    set boost [expr {$vo / $n}]
+    set a [expr {[lindex [dict get $chain ratios] 0] * $va}]
+    set effective [expr {$load + $alpha / $pi * (1 - exp(-$a / $nvt)) * (1 + $lambda * $a)}]
+    set overdrive [expr {(15 * $pi * $effective * sqrt(2 * $a) / (8 * [dict get $chain beta])) ** 0.4}]
+    set power [expr {$vo * $n * $load + $effective * ($vth + 6.0 / 7.0 * $overdrive)
+        + $alpha * ($boost / 2.0 + $a / $pi
+            + $lambda * ($boost ** 2 / 2.0 + $a ** 2 / 4.0 + 2 * $boost * $a / $pi))}]
+    if {$power <= 0} {
+        copump::newton::outside "power not positive"
+    }
+    return [list [expr {log($power) - log([dict get $chain pin])}] \
+        [expr {($n * ($a - $vth - $overdrive) - $vo) / ($n * $nvt)}]]
+}
+
+# closed form (10) from the corrected power line, for the start and as a cross-check
+proc copump::model::closed_form {chain load} {
+    variable pi
+    set n [dict get $chain n]
+    set nvt [dict get $chain nvt]
+    set alpha [dict get $chain alpha]
+    set ratio [lindex [dict get $chain ratios] 0]
+    set va [expr {[dict get $chain pin] / ($n * ($load + $alpha) * $ratio)}]
+    set x [expr {$ratio * $va / $nvt}]
+    set vo [expr {$n * $nvt * ($x - 0.5 * log(2 * $pi * $x) - log(1 + $load / $alpha))}]
+    return [list $va $vo]
+}
+
+proc copump::model::start {chain} {
+    set pin [dict get $chain pin]
+    set rl [dict get $chain rl]
+    set guess [expr {sqrt(0.3 * $pin * $rl)}]
+    lassign [closed_form $chain [expr {$guess / $rl}]] va vo
+    if {!($vo > 0) || !($va > 0)} {
+        set vo $guess
+    }
+    return [list $va $vo]
+}
+
+proc copump::model::proportional {chain vo} {
+    set n [dict get $chain n]
+    set levels {}
+    for {set k 1} {$k <= $n} {incr k} {
+        lappend levels [expr {$vo * $k / $n}]
+    }
+    return $levels
+}
+
+# vo at which the march closes on itself for a given va, by bisection in ln vo
+proc copump::model::closing_vo {chain set va} {
+    set low [expr {log(1e-6)}]
+    set high [expr {log(1e3)}]
+    for {set pass 0} {$pass < 60} {incr pass} {
+        set middle [expr {($low + $high) / 2.0}]
+        set vo [expr {exp($middle)}]
+        if {[catch {march $chain $set $va $vo} walked]} {
+            set high $middle
+            continue
+        }
+        if {[lindex $walked 0 end] > $vo} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set vo [expr {exp(($low + $high) / 2.0)}]
+    return [list $vo [lindex [march $chain $set $va $vo] 1]]
+}
+
+# a start found by scanning va on a log grid for the first rise of the power through pin
+proc copump::model::scan_start {chain set} {
+    set pin [dict get $chain pin]
+    set previous ""
+    for {set index 0} {$index <= 48} {incr index} {
+        set va [expr {1e-3 * 10 ** ($index / 12.0)}]
+        if {[catch {closing_vo $chain $set $va} pair]} {
+            set previous ""
+            continue
+        }
+        lassign $pair vo power
+        if {$power >= $pin && $previous ne ""} {
+            lassign $previous previous_va previous_vo
+            return [list [expr {sqrt($va * $previous_va)}] [expr {sqrt($vo * $previous_vo)}]]
+        }
+        set previous [expr {$power < $pin ? [list $va $vo] : ""}]
+    }
+    return ""
+}
+
+# one set from a start; the result names the set and whether it converged
+proc copump::model::solve_set {chain set va vo iterations} {
+    if {$set eq "printed"} {
+        set command [list copump::model::residual_printed $chain]
+    } else {
+        set command [list copump::model::residual $chain $set]
+    }
+    set result [copump::newton::solve $command [list [expr {log($va)}] [expr {log($vo)}]] -iterations $iterations]
+    dict set result set $set
+    if {[dict get $result converged]} {
+        lassign [dict get $result x] ln_va ln_vo
+        set va [expr {exp($ln_va)}]
+        set vo [expr {exp($ln_vo)}]
+        if {$set eq "printed"} {
+            set levels [proportional $chain $vo]
+        } else {
+            set levels [lindex [march $chain $set $va $vo] 0]
+        }
+        dict set result va $va
+        dict set result vo $vo
+        dict set result levels $levels
+    }
+    return $result
+}
+
+proc copump::model::overdrives {chain va levels} {
+    set result {}
+    foreach device [devices $chain $va $levels] {
+        lappend result [expr {[dict get $device swing] - [dict get $device step] - [dict get $device vth]}]
+    }
+    return $result
+}
+
+# the device with the largest peak overdrive decides; returns {regime boundary worst index}
+proc copump::model::regime {overdrives band} {
+    if {[llength $overdrives] == 0} {
+        error "regime: no devices"
+    }
+    set worst [lindex $overdrives 0]
+    set index 0
+    set k 0
+    foreach value $overdrives {
+        if {![string is double -strict $value] || $value != $value} {
+            error "regime: overdrive '$value' is not a number"
+        }
+        if {$value > $worst} {
+            set worst $value
+            set index $k
+        }
+        incr k
+    }
+    if {$worst > $band} {
+        return [list high 0 $worst $index]
+    }
+    return [list low [expr {$worst >= -$band}] $worst $index]
+}
+
+proc copump::model::junction {chain level} {
+    set w [dict get $chain w]
+    set e [dict get $chain e]
+    set v [expr {max($level, 0.0)}]
+    set perimeter [expr {2 * ($w + [dict get $chain fingers] * $e)}]
+    return [expr {$w * $e * [dict get $chain cj] / (1 + $v / [dict get $chain pbj]) ** [dict get $chain mj]
+        + $perimeter * [dict get $chain cjsw] / (1 + $v / [dict get $chain pbsw]) ** [dict get $chain mjsw]
+        + $w * [interpolate [dict get $chain cedge] [expr {min($v, [lindex [dict get $chain cedge] end 0])}]]}]
+}
+
+# (18) and (19): both junctions at each odd node, and each device's gate
+proc copump::model::capacitance {chain va levels regime} {
+    variable pi
+    set w [dict get $chain w]
+    set total 0.0
+    set k 0
+    foreach level $levels {
+        incr k
+        if {$k % 2 == 1} {
+            set total [expr {$total + 2 * [junction $chain $level]}]
+        }
+    }
+    foreach device [devices $chain $va $levels] {
+        dict with device {}
+        set gate [expr {$w * [dict get $chain cov]}]
+        if {$regime eq "high"} {
+            # the conducting fraction is zero where the acos argument reaches 1
+            set argument [expr {($step + $vth) / $swing}]
+            set fraction [expr {$argument >= 1 ? 0.0 : ($argument <= -1 ? 1.0 : acos($argument) / $pi)}]
+            set gate [expr {$gate + $fraction * 2.0 / 3.0 * $w * [dict get $chain l] * [dict get $chain cox]}]
+        }
+        set total [expr {$total + $gate}]
+    }
+    return $total
+}
+
+proc copump::model::retry {chain set failed iterations} {
+    set start [scan_start $chain $set]
+    if {$start eq ""} {
+        return $failed
+    }
+    set result [solve_set $chain $set {*}$start $iterations]
+    return [expr {[dict get $result converged] ? $result : $failed}]
+}
+
+# the whole solve: low set, then the high set from it, then the regime rule
+proc copump::model::solve {chain {iterations 50}} {
+    variable band_width
+    lassign [start $chain] start_va start_vo
+    set low [solve_set $chain low $start_va $start_vo $iterations]
+
+    # the power line can fold, so a stalled solve tries again from a scanned start
+    if {![dict get $low converged]} {
+        set low [retry $chain low $low $iterations]
+    }
+    set result [dict create low $low band [expr {$band_width * [dict get $chain nvt]}]]
+    if {![dict get $low converged]} {
+        dict set result answer 0
+        dict set result reason "low-power set not converged ([dict get $low reason]), residual [format %.3g [dict get $low residual]]"
+        return $result
+    }
+
+    # the high-power set starts from the low-power answer, and else from the closed form
+    set va [dict get $low va]
+    set levels [dict get $low levels]
+    set high_set [expr {[dict get $chain high] eq "printed" ? "printed" : "high"}]
+    foreach pair [list [list $va [lindex $levels end]] [list $start_va $start_vo]] {
+        set high [solve_set $chain $high_set {*}$pair $iterations]
+        if {[dict get $high converged]} {
+            break
+        }
+    }
+    if {![dict get $high converged] && $high_set eq "high"} {
+        set high [retry $chain high $high $iterations]
+    }
+    dict set result high $high
+
+    set overdrives [overdrives $chain $va $levels]
+    lassign [regime $overdrives [dict get $result band]] regime boundary worst index
+    dict set result overdrives $overdrives
+    dict set result overdrive $worst
+    dict set result regime $regime
+    dict set result boundary $boundary
+    if {$regime eq "high" && ![dict get $high converged]} {
+        dict set result answer 0
+        dict set result reason "peak overdrive [format %.4g $worst] V is above the band, and the high-power set is not converged ([dict get $high reason]), residual [format %.3g [dict get $high residual]]"
+        return $result
+    }
+
+    set chosen [expr {$regime eq "high" ? $high : $low}]
+    set va [dict get $chosen va]
+    set levels [dict get $chosen levels]
+    set vo [lindex $levels end]
+    set pin [dict get $chain pin]
+    set outside 0
+    set reverse_outside 0
+    set reverse_top [lindex [dict get $chain reverse_log] end 0]
+    foreach device [devices $chain $va $levels] {
+        set level [dict get $device source]
+        if {$level < 0 || $level > [dict get $chain vsb_max]} {
+            incr outside
+        }
+        if {[dict get $device step] + [dict get $device swing] > $reverse_top} {
+            incr reverse_outside
+        }
+    }
+    dict set result answer 1
+    dict set result va $va
+    dict set result vo $vo
+    dict set result levels $levels
+    dict set result rin [expr {$va * $va / (2 * $pin)}]
+    dict set result cin [capacitance $chain $va $levels $regime]
+    dict set result pout [expr {$vo * $vo / [dict get $chain rl]}]
+    dict set result vsb_outside $outside
+    dict set result reverse_outside $reverse_outside
+    return $result
+}

@@ -1,0 +1,320 @@
+namespace eval copump::solve {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable spec {
+        {name -device kind string required 1 help "kit device, full or short name"}
+        {name -corner kind string help "corner of the committed parameter file device/params/DEVICE_CORNER.tcl"}
+        {name -params kind file help "parameter file from copump characterise, instead of -corner"}
+        {name -pav kind number required 1 min -40 max 10 unit dBm help "available power; a lossless match delivers all of it"}
+        {name -rl kind number required 1 unit ohm help "load resistance, above zero"}
+        {name -n kind integer required 1 min 2 max 24 help "devices in the chain, even"}
+        {name -w kind number required 1 unit m help "whole device width"}
+        {name -l kind number required 1 unit m help "channel length, as in the parameter file"}
+        {name -f kind number min 1e6 max 100e9 unit Hz help "frequency, default f_rf of the locked limits"}
+        {name -form kind choice choices {stage single} default stage help "threshold per device from its source level, or one threshold"}
+        {name -high kind choice choices {derived printed} default derived help "high-power set rederived from (11), or (12) and (13) as printed"}
+        {name -iterations kind integer default 50 min 1 max 1000 help "newton iterations for each set"}
+        {name -json kind flag help "print JSON"}
+    }
+    variable swept {pav rl n w l f}
+}
+
+proc copump::solve::usage {message} {
+    error $message {} {COPUMP USAGE}
+}
+
+proc copump::solve::params_path {options device} {
+    variable root
+    set corner [dict exists $options corner]
+    set file [dict exists $options params]
+    if {$corner && $file} {
+        usage "-corner and -params: give one of them"
+    }
+    if {!$corner && !$file} {
+        usage "-corner or -params: one of them is required"
+    }
+    if {$file} {
+        return [list [dict get $options params] [dict get $options params]]
+    }
+    set name [dict get $options corner]
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        usage "-corner $name: not a corner name"
+    }
+    set relative [file join device params [copump::device::short $device]_$name.tcl]
+    if {![file exists [file join $root $relative]]} {
+        usage "-corner $name: no committed parameter file $relative"
+    }
+    return [list [file join $root $relative] $relative]
+}
+
+# every check before any work; returns the point with its parameters
+proc copump::solve::setup {options} {
+    set device [copump::device::lookup [dict get $options device]]
+    lassign [params_path $options $device] path shown
+    set n [dict get $options n]
+    if {$n % 2 != 0} {
+        usage "-n $n: must be even"
+    }
+    set rl [dict get $options rl]
+    if {!($rl > 0)} {
+        usage "-rl [format %g $rl]: must be above zero"
+    }
+    copump::options::range -w [dict get $options w] [copump::device::get $device wmin] \
+        [copump::device::get $device wmax] m
+    copump::options::range -l [dict get $options l] [copump::device::get $device lmin] \
+        [copump::device::get $device lmax] m
+
+    if {[catch {copump::params::read $path} params details]} {
+        if {[lrange [dict get $details -errorcode] 0 1] eq {COPUMP FAIL}} {
+            copump::fail "[expr {[dict exists $options params] ? "-params" : "-corner"}]: $params"
+        }
+        return -options $details $params
+    }
+    if {[dict get $params device] ne [copump::device::short $device]} {
+        copump::fail "-params $path: characterises [dict get $params device], not [copump::device::short $device]"
+    }
+    set length [dict get $options l]
+    if {abs($length - [dict get $params l]) > 1e-6 * [dict get $params l]} {
+        usage "-l [format %g $length]: the parameter file $shown was fitted at L = [format %g [dict get $params l]] m, so characterise that length first"
+    }
+
+    if {[dict exists $options f]} {
+        set f [dict get $options f]
+    } else {
+        set corner [expr {[dict exists $options corner] ? [dict get $options corner] : ""}]
+        set f [copump::limits::condition f_rf $corner]
+    }
+    set pin [expr {1e-3 * 10 ** ([dict get $options pav] / 10.0)}]
+    set chain [copump::model::chain $params [dict create n $n w [dict get $options w] l $length \
+        rl $rl pin $pin form [dict get $options form] high [dict get $options high]]]
+    if {[dict get $options high] eq "printed" && [dict get $options form] ne "single"} {
+        usage "-high printed: the printed set has one threshold, so it needs -form single"
+    }
+    return [dict create device [copump::device::short $device] path $shown params $params \
+        chain $chain f $f pav [dict get $options pav] pin $pin]
+}
+
+# the answer, or a failure that says why there is none
+proc copump::solve::answer {point iterations} {
+    set result [copump::model::solve [dict get $point chain] $iterations]
+    if {![dict get $result answer]} {
+        copump::fail "no answer: [dict get $result reason]"
+    }
+    set chain [dict get $point chain]
+    set pi [expr {acos(-1.0)}]
+    dict set result q_in [expr {2 * $pi * [dict get $point f] * [dict get $result rin] * [dict get $result cin]}]
+    dict set result pce [expr {[dict get $result pout] / [dict get $point pin]}]
+    return $result
+}
+
+proc copump::solve::set_summary {result} {
+    set summary [dict create converged [dict get $result converged] iterations [dict get $result iterations]]
+    # a start outside the domain has no residual to give
+    if {[string is double -strict [dict get $result residual]] && [dict get $result residual] < 1e300} {
+        dict set summary residual [dict get $result residual]
+    }
+    if {[dict get $result converged]} {
+        dict set summary va [dict get $result va]
+        dict set summary vo [dict get $result vo]
+    } else {
+        dict set summary reason [dict get $result reason]
+    }
+    return $summary
+}
+
+proc copump::solve::set_type {summary} {
+    set type {converged number iterations number}
+    if {[dict exists $summary residual]} {
+        lappend type residual number
+    }
+    if {[dict get $summary converged]} {
+        lappend type va number vo number
+    } else {
+        lappend type reason string
+    }
+    return [list object $type]
+}
+
+proc copump::solve::record {point result} {
+    set chain [dict get $point chain]
+    set low [set_summary [dict get $result low]]
+    set high [set_summary [dict get $result high]]
+    set value [dict create device [dict get $point device] params [dict get $point path] \
+        form [dict get $chain form] high_form [dict get $chain high] \
+        n [dict get $chain n] w [dict get $chain w] l [dict get $chain l] rl [dict get $chain rl] \
+        pav_dbm [dict get $point pav] pin [dict get $point pin] f [dict get $point f] \
+        va [dict get $result va] vo [dict get $result vo] rin [dict get $result rin] \
+        cin [dict get $result cin] q_in [dict get $result q_in] pout [dict get $result pout] \
+        pce [dict get $result pce] regime [dict get $result regime] boundary [dict get $result boundary] \
+        overdrive [dict get $result overdrive] band [dict get $result band] \
+        nodes [dict get $result levels] overdrives [dict get $result overdrives] \
+        vsb_outside [dict get $result vsb_outside] vsb_max [dict get $chain vsb_max] \
+        reverse_outside [dict get $result reverse_outside] reverse_max [lindex [dict get $chain reverse_log] end 0] \
+        low $low high $high]
+    set type [list object [list device string params string form string high_form string \
+        n number w number l number rl number pav_dbm number pin number f number \
+        va number vo number rin number cin number q_in number pout number pce number \
+        regime string boundary number overdrive number band number nodes numbers overdrives numbers \
+        vsb_outside number vsb_max number reverse_outside number reverse_max number \
+        low [set_type $low] high [set_type $high]]]
+    return [list $value $type]
+}
+
+proc copump::solve::set_text {summary} {
+    if {[dict get $summary converged]} {
+        return [format "Vo %.4g V, Va %.4g V" [dict get $summary vo] [dict get $summary va]]
+    }
+    if {[dict exists $summary residual]} {
+        return "not converged, residual [format %.3g [dict get $summary residual]]"
+    }
+    return "not converged: [dict get $summary reason]"
+}
+
+proc copump::solve::report {value} {
+    set n [dict get $value n]
+    set title [format "%s from %s, N %d, W %g m, L %g m, RL %g ohm, %g dBm at %g Hz, %s form, high-power set %s" \
+        [dict get $value device] [dict get $value params] $n [dict get $value w] [dict get $value l] \
+        [dict get $value rl] [dict get $value pav_dbm] [dict get $value f] [dict get $value form] \
+        [dict get $value high_form]]
+    set regime [dict get $value regime]
+    if {[dict get $value boundary]} {
+        append regime " (boundary)"
+    }
+    set rows [list \
+        [list Va [format %.5g [dict get $value va]] V "input amplitude"] \
+        [list Vo [format %.5g [dict get $value vo]] V "output voltage"] \
+        [list Pin [format %.5g [dict get $value pin]] W "power into the rectifier"] \
+        [list Rin [format %.5g [dict get $value rin]] ohm "Va^2/(2 Pin)"] \
+        [list Cin [format %.5g [dict get $value cin]] F "input capacitance, (18) or (19)"] \
+        [list Qin [format %.4g [dict get $value q_in]] {} "2 pi f Rin Cin"] \
+        [list PCE [format %.4g [expr {100 * [dict get $value pce]}]] % "Vo^2/RL over available power"] \
+        [list regime $regime {} "from the low-power set's peak overdrive"] \
+        [list overdrive [format %.4g [dict get $value overdrive]] V "largest peak overdrive, low-power set"] \
+        [list band [format %.4g [dict get $value band]] V "boundary band either side of zero"] \
+        [list "low-power set" [set_text [dict get $value low]] {} {}] \
+        [list "high-power set" [set_text [dict get $value high]] {} {}] \
+        [list "Vsb outside fit" [dict get $value vsb_outside] {} "devices whose source is above [format %g [dict get $value vsb_max]] V"] \
+        [list "reverse outside table" [dict get $value reverse_outside] {} "devices whose peak reverse voltage is above [format %g [dict get $value reverse_max]] V"]]
+    set nodes {}
+    set below 0.0
+    set k 0
+    foreach level [dict get $value nodes] overdrive [dict get $value overdrives] {
+        incr k
+        set name [expr {$k == $n ? "OUT" : "n$k"}]
+        lappend nodes [list $name [format %.4f $level] [format %.4f [expr {$level - $below}]] [format %.4f $overdrive]]
+        set below $level
+    }
+    return [join [list $title "" \
+        [copump::report::table {quantity value unit meaning} $rows] "" \
+        [copump::report::table {node level_V step_V peak_overdrive_V} $nodes]] \n]
+}
+
+proc copump::solve::run {options} {
+    set point [setup $options]
+    set result [answer $point [dict get $options iterations]]
+    lassign [record $point $result] value type
+    if {[dict get $options json]} {
+        puts [copump::report::json $value $type]
+    } else {
+        puts [report $value]
+    }
+}
+
+# sweep: the options of solve, one of them a list
+proc copump::solve::sweep_spec {} {
+    variable spec
+    variable swept
+    return [lmap entry $spec {
+        if {[string range [dict get $entry name] 1 end] in $swept} {
+            dict set entry kind string
+            dict unset entry min
+            dict unset entry max
+        }
+        set entry
+    }]
+}
+
+proc copump::solve::run_sweep {options} {
+    variable spec
+    variable swept
+    set entries [dict create]
+    foreach entry $spec {
+        dict set entries [string range [dict get $entry name] 1 end] $entry
+    }
+
+    # every value checked before the first solve
+    set name ""
+    foreach key $swept {
+        if {![dict exists $options $key]} {
+            continue
+        }
+        set words [dict get $options $key]
+        if {[catch {llength $words}]} {
+            usage "-$key $words: not a list of numbers"
+        }
+        if {[llength $words] > 1} {
+            if {$name ne ""} {
+                usage "-$name and -$key: only one option can be a list"
+            }
+            set name $key
+        }
+        if {[llength $words] == 0} {
+            usage "-$key: empty value"
+        }
+        dict set options $key [lmap word $words {copump::options::value [dict get $entries $key] $word}]
+    }
+    if {$name eq ""} {
+        usage "no option is given as a list; give one of [join [lmap key $swept {string cat - $key}]] as several values"
+    }
+    set points {}
+    foreach value [dict get $options $name] {
+        set single [dict replace $options $name $value]
+        lappend points [list $value [setup $single]]
+    }
+
+    set answered {}
+    set failed {}
+    set rows {}
+    foreach pair $points {
+        lassign $pair value point
+        if {[catch {answer $point [dict get $options iterations]} result details]} {
+            if {[lrange [dict get $details -errorcode] 0 1] ne {COPUMP FAIL}} {
+                return -options $details $result
+            }
+            lappend failed [dict create value $value reason $result]
+            lappend rows [list [format %g $value] - - - - - - - - "$result"]
+            continue
+        }
+        lassign [record $point $result] record type
+        lappend answered [list $record $type]
+        set low [dict get $record low]
+        set high [dict get $record high]
+        lappend rows [list [format %g $value] [format %.4g [dict get $record va]] [format %.4g [dict get $record vo]] \
+            [expr {[dict get $low converged] ? [format %.4g [dict get $low vo]] : "-"}] \
+            [expr {[dict get $high converged] ? [format %.4g [dict get $high vo]] : "-"}] \
+            "[dict get $record regime][expr {[dict get $record boundary] ? "*" : ""}]" \
+            [format %.4g [dict get $record rin]] [format %.4g [dict get $record cin]] \
+            [format %.4g [expr {100 * [dict get $record pce]}]] ""]
+    }
+    if {[dict get $options json]} {
+        # the set summaries differ in keys between points, so each point carries its own type
+        json::write indented 1
+        set items {}
+        foreach pair $answered {
+            lassign $pair record type
+            lappend items [copump::report::write $record $type .points.[llength $items]]
+        }
+        puts [json::write object swept [json::write string $name] points [json::write array {*}$items] \
+            failed [copump::report::write $failed {list {object {value number reason string}}} .failed]]
+    } else {
+        puts [copump::report::table [list $name Va_V Vo_V low_Vo_V high_Vo_V regime Rin_ohm Cin_F PCE_% note] $rows]
+        puts "* boundary: the low-power answer, within the band of the regime rule"
+    }
+    if {[llength $failed]} {
+        copump::fail "[llength $failed] of [llength $points] points have no answer"
+    }
+}
+
+copump::register solve "Va, Vo, regime, Rin, Cin and node levels of a chain for an available power and load" \
+    $copump::solve::spec copump::solve::run
+copump::register sweep "solve over a list of values of one option (-pav, -rl, -n, -w, -l or -f)" \
+    [copump::solve::sweep_spec] copump::solve::run_sweep
