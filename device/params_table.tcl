@@ -14,12 +14,12 @@ set scaled {
     gamma 1 %.3f V^0.5
     kappa 1 %.4f {}
     phi 1 %.3f V
-    cov 1e12 %.3f fF/um
+    cov 1e12 %.3f aF/um
     cox 1e3 %.3f fF/um2
     cj 1e3 %.4f fF/um2
     mj 1 %.3f {}
     pbj 1 %.3f V
-    cjsw 1e12 %.4f fF/um
+    cjsw 1e12 %.4f aF/um
     mjsw 1 %.4f {}
     pbsw 1 %.3f V
 }

@@ -11,7 +11,7 @@ set cases {
 # devices named on the command line, or both
 set wanted [expr {[llength $argv] ? $argv : [dict keys $cases]}]
 
-puts "| device | W (um) | fingers | finger (um) | is0 (A) | vth (V) | n | cov (fF/um) | cj (fF/um2) | cjsw (fF/um) | cedge at 0 V (fF/um) |"
+puts "| device | W (um) | fingers | finger (um) | is0 (A) | vth (V) | n | cov (aF/um) | cj (fF/um2) | cjsw (aF/um) | cedge at 0 V (aF/um) |"
 puts "|---|---|---|---|---|---|---|---|---|---|---|"
 flush stdout
 

@@ -19,12 +19,12 @@ First review
      - The printed low-power power line of equation (6) adds a current to a power. At Va = 0.66 V a settled chain drew 3.88 µW, the printed line gives 6.08 µW and a Vo 36% low.
      - serious
      - Use P_in = N·Va·(I_Load + α_C)·I1/I0, derived again in doc/model.md.
-     - Not built yet: the solver's hand-value tcltest (copump:tool:solve_low).
+     - tests/solve.test (solve-2.1) holds the power line to the value worked in doc/model.md, 5.1117 µW at Va = 0.66 V, I_L = 1 µA and N = 8, within 0.01%, and solve-2.2 shows that the printed line misses it by a factor of 1.56. The Python checks in tests/python compute the same value with mpmath.
    * - DR2
      - The high-power regime test reduces to Vov > Vc and always passes at Vc = 0, so the sensitivity point becomes a tie.
      - serious
      - The low-power solution's peak overdrive decides, with a ±2nV_T band flagged as boundary. A set that did not converge is never a candidate.
-     - Not built yet: regime tests on both sides of the band (copump:tool:regime) and the agree bench for regime_swap (copump:fault:regime_swap).
+     - tests/solve.test: the rule fed unequal overdrives in both orders (solve-3.1), the band edges and a hair outside them (solve-3.2), solves just below the band, inside it and just above it (solve-3.4 to 3.6), and a high-power set that cannot converge above the band, which is an error (solve-3.7). doc/model.md shows that the two sets differ by at most 10.8% in Vo outside the band over -20 to -5 dBm for N = 8, so regime_swap is not expected to fail model_vo. The fault itself waits for the agree bench (copump:fault:regime_swap).
    * - DR3
      - The lossy solve starts where R'in ∥ R_P equals Rs, so the match Q is zero and sqrt fails in 80 of 140 cases.
      - serious
@@ -74,7 +74,7 @@ First review
      - nan passes `string is double`, 010 reads as 8 and 0x10 as 16, and N = 26 ran.
      - minor
      - Decimal pattern, finite value and range check on every option.
-     - The tool's option parser matches every number against the decimal pattern before converting it, and tests/tool.test refuses 010, 0x10, nan, inf and 1e999 and checks both ends of each range. The range of N comes with the solver (copump:tool:solve_low). The tiler reads TILE_N the same way, and tests/tile.test refuses 7, 26 and 0x8. The 0x8 case passed before the fix, because expr read it as 8.
+     - The tool's option parser matches every number against the decimal pattern before converting it, and tests/tool.test refuses 010, 0x10, nan, inf and 1e999 and checks both ends of each range. tests/solve.test refuses nan, 010, 0x10, -pav 11 and -40.01, N = 3, 0 and 26, RL = 0, widths and lengths outside the models, and a missing, garbled or wrong-device parameter file, each with a message that names the option and nothing on stdout. The tiler reads TILE_N the same way, and tests/tile.test refuses 7, 26 and 0x8. The 0x8 case passed before the fix, because expr read it as 8.
    * - DR13
      - -5 dBm into 1 MΩ drives the chain near the source-junction breakdown, while leakage is fitted at small Vds.
      - minor
@@ -94,7 +94,7 @@ First review
      - At the boundary a high-power point can take acos of more than 1.
      - minor
      - α = 0 where the argument is 1 or more, with tests on both sides.
-     - Not built yet: the capacitance (copump:tool:capacitance).
+     - tests/solve.test (solve-6.3) takes the high-power Cin at the Va where the argument is exactly 1, and at a Va 1% lower and 1% higher. The first two equal the low-power Cin and the third exceeds it. solve-6.1 and 6.2 hold (18) and the conducting fraction of (19) to their sums.
    * - DR17
      - The top gate sits on node N-1, which peaks near (N-1)·Vo/N + Va', about 2.0 V at Va = 0.85 V into 200 kΩ.
      - minor

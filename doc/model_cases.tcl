@@ -21,6 +21,7 @@ for {set dbm -20} {$dbm <= -5} {incr dbm} {
 # paper's cases
 foreach {device length} {nfet_01v8_lvt 0.15e-6 nfet_03v3_nvt 0.5e-6} {
     set params [copump::params::read [file join $root device params ${device}_tt.tcl]]
+    puts "### $device, tt, L = [format %g [expr {$length * 1e6}]] um\n"
     puts "| N | RL (kOhm) | Pav (dBm) | Va (V) | Vo (V) | regime | Rin (kOhm) | Cin (fF) | PCE (%) |"
     puts "|---|---|---|---|---|---|---|---|---|"
     foreach n {4 8 12} {
@@ -46,6 +47,7 @@ foreach {device length} {nfet_01v8_lvt 0.15e-6 nfet_03v3_nvt 0.5e-6} {
 
 # the two sets side by side, N = 8, lvt
 set params [copump::params::read [file join $root device params nfet_01v8_lvt_tt.tcl]]
+puts "### The two sets, nfet_01v8_lvt, N = 8\n"
 puts "| RL (kOhm) | Pav (dBm) | peak overdrive (mV) | band | low-power Vo (V) | high-power Vo (V) | difference (%) |"
 puts "|---|---|---|---|---|---|---|"
 set largest 0.0
@@ -70,4 +72,4 @@ foreach rl {3e5 1e6} {
     }
 }
 puts ""
-puts "largest difference outside the band: [format %.1f $largest]% ($where)"
+puts "Largest difference outside the band: [format %.1f $largest]% ($where)."

@@ -200,6 +200,17 @@ test solve-5.7 {the printed set with the stage form is refused} -body {
     run_copump_apart solve {*}$point -pav -10 -high printed
 } -result {2 {} {copump solve: -high printed: the printed set has one threshold, so it needs -form single}}
 
+test solve-5.8 {a source above the fitted body-effect range is counted} -body {
+    list [dict get [solve_json {*}$point -pav -15] vsb_outside] [dict get [solve_json {*}$point -pav -5] vsb_outside] \
+        [dict get [solve_json {*}$point -pav -5] vsb_max]
+} -result {0 3 11}
+
+test solve-5.9 {a peak reverse voltage beyond the reverse table is counted} -body {
+    list [dict get [solve_json {*}$point -pav -5] reverse_outside] \
+        [expr {[dict get [solve_json {*}[lreplace $point 5 5 3e6] -pav 0] reverse_outside] > 0}] \
+        [dict get [solve_json {*}$point -pav -5] reverse_max]
+} -result {0 1 5}
+
 # input capacitance
 test solve-6.1 {low-power cin is (18) summed at the odd node levels} -body {
     set chain [lvt_chain -20 1e6 form single]

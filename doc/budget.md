@@ -33,4 +33,16 @@ One `copump characterise` run is one ngspice process. Loading the kit's models t
 
 The times are those that `make` printed in the same CI run, while two runs of the width-scaling study shared the machine; one run of `make params` alone gave 9.5 to 10.5 s for nfet_01v8_lvt and 14.5 to 16.1 s for nfet_03v3_nvt the same day. At W = 100 um the body sweep of nfet_01v8_lvt fails or stalls (doc/characterisation.md, Width scaling), and CI runs no such width.
 
+## Model tool
+
+`copump solve` runs in one tclsh process without ngspice. The times below were taken on 2026-12-24 on the development machine, for nfet_01v8_lvt at tt, N = 8, W = 10 um, into 1 MΩ, in the stage form.
+
+| run | time |
+|---|---|
+| one solve at -15 dBm, whole command with JSON (three runs) | 0.11 to 0.16 s |
+| one sweep of 1,600 powers, -20 to -4.01 dBm in 0.01 dB steps, with JSON | 163 s, about 0.1 s a point |
+| the tables of doc/model.md, 224 solves (`tclsh doc/model_cases.tcl`) | 26 s |
+
+A point costs two Newton solves, one for each set, of three to five iterations, and each iteration walks the chain three times. The high-power walk takes most of it, because every device's step is a Newton search over two 20-point quadratures.
+
 No bench runs yet, so the settling and bench times of the plan are still estimates.

@@ -76,12 +76,12 @@ Fitted by `make params` on 2026-12-24, W = 10 um in four fingers of 2.5 um, L = 
 | gamma | V^0.5 | 0.411 | 0.530 | 0.221 | 0.161 | 0.180 | 0.143 |
 | kappa |  | -0.1012 | -0.1301 | -0.0549 | 0.0073 | 0.0010 | 0.0131 |
 | phi | V | 0.709 | 0.875 | 0.292 | 0.631 | 0.733 | 0.485 |
-| cov | fF/um | 257.076 | 244.794 | 272.941 | 271.807 | 258.005 | 286.932 |
+| cov | aF/um | 257.076 | 244.794 | 272.941 | 271.807 | 258.005 | 286.932 |
 | cox | fF/um2 | 6.355 | 6.439 | 6.230 | 2.309 | 2.341 | 2.280 |
 | cj | fF/um2 | 1.2071 | 1.3122 | 1.0573 | 0.8292 | 0.8987 | 0.7273 |
 | mj |  | 0.422 | 0.422 | 0.422 | 0.282 | 0.283 | 0.283 |
 | pbj | V | 0.751 | 0.834 | 0.680 | 0.661 | 0.801 | 0.555 |
-| cjsw | fF/um | 32.2042 | 36.9500 | 26.9688 | 88.8762 | 102.0400 | 74.3901 |
+| cjsw | aF/um | 32.2042 | 36.9500 | 26.9688 | 88.8762 | 102.0400 | 74.3901 |
 | mjsw |  | 0.0000 | 0.0000 | 0.0000 | 0.0576 | 0.0579 | 0.0579 |
 | pbsw | V | 1.000 | 1.000 | 1.000 | 0.993 | 1.070 | 0.945 |
 
@@ -139,7 +139,7 @@ Below 1 V the nfet_01v8_lvt leakage lies within 0.6 to 1.6 times the law. Above 
 
 The contours will scale the parameters of one width to others, so the parameters per square and per width must stay constant with W. `tclsh device/w_scaling.tcl` characterises both devices at tt and 27 °C, as single instances and in the leaf's 2.5 um fingers, and prints one row a case. The table is its output from the run of 2026-12-24.
 
-| device | W (um) | fingers | finger (um) | is0 (A) | vth (V) | n | cov (fF/um) | cj (fF/um2) | cjsw (fF/um) | cedge at 0 V (fF/um) |
+| device | W (um) | fingers | finger (um) | is0 (A) | vth (V) | n | cov (aF/um) | cj (fF/um2) | cjsw (aF/um) | cedge at 0 V (aF/um) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | nfet_01v8_lvt | 1 | 1 | 1 | 4.58e-14 | 0.5968 | 1.581 | 247.1 | 1.207 | 32.2 | 146.9 |
 | nfet_01v8_lvt | 2.5 | 1 | 2.5 | 6.273e-14 | 0.5851 | 1.6 | 257.1 | 1.207 | 32.2 | 154.1 |
