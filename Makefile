@@ -4,9 +4,9 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC) layout/batch.tcl </dev/null
 CHAINS = copump_n8
 LAYOUTS = layout/copump_half.mag $(CHAINS:%=build/mag/%.mag)
 
-.PHONY: all layouts params build-params leaf check-ring magic test signoff clean
+.PHONY: all layouts params build-params match build-match leaf check-ring magic test signoff clean
 
-all: layouts build-params
+all: layouts build-params build-match
 
 layouts: $(CHAINS:%=build/mag/%.mag)
 
@@ -20,6 +20,12 @@ build-params:
 
 params:
 	tclsh device/build_params.tcl device/params signoff/rectifier.limits.toml
+
+match:
+	tclsh design/build_match.tcl design/match.tcl signoff/rectifier.limits.toml
+
+build-match:
+	tclsh design/build_match.tcl build/match.tcl signoff/rectifier.limits.toml
 
 leaf:
 	MAGIC_SCRIPT=layout/draw_half.tcl $(MAGIC)

@@ -5,6 +5,9 @@ proc copump::limits::value {path count text} {
     if {[regexp {^"([^"]*)"$} $text -> word]} {
         return $word
     }
+    if {$text in {true false}} {
+        return [expr {$text eq "true"}]
+    }
     # no leading zeros, since expr reads 010 as octal
     if {[regexp {^[-+]?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $text]} {
         return [expr {double($text)}]
@@ -116,4 +119,60 @@ proc copump::limits::condition {key {corner ""} {path ""}} {
         copump::fail "limits file $path: $key differs between corners, so a corner must be named"
     }
     return [lindex $values 0]
+}
+
+# the [[spec]] rows of a limits file, each a dict of its keys; arrays of quoted words become lists
+proc copump::limits::specs {path} {
+    if {![file readable $path]} {
+        copump::fail "limits file $path cannot be read"
+    }
+    set in [open $path]
+    set lines [split [read $in] \n]
+    close $in
+    set rows {}
+    set inside 0
+    set count 0
+    foreach line $lines {
+        incr count
+        set line [string trim [regsub {^([^"#]*("[^"]*"[^"#]*)*)#.*$} $line {\1}]]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^\[\[?([a-z_]+)\]\]?$} $line]} {
+            if {$inside} {
+                lappend rows $row
+            }
+            set inside [expr {$line eq "\[\[spec\]\]"}]
+            set row [dict create]
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {![regexp {^([a-z_]+)\s*=\s*(.*)$} $line -> key text]} {
+            copump::fail "$path line $count: '$line' is not a key = value line"
+        }
+        if {[regexp {^\[(.*)\]$} [string trim $text] -> inner]} {
+            dict set row $key [lmap item [split $inner ,] {value $path $count $item}]
+        } else {
+            dict set row $key [value $path $count $text]
+        }
+    }
+    if {$inside} {
+        lappend rows $row
+    }
+    return $rows
+}
+
+# one key of a named spec row, which must be there
+proc copump::limits::spec {path name key} {
+    foreach row [specs $path] {
+        if {[dict exists $row name] && [dict get $row name] eq $name} {
+            if {![dict exists $row $key]} {
+                copump::fail "limits file $path: spec $name has no $key"
+            }
+            return [dict get $row $key]
+        }
+    }
+    copump::fail "limits file $path has no spec $name"
 }

@@ -61,6 +61,7 @@ proc copump::model::chain {params settings} {
     set chain [dict create \
         n $n w $w l $l rl [dict get $settings rl] pin [dict get $settings pin] \
         form [dict get $settings form] high [dict get $settings high] ratios $ratios \
+        sets [list low [expr {[dict get $settings high] eq "printed" ? "printed" : "high"}]] printed_exponent 0.4 \
         alpha [expr {[dict get $params is0] * $w / $l}] \
         beta [expr {[dict get $params mu_cox] * $w / $l}] \
         vt [dict get $params vt] nvt [expr {[dict get $params n] * [dict get $params vt]}] \
@@ -172,6 +173,9 @@ proc copump::model::high_step {chain swing below load guess} {
 
 # walks up the chain for a trial va and vo; returns the node levels and the power drawn
 proc copump::model::march {chain set va vo} {
+    if {$set eq "printed"} {
+        return [march_printed $chain $va $vo]
+    }
     set load [expr {$vo / [dict get $chain rl]}]
     set nvt [dict get $chain nvt]
     set below 0.0
@@ -183,6 +187,10 @@ proc copump::model::march {chain set va vo} {
         if {$set eq "low"} {
             lassign [low_step $chain $swing $below $load] step alpha
             set power [expr {$power + $swing * ($load + $alpha) * [copump::bessel::ratio [expr {$swing / $nvt}]]}]
+        } elseif {$set eq "printed_low"} {
+            # the second line of (6) as printed, which adds a current to a power
+            lassign [low_step $chain $swing $below $load] step alpha
+            set power [expr {$power + $load + $alpha * $swing * [copump::bessel::ratio [expr {$swing / $nvt}]]}]
         } else {
             lassign [high_step $chain $swing $below $load $guess] step device_power
             set guess $step
@@ -203,8 +211,61 @@ proc copump::model::residual {chain set x} {
     if {!($power > 0)} {
         copump::newton::outside "power not positive"
     }
+    set target [delivered $chain $set $va $levels $power]
+    if {!($target > 0)} {
+        copump::newton::outside "no power delivered"
+    }
     return [list [expr {([lindex $levels end] - $vo) / ([dict get $chain n] * [dict get $chain nvt])}] \
-        [expr {log($power) - log([dict get $chain pin])}]]
+        [expr {log($power) - log($target)}]]
+}
+
+proc copump::model::regime_of {set} {
+    return [expr {$set in {low printed_low} ? "low" : "high"}]
+}
+
+# what the source side gives the rectifier at this state: pin itself, or the share of an l-section's
+# power that reaches rin, with c1 fixed or set to cancel the reactance seen from the source
+proc copump::model::delivered {chain set va levels power} {
+    if {![dict exists $chain network]} {
+        return [dict get $chain pin]
+    }
+    return [dict get [network $chain $va $levels $power [regime_of $set]] p_rect]
+}
+
+proc copump::model::network {chain va levels power regime} {
+    set network [dict get $chain network]
+    set omega [dict get $network omega]
+    set rs [dict get $network rs]
+    set l1 [dict get $network l1]
+    set r1 [dict get $network r1]
+    set cin [capacitance $chain $va $levels $regime]
+    set rin [expr {$va * $va / (2.0 * $power)}]
+
+    # shunt admittance at rf: rin, cin and the coil with its series loss
+    set coil [expr {$r1 * $r1 + $omega * $omega * $l1 * $l1}]
+    set g [expr {1.0 / $rin + $r1 / $coil}]
+    set b [expr {$omega * $cin - $omega * $l1 / $coil}]
+    set magnitude [expr {$g * $g + $b * $b}]
+    set shunt_re [expr {$g / $magnitude}]
+    set shunt_im [expr {-$b / $magnitude}]
+    if {[dict get $network c1] eq "cancel"} {
+        if {$shunt_im <= 0} {
+            copump::newton::outside "the shunt is not inductive, so no series c1 cancels it"
+        }
+        set c1 [expr {1.0 / ($omega * $shunt_im)}]
+    } else {
+        set c1 [dict get $network c1]
+    }
+    set total_im [expr {$shunt_im - 1.0 / ($omega * $c1)}]
+    set denominator [expr {($rs + $shunt_re) ** 2 + $total_im ** 2}]
+    set pav [dict get $network pav]
+    set p_net [expr {$pav * 4 * $rs * $shunt_re / $denominator}]
+    set gamma_re [expr {(($shunt_re - $rs) * ($shunt_re + $rs) + $total_im ** 2) / $denominator}]
+    set gamma_im [expr {2 * $rs * $total_im / $denominator}]
+    return [dict create cin $cin rin $rin c1 $c1 p_net $p_net \
+        p_rect [expr {$p_net / $rin / $g}] p_coil [expr {$p_net * ($g - 1.0 / $rin) / $g}] \
+        p_reflected [expr {$pav - $p_net}] reflection [expr {hypot($gamma_re, $gamma_im)}] \
+        z_re $shunt_re z_im $total_im]
 }
 
 # forward current and power of one device in saturation, by quadrature over the window
@@ -292,12 +353,10 @@ proc copump::model::reverse {chain swing step} {
     return [list [expr {$current * $scale}] [expr {$power * $scale}] [expr {$slope * $scale}]]
 }
 
-# (12) and (13) as printed, for comparison only; one threshold and no compensation
-proc copump::model::residual_printed {chain x} {
+# (12) and (13) as printed, for comparison only; one threshold and no compensation. the top level is
+# the first line of (12), so the walk closes where it equals vo
+proc copump::model::march_printed {chain va vo} {
     variable pi
-    lassign $x ln_va ln_vo
-    set va [expr {exp($ln_va)}]
-    set vo [expr {exp($ln_vo)}]
     set load [expr {$vo / [dict get $chain rl]}]
     set n [dict get $chain n]
     set nvt [dict get $chain nvt]
@@ -307,15 +366,11 @@ proc copump::model::residual_printed {chain x} {
     set boost [expr {$vo / $n}]
     set a [expr {[lindex [dict get $chain ratios] 0] * $va}]
     set effective [expr {$load + $alpha / $pi * (1 - exp(-$a / $nvt)) * (1 + $lambda * $a)}]
-    set overdrive [expr {(15 * $pi * $effective * sqrt(2 * $a) / (8 * [dict get $chain beta])) ** 0.4}]
+    set overdrive [expr {(15 * $pi * $effective * sqrt(2 * $a) / (8 * [dict get $chain beta])) ** [dict get $chain printed_exponent]}]
     set power [expr {$vo * $n * $load + $effective * ($vth + 6.0 / 7.0 * $overdrive)
         + $alpha * ($boost / 2.0 + $a / $pi
             + $lambda * ($boost ** 2 / 2.0 + $a ** 2 / 4.0 + 2 * $boost * $a / $pi))}]
-    if {$power <= 0} {
-        copump::newton::outside "power not positive"
-    }
-    return [list [expr {log($power) - log([dict get $chain pin])}] \
-        [expr {($n * ($a - $vth - $overdrive) - $vo) / ($n * $nvt)}]]
+    return [list [proportional $chain [expr {$n * ($a - $vth - $overdrive)}]] $power]
 }
 
 # closed form (10) from the corrected power line, for the start and as a cross-check
@@ -332,10 +387,10 @@ proc copump::model::closed_form {chain load} {
 }
 
 proc copump::model::start {chain} {
-    set pin [dict get $chain pin]
+    set pin [expr {[dict exists $chain network] ? [dict get $chain network pav] : [dict get $chain pin]}]
     set rl [dict get $chain rl]
     set guess [expr {sqrt(0.3 * $pin * $rl)}]
-    lassign [closed_form $chain [expr {$guess / $rl}]] va vo
+    lassign [closed_form [dict replace $chain pin $pin] [expr {$guess / $rl}]] va vo
     if {!($vo > 0) || !($va > 0)} {
         set vo $guess
     }
@@ -374,7 +429,6 @@ proc copump::model::closing_vo {chain set va} {
 
 # a start found by scanning va on a log grid for the first rise of the power through pin
 proc copump::model::scan_start {chain set} {
-    set pin [dict get $chain pin]
     set previous ""
     for {set index 0} {$index <= 48} {incr index} {
         set va [expr {1e-3 * 10 ** ($index / 12.0)}]
@@ -383,6 +437,10 @@ proc copump::model::scan_start {chain set} {
             continue
         }
         lassign $pair vo power
+        if {[catch {delivered $chain $set $va [lindex [march $chain $set $va $vo] 0] $power} pin]} {
+            set previous ""
+            continue
+        }
         if {$power >= $pin && $previous ne ""} {
             lassign $previous previous_va previous_vo
             return [list [expr {sqrt($va * $previous_va)}] [expr {sqrt($vo * $previous_vo)}]]
@@ -394,25 +452,18 @@ proc copump::model::scan_start {chain set} {
 
 # one set from a start; the result names the set and whether it converged
 proc copump::model::solve_set {chain set va vo iterations} {
-    if {$set eq "printed"} {
-        set command [list copump::model::residual_printed $chain]
-    } else {
-        set command [list copump::model::residual $chain $set]
-    }
+    set command [list copump::model::residual $chain $set]
     set result [copump::newton::solve $command [list [expr {log($va)}] [expr {log($vo)}]] -iterations $iterations]
     dict set result set $set
     if {[dict get $result converged]} {
         lassign [dict get $result x] ln_va ln_vo
         set va [expr {exp($ln_va)}]
         set vo [expr {exp($ln_vo)}]
-        if {$set eq "printed"} {
-            set levels [proportional $chain $vo]
-        } else {
-            set levels [lindex [march $chain $set $va $vo] 0]
-        }
+        lassign [march $chain $set $va $vo] levels power
         dict set result va $va
         dict set result vo $vo
         dict set result levels $levels
+        dict set result power $power
     }
     return $result
 }
@@ -495,14 +546,18 @@ proc copump::model::retry {chain set failed iterations} {
 }
 
 # the whole solve: low set, then the high set from it, then the regime rule
-proc copump::model::solve {chain {iterations 50}} {
+proc copump::model::solve {chain {iterations 50} {first ""}} {
     variable band_width
+    lassign [dict get $chain sets] low_set high_set
     lassign [start $chain] start_va start_vo
-    set low [solve_set $chain low $start_va $start_vo $iterations]
+    if {$first ne ""} {
+        lassign $first start_va start_vo
+    }
+    set low [solve_set $chain $low_set $start_va $start_vo $iterations]
 
     # the power line can fold, so a stalled solve tries again from a scanned start
     if {![dict get $low converged]} {
-        set low [retry $chain low $low $iterations]
+        set low [retry $chain $low_set $low $iterations]
     }
     set result [dict create low $low band [expr {$band_width * [dict get $chain nvt]}]]
     if {![dict get $low converged]} {
@@ -514,20 +569,21 @@ proc copump::model::solve {chain {iterations 50}} {
     # the high-power set starts from the low-power answer, and else from the closed form
     set va [dict get $low va]
     set levels [dict get $low levels]
-    set high_set [expr {[dict get $chain high] eq "printed" ? "printed" : "high"}]
     foreach pair [list [list $va [lindex $levels end]] [list $start_va $start_vo]] {
         set high [solve_set $chain $high_set {*}$pair $iterations]
         if {[dict get $high converged]} {
             break
         }
     }
-    if {![dict get $high converged] && $high_set eq "high"} {
+    set overdrives [overdrives $chain $va $levels]
+    lassign [regime $overdrives [dict get $result band]] regime boundary worst index
+
+    # the scan costs a hundred walks, so it runs only where the answer needs the high-power set
+    if {![dict get $high converged] && $high_set eq "high" && $regime eq "high"} {
         set high [retry $chain high $high $iterations]
     }
     dict set result high $high
 
-    set overdrives [overdrives $chain $va $levels]
-    lassign [regime $overdrives [dict get $result band]] regime boundary worst index
     dict set result overdrives $overdrives
     dict set result overdrive $worst
     dict set result regime $regime
@@ -542,7 +598,7 @@ proc copump::model::solve {chain {iterations 50}} {
     set va [dict get $chosen va]
     set levels [dict get $chosen levels]
     set vo [lindex $levels end]
-    set pin [dict get $chain pin]
+    set pin [dict get $chosen power]
     set outside 0
     set reverse_outside 0
     set reverse_top [lindex [dict get $chain reverse_log] end 0]
@@ -556,6 +612,8 @@ proc copump::model::solve {chain {iterations 50}} {
         }
     }
     dict set result answer 1
+    dict set result set [dict get $chosen set]
+    dict set result pin $pin
     dict set result va $va
     dict set result vo $vo
     dict set result levels $levels

@@ -10,6 +10,10 @@ namespace eval copump::solve {
         {name -w kind number required 1 unit m help "whole device width"}
         {name -l kind number required 1 unit m help "channel length, as in the parameter file"}
         {name -f kind number min 1e6 max 100e9 unit Hz help "frequency, default f_rf of the locked limits"}
+        {name -rs kind number unit ohm help "source resistance, default rs_ohm of the locked limits"}
+        {name -l1 kind number unit H help "shunt coil of a given L-section in front of the chain"}
+        {name -c1 kind number unit F help "series capacitor of that L-section"}
+        {name -q kind number help "coil Q of that L-section, above zero; without it the coil is lossless"}
         {name -form kind choice choices {stage single} default stage help "threshold per device from its source level, or one threshold"}
         {name -high kind choice choices {derived printed} default derived help "high-power set rederived from (11), or (12) and (13) as printed"}
         {name -iterations kind integer default 50 min 1 max 1000 help "newton iterations for each set"}
@@ -83,14 +87,35 @@ proc copump::solve::setup {options} {
         set corner [expr {[dict exists $options corner] ? [dict get $options corner] : ""}]
         set f [copump::limits::condition f_rf $corner]
     }
+    if {[dict exists $options rs]} {
+        set rs [dict get $options rs]
+    } else {
+        set corner [expr {[dict exists $options corner] ? [dict get $options corner] : ""}]
+        set rs [copump::limits::condition rs_ohm $corner]
+    }
+    foreach key {rs l1 c1 q} {
+        if {[dict exists $options $key] && !([dict get $options $key] > 0)} {
+            usage "-$key [format %g [dict get $options $key]]: must be above zero"
+        }
+    }
+    set section [expr {[dict exists $options l1] + [dict exists $options c1]}]
+    if {$section == 1} {
+        usage "-l1 and -c1: give both or neither"
+    }
     set pin [expr {1e-3 * 10 ** ([dict get $options pav] / 10.0)}]
     set chain [copump::model::chain $params [dict create n $n w [dict get $options w] l $length \
         rl $rl pin $pin form [dict get $options form] high [dict get $options high]]]
     if {[dict get $options high] eq "printed" && [dict get $options form] ne "single"} {
         usage "-high printed: the printed set has one threshold, so it needs -form single"
     }
+    if {$section == 2} {
+        set omega [expr {2 * acos(-1.0) * $f}]
+        set l1 [dict get $options l1]
+        set r1 [expr {[dict exists $options q] ? $omega * $l1 / [dict get $options q] : 0.0}]
+        dict set chain network [dict create omega $omega rs $rs l1 $l1 r1 $r1 c1 [dict get $options c1] pav $pin]
+    }
     return [dict create device [copump::device::short $device] path $shown params $params \
-        chain $chain f $f pav [dict get $options pav] pin $pin]
+        chain $chain f $f pav [dict get $options pav] pin $pin rs $rs]
 }
 
 # the answer, or a failure that says why there is none
@@ -103,6 +128,13 @@ proc copump::solve::answer {point iterations} {
     set pi [expr {acos(-1.0)}]
     dict set result q_in [expr {2 * $pi * [dict get $point f] * [dict get $result rin] * [dict get $result cin]}]
     dict set result pce [expr {[dict get $result pout] / [dict get $point pin]}]
+    if {[dict exists $chain network]} {
+        set network [copump::model::network $chain [dict get $result va] [dict get $result levels] \
+            [dict get $result pin] [dict get $result regime]]
+        dict set result section [dict create l1 [dict get $chain network l1] c1 [dict get $network c1] \
+            r1 [dict get $chain network r1] p_rect [dict get $network p_rect] p_coil [dict get $network p_coil] \
+            p_reflected [dict get $network p_reflected] reflection [dict get $network reflection]]
+    }
     return $result
 }
 
@@ -141,7 +173,7 @@ proc copump::solve::record {point result} {
     set value [dict create device [dict get $point device] params [dict get $point path] \
         form [dict get $chain form] high_form [dict get $chain high] \
         n [dict get $chain n] w [dict get $chain w] l [dict get $chain l] rl [dict get $chain rl] \
-        pav_dbm [dict get $point pav] pin [dict get $point pin] f [dict get $point f] \
+        pav_dbm [dict get $point pav] pin [dict get $result pin] f [dict get $point f] rs [dict get $point rs] \
         va [dict get $result va] vo [dict get $result vo] rin [dict get $result rin] \
         cin [dict get $result cin] q_in [dict get $result q_in] pout [dict get $result pout] \
         pce [dict get $result pce] regime [dict get $result regime] boundary [dict get $result boundary] \
@@ -151,11 +183,17 @@ proc copump::solve::record {point result} {
         reverse_outside [dict get $result reverse_outside] reverse_max [lindex [dict get $chain reverse_log] end 0] \
         low $low high $high]
     set type [list object [list device string params string form string high_form string \
-        n number w number l number rl number pav_dbm number pin number f number \
+        n number w number l number rl number pav_dbm number pin number f number rs number \
         va number vo number rin number cin number q_in number pout number pce number \
         regime string boundary number overdrive number band number nodes numbers overdrives numbers \
         vsb_outside number vsb_max number reverse_outside number reverse_max number \
         low [set_type $low] high [set_type $high]]]
+    if {[dict exists $result section]} {
+        dict set value section [dict get $result section]
+        lset type 1 [list {*}[lindex $type 1] section {object {
+            l1 number c1 number r1 number p_rect number p_coil number p_reflected number reflection number
+        }}]
+    }
     return [list $value $type]
 }
 
@@ -194,6 +232,14 @@ proc copump::solve::report {value} {
         [list "high-power set" [set_text [dict get $value high]] {} {}] \
         [list "Vsb outside fit" [dict get $value vsb_outside] {} "devices whose source is above [format %g [dict get $value vsb_max]] V"] \
         [list "reverse outside table" [dict get $value reverse_outside] {} "devices whose peak reverse voltage is above [format %g [dict get $value reverse_max]] V"]]
+    if {[dict exists $value section]} {
+        set section [dict get $value section]
+        lappend rows \
+            [list L1 [format %.5g [dict get $section l1]] H "shunt coil, series loss R1 [format %.4g [dict get $section r1]] ohm"] \
+            [list C1 [format %.5g [dict get $section c1]] F "series capacitor"] \
+            [list "P coil" [format %.5g [dict get $section p_coil]] W "lost in R1"] \
+            [list "P reflected" [format %.5g [dict get $section p_reflected]] W "reflection [format %.4g [dict get $section reflection]] in magnitude"]
+    }
     set nodes {}
     set below 0.0
     set k 0
@@ -209,6 +255,9 @@ proc copump::solve::report {value} {
 }
 
 proc copump::solve::run {options} {
+    if {[dict exists $options q] && ![dict exists $options l1]} {
+        usage "-q: a coil Q needs -l1 and -c1 here; copump match sizes the coil"
+    }
     set point [setup $options]
     set result [answer $point [dict get $options iterations]]
     lassign [record $point $result] value type
