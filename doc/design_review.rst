@@ -29,7 +29,7 @@ First review
      - The lossy solve starts where R'in ∥ R_P equals Rs, so the match Q is zero and sqrt fails in 80 of 140 cases.
      - serious
      - Start from the converged lossless solution and reject any trial point with Q² ≤ 0.
-     - Not built yet: lossy solves at -20, -14 and -5 dBm for Q = 10 and 100 (copump:tool:match_lossy).
+     - tests/match.test (match-3.1 to 3.6) solves both lossy answers at -20, -14 and -5 dBm for Q = 10 and 100, and match-4.4 shows that a trial with the match Q squared below zero is a rejected step. At Q = 10 and -20 dBm the first form of the power balance, a ratio of logarithms, still failed from the lossless start because the coil takes nearly all of Pav there (a finding of the Python check); the balance is now linear in Pav (doc/model.md, Match).
    * - DR4
      - Settling OUT alone keeps the seed's shape, and Vo comes out 6 to 15% low.
      - serious
@@ -54,7 +54,7 @@ First review
      - Cin left out the bottom plates on the RF net, about 40 fF for N = 8, and L1 was 21% off the optimum.
      - serious
      - -parasitics adds every extracted capacitor on RF to Cin, and the tool's Cin is compared once with the measured quadrature current.
-     - Not built yet: the match (copump:tool:match_lossless) and the agree bench.
+     - Not built yet: -parasitics and the Cin comparison come with the agree bench (rectifier:spec:model_vo). The match takes Cin from the solve, so the RF net's capacitance will reach L1 through it.
    * - DR9
      - The C1 search covered 0.75 to 1.25 of the tool's value, narrower than the optima that the row accepts.
      - serious
@@ -119,12 +119,12 @@ Four cases came from a second reading of the plan. Each was run as the shortest 
      - Only the match bench fixed the coil Q, and the sensitivity row turns on it. At the chain's 1 V point a consistent lossy match needs -11.4 dBm at Q = 10 and -19.4 dBm at Q = 50, so a bench with its own Q could pass or fail the -14 dBm row.
      - serious
      - The coil is Q = 50 at 915 MHz for the sens, pce, agree and match benches and for the tool, held in one committed file that all of them read and printed with each figure.
-     - `tclsh inductor_q.tcl` in bench/review. Not built yet: the benches (rectifier:spec:sensitivity, pce_m10, model_vo).
+     - `tclsh inductor_q.tcl` in bench/review. The tool and `make match` read coil_q, f_rf and rs_ohm from SIGNOFF_ variables or the locked limits file and print them with their figures; tests/match.test (match-5.11, 5.12 and 6.1) holds the order of the two, and a garbled value, a garbled params line and a missing coil_q fail. Not built yet: the benches (rectifier:spec:sensitivity, pce_m10, model_vo).
    * - R2
      - The swept optimum was the 50 Ω match, which with a lossy coil is not the point of most power into the rectifier. For Rin = 30 kΩ, Cin = 0.15 pF and Q = 50 the two lie at 83.4 and 93.2 nH, and at the chain's 1 V point at 147.5 and 182.8 nH.
      - serious
      - The swept optimum is the L1 and C1 that deliver the most power into the rectifier with the coil loss included, and the tool's lossy match solves for the same maximum.
-     - `tclsh swept_optimum.tcl` in bench/review. Not built yet: the match bench and the lossy match (rectifier:spec:match_l, match_c, copump:tool:match_lossy).
+     - `tclsh swept_optimum.tcl` in bench/review. `copump match -q` reports the optimum beside the matched answer (at -15 dBm into 1 MΩ and Q = 50, 146.9 against 124.2 nH, doc/model.md), and tests/python/test_match.py finds the optimum again by brute force with Rin and Cin held, within 1%, and rejects the matched L1 offered as the optimum. Not built yet: the match bench (rectifier:spec:match_l, match_c).
    * - R3
      - In one ngspice process every reset draws new mismatch, so a sample that is settled over several resets blends several chips.
      - serious
@@ -174,12 +174,12 @@ The revised match and bench plan, and then the queued work, were each read once 
      - The trend over Vc had no input, and the regime rule holds only at Vc = 0.
      - minor
      - The tool takes no Vc until threshold compensation has its own regime rule.
-     - copump:next:threshold_compensation.
+     - copump:next:threshold_compensation, and copump:study:trends keeps the Vc column of doc/trends.md open.
    * - R11
      - The matched answer used the printed (27) and (28), which carry the faults of (6) and (12).
      - serious
      - The matched answer adds the coil loss and the Rs condition of (26) to the project's own sets.
-     - Not built yet: the lossy match (copump:tool:match_lossy).
+     - The matched answer is solved in the tool's own sets with the coil loss and (23) with R'in ∥ R_P (doc/model.md, Match). -printed keeps (27) and (28) as printed for comparison, and tests/match.test (match-4.3) shows that its matched L1 differs.
    * - R12
      - A point that the patched tool could not answer crashed the agree bench.
      - serious

@@ -21,6 +21,9 @@ proc relative {a b} {
     return [expr {abs($a - $b) / abs($b)}]
 }
 
+# the lossy answer at -15 dBm into 1 MOhm with Q = 50, shared by several tests
+set lossy [match_json {*}$point -pav -15 -q 50]
+
 # lossless
 test match-1.1 {the lossless match follows (22) to (24)} -body {
     set omega [expr {2 * acos(-1) * 915e6}]
@@ -43,7 +46,7 @@ test match-1.3 {without -q the answer is the lossless match, with all the power 
 
 # lossy
 test match-2.1 {the lossy answers carry their keys in SI units} -body {
-    set answer [match_json {*}$point -pav -15 -q 50]
+    set answer $lossy
     set missing {}
     foreach key {rin cin l1 c1 r1 p_rect p_coil p_reflected pce q f rs} {
         if {![dict exists $answer $key]} {
@@ -59,7 +62,7 @@ test match-2.1 {the lossy answers carry their keys in SI units} -body {
 } -result {{} 50.0 915000000.0 50.0}
 
 test match-2.2 {the optimum lies above the matched coil and puts more power into the rectifier} -body {
-    set answer [match_json {*}$point -pav -15 -q 50]
+    set answer $lossy
     set omega [expr {2 * acos(-1) * 915e6}]
     list [expr {[dict get $answer l1] > [dict get $answer matched l1]}] \
         [expr {[dict get $answer p_rect] >= [dict get $answer matched p_rect]}] \
@@ -81,7 +84,7 @@ foreach q {10 100} {
 }
 
 test match-4.1 {solve behind the optimum's own l1 and c1 returns its va and vo} -body {
-    set answer [match_json {*}$point -pav -15 -q 50]
+    set answer $lossy
     lassign [run_copump solve {*}$point -pav -15 -l1 [dict get $answer l1] -c1 [dict get $answer c1] -q 50 -json] code output
     set behind [json::json2dict $output]
     list $code [expr {[relative [dict get $behind va] [dict get $answer va]] < 1e-3}] \
@@ -91,7 +94,7 @@ test match-4.1 {solve behind the optimum's own l1 and c1 returns its va and vo} 
 } -result {0 1 1 1 1}
 
 test match-4.2 {a detuned c1 reflects more and delivers less} -body {
-    set answer [match_json {*}$point -pav -15 -q 50]
+    set answer $lossy
     set detuned [expr {[dict get $answer c1] * 0.8}]
     lassign [run_copump solve {*}$point -pav -15 -l1 [dict get $answer l1] -c1 $detuned -q 50 -json] code output
     set behind [json::json2dict $output]

@@ -47,6 +47,9 @@ proc copump::match::residual {chain set q rs omega pav x} {
     set va [expr {exp($ln_va)}]
     set vo [expr {exp($ln_vo)}]
     set l1 [expr {exp($ln_l1)}]
+    if {!($va > 0 && $va < 1e300 && $vo > 0 && $vo < 1e300 && $l1 > 0 && $l1 < 1e300)} {
+        copump::newton::outside "va, vo or l1 is not a finite positive number"
+    }
     lassign [parallel $l1 $q $omega] r1 rp lp
     lassign [copump::model::march $chain $set $va $vo] levels power
     if {!($power > 0)} {

@@ -207,6 +207,9 @@ proc copump::model::residual {chain set x} {
     lassign $x ln_va ln_vo
     set va [expr {exp($ln_va)}]
     set vo [expr {exp($ln_vo)}]
+    if {!($va > 0 && $va < 1e300 && $vo > 0 && $vo < 1e300)} {
+        copump::newton::outside "va or vo is not a finite positive number"
+    }
     lassign [march $chain $set $va $vo] levels power
     if {!($power > 0)} {
         copump::newton::outside "power not positive"

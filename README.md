@@ -1,6 +1,6 @@
 # Copump
 
-Copump sizes and proves Dickson RF rectifiers for battery-free sensor tags on SKY130. It has two halves that check each other. The model tool (Tcl, `bin/copump`) solves the power-based rectifier model of "Systematic Co-Design of Matching Networks and Rectifiers for CMOS Radio Frequency Energy Harvesters" (Karami and Moez, Sections II to V) and sizes the L-section match. Its command characterise fits the model's device parameters from ngspice runs of the kit's devices, solve and sweep predict the chain's operating point from them, and the match comes next. The silicon half is a drawn half-stage leaf, a Magic tiler that builds a chain of leaves, and the sign-off of every cell at the three locked corners.
+Copump sizes and proves Dickson RF rectifiers for battery-free sensor tags on SKY130. It has two halves that check each other. The model tool (Tcl, `bin/copump`) solves the power-based rectifier model of "Systematic Co-Design of Matching Networks and Rectifiers for CMOS Radio Frequency Energy Harvesters" (Karami and Moez, Sections II to V) and sizes the L-section match. Its command characterise fits the model's device parameters from ngspice runs of the kit's devices, solve and sweep predict the chain's operating point from them, and match sizes the L-section in front of it. The silicon half is a drawn half-stage leaf, a Magic tiler that builds a chain of leaves, and the sign-off of every cell at the three locked corners.
 
 ## Design
 
@@ -37,21 +37,23 @@ bin/copump is a Tcl 8.6 script that loads the package in tool/ and dispatches it
 | command | does |
 |---|---|
 | `copump characterise -device NAME -process P -temp C [-header FILE] [-w W -l L] [-fingers N] [-e E] -out FILE` | runs one ngspice deck on a single device and fits the device parameters of the model into a Tcl dict file |
-| `copump solve -device NAME -corner C -pav DBM -rl OHM -n N -w M -l M [-params FILE] [-f HZ] [-form stage\|single] [-high derived\|printed] [-json]` | Va, Vo, regime, Rin, Cin and the level of every chain node for an available power and load, with a lossless match |
+| `copump solve -device NAME -corner C -pav DBM -rl OHM -n N -w M -l M [-params FILE] [-f HZ] [-l1 H -c1 F [-q Q]] [-form stage\|single] [-high derived\|printed] [-json]` | Va, Vo, regime, Rin, Cin and the level of every chain node for an available power and load, with a lossless match or behind a given L-section |
 | `copump sweep` with the options of solve, one of -pav, -rl, -n, -w, -l or -f given as a list | solve at each value, in one table |
+| `copump match` with the options of solve, and -q Q for a lossy coil | L1 and C1 of the L-section: lossless, or the optimum and the matched answer with their powers |
 
-The committed parameter files device/params/DEVICE_CORNER.tcl hold nfet_01v8_lvt (W = 10 um, L = 0.15 um) and nfet_03v3_nvt (W = 10 um, L = 0.5 um), each in four fingers of 2.5 um as the leaf draws them, at the three locked corners. doc/characterisation.md gives the sweeps, the fitted parameters and their residuals. doc/model.md gives the equations of solve, their derivation from the paper, the regime rule and the model's figures for the paper's cases.
+The committed parameter files device/params/DEVICE_CORNER.tcl hold nfet_01v8_lvt (W = 10 um, L = 0.15 um) and nfet_03v3_nvt (W = 10 um, L = 0.5 um), each in four fingers of 2.5 um as the leaf draws them, at the three locked corners. doc/characterisation.md gives the sweeps, the fitted parameters and their residuals. doc/model.md gives the equations of solve and match, their derivation from the paper, the regime rule and the model's figures for the paper's cases, and doc/trends.md the match trends of the paper's Tables I and II recomputed for SKY130.
 
 ## Use
 
 | command | does |
 |---|---|
-| `make` | builds the default design: the chain layouts, GDS and netlists, and the parameter files in build/params |
+| `make` | builds the default design: the chain layouts, GDS and netlists, the parameter files in build/params and the match in build/match.tcl |
 | `make test` | runs the tests: the tcltest suites (tests/all.tcl) and the independent Python checks of the model (tests/python, pytest) |
 | `make params` | writes the committed parameter files in device/params again |
+| `make match` | writes design/match.tcl again: the optimum and matched L-sections of the drawn chain at tt for the sensitivity and efficiency rows, with Q, f and Rs from the locked limits |
 | `make check-ring` | runs the guard-ring check on the leaf and every chain |
 | `make leaf` | draws layout/copump_half.mag again from layout/draw_half.tcl |
 | `make magic SCRIPT=FILE` | runs one Magic Tcl script in batch, failing on any Tcl error |
 | `make signoff` | runs `signoff run signoff/rectifier.toml` |
 
-The project needs Magic 8.3, Netgen, KLayout, ngspice, tclsh 8.6 with tcllib (json and math::linearalgebra), Python 3 with numpy, mpmath and pytest for the checks, the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`. The cells, corners and specification rows are judged by `signoff run signoff/rectifier.toml`, and only a run whose last line is SIGNOFF PASS is signed off. signoff compares the chain netlist and the parameter files that `make` built with the committed ones. Rows not yet met are listed in signoff/pending, and .ci/run prints them.
+The project needs Magic 8.3, Netgen, KLayout, ngspice, tclsh 8.6 with tcllib (json and math::linearalgebra), Python 3 with numpy, mpmath and pytest for the checks, the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`. The cells, corners and specification rows are judged by `signoff run signoff/rectifier.toml`, and only a run whose last line is SIGNOFF PASS is signed off. signoff compares the chain netlist, the parameter files and the match that `make` built with the committed ones. Rows not yet met are listed in signoff/pending, and .ci/run prints them.

@@ -43,6 +43,15 @@ The times are those that `make` printed in the same CI run, while two runs of th
 | one sweep of 1,600 powers, -20 to -4.01 dBm in 0.01 dB steps, with JSON | 163 s, about 0.1 s a point |
 | the tables of doc/model.md, 224 solves (`tclsh doc/model_cases.tcl`) | 26 s |
 
+`copump match -q` solves the lossless and the matched answers once each and the rectifier at every one of the 32 trial coils of the optimum's search, each trial started from the one before.
+
+| run | time |
+|---|---|
+| one optimum lossy match, -15 dBm into 1 MΩ, Q = 50 (two runs) | 3.5 to 3.7 s |
+| the same at -20 dBm with Q = 10, where the high-power set fails at every trial | 4.7 s |
+| `make match`, the sensitivity and efficiency points | 10 s |
+| the tables of doc/trends.md (`tclsh doc/trends.tcl`, 30 lossy matches) | 83 s |
+
 A point costs two Newton solves, one for each set, of three to five iterations, and each iteration walks the chain three times. The high-power walk takes most of it, because every device's step is a Newton search over two 20-point quadratures.
 
 No bench runs yet, so the settling and bench times of the plan are still estimates.

@@ -16,7 +16,10 @@
 | -n | required | even, 2 to 24 | devices in the chain |
 | -w | required | the device's model range | whole device width in metres |
 | -l | required | the length of the parameter file | channel length in metres |
-| -f | f_rf of the locked limits | 1 MHz to 100 GHz | frequency, used for Qin = 2π·f·Rin·Cin |
+| -f | f_rf of the locked limits | 1 MHz to 100 GHz | frequency, used for Qin = 2π·f·Rin·Cin and by the match |
+| -rs | rs_ohm of the locked limits | above 0 Ω | source resistance |
+| -l1, -c1 | none | above 0 | a given L-section in front of the chain (see Match) |
+| -q | none | above 0 | coil Q of that L-section; without it the coil is lossless |
 | -form | stage | stage, single | threshold from each device's source level, or one threshold |
 | -high | derived | derived, printed | the high-power set derived below, or (12) and (13) as printed (single form only) |
 | -iterations | 50 | 1 to 1000 | Newton iterations for each set |
@@ -86,9 +89,54 @@ Each odd node carries the source junction of the device below it and the drain j
 
 which is (18) with f_k = 0 at low power and (19) at high power, with the junctions of (14) taken at their reverse bias and the fitted edge table added. F is the finger count of the parameter file scaled to W, and E its extension. The conducting fraction is f_k = acos((s_k + vth_k)/a)/π, which is (1/π)·acos((Vo/N + Vth)/Va') in the single form, and it is 0 where the argument is 1 or more. Extracted capacitance, which at the RF net moves L1 by about 20%, is not included yet.
 
+## Match
+
+`copump match` sizes the L-section of the paper's Fig. 8 for the solved rectifier: C1 in series from a source of available power Pav behind Rs, and L1 from RF to ground with its series loss resistor R1 = ωL1/Q. It takes the options of solve except -l1, -c1 and -high, and adds -q and -printed. Without -q the coil is lossless. With -q the tool reports two lossy answers and prints them beside the lossless one. No Q is assumed: `make match` and every bench read coil_q, f_rf and rs_ohm from SIGNOFF_COIL_Q, SIGNOFF_F_RF and SIGNOFF_RS_OHM under signoff and from the corners' params in signoff/rectifier.limits.toml otherwise, and pass them on.
+
+    bin/copump match -device nfet_01v8_lvt -corner tt -pav -15 -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6 -q 50
+
+| answer | condition |
+|---|---|
+| lossless | (22) to (24) from the solved Rin and Cin with all of Pav in the rectifier: Q = √(Rin/Rs − 1), L1 = Rin/(ω(Q + ωRinCin)), C1 = (1 − L1Cinω²)(Q² + 1)/(L1ω²Q²) |
+| matched | the input presents Rs exactly. The coil's parallel form (26), R_P = R1(1 + Q²) and L_P = L1(1 + Q²)/Q², takes Va²/(2R_P) of Pav, and R'in ∥ R_P must give L_P through (23). Va, Vo and L1 are solved together in the solver's own sets, which are (27) and (28) with the corrected power line and the rederived high-power set |
+| optimum | the L1 that puts the most power into the rectifier, with C1 set at each L1 to cancel the reactance seen from the source. This is the default lossy answer and the one that benches place |
+
+The matched answer is solved by the same damped Newton iteration in ln Va, ln Vo and ln L1, from the lossless answer with L1 = L_lossless·Q²/(1 + Q²). A trial point where (R'in ∥ R_P)/Rs − 1, the square of the match Q, is zero or below is a rejected step and is never evaluated further. The power balance of this answer is written as (Prect + Va²/(2R_P))/Pav − 1 and not as a ratio of logarithms, because at Q = 10 and -20 dBm nearly all of Pav goes into the coil (9.999 of 10 uW), where the logarithm of the small remainder loses its digits. The regime rule of solve picks the set. -printed solves the matched answer from (27) and (28) as printed instead, with the exponent 2/3 of (28), for comparison only.
+
+For the optimum the shunt at RF has the admittance Y = 1/Rin + jωCin + 1/(R1 + jωL1) = G + jB. C1 = 1/(ω·Im(1/Y)) cancels the reactance, which needs B < 0, and the source then sees Re(1/Y) = G/(G² + B²). The network takes Pav·4Rs·Re/(Rs + Re)² from the source, and the rectifier receives the share (1/Rin)/G of it. The rectifier is solved at every trial L1 for the power it then receives, and a golden-section search of 30 steps over ln L1, from 0.5 to 4 times the matched L1, finds the most power. An answer at either end of that span fails the command. A larger L1 raises the coil's parallel resistance QωL1, so the optimum lies above the matched L1 and its input is not exactly Rs.
+
+`copump solve` with -l1, -c1 and optionally -q places the rectifier behind a given L-section with the same network and a fixed C1, so that a match set at one corner or power can be predicted at another. It adds the section's powers and the magnitude of the reflection coefficient at the source to its answer.
+
+| JSON key of match | unit | meaning |
+|---|---|---|
+| l1, c1, r1 | H, F, Ω | the answer's coil, its series loss resistor and the series capacitor |
+| va, vo, rin, cin, regime, boundary, nodes | | the rectifier behind that answer, as in solve |
+| p_rect, p_coil, p_reflected | W | power into the rectifier, lost in R1, and reflected to the source |
+| pout, pce | W, 1 | Vo²/RL and Pout over Pav |
+| pav, pav_dbm, f, rs, q | | the conditions used |
+| lossless, matched | | the same keys for the lossless answer, and for the matched answer when -q is given |
+
+At -15 dBm into 1 MΩ (nfet_01v8_lvt, tt, N = 8, W = 10 um, Q = 50, run on 2026-12-24) the three answers are as follows.
+
+| quantity | lossless | matched | optimum |
+|---|---|---|---|
+| L1 (nH) | 136.3 | 124.2 | 146.9 |
+| C1 (fF) | 174.9 | 193.1 | 155.8 |
+| R1 (Ω) | 0 | 14.28 | 16.89 |
+| Va (V) | 1.120 | 1.015 | 1.028 |
+| Vo (V) | 3.583 | 2.164 | 2.241 |
+| power into the rectifier (uW) | 31.62 | 17.20 | 18.05 |
+| power in the coil (uW) | 0 | 14.42 | 12.51 |
+| power reflected (uW) | 0 | 0 | 1.06 |
+| PCE (%) | 40.6 | 14.8 | 15.9 |
+
+The optimum coil is 18% larger than the matched one and delivers 0.21 dB more power, although it reflects 3.3% of Pav.
+
 ## Independent checks
 
 tests/python solves both sets again in Python with its own parameter reader, its own quadrature of the device law (checked against mpmath.quad to 1e-9) and bisection on a scalar reduction: for each Va the step or Vo that closes the charge line, then Va from the power. At five points in the single form (-20 dBm into 300 kΩ, -15 and -8 dBm into 1 MΩ, -12 and -5 dBm into 300 kΩ) and at two in the stage form it agrees with the tool's Va and Vo within 0.1% for both sets. The Bessel functions are compared with mpmath, and the power line with the worked value above.
+
+tests/python/test_match.py checks the match with complex arithmetic of its own at -15 dBm into 1 MΩ with Q = 50, -20 dBm into 1 MΩ with Q = 10 and -5 dBm into 300 kΩ with Q = 100. The lossless C1 in series with L1 ∥ Rin ∥ Cin presents Rs within 0.1% in real and imaginary part, and the matched answer with its loss resistor within 0.5%, with the coil's power and the rectifier's adding up to Pav within 0.5%. With the optimum's Rin and Cin held fixed, a brute-force search over L1 (4,001 points over 0.5 to 2 times the tool's L1, then 60 golden-section steps) finds the most power within 1% of the tool's L1, and that power is at least the matched answer's. Planted errors are caught by the same checks: L1 doubled, the sign of the susceptance of Cin flipped, the loss resistor placed in parallel with L1, and the matched L1 offered as the optimum.
 
 ## Limits of the model
 
