@@ -4,7 +4,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC) layout/batch.tcl </dev/null
 CHAINS = copump_n8
 LAYOUTS = layout/copump_half.mag $(CHAINS:%=build/mag/%.mag)
 
-.PHONY: all layouts params build-params match build-match leaf check-ring magic test signoff clean
+.PHONY: all layouts params build-params match build-match leaf check-ring magic test signoff cold-start clean
 
 all: layouts build-params build-match
 
@@ -40,6 +40,10 @@ check-ring: layouts
 test: layouts
 	tclsh tests/all.tcl
 	$(PYTHON) -m pytest -q tests/python
+
+# run once outside CI, about 15 minutes
+cold-start:
+	tclsh bench/cold_start.tcl
 
 signoff: layouts
 	signoff run signoff/rectifier.toml

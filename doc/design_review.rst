@@ -34,12 +34,12 @@ First review
      - Settling OUT alone keeps the seed's shape, and Vo comes out 6 to 15% low.
      - serious
      - Settle every chain node by a quasi-Newton step on all node charges, with a second seed shape and a long transient as checks.
-     - Not built yet: the operating-point engine (copump:bench:operating_point).
+     - bench/engine.tcl settles every chain node and OUT by a quasi-Newton step on the drifts of all node levels over the record (doc/bench.md, Settling). tests/engine.test (engine-4.1) settles the N = 8 schematic chain at -14 dBm into 1 MΩ behind the sens match and holds it within 0.5% of the second seed shape and of a 20 µs transient, and engine-4.2 shows that a second seed cut to one step disagrees by more than 0.5%.
    * - DR5
      - One ngspice process per point spends 6 s a point on model loading, and the benches need 57 to 87 minutes.
      - serious
      - One process per bench run in pipe mode, with alterparam and reset for each point.
-     - Not built yet: the operating-point engine, and its times in doc/budget.md.
+     - bench/engine.tcl starts one ngspice process in pipe mode for a whole run and drives every point with alterparam, reset and tran. doc/budget.md gives one point's time split into model load, Jacobian, settling, measurement and recheck (2.5 s of load, then 0.3 to 0.4 s per transient).
    * - DR6
      - One coupler at a tenth of its size costs only about 0.2 dB, while the design sits about 5 dB inside the sensitivity row.
      - serious
@@ -49,7 +49,7 @@ First review
      - Under a layout fault a bench can reach only nets labelled in the top cell, and the tiler labelled only RF, OUT and VSS.
      - serious
      - The tiler labels every chain node n1 to n(N-1) on met2 paint of the top cell, with the schematic's names.
-     - tests/labels.test reads every built chain and fails on a chain with one node label removed, a label on poly and a label away from its paint. The sens run under the fault is not built yet.
+     - tests/labels.test reads every built chain and fails on a chain with one node label removed, a label on poly and a label away from its paint. The engine checks every node it seeds or probes in the cell's netlist before it starts and fails on ngspice's warning of an .ic on a missing node, and tests/engine.test (engine-5.3) runs a chain without n3, which fails with a message that names n3. The sens run under the fault is not built yet.
    * - DR8
      - Cin left out the bottom plates on the RF net, about 40 fF for N = 8, and L1 was 21% off the optimum.
      - serious
@@ -59,12 +59,12 @@ First review
      - The C1 search covered 0.75 to 1.25 of the tool's value, narrower than the optima that the row accepts.
      - serious
      - Tune C1 by a fixed-point loop on the measured admittance, accept 0.6 to 1.5 times the tool's value and fail outside it.
-     - Not built yet: the match bench (rectifier:spec:match_c).
+     - The engine's C1 tuning (doc/bench.md, C1 tuning) is the fixed-point loop, with at most 4 passes, and a result outside 0.6 to 1.5 times its start marks the point not settled. tests/engine.test tunes from 0.8 times the cancelling C1 to within 0.5% of it (engine-2.3), catches a start of 0.5 times and goes on to the next point (engine-2.4), and tunes the chain from the design's C1 within 4 passes (engine-4.4). The match bench that uses it is not built yet (rectifier:spec:match_c).
    * - DR10
      - Under regime_swap an unsettled point made the bench exit non-zero, and a crash is no catch.
      - serious
      - An unsettled point prints settled = 0 and the bench goes on. A project row holds settled to 1.
-     - Not built yet: the operating-point engine and the agree bench.
+     - A point that does not settle prints settled = 0 with its figures, and bench/point.tcl goes on and exits 0. tests/engine.test limits two points to one quasi-Newton step (engine-4.3) and gives the tool a point it cannot answer (engine-4.5), and each run prints every point and exits 0. The project row that holds settled_min comes with the agree bench (rectifier:spec:model_vo).
    * - DR11
      - Drawn power is too flat at the optimum to place L1 within 5% by power alone.
      - serious
@@ -79,7 +79,7 @@ First review
      - -5 dBm into 1 MΩ drives the chain near the source-junction breakdown, while leakage is fitted at small Vds.
      - minor
      - Characterise the reverse branch out to the largest reverse voltage, and print device voltages at every point.
-     - characterise sweeps the diode-connected device in reverse from 0 to 5 V and keeps the current in every parameter file, with its largest departure from the weak-inversion law as the reverse residual (doc/characterisation.md, Reverse branch). At 5 V the nfet_01v8_lvt leaks 107 to 1,010 times what the law gives. The device-voltage prints come with the agree bench (rectifier:spec:model_vo).
+     - characterise sweeps the diode-connected device in reverse from 0 to 5 V and keeps the current in every parameter file, with its largest departure from the weak-inversion law as the reverse residual (doc/characterisation.md, Reverse branch). At 5 V the nfet_01v8_lvt leaks 107 to 1,010 times what the law gives. Every engine point prints the largest |Vds|, |Vgs| and |Vgb| of any device and the peak source voltage, flagged against the device's rating and junction breakdown (over_rating, over_breakdown), and tests/engine.test holds the flags just past and just below each limit (engine-1.8) and the largest voltage whichever stage carries it (engine-1.4). The sweep out to the largest reverse voltage that the agree points reach comes with the agree bench (rectifier:spec:model_vo).
    * - DR14
      - A bar typed into bench code could be loosened by a patch that leaves the lock intact.
      - minor
@@ -104,7 +104,7 @@ First review
 Second review
 -------------
 
-Four cases came from a second reading of the plan. Each was run as the shortest simulation or calculation that shows it, with the decks and scripts in bench/review and the figures in bench/review/results.md. Three held and are listed below. The fourth, a lower stable state after a start from 0 V, did not hold: an N = 8 schematic chain at tt behind a Q = 50 match reached the same Vo from 0 V and from charged levels within 0.04% in three cases (`tclsh cold_start.tcl a`, b and c). Those runs showed a slowest time constant of 4 to 5 µs behind the match, against 1.5 µs with an ideal drive, so a long check run of four time constants must last about 20 µs.
+Four cases came from a second reading of the plan. Each was run as the shortest simulation or calculation that shows it, with the decks and scripts in bench/review and the figures in bench/review/results.md. Three held and are listed below. The fourth, a lower stable state after a start from 0 V, did not hold and is R4 in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -129,12 +129,12 @@ Four cases came from a second reading of the plan. Each was run as the shortest 
      - In one ngspice process every reset draws new mismatch, so a sample that is settled over several resets blends several chips.
      - serious
      - Each sample keeps one draw, by `.option seed=N` in its deck or by setseed with its own seed before every reset, and nothing is measured before the first seeded reset. A test shows that two resets in one sample give the same device threshold and that two samples differ.
-     - `ngspice -b mismatch_reset.sp` and `mismatch_seed_option.sp` in bench/review. Not built yet: the operating-point engine (copump:bench:operating_point).
+     - `ngspice -b mismatch_reset.sp` and `mismatch_seed_option.sp` in bench/review. The engine writes `.option seed=N` into its own header outside signoff, and every transient starts with a reset. tests/engine.test (engine-3.1) reads one device's threshold after two resets in a run with seed 11 and again with seed 12: the two resets agree and the two seeds differ.
 
 Later reviews
 -------------
 
-The revised match and bench plan, and then the queued work, were each read once more against the requirements. The findings that belong to parts not yet built are held by the pending rows named here.
+The fourth case of the second review, and the findings of two later readings of the revised match and bench plan and of the queued work, are kept in this table. The findings that belong to parts not yet built are held by the pending rows named here.
 
 .. list-table::
    :header-rows: 1
@@ -145,16 +145,21 @@ The revised match and bench plan, and then the queued work, were each read once 
      - severity
      - fix or reason
      - covering test or run
+   * - R4
+     - A chain started from 0 V might settle at a lower Vo than the charged levels that the engine seeds.
+     - minor
+     - It did not hold. Behind the match the slowest time constant is 4 to 5 µs, so the long check lasts 20 µs, and a cold start at each corner is run once outside CI.
+     - `tclsh cold_start.tcl a`, b and c in bench/review. `make cold-start` runs the schematic chain from 0 V for 50 µs behind the sens match at -14 dBm into 1 MΩ at tt, ss_cold and ff_hot, against the engine's settled Vo (doc/bench.md, Cold start).
    * - R5
      - A 20 µs long check, a second-seed settle, a Jacobian and a characterisation in each of 50 bench runs did not fit the bench budget.
      - serious
      - Only corner runs recheck. Sample runs skip it and seed from the typical corner's committed parameter file.
-     - Not built yet: the operating-point engine (copump:bench:operating_point) and doc/budget.md.
+     - bench/point.tcl with -sample seeds from the typical corner's committed parameter file and prints no recheck figures. doc/budget.md gives the costs of a point, a Jacobian and a recheck. The benches that run samples are not built yet.
    * - R6
      - A C1 window taken around the tool's C1 at the optimum fails a correct tool at the outer trial points of the L1 sweep.
      - serious
      - The window is taken around the C1 that the tool's Rin and Cin give at each trial L1.
-     - Not built yet: the match bench (rectifier:spec:match_c).
+     - The engine's window is taken around the C1 that it is started from, and the bench starts each trial L1 from the C1 that the tool's Rin and Cin give there (tests/engine.test, engine-2.4). The match bench is not built yet (rectifier:spec:match_c).
    * - R7
      - A [[goal]] entry cannot hold a bench figure or be the target of a fault.
      - serious
@@ -164,7 +169,7 @@ The revised match and bench plan, and then the queued work, were each read once 
      - A failed recheck made the bench exit and brought DR10 back.
      - serious
      - Only a settled point is rechecked, and the recheck prints figures for project rows instead of exiting.
-     - Not built yet: the operating-point engine and the agree bench.
+     - The recheck settles only a settled point again and prints recheck_vo_pct, recheck_rin_pct and drift_pct, and a run with no settled point prints why it has no recheck. tests/engine.test (engine-4.2) cuts the second seed to one step, so the recheck disagrees by more than 0.5%, and the run still exits 0. The project rows that hold the figures come with the agree bench.
    * - R9
      - Sorting extracted capacitance per node put both of an even node's ground capacitors into its parasitic load.
      - serious
@@ -184,7 +189,7 @@ The revised match and bench plan, and then the queued work, were each read once 
      - A point that the patched tool could not answer crashed the agree bench.
      - serious
      - Such a point counts as not settled and, in the agree bench, as Vo_tool = 0.
-     - Not built yet: the engine and the agree bench.
+     - In bench/point.tcl a point at which `copump solve` fails prints settled = 0, names the tool's reason, and the run goes on (tests/engine.test, engine-4.5). Vo_tool = 0 in the agree bench's point table is not built yet (rectifier:spec:model_vo).
    * - R13
      - ngspice's level-1 MOSFET has no weak-inversion current, so a check of the whole fit on it could only fail.
      - serious

@@ -43,6 +43,12 @@ bin/copump is a Tcl 8.6 script that loads the package in tool/ and dispatches it
 
 The committed parameter files device/params/DEVICE_CORNER.tcl hold nfet_01v8_lvt (W = 10 um, L = 0.15 um) and nfet_03v3_nvt (W = 10 um, L = 0.5 um), each in four fingers of 2.5 um as the leaf draws them, at the three locked corners. doc/characterisation.md gives the sweeps, the fitted parameters and their residuals. doc/model.md gives the equations of solve and match, their derivation from the paper, the regime rule and the model's figures for the paper's cases, and doc/trends.md the match trends of the paper's Tables I and II recomputed for SKY130.
 
+## Benches
+
+The benches stand on one operating-point engine, bench/engine.tcl. It runs one ngspice process in pipe mode for a whole bench run, places the bench's ideal L-section with its loss resistor ωL1/Q in front of the chain, seeds every chain node from the tool's node levels, settles the periodic steady state by a quasi-Newton step on all node drifts, and measures power, Va, Rin, Cin, the reflection and the device voltages over whole RF periods. It also tunes C1 at a fixed L1 and rechecks a settled point from a second seed and over a 20 µs transient. Q, f and Rs come from the locked limits. doc/bench.md is its reference, with its hand check, a settled chain point and the cold starts.
+
+`tclsh bench/point.tcl` runs the engine on the drawn chain behind a row of design/match.tcl and prints each point's figures as name = value lines; `tclsh bench/point.tcl --help` lists its options.
+
 ## Use
 
 | command | does |
@@ -55,5 +61,6 @@ The committed parameter files device/params/DEVICE_CORNER.tcl hold nfet_01v8_lvt
 | `make leaf` | draws layout/copump_half.mag again from layout/draw_half.tcl |
 | `make magic SCRIPT=FILE` | runs one Magic Tcl script in batch, failing on any Tcl error |
 | `make signoff` | runs `signoff run signoff/rectifier.toml` |
+| `make cold-start` | starts the schematic chain from 0 V at tt, ss_cold and ff_hot and compares it with the engine's settled point, once outside CI (about 15 minutes) |
 
 The project needs Magic 8.3, Netgen, KLayout, ngspice, tclsh 8.6 with tcllib (json and math::linearalgebra), Python 3 with numpy, mpmath and pytest for the checks, the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`. The cells, corners and specification rows are judged by `signoff run signoff/rectifier.toml`, and only a run whose last line is SIGNOFF PASS is signed off. signoff compares the chain netlist, the parameter files and the match that `make` built with the committed ones. Rows not yet met are listed in signoff/pending, and .ci/run prints them.

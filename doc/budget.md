@@ -54,4 +54,18 @@ The times are those that `make` printed in the same CI run, while two runs of th
 
 A point costs two Newton solves, one for each set, of three to five iterations, and each iteration walks the chain three times. The high-power walk takes most of it, because every device's step is a Newton search over two 20-point quadratures.
 
-No bench runs yet, so the settling and bench times of the plan are still estimates.
+## Operating-point engine
+
+One run of `tclsh bench/point.tcl` on 2026-12-24 on the development machine: the schematic N = 8 chain at tt behind the sens match, one point at -14 dBm into 1 MΩ, with its recheck. The engine charges each ngspice transient to the step that asked for it, and the Tcl reading and measuring of the records separately.
+
+| item | plan's budget | measured |
+|---|---|---|
+| ngspice process start with the kit's models | about 6 s | 2.2 s |
+| one transient of 55 periods (60 ns) in a running process | 0.6 s for 200 ns | 0.15 s of ngspice and 0.12 s of measurement |
+| Jacobian of the run (8 perturbations) | about 5 s | 2.8 s |
+| one settled point (the repeat and 3 quasi-Newton steps here) | 2 to 5 s | 1.8 s of settling |
+| measurement of all 19 records of the run | | 2.3 s |
+| recheck (second seed in 3 steps, and 20 µs from the settled seeds) | 45 to 65 s | 106.7 s, of which about 104 s is the 20 µs transient |
+| whole command | | 116 s |
+
+Tuning C1 at the same point (`tclsh bench/point.tcl -tune -recheck no`) took 3 passes, 4.5 s of settling and 2.4 s of measurement, with 3.8 s of process start while another run shared the machine. The recheck is about twice the plan's row, because 20 µs is 18,300 periods at 1/50 period a step. Over the plan's 10 corner runs that is about 18 minutes of one core instead of 8 to 11, which the bench issues must fit. The hand check and the rest of tests/engine.test run in about 2.7 minutes, most of it the one 20 µs recheck of engine-4.1.

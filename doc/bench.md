@@ -1,0 +1,173 @@
+# Operating-point engine
+
+The engine (bench/engine.tcl, Tcl package copump::engine) finds the periodic steady state of a rectifier chain behind the L-section and measures it. It runs one ngspice process in pipe mode (`ngspice -p`) for a whole bench run, with one thread, and drives every point, seed and repeat through that process with alterparam, reset and tran. Every bench of the block stands on it. bench/point.tcl runs it from the command line on the design's chain.
+
+## Deck
+
+The engine writes engine.sp and a .spiceinit (one thread, ngbehavior=hsa) in the run folder, which is $SIGNOFF_DIR under signoff or the folder it is given. The deck holds the header, the chain netlist and the source and L-section below. The L-section and source are the bench's own ideal elements, and no ideal element is placed in a cell.
+
+| element | nodes | value |
+|---|---|---|
+| vsource | source, 0 | sine of amplitude sqrt(8·Rs·P_av) at f_rf, with phase op_phase |
+| rsource | source, drive | Rs |
+| vdrive | drive, series | 0 V, the current drawn from the source |
+| cseries | series, rf | C1 |
+| vcoil | rf, coil | 0 V, the coil current |
+| lshunt | coil, loss | L1, with initial current op_il |
+| rloss | loss, 0 | ωL1/Q, the coil's loss |
+| vinput | rf, rfpin | 0 V, the current into the chain |
+| xdut | rfpin, out, 0 | the chain cell, ports RF, OUT and VSS |
+| rload | out, 0 | RL |
+
+Under signoff the header is $SIGNOFF_HEADER and the chain is $SIGNOFF_NETLIST. Outside signoff the engine writes its own header from the corner of the limits file: `.option seed=N`, the kit's model section of the corner's process (with _mm for a mismatch run) and `.temp`. The seed option matters because every reset expands the netlist again and draws new mismatch without it. Q, f and Rs come from SIGNOFF_COIL_Q, SIGNOFF_F_RF and SIGNOFF_RS_OHM under signoff and from signoff/rectifier.limits.toml otherwise, and a run without them fails. Runs of nfet_03v3_nvt chains use method=gear, because the trapezoidal rule was seen to create energy in such chains at low drive.
+
+Before ngspice starts, the engine reads the cell's subcircuit, checks that its ports are RF, OUT and VSS, and fails on any seeded node that the cell lacks. ngspice's own warning of an initial condition on a missing node also fails the run. Any error line from ngspice, a missing or garbled record, or the end of the process fails the run, and a bench then exits non-zero.
+
+## Settling
+
+One transient runs 55 RF periods with a maximum step of 1/50 period, and the last 50 periods, linearized on the same grid, are the record. A point is settled as follows.
+
+1. Every chain node and OUT is set by .ic (with uic) to a seed, first the tool's per-stage node levels.
+2. The match is started in its own steady state, so that no charge deficit of a start-up ramp has to be settled out of the slow modes. From the chain's admittance at RF (the tool's Rin and Cin for the first transient, then the admittance measured in the record before), the engine computes the source phase that puts the zero crossing of RF at t = 0, the coil current and the voltage on C1 at that instant. A first transient started from the tool's estimate is repeated from its measured admittance.
+3. The residual of each node is its drift over the record, the slope of its period means times the record length. This is its net charge over the record divided by its capacitance.
+4. The seeds of all nodes are moved together by a quasi-Newton step. The Jacobian of the drifts on the seeds is built once per run, at the first point that needs it, from one perturbation of each node (1% of its seed, 2 mV at least), and updated by Broyden's rule after every step. A step is limited to a quarter of the highest seed.
+5. The point is settled when the correction that the Jacobian asks for is below 0.1% of Vo (of 0.1 V at least) on every node, or when every drift is below 0.1 µV, which holds for a load without slow nodes. At most 8 steps are taken.
+6. A point that ends with the load drawing more power than enters RF counts as not settled.
+
+A point that has not settled prints settled = 0 with the figures of its last record, its reason goes to the standard error, and the run goes on. The same holds for a point at which the tool gives no answer. Only an ngspice failure or a missing input ends a run.
+
+The settling window is short on purpose. With 60 periods before the record, the chain's faster modes had died out before the record began, the Jacobian was nearly singular and the quasi-Newton step diverged (a first step of 1.4 V on n1). With 5 periods and the match started in its steady state, the point below settled in 3 steps from the tool's seeds.
+
+## Measurement
+
+Every figure is taken over whole periods of the record. Powers are means of v·i, amplitudes are fundamental amplitudes from the Fourier sums over the record, and Rin follows the tool's definition Va²/(2·P_rf).
+
+| figure | unit | meaning |
+|---|---|---|
+| settled | | 1 when the point settled, 0 otherwise |
+| steps | | quasi-Newton steps taken |
+| vo | V | mean of V(OUT) |
+| va | V | fundamental amplitude of V(RF) |
+| rin | Ω | Va²/(2·p_rf) |
+| cin | F | imaginary part of the fundamental admittance at RF over ω |
+| p_rf | W | mean power into the chain |
+| p_drawn | W | mean power drawn from the source past Rs |
+| p_coil | W | mean power in the coil's loss resistor |
+| p_load | W | mean power into RL |
+| reflection | | magnitude of the reflection at the source, from the fundamental impedance past Rs |
+| c1, c1_start, c1_ratio, passes | F, F, | tuned C1, its start, their ratio and the passes of the loop |
+| vds_max, vgs_max, vgb_max | V | largest magnitude of any device over the record |
+| vsb_max | V | largest source voltage of any device, its source-body junction |
+| vtop_peak, vout_peak | V | peaks of node N-1 and of OUT |
+| over_rating | | 1 when vds_max, vgs_max or vgb_max exceeds the device's rating (1.8 V for nfet_01v8_lvt, 3.3 V for nfet_03v3_nvt) |
+| over_breakdown | | 1 when vsb_max exceeds the model's junction breakdown (11.9 V and 12.69 V) |
+
+Device k is taken to join node k-1 (gate and drain) to node k (source), with its body on VSS, as the chain is drawn. The device voltages are read from the node voltages on the record's grid of 50 samples a period, so a peak can be read up to 0.2% low. The mean power into RF plus the coil's loss equals the power drawn from the source, because C1 is lossless (at the point below, 16.44 + 11.33 = 27.77 µW).
+
+## C1 tuning
+
+At a fixed L1, C1 is tuned by a fixed-point loop on the measured admittance at RF. From the record's admittance Y, the engine takes the shunt impedance 1/(Y + 1/(R1 + jωL1)) and sets C1 = 1/(ω·Im) so that the series C1 cancels its reactance, and settles the point again from the seeds and admittance of the pass before. The loop stops when C1 moves by less than 0.1%, and takes at most 4 passes. A C1 outside 0.6 to 1.5 times the start, a loop that has not converged in 4 passes, or a shunt that is not inductive marks the point as not settled, and the run goes on. The start is the C1 that cancels the reactance of the tool's Rin and Cin behind the same L1, which at the tool's L1 is the tool's own C1.
+
+## Recheck
+
+One settled point of a corner run is checked twice more. It is settled again from a second seed shape, every seed 20% high, and the run prints recheck_vo_pct and recheck_rin_pct, the differences of Vo and Rin in percent. It is also run as one transient of 20 µs (18,300 periods) from its settled seeds, and the run prints drift_pct, the change of Vo. Behind the match the slowest time constant is 4 to 5 µs, so 20 µs is four of them. The figures are printed for project rows to hold (0.5%, 2% and 0.5%) and never end the run. A run with no settled point prints `no recheck: no point of this run settled`, and a mismatch sample prints `no recheck: a mismatch sample` and seeds from the typical corner's committed parameter file.
+
+## Cold start
+
+`make cold-start` runs the schematic chain once from 0 V on every node, with the match at rest and the source switched on at t = 0, for 50 µs behind the sens match (design/match.tcl) at -14 dBm into 1 MΩ, at tt, ss_cold and ff_hot. Vo over the last 50 periods must lie within 0.5% of the engine's settled Vo at the same point, and the script exits non-zero otherwise. It runs outside CI.
+
+## Results
+
+### Hand check
+
+The rectifier is replaced by 50 kΩ ∥ 40 fF (tests/cases/rc_load.spice) behind L1 = 120 nH at -20 dBm, and the engine's figures are compared with the closed form of the same section (tests/section.tcl). Command: `tclsh doc/hand_check.tcl`, run on 2026-12-24 (Q 50, f 915 MHz, Rs 50 Ω).
+
+| C1 (fF) | figure | engine | closed form | difference |
+|---|---|---|---|---|
+| 212.37 | p_rf uW | 3.9121 | 3.9099 | +0.05% |
+| 212.37 | p_coil uW | 5.6531 | 5.6652 | -0.21% |
+| 212.37 | rin kohm | 49.997 | 50 | -0.01% |
+| 212.37 | cin fF | 40.051 | 40 | +0.13% |
+| 212.37 | reflection | 0.20729 | 0.20613 | +0.0012 |
+| 200.00 | p_rf uW | 2.9306 | 2.8474 | +2.92% |
+| 200.00 | p_coil uW | 4.235 | 4.1257 | +2.65% |
+| 200.00 | rin kohm | 49.999 | 50 | -0.00% |
+| 200.00 | cin fF | 40.053 | 40 | +0.13% |
+| 200.00 | reflection | 0.53115 | 0.55017 | -0.0190 |
+
+At the cancelling C1, which is how every bench point is set, every figure lies within 0.25% and the reflection within 0.002. At a detuned C1 the power is 2.9% high. The trapezoidal rule at a step of 1/50 period makes every inductor and capacitor look about 0.13% larger ((ωh)²/12), and a section far off its cancelling C1 turns that into a few percent of power. At 1/100 period the same error is 0.7% (an ngspice run of the section alone gave +2.7%, +0.7%, +0.18% and +0.05% at 50, 100, 200 and 400 steps a period). The detuned case is kept in tests/engine.test as a listed miss (engine-2.2), and the step is kept at 1/50 period because halving it doubles the cost of every bench.
+
+### Chain point
+
+The N = 8 schematic chain (cells/copump_n8.spice) of nfet_01v8_lvt at tt behind the sens match (L1 = 142.2 nH, C1 = 163.9 fF), at -14 dBm into 1 MΩ. Command: `tclsh bench/point.tcl`, run on 2026-12-24.
+
+| figure | value |
+|---|---|
+| settled | 1 |
+| steps | 3 |
+| Vo | 2.23143 V |
+| Va | 0.963791 V |
+| Rin | 28244.5 Ω |
+| Cin | 3.71435e-14 F |
+| power into RF | 1.64438e-5 W |
+| power drawn from the source | 2.77721e-5 W |
+| power in the coil loss | 1.13266e-5 W |
+| power into RL | 4.97927e-6 W |
+| reflection | 0.548548 |
+| largest Vds and Vgs | 1.36019 V |
+| largest Vgb | 2.96043 V |
+| largest Vsb | 2.96043 V |
+| over_rating | 1, from the gate of the top device at 2.96 V above the body |
+| recheck_vo_pct | 0.00141 % |
+| recheck_rin_pct | 0.03213 % |
+| drift_pct | 0.04294 % |
+
+The tool's answer behind the same section is Vo = 2.719 V at Va = 1.107 V. The chain in ngspice settles at Vo = 2.231 V with Va = 0.964 V and reflects 0.55 of the source's amplitude, because its measured Cin (37.1 fF) is well below the tool's (49.5 fF) and the section, sized on the tool's Cin, is detuned. Tuned at the same L1 (`tclsh bench/point.tcl -tune -recheck no`), C1 moves to 177.6 fF, 1.084 times the design's, in 3 passes, and Vo rises to 2.963 V. The agree bench compares the tool with ngspice on the extracted chain.
+
+### Cold start
+
+Command: `make cold-start`, run on 2026-12-24 (Q 50, f 915 MHz, Rs 50 Ω, -14 dBm into 1 MΩ, L1 = 142.2 nH, C1 = 163.9 fF).
+
+| corner | settled Vo (V) | steps | Vo after 50 µs from 0 V (V) | difference | drift of OUT over the last 50 periods |
+|---|---|---|---|---|---|
+| tt | 2.23143 | 3 | 2.23242 | 0.044% | -3.5 nV |
+| ss_cold | 1.96243 | 6 | 1.96312 | 0.035% | -3.3 nV |
+| ff_hot | 2.52276 | 3 | 2.52355 | 0.031% | -0.5 nV |
+
+Every corner reached the settled Vo within 0.05%, and the settled Vo lies 0.03 to 0.04% below the Vo that the chain reaches from either start, which the 20 µs run of the recheck also shows (drift_pct 0.04% at tt). Each cold start took 250 to 257 s, and each settled point 5.5 to 8.5 s with its Jacobian. The whole run took 13 minutes.
+
+## Listed misses
+
+| test | figure | reason |
+|---|---|---|
+| engine-2.2 | power 2.92% above the closed form at a detuned C1 (reflection 0.55) | the trapezoidal rule at 1/50 period, above |
+
+## Interface
+
+| proc | does |
+|---|---|
+| `copump::engine::start -dir D -netlist FILES -cell CELL -nodes NODES -device D -corner C ?-header H? ?-seed N? ?-mismatch 0\|1? ?-limits FILE?` | checks the netlist, writes the deck and starts ngspice; returns a handle |
+| `copump::engine::settle HANDLE POINT SEEDS ?STEPS?` | settles one point, a dict of pav (W), rl, l1, c1 and optionally rin and cin from the tool; returns its figures |
+| `copump::engine::tune HANDLE POINT SEEDS` | tunes C1 at the point's L1 from the point's c1; returns the figures with c1, c1_ratio and passes |
+| `copump::engine::recheck HANDLE POINT SEEDS FIGURES ?STEPS?` | the second seed shape and the 20 µs run of a settled point |
+| `copump::engine::cold HANDLE POINT DURATION` | one transient from 0 V with the source switched on at t = 0 |
+| `copump::engine::operating HANDLE EXPRESSIONS` | reset, op and the printed value of each expression, such as a device's threshold |
+| `copump::engine::rating HANDLE FIGURES` | adds over_rating and over_breakdown |
+| `copump::engine::lines FIGURES ?PREFIX?` | the figures as name = value lines |
+| `copump::engine::stop HANDLE` | ends ngspice |
+
+bench/point.tcl takes the chain, match, load and drive of a row of design/match.tcl and prints each point's figures with the prefix p1_, p2_ and so on, the conditions, settled_min and the recheck figures. The time split goes to the standard error.
+
+| option | default | meaning |
+|---|---|---|
+| -design sens\|pce | sens | row of design/match.tcl |
+| -pav LIST | the row's | available powers in dBm |
+| -c1 F | the row's | start C1 |
+| -tune | off | tune C1 at the row's L1 |
+| -corner C | SIGNOFF_CORNER or tt | corner of the limits and of the seeding parameters |
+| -params FILE | | parameter file that seeds the chain |
+| -sample | off | a mismatch sample: seeds from tt, no recheck |
+| -netlist FILES, -cell CELL | SIGNOFF_NETLIST or the schematic, copump_n8 | the chain |
+| -dir D | SIGNOFF_DIR or build/point | run folder |
+| -seed N, -limits FILE | 1, signoff/rectifier.limits.toml | outside signoff |
+| -steps N, -recheck yes\|no, -recheck-steps N, -long-periods N | 8, yes, 8, 20 µs | limits of the settle and the recheck |
