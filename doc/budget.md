@@ -1,15 +1,16 @@
 # Budget
 
-CI runs .ci/run on a clean clone. The times below come from that script, run on a clean clone of main with an empty HOME on the 8-core development machine on 2026-12-24. CI may get a 2-core machine, where the signoff checks take longer.
+CI runs .ci/run on a clean clone. The times below come from that script, run on a clean clone of main (commit 2e2f971) with an empty HOME on the 8-core development machine on 2026-12-24. CI may get a 2-core machine, where the signoff checks take longer.
 
 | step of .ci/run | time | budget |
 |---|---|---|
-| packages (apt-get, tool look-up) | 4 s | |
-| build of the chain layouts and netlists | under 1 s | 3 min, with the parameter files |
-| build of the six parameter files | 90 s | |
-| make test (129 tcltest cases, about 30 Magic runs and 7 ngspice runs) | 46 s | 3 min |
-| signoff run, whole | 14 s | |
-| all of .ci/run | 155 s | 45 min |
+| packages (apt-get, tool look-up) | 5 s | |
+| build of the chain layouts, netlists, six parameter files and the match | 66 s | 3 min |
+| make test (240 tcltest cases with 27 of the engine, and 63 pytest checks in 32 s) | 283 s | 3 min |
+| signoff run, whole | 10 s | |
+| all of .ci/run | 364 s | 50 min |
+
+make test is over its 3 minute budget. The engine's tests take about 2.7 minutes of it, most of that the one 20 µs recheck of a chain point, and the tool's tests the rest.
 
 The signoff run's own step times, from the same run:
 
