@@ -8,6 +8,8 @@ namespace eval copump::engine {
     variable record_periods 50
     variable long_time 20e-6
     variable step_limit 8
+    # jacobians built again within one settle, after the first of the run
+    variable refresh_limit 4
     variable pass_limit 4
     # a settled point still calls for a seed correction below this share of Vo (0.1 V at least)
     variable tolerance 1e-3
@@ -546,7 +548,11 @@ proc copump::engine::jacobian {handle point seeds drifts} {
     variable runs
     variable settle_periods
     variable record_periods
-    set context [within $handle jacobian]
+    # a recheck keeps its jacobians in its own budget row
+    set context [get $handle context]
+    if {$context ne "recheck"} {
+        within $handle jacobian
+    }
     set count [llength $seeds]
     set matrix [math::linearalgebra::mkMatrix $count $count 0.0]
     for {set j 0} {$j < $count} {incr j} {
@@ -565,6 +571,7 @@ proc copump::engine::jacobian {handle point seeds drifts} {
 # seeds moved by the quasi-newton step until every node is settled; returns the figures of the last record
 proc copump::engine::settle {handle point seeds {limit ""}} {
     variable runs
+    variable refresh_limit
     variable step_limit
     variable settle_periods
     variable record_periods
@@ -589,6 +596,7 @@ proc copump::engine::settle {handle point seeds {limit ""}} {
     set settled 0
     set reason "not settled in $limit steps"
     set steps 0
+    set refreshed 0
     while {1} {
         set largest [tcl::mathfunc::max {*}[lmap value $drifts {expr {abs($value)}}]]
         if {$largest < $noise} {
@@ -598,6 +606,7 @@ proc copump::engine::settle {handle point seeds {limit ""}} {
         set matrix [get $handle jacobian]
         if {$matrix eq ""} {
             set matrix [jacobian $handle [dict replace $point admittance $used] $seeds $drifts]
+            incr refreshed
         }
         if {[catch {math::linearalgebra::solveGauss $matrix [lmap value $drifts {expr {-$value}}]} change]} {
             set reason "the jacobian is singular"
@@ -611,6 +620,13 @@ proc copump::engine::settle {handle point seeds {limit ""}} {
             set settled 1
             break
         }
+        # a jacobian of another point that asks for more than a tenth of Vo is built again here
+        if {$refreshed == 0 && $correction > 100 * $bound} {
+            note $handle "settle step $steps: the jacobian of an earlier point is built again"
+            set matrix [jacobian $handle [dict replace $point admittance $used] $seeds $drifts]
+            incr refreshed
+            continue
+        }
         if {$steps >= $limit} {
             break
         }
@@ -620,22 +636,31 @@ proc copump::engine::settle {handle point seeds {limit ""}} {
             set change [lmap value $change {expr {$value * $cap / $correction}}]
         }
         set trial [lmap seed $seeds value $change {expr {$seed + $value}}]
+        set used [dict get $point admittance]
         set next [record $handle $point $trial $periods]
         dict set point admittance [dict get $next admittance]
         incr steps
         set moved [dict get $next drifts]
+        set reduced [expr {[tcl::mathfunc::max {*}[lmap value $moved {expr {abs($value)}}]] <= 0.5 * $largest}]
 
-        # broyden's update of the jacobian along the step
-        set predicted [math::linearalgebra::matmul $matrix $change]
-        set miss [lmap new $moved old $drifts guess $predicted {expr {$new - $old - $guess}}]
-        set length [math::linearalgebra::dotproduct $change $change]
-        set count [llength $change]
-        for {set i 0} {$i < $count} {incr i} {
-            for {set j 0} {$j < $count} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $miss $i] * [lindex $change $j] / $length}]
+        if {!$reduced && $refreshed < $refresh_limit} {
+            # a step that fails to halve the drift builds the jacobian again where it landed
+            note $handle "settle step $steps: the drift did not halve, so the jacobian is built again"
+            set matrix [jacobian $handle [dict replace $point admittance $used] $trial $moved]
+            incr refreshed
+        } else {
+            # broyden's update of the jacobian along the step
+            set predicted [math::linearalgebra::matmul $matrix $change]
+            set miss [lmap new $moved old $drifts guess $predicted {expr {$new - $old - $guess}}]
+            set length [math::linearalgebra::dotproduct $change $change]
+            set count [llength $change]
+            for {set i 0} {$i < $count} {incr i} {
+                for {set j 0} {$j < $count} {incr j} {
+                    lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $miss $i] * [lindex $change $j] / $length}]
+                }
             }
+            dict set runs $handle jacobian $matrix
         }
-        dict set runs $handle jacobian $matrix
         set seeds $trial
         set drifts $moved
         set figures $next
@@ -714,14 +739,14 @@ proc copump::engine::tune {handle point seeds} {
     return [dict merge $figures [dict create c1 $c1 c1_start $start c1_ratio [expr {$c1 / $start}] passes $passes]]
 }
 
-# the settled point again from every seed 20% high, and one long transient from its settled seeds
-proc copump::engine::recheck {handle point seeds figures {limit ""}} {
+# the settled point again from every settled seed 20% high, and one long transient from its settled seeds
+proc copump::engine::recheck {handle point figures {limit ""}} {
     variable rise
     variable long_time
     variable record_periods
     set context [within $handle recheck]
     dict set point admittance [dict get $figures admittance]
-    set high [settle $handle $point [lmap seed $seeds {expr {$rise * $seed}}] $limit]
+    set high [settle $handle $point [lmap seed [dict get $figures seeds] {expr {$rise * $seed}}] $limit]
     set vo [dict get $figures vo]
     set result [dict create recheck_vo_pct [expr {100 * abs([dict get $high vo] - $vo) / abs($vo)}] \
         recheck_rin_pct [expr {100 * abs([dict get $high rin] - [dict get $figures rin]) / abs([dict get $figures rin])}] \
@@ -776,7 +801,10 @@ proc copump::engine::lines {figures {prefix ""}} {
             vds_max vgs_max vgb_max vsb_max vtop_peak vout_peak over_rating over_breakdown} {
         if {[dict exists $figures $key]} {
             set value [dict get $figures $key]
-            lappend lines [format "%s%s = %s" $prefix $key [expr {[string is double -strict $value] ? [format %.6g $value] : $value}]]
+            if {[string is double -strict $value]} {
+                set value [format %.6g $value]
+            }
+            lappend lines [format "%s%s = %s" $prefix $key $value]
         }
     }
     return $lines

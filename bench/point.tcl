@@ -105,7 +105,7 @@ proc main {root spec argv} {
             puts stderr "point $index: [dict get $figures reason]"
             set settled_min 0
         } elseif {$checked eq ""} {
-            set checked [list [dict replace $point c1 [dict get $figures c1]] [dict get $tool nodes] $figures]
+            set checked [list [dict replace $point c1 [dict get $figures c1]] $figures]
         }
     }
     puts "settled_min = $settled_min"
@@ -119,8 +119,8 @@ proc main {root spec argv} {
             if {[dict exists $options long-periods]} {
                 set copump::engine::long_time [expr {[dict get $options long-periods] / [dict get $conditions f_rf]}]
             }
-            lassign $checked point seeds figures
-            set result [copump::engine::recheck $handle $point $seeds $figures [dict get $options recheck-steps]]
+            lassign $checked point figures
+            set result [copump::engine::recheck $handle $point $figures [dict get $options recheck-steps]]
             foreach key {recheck_vo_pct recheck_rin_pct drift_pct} {
                 puts [format "%s = %.4g" $key [dict get $result $key]]
             }

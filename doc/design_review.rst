@@ -24,7 +24,7 @@ First review
      - The high-power regime test reduces to Vov > Vc and always passes at Vc = 0, so the sensitivity point becomes a tie.
      - serious
      - The low-power solution's peak overdrive decides, with a ±2nV_T band flagged as boundary. A set that did not converge is never a candidate.
-     - tests/solve.test: the rule fed unequal overdrives in both orders (solve-3.1), the band edges and a hair outside them (solve-3.2), solves just below the band, inside it and just above it (solve-3.4 to 3.6), and a high-power set that cannot converge above the band, which is an error (solve-3.7). doc/model.md shows that the two sets differ by at most 10.8% in Vo outside the band over -20 to -5 dBm for N = 8, so regime_swap is not expected to fail model_vo. The fault itself waits for the agree bench (copump:fault:regime_swap).
+     - tests/solve.test: the rule fed unequal overdrives in both orders (solve-3.1), the band edges and a hair outside them (solve-3.2), solves just below the band, inside it and just above it (solve-3.4 to 3.6), a high-power set that cannot converge above the band, which is an error (solve-3.7), and one inside the band, which leaves the low-power answer (solve-3.9, and match-4.5 for the matched answer). Since the first agree run the band returns the high-power answer, which lay nearer to ngspice at every boundary point (doc/model.md, Regime). The two sets differ by at most 10.8% in Vo outside the band, but the fault regime_swap, which inverts the test, is caught by spec:model_vo at 30.36% through the boundary points (doc/agree.md, Fault).
    * - DR3
      - The lossy solve starts where R'in ∥ R_P equals Rs, so the match Q is zero and sqrt fails in 80 of 140 cases.
      - serious
@@ -54,7 +54,7 @@ First review
      - Cin left out the bottom plates on the RF net, about 40 fF for N = 8, and L1 was 21% off the optimum.
      - serious
      - -parasitics adds every extracted capacitor on RF to Cin, and the tool's Cin is compared once with the measured quadrature current.
-     - Not built yet: -parasitics and the Cin comparison come with the agree bench (rectifier:spec:model_vo). The match takes Cin from the solve, so the RF net's capacitance will reach L1 through it.
+     - `copump solve` and `copump match` take -parasitics, which adds every extracted capacitor, the RF net's among them (doc/model.md, Parasitics). On the extracted copump_n8 the tool's Cin lies within 2.3% of the engine's measured Cin at all 14 agree points, and the tuned C1 within 0.98 to 1.014 times the tool's (doc/agree.md). tests/agree.test (agree-3.2) compares the two once on a flat test chain within 10%, and shows that without the RF net's wiring capacitors the tool's Cin misses by more than 10%.
    * - DR9
      - The C1 search covered 0.75 to 1.25 of the tool's value, narrower than the optima that the row accepts.
      - serious
@@ -64,7 +64,7 @@ First review
      - Under regime_swap an unsettled point made the bench exit non-zero, and a crash is no catch.
      - serious
      - An unsettled point prints settled = 0 and the bench goes on. A project row holds settled to 1.
-     - A point that does not settle prints settled = 0 with its figures, and bench/point.tcl goes on and exits 0. tests/engine.test limits two points to one quasi-Newton step (engine-4.3) and gives the tool a point it cannot answer (engine-4.5), and each run prints every point and exits 0. The project row that holds settled_min comes with the agree bench (rectifier:spec:model_vo).
+     - A point that does not settle prints settled = 0 with its figures, and bench/point.tcl goes on and exits 0. tests/engine.test limits two points to one quasi-Newton step (engine-4.3) and gives the tool a point it cannot answer (engine-4.5), and each run prints every point and exits 0. The agree bench does the same and prints settled_min, which the project row agree_settled holds to 1 at tt, and a point that the tool cannot answer counts there as an error of 100% (tests/agree.test, agree-3.1).
    * - DR11
      - Drawn power is too flat at the optimum to place L1 within 5% by power alone.
      - serious
@@ -79,7 +79,7 @@ First review
      - -5 dBm into 1 MΩ drives the chain near the source-junction breakdown, while leakage is fitted at small Vds.
      - minor
      - Characterise the reverse branch out to the largest reverse voltage, and print device voltages at every point.
-     - characterise sweeps the diode-connected device in reverse from 0 to 5 V and keeps the current in every parameter file, with its largest departure from the weak-inversion law as the reverse residual (doc/characterisation.md, Reverse branch). At 5 V the nfet_01v8_lvt leaks 107 to 1,010 times what the law gives. Every engine point prints the largest |Vds|, |Vgs| and |Vgb| of any device and the peak source voltage, flagged against the device's rating and junction breakdown (over_rating, over_breakdown), and tests/engine.test holds the flags just past and just below each limit (engine-1.8) and the largest voltage whichever stage carries it (engine-1.4). The sweep out to the largest reverse voltage that the agree points reach comes with the agree bench (rectifier:spec:model_vo).
+     - characterise sweeps the diode-connected device in reverse from 0 to 5 V and keeps the current in every parameter file, with its largest departure from the weak-inversion law as the reverse residual (doc/characterisation.md, Reverse branch). At 5 V the nfet_01v8_lvt leaks 107 to 1,010 times what the law gives. Every engine point prints the largest |Vds|, |Vgs| and |Vgb| of any device and the peak source voltage, flagged against the device's rating and junction breakdown (over_rating, over_breakdown), and tests/engine.test holds the flags just past and just below each limit (engine-1.8) and the largest voltage whichever stage carries it (engine-1.4). The agree bench's point table gives the device voltages of every point and counts the devices whose peak reverse voltage lies beyond the 5 V of the reverse table (doc/agree.md).
    * - DR14
      - A bar typed into bench code could be loosened by a patch that leaves the lock intact.
      - minor
@@ -119,12 +119,12 @@ Four cases came from a second reading of the plan. Each was run as the shortest 
      - Only the match bench fixed the coil Q, and the sensitivity row turns on it. At the chain's 1 V point a consistent lossy match needs -11.4 dBm at Q = 10 and -19.4 dBm at Q = 50, so a bench with its own Q could pass or fail the -14 dBm row.
      - serious
      - The coil is Q = 50 at 915 MHz for the sens, pce, agree and match benches and for the tool, held in one committed file that all of them read and printed with each figure.
-     - `tclsh inductor_q.tcl` in bench/review. The tool and `make match` read coil_q, f_rf and rs_ohm from SIGNOFF_ variables or the locked limits file and print them with their figures; tests/match.test (match-5.11, 5.12 and 6.1) holds the order of the two, and a garbled value, a garbled params line and a missing coil_q fail. Not built yet: the benches (rectifier:spec:sensitivity, pce_m10, model_vo).
+     - `tclsh inductor_q.tcl` in bench/review. The tool and `make match` read coil_q, f_rf and rs_ohm from SIGNOFF_ variables or the locked limits file and print them with their figures; tests/match.test (match-5.11, 5.12 and 6.1) holds the order of the two, and a garbled value, a garbled params line and a missing coil_q fail. The agree bench takes the same three from signoff and prints them with its figures. Not built yet: the sens and pce benches (rectifier:spec:sensitivity, pce_m10).
    * - R2
      - The swept optimum was the 50 Ω match, which with a lossy coil is not the point of most power into the rectifier. For Rin = 30 kΩ, Cin = 0.15 pF and Q = 50 the two lie at 83.4 and 93.2 nH, and at the chain's 1 V point at 147.5 and 182.8 nH.
      - serious
      - The swept optimum is the L1 and C1 that deliver the most power into the rectifier with the coil loss included, and the tool's lossy match solves for the same maximum.
-     - `tclsh swept_optimum.tcl` in bench/review. `copump match -q` reports the optimum beside the matched answer (at -15 dBm into 1 MΩ and Q = 50, 146.9 against 124.2 nH, doc/model.md), and tests/python/test_match.py finds the optimum again by brute force with Rin and Cin held, within 1%, and rejects the matched L1 offered as the optimum. Not built yet: the match bench (rectifier:spec:match_l, match_c).
+     - `tclsh swept_optimum.tcl` in bench/review. `copump match -q` reports the optimum beside the matched answer (at -15 dBm into 1 MΩ and Q = 50, 138.1 against 117.9 nH, doc/model.md), and tests/python/test_match.py finds the optimum again by brute force with Rin and Cin held, within 1%, and rejects the matched L1 offered as the optimum. Not built yet: the match bench (rectifier:spec:match_l, match_c).
    * - R3
      - In one ngspice process every reset draws new mismatch, so a sample that is settled over several resets blends several chips.
      - serious
@@ -164,17 +164,17 @@ The fourth case of the second review, and the findings of two later readings of 
      - A [[goal]] entry cannot hold a bench figure or be the target of a fault.
      - serious
      - The project's own rows are [[spec]] entries of signoff/rectifier.toml, outside the lock.
-     - Not built yet: the agree and sens benches, which add those rows.
+     - agree_settled, agree_recheck_vo, agree_recheck_rin and agree_drift are [[spec]] entries of signoff/rectifier.toml at tt, and signoff measures them (doc/agree.md). The sens bench's step_ratio row is not built yet.
    * - R8
      - A failed recheck made the bench exit and brought DR10 back.
      - serious
      - Only a settled point is rechecked, and the recheck prints figures for project rows instead of exiting.
-     - The recheck settles only a settled point again and prints recheck_vo_pct, recheck_rin_pct and drift_pct, and a run with no settled point prints why it has no recheck. tests/engine.test (engine-4.2) cuts the second seed to one step, so the recheck disagrees by more than 0.5%, and the run still exits 0. The project rows that hold the figures come with the agree bench.
+     - The recheck settles only a settled point again and prints recheck_vo_pct, recheck_rin_pct and drift_pct, and a run with no settled point prints why it has no recheck. tests/engine.test (engine-4.2) cuts the second seed to one step, so the recheck disagrees by more than 0.5%, and the run still exits 0. The agree bench prints the same figures, and the rows agree_recheck_vo, agree_recheck_rin and agree_drift hold them.
    * - R9
      - Sorting extracted capacitance per node put both of an even node's ground capacitors into its parasitic load.
      - serious
      - Every extracted capacitor is placed between its two nets and the node amplitudes are solved from that network.
-     - Not built yet: -parasitics (copump:tool:capacitance).
+     - -parasitics places every capacitor between its two nets, solves the RF amplitude of every chain node from that network, swings each device by the difference of its nodes' amplitudes and counts an RF capacitor (1 - a) times. tests/parasitics.test (parasitics-1.1) matches the amplitudes and Cin of a network with a capacitor from RF to n2 against an ngspice AC run within 0.1%, and refuses a garbled value, a netlist without RF, a capacitor on an unknown net, a hierarchical netlist and a resistor.
    * - R10
      - The trend over Vc had no input, and the regime rule holds only at Vc = 0.
      - minor
@@ -189,7 +189,7 @@ The fourth case of the second review, and the findings of two later readings of 
      - A point that the patched tool could not answer crashed the agree bench.
      - serious
      - Such a point counts as not settled and, in the agree bench, as Vo_tool = 0.
-     - In bench/point.tcl a point at which `copump solve` fails prints settled = 0, names the tool's reason, and the run goes on (tests/engine.test, engine-4.5). Vo_tool = 0 in the agree bench's point table is not built yet (rectifier:spec:model_vo).
+     - In bench/point.tcl a point at which `copump solve` fails prints settled = 0, names the tool's reason, and the run goes on (tests/engine.test, engine-4.5). In the agree bench such a point counts as Vo_tool = 0, an error of 100%, is named in the point table and leaves settled_min at 0 (tests/agree.test, agree-3.1), and the bench prints its figures and exits 0.
    * - R13
      - ngspice's level-1 MOSFET has no weak-inversion current, so a check of the whole fit on it could only fail.
      - serious
@@ -199,7 +199,7 @@ The fourth case of the second review, and the findings of two later readings of 
      - The body-effect fit stopped at a source voltage of 3 V, while the top device reaches about 11 V.
      - minor
      - Fit out to 11 V and keep the fitted range in the parameter file.
-     - Every parameter file holds Vth at 17 source voltages from 0 to 11 V and vsb_max = 11 (doc/characterisation.md, Body effect). The flag for a stage outside the range comes with the solver (copump:tool:solve_low).
+     - Every parameter file holds Vth at 17 source voltages from 0 to 11 V and vsb_max = 11 (doc/characterisation.md, Body effect). The solver counts the devices whose source lies outside that range (vsb_outside), and the agree bench's point table gives the count at every point: at -5 dBm into 1 MΩ one device lies at 11.7 V (doc/agree.md).
 
 Found while building
 --------------------

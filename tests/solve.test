@@ -80,7 +80,7 @@ test solve-3.2 {the band edges: just outside is decided, the edges are boundary}
         [lrange [copump::model::regime [list $band] $band] 0 1] \
         [lrange [copump::model::regime [list [expr {-$band}]] $band] 0 1] \
         [lrange [copump::model::regime [list [expr {-$band * (1 + 1e-9)}]] $band] 0 1]
-} -result {{high 0} {low 1} {low 1} {low 0}}
+} -result {{high 0} {high 1} {high 1} {low 0}}
 
 test solve-3.3 {the rule refuses an empty or garbled list} -body {
     list [catch {copump::model::regime {} 0.08}] [catch {copump::model::regime {0.1 x} 0.08}] \
@@ -93,11 +93,12 @@ test solve-3.4 {a point just below the band is low-power and not boundary} -body
         [expr {[dict get $answer overdrive] < -[dict get $answer band]}]
 } -result {low 0 1}
 
-test solve-3.5 {a point inside the band is the low-power answer, flagged boundary} -body {
+test solve-3.5 {a point inside the band is the high-power answer, flagged boundary} -body {
     set answer [solve_json {*}$point -pav -20]
     list [dict get $answer regime] [dict get $answer boundary] \
-        [expr {[relative [dict get $answer vo] [dict get $answer low vo]] < 1e-9}]
-} -result {low 1 1}
+        [expr {abs([dict get $answer overdrive]) <= [dict get $answer band]}] \
+        [expr {[relative [dict get $answer vo] [dict get $answer high vo]] < 1e-9}]
+} -result {high 1 1 1}
 
 test solve-3.6 {a point just above the band is the high-power answer} -body {
     set answer [solve_json {*}$point -pav -15]
@@ -116,6 +117,13 @@ test solve-3.8 {below the band the same high-power failure is reported and the a
         -pav -35 -rl 3e5 -n 8 -w 10e-6 -l 0.15e-6]
     list [dict get $answer regime] [dict get $answer high converged]
 } -result {low 0}
+
+test solve-3.9 {inside the band a high-power set that does not converge leaves the low-power answer} -body {
+    set answer [solve_json -device nfet_01v8_lvt -params [file join $cases no_saturation_params.tcl] \
+        -pav -20 -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6]
+    list [dict get $answer regime] [dict get $answer boundary] [dict get $answer high converged] \
+        [expr {[relative [dict get $answer vo] [dict get $answer low vo]] < 1e-9}]
+} -result {low 1 0 1}
 
 # convergence
 test solve-4.1 {a solve cut to one iteration is reported as not converged} -body {
@@ -213,9 +221,8 @@ test solve-5.9 {a peak reverse voltage beyond the reverse table is counted} -bod
 
 # input capacitance
 test solve-6.1 {low-power cin is (18) summed at the odd node levels} -body {
-    set chain [lvt_chain -20 1e6 form single]
+    set chain [lvt_chain -20 1e6 form single n 4]
     set levels {0.25 0.5 0.75 1.0}
-    set chain [dict replace $chain n 4 ratios {1 1 1 1}]
     set w 10e-6
     set expected [expr {4 * $w * [dict get $chain cov]
         + 2 * [copump::model::junction $chain 0.25] + 2 * [copump::model::junction $chain 0.75]}]
@@ -223,7 +230,7 @@ test solve-6.1 {low-power cin is (18) summed at the odd node levels} -body {
 } -result 1
 
 test solve-6.2 {high-power cin adds the conducting fraction of (19)} -body {
-    set chain [dict replace [lvt_chain -20 1e6 form single] n 2 ratios {1 1}]
+    set chain [lvt_chain -20 1e6 form single n 2]
     set levels {0.5 1.0}
     set low [copump::model::capacitance $chain 2.0 $levels low]
     set high [copump::model::capacitance $chain 2.0 $levels high]
@@ -234,7 +241,7 @@ test solve-6.2 {high-power cin adds the conducting fraction of (19)} -body {
 } -result 1
 
 test solve-6.3 {the conducting fraction is zero where the acos argument reaches 1, on both sides} -body {
-    set chain [dict replace [lvt_chain -20 1e6 form single] n 2 ratios {1 1}]
+    set chain [lvt_chain -20 1e6 form single n 2]
     set vth [dict get $chain vth]
     set at [expr {0.5 + $vth}]
     set levels {0.5 1.0}
@@ -242,6 +249,16 @@ test solve-6.3 {the conducting fraction is zero where the acos argument reaches 
         [expr {[copump::model::capacitance $chain [expr {$at * 0.99}] $levels high] == [copump::model::capacitance $chain [expr {$at * 0.99}] $levels low]}] \
         [expr {[copump::model::capacitance $chain [expr {$at * 1.01}] $levels high] > [copump::model::capacitance $chain [expr {$at * 1.01}] $levels low]}]
 } -result {1 1 1}
+
+test solve-6.5 {node amplitudes weight each junction and gate by their square, and the network adds its charge} -body {
+    set chain [lvt_chain -20 1e6 form single n 4 amplitudes {0.9 0.1 0.8} ratios {0.9 0.8 0.7 0.8} cin_network 1e-13]
+    set levels {0.25 0.5 0.75 1.0}
+    set w 10e-6
+    set gate [expr {$w * [dict get $chain cov]}]
+    set expected [expr {1e-13 + (0.81 + 0.64 + 0.49 + 0.64) * $gate + 2 * 0.81 * [copump::model::junction $chain 0.25]
+        + 2 * 0.01 * [copump::model::junction $chain 0.5] + 2 * 0.64 * [copump::model::junction $chain 0.75]}]
+    expr {[relative [copump::model::capacitance $chain 0.8 $levels low] $expected] < 1e-12}
+} -result 1
 
 test solve-6.4 {a junction loses capacitance with reverse bias} -body {
     set chain [lvt_chain -20 1e6]

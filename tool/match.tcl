@@ -15,6 +15,7 @@ namespace eval copump::match {
         {name -f kind number min 1e6 max 100e9 unit Hz help "frequency, default f_rf of the locked limits"}
         {name -rs kind number unit ohm help "source resistance, default rs_ohm of the locked limits"}
         {name -q kind number help "coil Q, above zero; without it the match is lossless"}
+        {name -parasitics kind file help "flat extracted netlist whose capacitors load the chain nodes and RF"}
         {name -form kind choice choices {stage single} default stage help "threshold per device from its source level, or one threshold"}
         {name -printed kind flag help "the matched answer from (27) and (28) as printed, for comparison"}
         {name -iterations kind integer default 50 min 1 max 1000 help "newton iterations for each set"}
@@ -106,10 +107,15 @@ proc copump::match::matched {chain q rs omega pav start iterations} {
     lassign [copump::model::regime $overdrives $band] regime boundary worst
     set chosen $low
     if {$regime eq "high"} {
-        set chosen [matched_set $chain $high_set $q $rs $omega $pav \
+        set high [matched_set $chain $high_set $q $rs $omega $pav \
             [list [dict get $low va] [dict get $low vo] [dict get $low l1]] $iterations]
-        if {![dict get $chosen converged]} {
-            copump::fail "matched answer: peak overdrive [format %.4g $worst] V is above the band, and the high-power set is not converged ([dict get $chosen reason])"
+        if {[dict get $high converged]} {
+            set chosen $high
+        } elseif {$boundary} {
+            # inside the band a high-power set that did not converge leaves the low-power answer, as in solve
+            set regime low
+        } else {
+            copump::fail "matched answer: peak overdrive [format %.4g $worst] V is above the band, and the high-power set is not converged ([dict get $high reason])"
         }
     }
     set l1 [dict get $chosen l1]

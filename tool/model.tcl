@@ -57,10 +57,23 @@ proc copump::model::chain {params settings} {
     if {[llength $ratios] != $n} {
         error "chain: [llength $ratios] swing ratios for $n devices"
     }
+    # ideal couplers: odd nodes follow RF and even nodes stay at VSS
+    if {[dict exists $settings amplitudes]} {
+        set amplitudes [dict get $settings amplitudes]
+    } else {
+        set amplitudes {}
+        for {set k 1} {$k < $n} {incr k} {
+            lappend amplitudes [expr {$k % 2 ? 1.0 : 0.0}]
+        }
+    }
+    if {[llength $amplitudes] != $n - 1} {
+        error "chain: [llength $amplitudes] node amplitudes for $n devices"
+    }
     set finger [expr {[dict get $params w] / [dict get $params fingers]}]
     set chain [dict create \
         n $n w $w l $l rl [dict get $settings rl] pin [dict get $settings pin] \
-        form [dict get $settings form] high [dict get $settings high] ratios $ratios \
+        form [dict get $settings form] high [dict get $settings high] ratios $ratios amplitudes $amplitudes \
+        cin_network [expr {[dict exists $settings cin_network] ? [dict get $settings cin_network] : 0.0}] \
         sets [list low [expr {[dict get $settings high] eq "printed" ? "printed" : "high"}]] printed_exponent 0.4 \
         alpha [expr {[dict get $params is0] * $w / $l}] \
         beta [expr {[dict get $params mu_cox] * $w / $l}] \
@@ -480,6 +493,8 @@ proc copump::model::overdrives {chain va levels} {
 }
 
 # the device with the largest peak overdrive decides; returns {regime boundary worst index}
+# inside the band the high-power set answers, as it lay nearer to ngspice at every boundary point
+# of the extracted chain (doc/model.md, Regime)
 proc copump::model::regime {overdrives band} {
     if {[llength $overdrives] == 0} {
         error "regime: no devices"
@@ -497,10 +512,10 @@ proc copump::model::regime {overdrives band} {
         }
         incr k
     }
-    if {$worst > $band} {
-        return [list high 0 $worst $index]
+    if {$worst < -$band} {
+        return [list low 0 $worst $index]
     }
-    return [list low [expr {$worst >= -$band}] $worst $index]
+    return [list high [expr {$worst <= $band}] $worst $index]
 }
 
 proc copump::model::junction {chain level} {
@@ -513,19 +528,17 @@ proc copump::model::junction {chain level} {
         + $w * [interpolate [dict get $chain cedge] [expr {min($v, [lindex [dict get $chain cedge] end 0])}]]}]
 }
 
-# (18) and (19): both junctions at each odd node, and each device's gate
+# (18) and (19): both junctions at each node and each device's gate, weighted by the square of the
+# amplitude across them, which is 1 at odd nodes and 0 at even ones with ideal couplers, and the
+# charge that RF gives the extracted capacitor network
 proc copump::model::capacitance {chain va levels regime} {
     variable pi
     set w [dict get $chain w]
-    set total 0.0
-    set k 0
-    foreach level $levels {
-        incr k
-        if {$k % 2 == 1} {
-            set total [expr {$total + 2 * [junction $chain $level]}]
-        }
+    set total [dict get $chain cin_network]
+    foreach level [lrange $levels 0 end-1] amplitude [dict get $chain amplitudes] {
+        set total [expr {$total + 2 * $amplitude ** 2 * [junction $chain $level]}]
     }
-    foreach device [devices $chain $va $levels] {
+    foreach device [devices $chain $va $levels] ratio [dict get $chain ratios] {
         dict with device {}
         set gate [expr {$w * [dict get $chain cov]}]
         if {$regime eq "high"} {
@@ -534,7 +547,7 @@ proc copump::model::capacitance {chain va levels regime} {
             set fraction [expr {$argument >= 1 ? 0.0 : ($argument <= -1 ? 1.0 : acos($argument) / $pi)}]
             set gate [expr {$gate + $fraction * 2.0 / 3.0 * $w * [dict get $chain l] * [dict get $chain cox]}]
         }
-        set total [expr {$total + $gate}]
+        set total [expr {$total + $ratio ** 2 * $gate}]
     }
     return $total
 }
@@ -586,6 +599,11 @@ proc copump::model::solve {chain {iterations 50} {first ""}} {
         set high [retry $chain high $high $iterations]
     }
     dict set result high $high
+
+    # inside the band a high-power set that did not converge leaves the low-power answer
+    if {$regime eq "high" && $boundary && ![dict get $high converged]} {
+        set regime low
+    }
 
     dict set result overdrives $overdrives
     dict set result overdrive $worst

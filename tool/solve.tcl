@@ -14,6 +14,7 @@ namespace eval copump::solve {
         {name -l1 kind number unit H help "shunt coil of a given L-section in front of the chain"}
         {name -c1 kind number unit F help "series capacitor of that L-section"}
         {name -q kind number help "coil Q of that L-section, above zero; without it the coil is lossless"}
+        {name -parasitics kind file help "flat extracted netlist whose capacitors load the chain nodes and RF"}
         {name -form kind choice choices {stage single} default stage help "threshold per device from its source level, or one threshold"}
         {name -high kind choice choices {derived printed} default derived help "high-power set rederived from (11), or (12) and (13) as printed"}
         {name -iterations kind integer default 50 min 1 max 1000 help "newton iterations for each set"}
@@ -103,8 +104,18 @@ proc copump::solve::setup {options} {
         usage "-l1 and -c1: give both or neither"
     }
     set pin [expr {1e-3 * 10 ** ([dict get $options pav] / 10.0)}]
-    set chain [copump::model::chain $params [dict create n $n w [dict get $options w] l $length \
-        rl $rl pin $pin form [dict get $options form] high [dict get $options high]]]
+    set settings [dict create n $n w [dict get $options w] l $length \
+        rl $rl pin $pin form [dict get $options form] high [dict get $options high]]
+    set network ""
+    if {[dict exists $options parasitics]} {
+        set path [dict get $options parasitics]
+        set network [copump::parasitics::network [copump::parasitics::capacitors $path $n] $n]
+        dict set network file $path
+        dict set settings ratios [dict get $network ratios]
+        dict set settings amplitudes [dict get $network amplitudes]
+        dict set settings cin_network [dict get $network cin]
+    }
+    set chain [copump::model::chain $params $settings]
     if {[dict get $options high] eq "printed" && [dict get $options form] ne "single"} {
         usage "-high printed: the printed set has one threshold, so it needs -form single"
     }
@@ -115,7 +126,7 @@ proc copump::solve::setup {options} {
         dict set chain network [dict create omega $omega rs $rs l1 $l1 r1 $r1 c1 [dict get $options c1] pav $pin]
     }
     return [dict create device [copump::device::short $device] path $shown params $params \
-        chain $chain f $f pav [dict get $options pav] pin $pin rs $rs]
+        chain $chain f $f pav [dict get $options pav] pin $pin rs $rs network $network]
 }
 
 # the answer, or a failure that says why there is none
@@ -188,6 +199,12 @@ proc copump::solve::record {point result} {
         regime string boundary number overdrive number band number nodes numbers overdrives numbers \
         vsb_outside number vsb_max number reverse_outside number reverse_max number \
         low [set_type $low] high [set_type $high]]]
+    if {[dict get $point network] ne ""} {
+        dict set value parasitics [dict get $point network]
+        lset type 1 [list {*}[lindex $type 1] parasitics {object {
+            file string amplitudes numbers ratios numbers cin number
+        }}]
+    }
     if {[dict exists $result section]} {
         dict set value section [dict get $result section]
         lset type 1 [list {*}[lindex $type 1] section {object {
@@ -232,6 +249,10 @@ proc copump::solve::report {value} {
         [list "high-power set" [set_text [dict get $value high]] {} {}] \
         [list "Vsb outside fit" [dict get $value vsb_outside] {} "devices whose source is above [format %g [dict get $value vsb_max]] V"] \
         [list "reverse outside table" [dict get $value reverse_outside] {} "devices whose peak reverse voltage is above [format %g [dict get $value reverse_max]] V"]]
+    if {[dict exists $value parasitics]} {
+        set network [dict get $value parasitics]
+        lappend rows [list "Cin network" [format %.5g [dict get $network cin]] F "charge per volt that RF gives the capacitors of [dict get $network file]"]
+    }
     if {[dict exists $value section]} {
         set section [dict get $value section]
         lappend rows \
@@ -243,15 +264,25 @@ proc copump::solve::report {value} {
     set nodes {}
     set below 0.0
     set k 0
+    set headings {node level_V step_V peak_overdrive_V}
+    if {[dict exists $value parasitics]} {
+        lappend headings rf_amplitude device_swing
+        set amplitudes [list {*}[dict get $value parasitics amplitudes] 0.0]
+        set ratios [dict get $value parasitics ratios]
+    }
     foreach level [dict get $value nodes] overdrive [dict get $value overdrives] {
-        incr k
-        set name [expr {$k == $n ? "OUT" : "n$k"}]
-        lappend nodes [list $name [format %.4f $level] [format %.4f [expr {$level - $below}]] [format %.4f $overdrive]]
+        set name [expr {$k + 1 == $n ? "OUT" : "n[expr {$k + 1}]"}]
+        set row [list $name [format %.4f $level] [format %.4f [expr {$level - $below}]] [format %.4f $overdrive]]
+        if {[dict exists $value parasitics]} {
+            lappend row [format %.4f [lindex $amplitudes $k]] [format %.4f [lindex $ratios $k]]
+        }
+        lappend nodes $row
         set below $level
+        incr k
     }
     return [join [list $title "" \
         [copump::report::table {quantity value unit meaning} $rows] "" \
-        [copump::report::table {node level_V step_V peak_overdrive_V} $nodes]] \n]
+        [copump::report::table $headings $nodes]] \n]
 }
 
 proc copump::solve::run {options} {

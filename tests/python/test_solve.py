@@ -53,13 +53,13 @@ def test_single_high(params, solve_tool, pav, rl):
     assert summary["vo"] == pytest.approx(vo, rel=TOLERANCE)
 
 
-# the tool reports -20 dBm into 300 kohm in the low regime and -15 dBm into 1 Mohm in the high
+# the tool reports -35 dBm into 300 kohm in the low regime and -15 dBm into 1 Mohm in the high
 # one, so each set has its node levels compared once
 @pytest.mark.parametrize("set_name, march, tolerance", [
     ("low", march_low, 1e-9),
     ("high", march_high, 1e-8),
 ])
-@pytest.mark.parametrize("pav, rl", [(-20, 3e5), (-15, 1e6)])
+@pytest.mark.parametrize("pav, rl", [(-35, 3e5), (-15, 1e6)])
 def test_stage(params, solve_tool, set_name, march, tolerance, pav, rl):
     reported = solve_tool(pav, rl, "stage")
     summary = converged(reported, set_name, pav, rl)

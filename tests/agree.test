@@ -1,0 +1,155 @@
+package require tcltest 2
+namespace import tcltest::*
+
+namespace eval agree_test {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $root tests cases]
+    variable scratch [file join $root build tests agree]
+}
+source [file join $agree_test::root tests child.tcl]
+source [file join $agree_test::root bench agree.tcl]
+
+file delete -force $agree_test::scratch
+file mkdir $agree_test::scratch
+
+# a signoff-like header for the typical corner, written at test time
+set agree_test::header [file join $agree_test::scratch header_tt.spice]
+set out [open $agree_test::header w]
+puts $out [join [list ".option seed=1" [copump::spice::kit_models tt] ".temp 27"] \n]
+close $out
+
+# runs bench/agree.tcl in a child with signoff's variables; returns {exit status, stdout, stderr}
+proc agree_test::bench {name environment args} {
+    variable root
+    variable scratch
+    global env
+    set dir [file join $scratch $name]
+    file mkdir $dir
+    set values [dict merge [dict create SIGNOFF_DIR $dir SIGNOFF_PROCESS tt SIGNOFF_TEMP 27 SIGNOFF_CORNER tt] $environment]
+    # unsetting the whole env array would cut its link to the environment, so each key is put back
+    set saved [dict create]
+    dict for {key value} $values {
+        if {[info exists env($key)]} {
+            dict set saved $key $env($key)
+        }
+        if {$value eq ""} {
+            unset -nocomplain env($key)
+        } else {
+            set env($key) $value
+        }
+    }
+    set errors [file join $scratch $name.stderr]
+    set status [catch {exec [info nameofexecutable] [file join $root bench agree.tcl] {*}$args < /dev/null 2> $errors} output options]
+    foreach key [dict keys $values] {
+        if {[dict exists $saved $key]} {
+            set env($key) [dict get $saved $key]
+        } else {
+            unset -nocomplain env($key)
+        }
+    }
+    set in [open $errors]
+    set stderr [string trim [read $in]]
+    close $in
+    lassign [child_result agree $status $output $options] code stdout
+    return [list $code $stdout $stderr]
+}
+
+proc agree_test::figures {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+# the point table of a run folder as a list of dicts keyed by heading
+proc agree_test::points {dir} {
+    set in [open [file join $dir points.md]]
+    set lines [split [string trim [read $in]] \n]
+    close $in
+    set headings [lmap cell [lrange [split [lindex $lines 0] |] 1 end-1] {string trim $cell}]
+    return [lmap line [lrange $lines 2 end] {
+        set row [dict create]
+        foreach heading $headings cell [lrange [split $line |] 1 end-1] {
+            dict set row $heading [string trim $cell]
+        }
+        set row
+    }]
+}
+
+# figures of the bench
+
+test agree-1.1 {the largest error is found in either order} -body {
+    set first [list [dict create name p1 vo_error_pct 3.0] [dict create name p2 vo_error_pct 12.5]]
+    list [copump::agree::worst $first vo_error_pct] [copump::agree::worst [lreverse $first] vo_error_pct]
+} -result {{12.5 p2} {12.5 p2}}
+
+test agree-1.2 {a point that did not settle keeps its error} -body {
+    set rows [list [dict create name p1 settled 1 vo_error_pct 4.0] [dict create name p2 settled 0 vo_error_pct 9.0]]
+    list [copump::agree::worst $rows vo_error_pct] [tcl::mathfunc::min {*}[lmap row $rows {dict get $row settled}]]
+} -result {{9.0 p2} 0}
+
+test agree-1.3 {no answer from the tool is an error of 100%} -body {
+    list [copump::agree::error_pct "" 1.0] [copump::agree::error_pct 0.9 ""] [format %.4g [copump::agree::error_pct 0.9 1.0]] \
+        [format %.4g [copump::agree::error_pct 1.2 1.0]]
+} -result {100.0 100.0 10 20}
+
+test agree-1.4 {an error that is not a number or an empty set of points fails} -body {
+    list [catch {copump::agree::worst [list [dict create name p1 vo_error_pct nan]] vo_error_pct} message] $message \
+        [catch {copump::agree::worst {} vo_error_pct} other] $other
+} -result {1 {point p1: vo_error_pct 'nan' is not a number} 1 {no points to take the largest vo_error_pct from}}
+
+# inputs
+
+test agree-2.1 {a missing SIGNOFF_NETLIST ends the bench with a message} -body {
+    lassign [agree_test::bench no_netlist [dict create SIGNOFF_NETLIST "" SIGNOFF_HEADER $agree_test::header]] code stdout stderr
+    list $code $stderr
+} -result {1 {agree: SIGNOFF_NETLIST is not set; the agree bench runs under signoff, or with it set by hand}}
+
+test agree-2.2 {a header without the model library ends the bench with a message} -body {
+    lassign [agree_test::bench no_models [dict create SIGNOFF_NETLIST [file join $agree_test::cases flat_n8.spice] \
+        SIGNOFF_HEADER [file join $agree_test::cases plain_header.spice]]] code stdout stderr
+    list $code [string match "agree: characterise on *plain_header.spice failed: *" $stderr]
+} -result {1 1}
+
+# points
+
+test agree-3.1 {a point the tool cannot answer counts as 100% and the bench prints its figures} -body {
+    lassign [agree_test::bench no_answer [dict create SIGNOFF_NETLIST [file join $agree_test::cases flat_n8.spice] \
+        SIGNOFF_HEADER $agree_test::header] -params [file join $agree_test::cases no_saturation_params.tcl] \
+        -pav {-10 -20} -rl 1e6 -recheck no] code stdout stderr
+    set figures [agree_test::figures $stdout]
+    set rows [agree_test::points [file join $agree_test::scratch no_answer]]
+    list $code [dict get $figures p1_vo_error_pct] [dict get $figures p1_settled] [dict get $figures vo_error_pct] \
+        [dict get $figures settled_min] [dict get $figures coil_q] [string match "no match from the tool*" [dict get [lindex $rows 0] note]] \
+        [dict get [lindex $rows 1] settled]
+} -result {0 100 0 100 0 50 1 1}
+
+test agree-3.2 {at one point the tool's cin with parasitics meets the measured cin within 10%, and without the RF net's capacitors it does not} -body {
+    set netlist [file join $agree_test::cases flat_n8.spice]
+    lassign [agree_test::bench cin [dict create SIGNOFF_NETLIST $netlist SIGNOFF_HEADER $agree_test::header] \
+        -params [file join $agree_test::root device params nfet_01v8_lvt_tt.tcl] -pav -14 -rl 1e6 -recheck no] code stdout stderr
+    set row [lindex [agree_test::points [file join $agree_test::scratch cin]] 0]
+    set simulated [dict get $row {Cin sim (fF)}]
+    set tool [dict get $row {Cin tool (fF)}]
+
+    # the same network without the wiring capacitors on RF
+    set in [open $netlist]
+    set lines [lsearch -all -inline -not -regexp [split [read $in] \n] {^Cw\d+ RF }]
+    close $in
+    set stripped [file join $agree_test::scratch flat_n8_no_rf.spice]
+    set out [open $stripped w]
+    puts $out [join $lines \n]
+    close $out
+    set answer [json::json2dict [exec [info nameofexecutable] [file join $agree_test::root bin copump] solve \
+        -device nfet_01v8_lvt -params [file join $agree_test::root device params nfet_01v8_lvt_tt.tcl] -pav -14 -rl 1e6 \
+        -n 8 -w 10e-6 -l 0.15e-6 -q [dict get [copump::engine::conditions tt] coil_q] -l1 [expr {[dict get $row {L1 (nH)}] * 1e-9}] \
+        -c1 [expr {[dict get $row {C1 tuned (fF)}] * 1e-15}] -parasitics $stripped -json]]
+    set without [expr {[dict get $answer cin] * 1e15}]
+    list $code [dict get $row settled] [expr {abs($tool - $simulated) <= 0.1 * $simulated}] \
+        [expr {abs($without - $simulated) > 0.1 * $simulated}]
+} -result {0 1 1 1}
+
+cleanupTests

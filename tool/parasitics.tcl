@@ -1,0 +1,180 @@
+package require math::linearalgebra
+
+namespace eval copump::parasitics {
+    variable mim_model sky130_fd_pr__cap_mim_m3_1
+    variable devices {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__nfet_03v3_nvt}
+}
+
+# area capacitance and width offset of the mim capacitor, from the kit's nominal parameters
+proc copump::parasitics::mim_values {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        copump::fail "PDK_ROOT is not set, so the kit's mim capacitance cannot be read"
+    }
+    set path [file join $env(PDK_ROOT) sky130A libs.tech combined continuous parameters_cap_nom.spice]
+    if {![file readable $path]} {
+        copump::fail "no kit capacitor parameters at $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set values {}
+    foreach key {sw_cap_mim_ca sw_cap_mim_dw} {
+        set pattern [string map [list KEY $key] {^\.param\s+KEY\s*=\s*\{?\s*([0-9.]+(?:[eE][-+]?[0-9]+)?)}]
+        if {![regexp -line $pattern $text -> value] || ![string is double -strict $value]} {
+            copump::fail "$path: no value of $key"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# the capacitors of a flat extracted netlist as {net net farads}, chain devices passed over
+proc copump::parasitics::capacitors {path n} {
+    variable mim_model
+    variable devices
+    if {![file readable $path]} {
+        copump::fail "-parasitics $path: cannot be read"
+    }
+    set in [open $path]
+    set lines {}
+    foreach line [split [read $in] \n] {
+        if {[string match +* $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $in
+
+    set known [list rf out vss]
+    for {set k 1} {$k < $n} {incr k} {
+        lappend known n$k
+    }
+    set scales [dict create {} 1.0 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15]
+    set mim ""
+    set capacitors {}
+    set nets {}
+    set count 0
+    set depth 0
+    foreach line $lines {
+        incr count
+        set line [string tolower [string trim $line]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        set first [lindex $fields 0]
+        switch -glob -- $first {
+            .subckt {
+                incr depth
+                if {$depth > 1} {
+                    copump::fail "-parasitics $path line $count: a nested subcircuit, but the netlist must be flat"
+                }
+                continue
+            }
+            .ends {
+                incr depth -1
+                continue
+            }
+            .end {
+                continue
+            }
+            c* {
+                if {[llength $fields] != 4
+                        || ![regexp {^([0-9]+(\.[0-9]*)?(e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} [lindex $fields 3] -> number - - scale]} {
+                    copump::fail "-parasitics $path line $count: '$line' is not a capacitor with two nets and a value"
+                }
+                # scan reads 010 as ten, where expr would read it as octal
+                set value [expr {[scan $number %g] * [dict get $scales $scale]}]
+                set pair [lrange $fields 1 2]
+            }
+            x* {
+                set model [lsearch -inline -regexp [lrange $fields 1 end] {^sky130_}]
+                if {$model in $devices} {
+                    continue
+                }
+                if {$model ne $mim_model || [lindex $fields 3] ne $mim_model} {
+                    copump::fail "-parasitics $path line $count: '$first' is neither a chain device nor a $mim_model"
+                }
+                set size [dict create]
+                foreach field [lrange $fields 4 end] {
+                    if {![regexp {^([wl])=([0-9]+(\.[0-9]*)?(e[-+]?[0-9]+)?)$} $field -> key number]} {
+                        copump::fail "-parasitics $path line $count: '$field' is not a width or length"
+                    }
+                    dict set size $key [scan $number %g]
+                }
+                if {[dict size $size] != 2} {
+                    copump::fail "-parasitics $path line $count: the capacitor needs w and l"
+                }
+                if {$mim eq ""} {
+                    set mim [mim_values]
+                }
+                lassign $mim area offset
+                # w and l in um, as the kit's subcircuit reads them
+                set value [expr {$area * ([dict get $size w] + $offset * 1e6) * ([dict get $size l] + $offset * 1e6)}]
+                set pair [lrange $fields 1 2]
+            }
+            default {
+                copump::fail "-parasitics $path line $count: '$first' is not a capacitor or a chain device"
+            }
+        }
+        foreach net $pair {
+            if {$net ni $known} {
+                copump::fail "-parasitics $path line $count: a capacitor on net $net, which is not RF, OUT, VSS or n1 to n[expr {$n - 1}]"
+            }
+            lappend nets $net
+        }
+        lappend capacitors [list {*}$pair $value]
+    }
+    foreach net $known {
+        if {$net ni $nets} {
+            copump::fail "-parasitics $path: no capacitor on [expr {$net in {rf out vss} ? [string toupper $net] : $net}]"
+        }
+    }
+    return $capacitors
+}
+
+# rf amplitude of every chain node per volt at RF, with OUT and VSS at ac ground
+proc copump::parasitics::network {capacitors n} {
+    set count [expr {$n - 1}]
+    set matrix [math::linearalgebra::mkMatrix $count $count 0.0]
+    set drive [math::linearalgebra::mkVector $count 0.0]
+    foreach capacitor $capacitors {
+        lassign $capacitor first second value
+        set ends {}
+        foreach net [list $first $second] {
+            lappend ends [expr {[regexp {^n([0-9]+)$} $net -> k] ? $k - 1 : $net}]
+        }
+        lassign $ends i j
+        foreach {row other} [list $i $j $j $i] {
+            if {![string is integer -strict $row]} {
+                continue
+            }
+            lset matrix $row $row [expr {[lindex $matrix $row $row] + $value}]
+            if {[string is integer -strict $other]} {
+                lset matrix $row $other [expr {[lindex $matrix $row $other] - $value}]
+            } elseif {$other eq "rf"} {
+                lset drive $row [expr {[lindex $drive $row] + $value}]
+            }
+        }
+    }
+    if {[catch {math::linearalgebra::solveGauss $matrix $drive} amplitudes]} {
+        copump::fail "-parasitics: the capacitor network leaves a chain node floating"
+    }
+    set rf_charge 0.0
+    foreach capacitor $capacitors {
+        lassign $capacitor first second value
+        if {$first eq "rf" || $second eq "rf"} {
+            set other [expr {$first eq "rf" ? $second : $first}]
+            set level [expr {[regexp {^n([0-9]+)$} $other -> k] ? [lindex $amplitudes $k-1] : ($other eq "rf" ? 1.0 : 0.0)}]
+            set rf_charge [expr {$rf_charge + $value * (1.0 - $level)}]
+        }
+    }
+    set full [list 0.0 {*}$amplitudes 0.0]
+    set ratios {}
+    for {set k 1} {$k <= $n} {incr k} {
+        lappend ratios [expr {abs([lindex $full $k] - [lindex $full $k-1])}]
+    }
+    return [dict create amplitudes $amplitudes ratios $ratios cin $rf_charge]
+}

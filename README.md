@@ -37,17 +37,19 @@ bin/copump is a Tcl 8.6 script that loads the package in tool/ and dispatches it
 | command | does |
 |---|---|
 | `copump characterise -device NAME -process P -temp C [-header FILE] [-w W -l L] [-fingers N] [-e E] -out FILE` | runs one ngspice deck on a single device and fits the device parameters of the model into a Tcl dict file |
-| `copump solve -device NAME -corner C -pav DBM -rl OHM -n N -w M -l M [-params FILE] [-f HZ] [-l1 H -c1 F [-q Q]] [-form stage\|single] [-high derived\|printed] [-json]` | Va, Vo, regime, Rin, Cin and the level of every chain node for an available power and load, with a lossless match or behind a given L-section |
+| `copump solve -device NAME -corner C -pav DBM -rl OHM -n N -w M -l M [-params FILE] [-f HZ] [-l1 H -c1 F [-q Q]] [-parasitics FILE] [-form stage\|single] [-high derived\|printed] [-json]` | Va, Vo, regime, Rin, Cin and the level of every chain node for an available power and load, with a lossless match or behind a given L-section |
 | `copump sweep` with the options of solve, one of -pav, -rl, -n, -w, -l or -f given as a list | solve at each value, in one table |
 | `copump match` with the options of solve, and -q Q for a lossy coil | L1 and C1 of the L-section: lossless, or the optimum and the matched answer with their powers |
 
-The committed parameter files device/params/DEVICE_CORNER.tcl hold nfet_01v8_lvt (W = 10 um, L = 0.15 um) and nfet_03v3_nvt (W = 10 um, L = 0.5 um), each in four fingers of 2.5 um as the leaf draws them, at the three locked corners. doc/characterisation.md gives the sweeps, the fitted parameters and their residuals. doc/model.md gives the equations of solve and match, their derivation from the paper, the regime rule and the model's figures for the paper's cases, and doc/trends.md the match trends of the paper's Tables I and II recomputed for SKY130.
+The committed parameter files device/params/DEVICE_CORNER.tcl hold nfet_01v8_lvt (W = 10 um, L = 0.15 um) and nfet_03v3_nvt (W = 10 um, L = 0.5 um), each in four fingers of 2.5 um as the leaf draws them, at the three locked corners. doc/characterisation.md gives the sweeps, the fitted parameters and their residuals. doc/model.md gives the equations of solve and match, their derivation from the paper, the regime rule and the model's figures for the paper's cases, and doc/trends.md the match trends of the paper's Tables I and II recomputed for SKY130. With -parasitics the tool reads the capacitors of an extracted netlist, solves the RF amplitude of every chain node from them, and adds their charge to Cin.
 
 ## Benches
 
 The benches stand on one operating-point engine, bench/engine.tcl. It runs one ngspice process in pipe mode for a whole bench run, places the bench's ideal L-section with its loss resistor ωL1/Q in front of the chain, seeds every chain node from the tool's node levels, settles the periodic steady state by a quasi-Newton step on all node drifts, and measures power, Va, Rin, Cin, the reflection and the device voltages over whole RF periods. It also tunes C1 at a fixed L1 and rechecks a settled point from a second seed and over a 20 µs transient. Q, f and Rs come from the locked limits. doc/bench.md is its reference, with its hand check, a settled chain point and the cold starts.
 
 `tclsh bench/point.tcl` runs the engine on the drawn chain behind a row of design/match.tcl and prints each point's figures as name = value lines; `tclsh bench/point.tcl --help` lists its options.
+
+The agree bench, bench/agree.tcl, is a command bench of signoff/rectifier.toml. At tt it runs the extracted copump_n8 at -20 to -5 dBm into 300 kΩ and 1 MΩ, each point behind the tool's optimum L1 with C1 tuned by the engine, and compares Vo, Va and Rin with `copump solve` behind the same section, with the extraction's capacitors (-parasitics) and parameters characterised on signoff's header. Its largest Vo error is the model_vo row, met at 11.01% (doc/agree.md), and the fault regime_swap, which inverts the solver's regime test, fails that row.
 
 ## Use
 

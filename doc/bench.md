@@ -30,13 +30,13 @@ One transient runs 55 RF periods with a maximum step of 1/50 period, and the las
 1. Every chain node and OUT is set by .ic (with uic) to a seed, first the tool's per-stage node levels.
 2. The match is started in its own steady state, so that no charge deficit of a start-up ramp has to be settled out of the slow modes. From the chain's admittance at RF (the tool's Rin and Cin for the first transient, then the admittance measured in the record before), the engine computes the source phase that puts the zero crossing of RF at t = 0, the coil current and the voltage on C1 at that instant. A first transient started from the tool's estimate is repeated from its measured admittance.
 3. The residual of each node is its drift over the record, the slope of its period means times the record length. This is its net charge over the record divided by its capacitance.
-4. The seeds of all nodes are moved together by a quasi-Newton step. The Jacobian of the drifts on the seeds is built once per run, at the first point that needs it, from one perturbation of each node (1% of its seed, 2 mV at least), and updated by Broyden's rule after every step. A step is limited to a quarter of the highest seed.
+4. The seeds of all nodes are moved together by a quasi-Newton step. The Jacobian of the drifts on the seeds is built at the first point that needs it, from one perturbation of each node (1% of its seed, 2 mV at least), and updated by Broyden's rule after every step. A step is limited to a quarter of the highest seed. The Jacobian is built again where a step has landed when that step did not halve the largest drift, and before the first step when the Jacobian of an earlier point asks for a correction of more than a tenth of Vo, at most four times in one settle.
 5. The point is settled when the correction that the Jacobian asks for is below 0.1% of Vo (of 0.1 V at least) on every node, or when every drift is below 0.1 µV, which holds for a load without slow nodes. At most 8 steps are taken.
 6. A point that ends with the load drawing more power than enters RF counts as not settled.
 
 A point that has not settled prints settled = 0 with the figures of its last record, its reason goes to the standard error, and the run goes on. The same holds for a point at which the tool gives no answer. Only an ngspice failure or a missing input ends a run.
 
-The settling window is short on purpose. With 60 periods before the record, the chain's faster modes had died out before the record began, the Jacobian was nearly singular and the quasi-Newton step diverged (a first step of 1.4 V on n1). With 5 periods and the match started in its steady state, the point below settled in 3 steps from the tool's seeds.
+The settling window is short on purpose. With 60 periods before the record, the chain's faster modes had died out before the record began, the Jacobian was nearly singular and the quasi-Newton step diverged (a first step of 1.4 V on n1). With 5 periods and the match started in its steady state, the point below settled in 5 steps from the tool's seeds. A Jacobian kept from one point to the next was also far off whenever the next point lay at another power or load: in the first agree run the point at -20 dBm into 1 MΩ, after -5 dBm into 300 kΩ, was asked for a first step of 9.4 V and had not settled after 8 steps, which the rebuilding rule of step 4 cured.
 
 ## Measurement
 
@@ -62,7 +62,7 @@ Every figure is taken over whole periods of the record. Powers are means of v·i
 | over_rating | | 1 when vds_max, vgs_max or vgb_max exceeds the device's rating (1.8 V for nfet_01v8_lvt, 3.3 V for nfet_03v3_nvt) |
 | over_breakdown | | 1 when vsb_max exceeds the model's junction breakdown (11.9 V and 12.69 V) |
 
-Device k is taken to join node k-1 (gate and drain) to node k (source), with its body on VSS, as the chain is drawn. The device voltages are read from the node voltages on the record's grid of 50 samples a period, so a peak can be read up to 0.2% low. The mean power into RF plus the coil's loss equals the power drawn from the source, because C1 is lossless (at the point below, 16.44 + 11.33 = 27.77 µW).
+Device k is taken to join node k-1 (gate and drain) to node k (source), with its body on VSS, as the chain is drawn. The device voltages are read from the node voltages on the record's grid of 50 samples a period, so a peak can be read up to 0.2% low. The mean power into RF plus the coil's loss equals the power drawn from the source, because C1 is lossless (at the point below, 17.80 + 12.54 = 30.34 µW).
 
 ## C1 tuning
 
@@ -70,7 +70,7 @@ At a fixed L1, C1 is tuned by a fixed-point loop on the measured admittance at R
 
 ## Recheck
 
-One settled point of a corner run is checked twice more. It is settled again from a second seed shape, every seed 20% high, and the run prints recheck_vo_pct and recheck_rin_pct, the differences of Vo and Rin in percent. It is also run as one transient of 20 µs (18,300 periods) from its settled seeds, and the run prints drift_pct, the change of Vo. Behind the match the slowest time constant is 4 to 5 µs, so 20 µs is four of them. The figures are printed for project rows to hold (0.5%, 2% and 0.5%) and never end the run. A run with no settled point prints `no recheck: no point of this run settled`, and a mismatch sample prints `no recheck: a mismatch sample` and seeds from the typical corner's committed parameter file.
+One settled point of a corner run is checked twice more. It is settled again from a second seed shape, every one of its settled seeds 20% high, and the run prints recheck_vo_pct and recheck_rin_pct, the differences of Vo and Rin in percent. It is also run as one transient of 20 µs (18,300 periods) from its settled seeds, and the run prints drift_pct, the change of Vo. Behind the match the slowest time constant is 4 to 5 µs, so 20 µs is four of them. The figures are printed for project rows to hold (0.5%, 2% and 0.5%) and never end the run. A run with no settled point prints `no recheck: no point of this run settled`, and a mismatch sample prints `no recheck: a mismatch sample` and seeds from the typical corner's committed parameter file.
 
 ## Cold start
 
@@ -99,30 +99,32 @@ At the cancelling C1, which is how every bench point is set, every figure lies w
 
 ### Chain point
 
-The N = 8 schematic chain (cells/copump_n8.spice) of nfet_01v8_lvt at tt behind the sens match (L1 = 142.2 nH, C1 = 163.9 fF), at -14 dBm into 1 MΩ. Command: `tclsh bench/point.tcl`, run on 2026-12-24.
+The N = 8 schematic chain (cells/copump_n8.spice) of nfet_01v8_lvt at tt behind the sens match (L1 = 134.3 nH, C1 = 177.4 fF), at -14 dBm into 1 MΩ. Command: `tclsh bench/point.tcl`, run on 2026-12-24 (2 min 25 s).
 
 | figure | value |
 |---|---|
 | settled | 1 |
-| steps | 3 |
-| Vo | 2.23143 V |
-| Va | 0.963791 V |
-| Rin | 28244.5 Ω |
-| Cin | 3.71435e-14 F |
-| power into RF | 1.64438e-5 W |
-| power drawn from the source | 2.77721e-5 W |
-| power in the coil loss | 1.13266e-5 W |
-| power into RL | 4.97927e-6 W |
-| reflection | 0.548548 |
-| largest Vds and Vgs | 1.36019 V |
-| largest Vgb | 2.96043 V |
-| largest Vsb | 2.96043 V |
-| over_rating | 1, from the gate of the top device at 2.96 V above the body |
-| recheck_vo_pct | 0.00141 % |
-| recheck_rin_pct | 0.03213 % |
-| drift_pct | 0.04294 % |
+| steps | 5 |
+| Vo | 2.35975 V |
+| Va | 0.985725 V |
+| Rin | 27298.4 Ω |
+| Cin | 3.68552e-14 F |
+| power into RF | 1.77969e-5 W |
+| power drawn from the source | 3.03438e-5 W |
+| power in the coil loss | 1.25446e-5 W |
+| power into RL | 5.56842e-6 W |
+| reflection | 0.485935 |
+| largest Vds and Vgs | 1.39995 V |
+| largest Vgb | 3.09374 V |
+| largest Vsb | 3.09374 V |
+| over_rating | 1, from the gate of the top device at 3.09 V above the body |
+| recheck_vo_pct | 0.005011 % |
+| recheck_rin_pct | 0.01423 % |
+| drift_pct | 0.02235 % |
 
-The tool's answer behind the same section is Vo = 2.719 V at Va = 1.107 V. The chain in ngspice settles at Vo = 2.231 V with Va = 0.964 V and reflects 0.55 of the source's amplitude, because its measured Cin (37.1 fF) is well below the tool's (49.5 fF) and the section, sized on the tool's Cin, is detuned. Tuned at the same L1 (`tclsh bench/point.tcl -tune -recheck no`), C1 moves to 177.6 fF, 1.084 times the design's, in 3 passes, and Vo rises to 2.963 V. The agree bench compares the tool with ngspice on the extracted chain.
+The tool's answer behind the same section is Vo = 3.038 V at Va = 1.037 V. The schematic chain in ngspice settles at Vo = 2.360 V with Va = 0.986 V and reflects 0.49 of the source's amplitude. Its measured Cin (36.9 fF) lies well below the tool's (48.7 fF), because the schematic leaf gives its devices no source and drain areas, so ngspice has no junction capacitance there, and the section, sized on the tool's Cin, is detuned. On the extracted chain, whose devices carry their areas, the two agree within 2.3% (doc/agree.md). Tuned at the same L1 (`tclsh bench/point.tcl -tune -recheck no`), C1 moves to 190.1 fF, 1.072 times the design's, in 3 passes, and Vo rises to 2.938 V with a reflection of 0.07.
+
+The settle of this point took 5 steps. Its first step, on the Jacobian built at the tool's seeds, did not halve the drift, so the Jacobian was built again where it landed. The recheck's second seed ended its 8 steps with a correction of 2.6 mV against the bound of 2.4 mV, and its Vo still lies within 0.005% of the settled one.
 
 ### Cold start
 
@@ -149,7 +151,7 @@ Every corner reached the settled Vo within 0.05%, and the settled Vo lies 0.03 t
 | `copump::engine::start -dir D -netlist FILES -cell CELL -nodes NODES -device D -corner C ?-header H? ?-seed N? ?-mismatch 0\|1? ?-limits FILE?` | checks the netlist, writes the deck and starts ngspice; returns a handle |
 | `copump::engine::settle HANDLE POINT SEEDS ?STEPS?` | settles one point, a dict of pav (W), rl, l1, c1 and optionally rin and cin from the tool; returns its figures |
 | `copump::engine::tune HANDLE POINT SEEDS` | tunes C1 at the point's L1 from the point's c1; returns the figures with c1, c1_ratio and passes |
-| `copump::engine::recheck HANDLE POINT SEEDS FIGURES ?STEPS?` | the second seed shape and the 20 µs run of a settled point |
+| `copump::engine::recheck HANDLE POINT FIGURES ?STEPS?` | the second seed shape and the 20 µs run of a settled point |
 | `copump::engine::cold HANDLE POINT DURATION` | one transient from 0 V with the source switched on at t = 0 |
 | `copump::engine::operating HANDLE EXPRESSIONS` | reset, op and the printed value of each expression, such as a device's threshold |
 | `copump::engine::rating HANDLE FIGURES` | adds over_rating and over_breakdown |

@@ -70,3 +70,21 @@ One run of `tclsh bench/point.tcl` on 2026-12-24 on the development machine: the
 | whole command | | 116 s |
 
 Tuning C1 at the same point (`tclsh bench/point.tcl -tune -recheck no`) took 3 passes, 4.5 s of settling and 2.4 s of measurement, with 3.8 s of process start while another run shared the machine. The recheck is about twice the plan's row, because 20 µs is 18,300 periods at 1/50 period a step. Over the plan's 10 corner runs that is about 18 minutes of one core instead of 8 to 11, which the bench issues must fit. The hand check and the rest of tests/engine.test run in about 2.7 minutes, most of it the one 20 µs recheck of engine-4.1.
+
+## Agree bench
+
+From `make signoff` on 2026-12-24 on the development machine, the agree bench at tt, 14 points with C1 tuning, on the extracted copump_n8:
+
+| item | plan's budget | measured |
+|---|---|---|
+| characterisation on the run's header | about 20 s | about 10 s, before the engine starts |
+| ngspice process start with signoff's header | about 6 s | 0.2 s |
+| points, about 3 settles each with the tuning of C1 | about 45 points | 14 points, 265 transients in the run |
+| Jacobians (the first, and those built again between points) | about 5 s | 57.8 s |
+| settling | | 45.9 s |
+| measurement | | 36.6 s |
+| recheck | 45 to 65 s | 129.2 s |
+| the bench in signoff's spec check | | 332 s |
+| the fault regime_swap, the bench again on the patched tool | | 359 s |
+
+The Jacobian is built again at most points, because consecutive points lie at other powers or loads, and this costs more than the plan's one Jacobian a run.

@@ -20,6 +20,7 @@
 | -rs | rs_ohm of the locked limits | above 0 Ω | source resistance |
 | -l1, -c1 | none | above 0 | a given L-section in front of the chain (see Match) |
 | -q | none | above 0 | coil Q of that L-section; without it the coil is lossless |
+| -parasitics | none | a readable flat netlist | the capacitors of an extracted chain, which load its nodes and RF (see Parasitics) |
 | -form | stage | stage, single | threshold from each device's source level, or one threshold |
 | -high | derived | derived, printed | the high-power set derived below, or (12) and (13) as printed (single form only) |
 | -iterations | 50 | 1 to 1000 | Newton iterations for each set |
@@ -39,6 +40,7 @@ Exactly one of -corner and -params is given. Every number is matched against a p
 | vsb_outside, vsb_max | 1, V | devices whose source lies above the fitted range of the body-effect table, and its top |
 | reverse_outside, reverse_max | 1, V | devices whose peak reverse voltage lies beyond the reverse table, and its top |
 | low, high | | each set's converged flag, iterations and residual, with va and vo when it converged or the reason when not |
+| parasitics | | with -parasitics: the file, the RF amplitude of n1 to n(N-1) per volt at RF, each device's swing over Va, and the network's part of cin in F |
 
 ## Device law and constants
 
@@ -78,16 +80,39 @@ The low-power set starts from the closed form above. The high-power set starts f
 
 ## Regime
 
-Through the first line of (12) the paper's high-power test reduces to Vov > Vc, which always holds at Vc = 0, so the low-power answer decides. Its peak overdrive is a − s_k − vth_k on the device where it is largest. Below −2nVT the low-power answer is returned. Above +2nVT the high-power answer is returned, and it must have converged, or the point has no answer. Inside the band the low-power answer is returned and flagged boundary, which every table marks. A set that did not converge is never a candidate, and a low-power set that does not converge leaves the point without an answer. In the low-power stage form every device has the same peak overdrive against its own threshold, because the weak-inversion law fixes its peak current.
+Through the first line of (12) the paper's high-power test reduces to Vov > Vc, which always holds at Vc = 0, so the low-power answer decides. Its peak overdrive is a − s_k − vth_k on the device where it is largest. Below −2nVT the low-power answer is returned. Above +2nVT the high-power answer is returned, and it must have converged, or the point has no answer. Inside the band the high-power answer is returned if it converged, and the low-power answer otherwise, and the point is flagged boundary, which every table marks. A set that did not converge is never a candidate, and a low-power set that does not converge leaves the point without an answer. In the low-power stage form every device has the same peak overdrive against its own threshold, because the weak-inversion law fixes its peak current.
+
+The band first returned the low-power answer. The first agree run on the extracted chain (doc/agree.md) showed that answer 6.8 to 30.3% below ngspice in Vo at all seven boundary points, while the high-power set, solved at the same points behind the same section, lay 5.5 to 9.3% above it. The schematic chain of the second review, driven by an ideal source, agrees with this: at its three points inside the band (Va = 0.66, 0.72 and 0.80 V) the low-power set is 7 to 9% low and the high-power set 2% high. The band therefore returns the high-power answer. Why the low-power set falls short near zero peak overdrive was not examined beyond these runs.
 
 ## Input capacitance
 
-Each odd node carries the source junction of the device below it and the drain junction of the device above it, both at the node's DC level, and each device's gate overlap loads an odd node. Cin is therefore
+Each node carries the source junction of the device below it and the drain junction of the device above it, both at the node's DC level, and each device's gate overlap joins its two nodes. With ideal couplers the odd nodes follow RF (amplitude a_k = 1), the even nodes stay at VSS (a_k = 0) and every device swings by Va (r_k = 1). Cin is therefore
 
-    Cin = Σ_(odd k) 2·Cj(V_k) + Σ_k ( W·cov + f_k·(2/3)·W·L·cox ),
+    Cin = Σ_k 2·a_k²·Cj(V_k) + Σ_k r_k²·( W·cov + f_k·(2/3)·W·L·cox ) + C_net,
     Cj(V) = W·E·cj/(1 + V/pbj)^mj + 2·(W + F·E)·cjsw/(1 + V/pbsw)^mjsw + W·cedge(V),
 
-which is (18) with f_k = 0 at low power and (19) at high power, with the junctions of (14) taken at their reverse bias and the fitted edge table added. F is the finger count of the parameter file scaled to W, and E its extension. The conducting fraction is f_k = acos((s_k + vth_k)/a)/π, which is (1/π)·acos((Vo/N + Vth)/Va') in the single form, and it is 0 where the argument is 1 or more. Extracted capacitance, which at the RF net moves L1 by about 20%, is not included yet.
+which is (18) with f_k = 0 at low power and (19) at high power, with the junctions of (14) taken at their reverse bias and the fitted edge table added. F is the finger count of the parameter file scaled to W, and E its extension. The conducting fraction is f_k = acos((s_k + vth_k)/a)/π, which is (1/π)·acos((Vo/N + Vth)/Va') in the single form, and it is 0 where the argument is 1 or more. A capacitor between two nodes whose amplitudes differ by Δa takes Δa² of its value from RF, so a_k and r_k enter squared. With -parasitics, a_k, r_k and C_net come from the extracted network below; without it C_net = 0.
+
+## Parasitics
+
+`copump solve -parasitics FILE` and `copump match -parasitics FILE` read every capacitor of a flat extracted netlist of the chain and place it between its two nets. The kit's MIM capacitors (sky130_fd_pr__cap_mim_m3_1, such as the couplers and Cs) are taken at the kit's nominal area capacitance with its width offset, C = ca·(W + dw)·(L + dw), with ca and dw read from the kit's parameters_cap_nom.spice under $PDK_ROOT. The chain's own devices are passed over, because the model carries their capacitance. The nets must be RF, OUT, VSS and n1 to n(N-1), and every one of them must carry a capacitor. A netlist that cannot be read, a line that is neither a capacitor nor a chain device, a capacitor value that does not parse, a nested subcircuit, and a capacitor on any other net fail with the line.
+
+RF is driven with unit amplitude and OUT and VSS are held at AC ground, and the RF amplitude a_k of every chain node follows from charge balance at each node, one unknown a node (math::linearalgebra). Device k joins node k-1 to node k, so it swings by r_k·Va with r_k = |a_k − a_(k-1)|, and the low- and high-power sets take that swing device by device. The network's part of Cin is the charge per volt that RF gives it: a capacitor from RF to a node of amplitude a counts (1 − a) times, and one from RF to OUT or VSS counts whole. There is no table by node parity, so a capacitor from RF to an even node or between two chain nodes is counted where it lies. tests/parasitics.test compares the amplitudes and C_net of a four-device network that includes a capacitor from RF to n2 with an ngspice AC run of the same capacitors, within 0.1%.
+
+On the extracted copump_n8 of the signoff run of the engine's landing (commit 2e2f971, build/signoff/rectifier/netlists/copump_n8.spice, Magic's extraction with 30 wiring capacitors beside the 12 MIM instances), at -14 dBm into 1 MΩ with a lossless match:
+
+| node | RF amplitude (per volt at RF) | device below it | device swing (of Va) |
+|---|---|---|---|
+| n1 | 0.9887 | 1 | 0.9887 |
+| n2 | 0.0054 | 2 | 0.9833 |
+| n3 | 0.9887 | 3 | 0.9833 |
+| n4 | 0.0050 | 4 | 0.9837 |
+| n5 | 0.9888 | 5 | 0.9838 |
+| n6 | 0.0054 | 6 | 0.9834 |
+| n7 | 0.9887 | 7 | 0.9833 |
+| OUT | 0 | 8 | 0.9887 |
+
+Cin is 172.3 fF with the network against 46.5 fF without it. The network gives 127.1 fF of it: the 79.4 fF from RF to VSS, mostly the couplers' bottom plates, counts whole, and each of the four RF couplers (999 fF with 42.5 fF of wiring beside it) counts 1.1% of its value, because its node follows RF to 98.9%. Command: `bin/copump solve -device nfet_01v8_lvt -corner tt -pav -14 -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6 -parasitics FILE`, run on 2026-12-24. The agree bench measures Cin on the same extraction in ngspice and compares it point by point (doc/agree.md).
 
 ## Match
 
@@ -116,21 +141,21 @@ For the optimum the shunt at RF has the admittance Y = 1/Rin + jωCin + 1/(R1 + 
 | pav, pav_dbm, f, rs, q | | the conditions used |
 | lossless, matched | | the same keys for the lossless answer, and for the matched answer when -q is given |
 
-At -15 dBm into 1 MΩ (nfet_01v8_lvt, tt, N = 8, W = 10 um, Q = 50, run on 2026-12-24) the three answers are as follows.
+At -15 dBm into 1 MΩ (nfet_01v8_lvt, tt, N = 8, W = 10 um, Q = 50, `bin/copump match -device nfet_01v8_lvt -corner tt -pav -15 -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6 -q 50`, run on 2026-12-24) the three answers are as follows.
 
 | quantity | lossless | matched | optimum |
 |---|---|---|---|
-| L1 (nH) | 136.3 | 124.2 | 146.9 |
-| C1 (fF) | 174.9 | 193.1 | 155.8 |
-| R1 (Ω) | 0 | 14.28 | 16.89 |
-| Va (V) | 1.120 | 1.015 | 1.028 |
-| Vo (V) | 3.583 | 2.164 | 2.241 |
-| power into the rectifier (uW) | 31.62 | 17.20 | 18.05 |
-| power in the coil (uW) | 0 | 14.42 | 12.51 |
-| power reflected (uW) | 0 | 0 | 1.06 |
-| PCE (%) | 40.6 | 14.8 | 15.9 |
+| L1 (nH) | 136.3 | 117.9 | 138.1 |
+| C1 (fF) | 174.9 | 207.1 | 169.9 |
+| R1 (Ω) | 0 | 13.56 | 15.88 |
+| Va (V) | 1.120 | 0.946 | 0.957 |
+| Vo (V) | 3.583 | 2.470 | 2.539 |
+| power into the rectifier (uW) | 31.62 | 18.42 | 19.16 |
+| power in the coil (uW) | 0 | 13.20 | 11.54 |
+| power reflected (uW) | 0 | 0 | 0.92 |
+| PCE (%) | 40.6 | 19.3 | 20.4 |
 
-The optimum coil is 18% larger than the matched one and delivers 0.21 dB more power, although it reflects 3.3% of Pav.
+The optimum coil is 17% larger than the matched one and delivers 0.17 dB more power, although it reflects 2.9% of Pav. All three answers lie inside the boundary band and are the high-power set's.
 
 ## Independent checks
 
@@ -146,12 +171,12 @@ tests/python/test_match.py checks the match with complex arithmetic of its own a
 | weak-inversion forward current is left out of the high-power set | the two sets do not meet at the regime boundary |
 | the square-law pair was fitted at the rated Vds | it overstates the current just above threshold |
 | the reverse table ends at 5 V | beyond it the last segment is extrapolated and the point says how many devices lie there |
-| every device swings by Va | the capacitive division of the swing and extracted capacitance are not included yet |
+| the extracted network leaves out the devices' own capacitance | the node amplitudes are solved from the wiring and MIM capacitors only, and the devices' junction and gate capacitance, about 1% of a coupler at each node, is then taken at those amplitudes |
 | Vc = 0 | threshold compensation is not modelled |
 
 ## The two sets
 
-Over -20 to -5 dBm for N = 8 (nfet_01v8_lvt, tt, lossless match) the peak overdrive of the low-power answer rises from 44 to 172 mV, so the band of ±83 mV covers -20 to -16 dBm and the high-power set holds from -15 dBm up, into both 300 kΩ and 1 MΩ. Outside the band the two sets differ in Vo by at most 10.8% (300 kΩ at -15 dBm, just above the band), and by 1.8 to 10.8% elsewhere. Inside the band they differ by up to 14.2%. The two sets therefore never differ by more than 15% at a point of -20 to -5 dBm outside the band, so a tool with an inverted regime test moves Vo by less than the 15% of the model_vo row, and the regime_swap fault is not expected to be caught through Vo by these sets. The table at the end of this page gives every point.
+Over -20 to -5 dBm for N = 8 (nfet_01v8_lvt, tt, lossless match) the peak overdrive of the low-power answer rises from 44 to 172 mV, so the band of ±83 mV covers -20 to -16 dBm and the high-power set holds from -15 dBm up, into both 300 kΩ and 1 MΩ. Outside the band the two sets differ in Vo by at most 10.8% (300 kΩ at -15 dBm, just above the band), and by 1.8 to 10.8% elsewhere. Inside the band they differ by up to 14.2%. The two sets therefore never differ by more than 15% at a point of -20 to -5 dBm outside the band, so outside it a tool with an inverted regime test moves Vo by less than the 15% of the model_vo row. Inside the band, which the high-power set answers, the inverted test returns the low-power answer, and on the extracted chain behind the match that answer lay up to 30% below ngspice, so the agree bench catches regime_swap through the boundary points (doc/agree.md, Fault). The table at the end of this page gives every point.
 
 ## Paper's cases
 
@@ -161,8 +186,8 @@ Both devices at tt, W = 10 um in the fingers of the parameter file at the minimu
 
 | N | RL (kOhm) | Pav (dBm) | Va (V) | Vo (V) | regime | Rin (kOhm) | Cin (fF) | PCE (%) |
 |---|---|---|---|---|---|---|---|---|
-| 4 | 300 | -20 | 0.920 | 0.835 | low (boundary) | 42.3 | 28.8 | 23.2 |
-| 4 | 300 | -19 | 0.975 | 0.990 | low (boundary) | 37.7 | 28.2 | 26.0 |
+| 4 | 300 | -20 | 0.831 | 0.920 | high (boundary) | 34.5 | 28.5 | 28.2 |
+| 4 | 300 | -19 | 0.887 | 1.084 | high (boundary) | 31.3 | 28.0 | 31.1 |
 | 4 | 300 | -18 | 0.951 | 1.273 | high | 28.5 | 27.4 | 34.1 |
 | 4 | 300 | -17 | 1.023 | 1.490 | high | 26.2 | 26.9 | 37.1 |
 | 4 | 300 | -16 | 1.103 | 1.740 | high | 24.2 | 26.3 | 40.2 |
@@ -177,9 +202,9 @@ Both devices at tt, W = 10 um in the fingers of the parameter file at the minimu
 | 4 | 300 | -7 | 2.408 | 6.312 | high | 14.5 | 24.2 | 66.6 |
 | 4 | 300 | -6 | 2.648 | 7.223 | high | 14 | 23.8 | 69.2 |
 | 4 | 300 | -5 | 2.916 | 8.253 | high | 13.4 | 23.4 | 71.8 |
-| 4 | 1000 | -20 | 1.255 | 2.026 | low (boundary) | 78.7 | 25.7 | 41.1 |
-| 4 | 1000 | -19 | 1.354 | 2.361 | low (boundary) | 72.8 | 25.2 | 44.3 |
-| 4 | 1000 | -18 | 1.465 | 2.744 | low (boundary) | 67.7 | 24.6 | 47.5 |
+| 4 | 1000 | -20 | 1.174 | 2.155 | high (boundary) | 68.9 | 25.5 | 46.5 |
+| 4 | 1000 | -19 | 1.274 | 2.498 | high (boundary) | 64.5 | 25.0 | 49.6 |
+| 4 | 1000 | -18 | 1.387 | 2.890 | high (boundary) | 60.7 | 24.4 | 52.7 |
 | 4 | 1000 | -17 | 1.512 | 3.336 | high | 57.3 | 23.9 | 55.8 |
 | 4 | 1000 | -16 | 1.653 | 3.842 | high | 54.4 | 23.4 | 58.8 |
 | 4 | 1000 | -15 | 1.809 | 4.418 | high | 51.7 | 22.9 | 61.7 |
@@ -193,11 +218,11 @@ Both devices at tt, W = 10 um in the fingers of the parameter file at the minimu
 | 4 | 1000 | -7 | 3.900 | 12.698 | high | 38.1 | 21.3 | 80.8 |
 | 4 | 1000 | -6 | 4.266 | 14.189 | high | 36.2 | 21.1 | 80.1 |
 | 4 | 1000 | -5 | 4.592 | 15.508 | high | 33.3 | 20.9 | 76.1 |
-| 8 | 300 | -20 | 0.734 | 0.526 | low (boundary) | 27 | 59.8 | 9.2 |
-| 8 | 300 | -19 | 0.763 | 0.636 | low (boundary) | 23.1 | 58.9 | 10.7 |
-| 8 | 300 | -18 | 0.795 | 0.768 | low (boundary) | 19.9 | 57.8 | 12.4 |
-| 8 | 300 | -17 | 0.830 | 0.924 | low (boundary) | 17.3 | 56.7 | 14.3 |
-| 8 | 300 | -16 | 0.870 | 1.110 | low (boundary) | 15.1 | 55.5 | 16.3 |
+| 8 | 300 | -20 | 0.637 | 0.600 | high (boundary) | 20.3 | 59.2 | 12.0 |
+| 8 | 300 | -19 | 0.666 | 0.724 | high (boundary) | 17.6 | 58.2 | 13.9 |
+| 8 | 300 | -18 | 0.698 | 0.869 | high (boundary) | 15.4 | 57.1 | 15.9 |
+| 8 | 300 | -17 | 0.735 | 1.039 | high (boundary) | 13.5 | 56.0 | 18.0 |
+| 8 | 300 | -16 | 0.777 | 1.239 | high (boundary) | 12 | 54.9 | 20.4 |
 | 8 | 300 | -15 | 0.823 | 1.472 | high | 10.7 | 53.7 | 22.8 |
 | 8 | 300 | -14 | 0.876 | 1.743 | high | 9.63 | 52.6 | 25.4 |
 | 8 | 300 | -13 | 0.934 | 2.058 | high | 8.7 | 51.4 | 28.2 |
@@ -209,11 +234,11 @@ Both devices at tt, W = 10 um in the fingers of the parameter file at the minimu
 | 8 | 300 | -7 | 1.449 | 5.279 | high | 5.26 | 50.3 | 46.6 |
 | 8 | 300 | -6 | 1.571 | 6.129 | high | 4.91 | 49.6 | 49.9 |
 | 8 | 300 | -5 | 1.706 | 7.104 | high | 4.6 | 49.0 | 53.2 |
-| 8 | 1000 | -20 | 0.886 | 1.446 | low (boundary) | 39.2 | 53.8 | 20.9 |
-| 8 | 1000 | -19 | 0.937 | 1.719 | low (boundary) | 34.8 | 52.6 | 23.5 |
-| 8 | 1000 | -18 | 0.993 | 2.038 | low (boundary) | 31.1 | 51.5 | 26.2 |
-| 8 | 1000 | -17 | 1.056 | 2.409 | low (boundary) | 28 | 50.3 | 29.1 |
-| 8 | 1000 | -16 | 1.126 | 2.841 | low (boundary) | 25.2 | 49.1 | 32.1 |
+| 8 | 1000 | -20 | 0.797 | 1.591 | high (boundary) | 31.7 | 53.2 | 25.3 |
+| 8 | 1000 | -19 | 0.848 | 1.883 | high (boundary) | 28.6 | 52.0 | 28.2 |
+| 8 | 1000 | -18 | 0.905 | 2.221 | high (boundary) | 25.9 | 50.9 | 31.1 |
+| 8 | 1000 | -17 | 0.969 | 2.612 | high (boundary) | 23.5 | 49.8 | 34.2 |
+| 8 | 1000 | -16 | 1.040 | 3.063 | high (boundary) | 21.6 | 48.6 | 37.3 |
 | 8 | 1000 | -15 | 1.120 | 3.583 | high | 19.8 | 47.5 | 40.6 |
 | 8 | 1000 | -14 | 1.208 | 4.182 | high | 18.3 | 46.5 | 43.9 |
 | 8 | 1000 | -13 | 1.306 | 4.869 | high | 17 | 45.4 | 47.3 |
@@ -225,12 +250,12 @@ Both devices at tt, W = 10 um in the fingers of the parameter file at the minimu
 | 8 | 1000 | -7 | 2.173 | 11.637 | high | 11.8 | 44.1 | 67.9 |
 | 8 | 1000 | -6 | 2.382 | 13.361 | high | 11.3 | 43.6 | 71.1 |
 | 8 | 1000 | -5 | 2.616 | 15.309 | high | 10.8 | 43.2 | 74.1 |
-| 12 | 300 | -20 | 0.677 | 0.381 | low (boundary) | 22.9 | 91.6 | 4.8 |
-| 12 | 300 | -19 | 0.698 | 0.465 | low (boundary) | 19.4 | 90.3 | 5.7 |
-| 12 | 300 | -18 | 0.721 | 0.566 | low (boundary) | 16.4 | 88.8 | 6.7 |
-| 12 | 300 | -17 | 0.747 | 0.687 | low (boundary) | 14 | 87.2 | 7.9 |
-| 12 | 300 | -16 | 0.775 | 0.833 | low (boundary) | 11.9 | 85.5 | 9.2 |
-| 12 | 300 | -15 | 0.806 | 1.007 | low (boundary) | 10.3 | 83.8 | 10.7 |
+| 12 | 300 | -20 | 0.578 | 0.440 | high (boundary) | 16.7 | 90.7 | 6.5 |
+| 12 | 300 | -19 | 0.599 | 0.536 | high (boundary) | 14.2 | 89.2 | 7.6 |
+| 12 | 300 | -18 | 0.621 | 0.651 | high (boundary) | 12.2 | 87.7 | 8.9 |
+| 12 | 300 | -17 | 0.647 | 0.787 | high (boundary) | 10.5 | 86.1 | 10.4 |
+| 12 | 300 | -16 | 0.676 | 0.950 | high (boundary) | 9.09 | 84.4 | 12.0 |
+| 12 | 300 | -15 | 0.708 | 1.142 | high (boundary) | 7.93 | 82.7 | 13.7 |
 | 12 | 300 | -14 | 0.744 | 1.369 | high | 6.95 | 80.9 | 15.7 |
 | 12 | 300 | -13 | 0.785 | 1.635 | high | 6.14 | 79.1 | 17.8 |
 | 12 | 300 | -12 | 0.829 | 1.948 | high | 5.45 | 77.3 | 20.1 |
@@ -241,13 +266,13 @@ Both devices at tt, W = 10 um in the fingers of the parameter file at the minimu
 | 12 | 300 | -7 | 1.138 | 4.496 | high | 3.25 | 76.6 | 33.8 |
 | 12 | 300 | -6 | 1.221 | 5.278 | high | 2.97 | 75.8 | 37.0 |
 | 12 | 300 | -5 | 1.312 | 6.184 | high | 2.72 | 74.9 | 40.3 |
-| 12 | 1000 | -20 | 0.772 | 1.110 | low (boundary) | 29.8 | 82.9 | 12.3 |
-| 12 | 1000 | -19 | 0.807 | 1.335 | low (boundary) | 25.9 | 81.1 | 14.1 |
-| 12 | 1000 | -18 | 0.846 | 1.600 | low (boundary) | 22.6 | 79.3 | 16.2 |
-| 12 | 1000 | -17 | 0.890 | 1.914 | low (boundary) | 19.8 | 77.5 | 18.4 |
-| 12 | 1000 | -16 | 0.937 | 2.284 | low (boundary) | 17.5 | 75.7 | 20.8 |
-| 12 | 1000 | -15 | 0.990 | 2.719 | low (boundary) | 15.5 | 73.9 | 23.4 |
-| 12 | 1000 | -14 | 1.048 | 3.230 | low (boundary) | 13.8 | 72.1 | 26.2 |
+| 12 | 1000 | -20 | 0.680 | 1.243 | high (boundary) | 23.1 | 81.8 | 15.5 |
+| 12 | 1000 | -19 | 0.715 | 1.490 | high (boundary) | 20.3 | 80.0 | 17.6 |
+| 12 | 1000 | -18 | 0.754 | 1.779 | high (boundary) | 17.9 | 78.2 | 20.0 |
+| 12 | 1000 | -17 | 0.798 | 2.119 | high (boundary) | 15.9 | 76.4 | 22.5 |
+| 12 | 1000 | -16 | 0.846 | 2.515 | high (boundary) | 14.2 | 74.7 | 25.2 |
+| 12 | 1000 | -15 | 0.900 | 2.979 | high (boundary) | 12.8 | 73.0 | 28.1 |
+| 12 | 1000 | -14 | 0.959 | 3.518 | high (boundary) | 11.5 | 71.3 | 31.1 |
 | 12 | 1000 | -13 | 1.025 | 4.145 | high | 10.5 | 69.7 | 34.3 |
 | 12 | 1000 | -12 | 1.098 | 4.873 | high | 9.55 | 68.1 | 37.6 |
 | 12 | 1000 | -11 | 1.178 | 5.715 | high | 8.74 | 66.6 | 41.1 |
