@@ -83,13 +83,7 @@ proc copump::engine::subcircuit {files cell} {
             copump::fail "netlist $file cannot be read"
         }
         set in [open $file]
-        foreach line [split [read $in] \n] {
-            if {[string match +* $line] && [llength $lines]} {
-                lset lines end "[lindex $lines end] [string range $line 1 end]"
-            } else {
-                lappend lines $line
-            }
-        }
+        lappend lines {*}[copump::spice::joined [read $in]]
         close $in
     }
     set inside 0

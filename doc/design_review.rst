@@ -24,7 +24,7 @@ First review
      - The high-power regime test reduces to Vov > Vc and always passes at Vc = 0, so the sensitivity point becomes a tie.
      - serious
      - The low-power solution's peak overdrive decides, with a ±2nV_T band flagged as boundary. A set that did not converge is never a candidate.
-     - tests/solve.test: the rule fed unequal overdrives in both orders (solve-3.1), the band edges and a hair outside them (solve-3.2), solves just below the band, inside it and just above it (solve-3.4 to 3.6), a high-power set that cannot converge above the band, which is an error (solve-3.7), and one inside the band, which leaves the low-power answer (solve-3.9, and match-4.5 for the matched answer). Since the first agree run the band returns the high-power answer, which lay nearer to ngspice at every boundary point (doc/model.md, Regime). The two sets differ by at most 10.8% in Vo outside the band, but the fault regime_swap, which inverts the test, is caught by spec:model_vo at 30.36% through the boundary points (doc/agree.md, Fault).
+     - tests/solve.test: the rule fed unequal overdrives in both orders (solve-3.1), the band edges and a hair outside them (solve-3.2), solves just below the band, inside it and just above it (solve-3.4 to 3.6), a high-power set that cannot converge above the band, which is an error (solve-3.7), and one inside the band, which leaves the low-power answer (solve-3.9, and match-4.5 for the matched answer). Since the first agree run the band returns the high-power answer, which lay nearer to ngspice at every boundary point (doc/model.md, Regime). The two sets differ by at most 10.8% in Vo outside the band, but the fault regime_swap, which inverts the test, is caught by spec:model_vo at 30.35% through the boundary points (doc/agree.md, Fault).
    * - DR3
      - The lossy solve starts where R'in ∥ R_P equals Rs, so the match Q is zero and sqrt fails in 80 of 140 cases.
      - serious
@@ -79,7 +79,7 @@ First review
      - -5 dBm into 1 MΩ drives the chain near the source-junction breakdown, while leakage is fitted at small Vds.
      - minor
      - Characterise the reverse branch out to the largest reverse voltage, and print device voltages at every point.
-     - characterise sweeps the diode-connected device in reverse from 0 to 5 V and keeps the current in every parameter file, with its largest departure from the weak-inversion law as the reverse residual (doc/characterisation.md, Reverse branch). At 5 V the nfet_01v8_lvt leaks 107 to 1,010 times what the law gives. Every engine point prints the largest |Vds|, |Vgs| and |Vgb| of any device and the peak source voltage, flagged against the device's rating and junction breakdown (over_rating, over_breakdown), and tests/engine.test holds the flags just past and just below each limit (engine-1.8) and the largest voltage whichever stage carries it (engine-1.4). The agree bench's point table gives the device voltages of every point and counts the devices whose peak reverse voltage lies beyond the 5 V of the reverse table (doc/agree.md).
+     - characterise sweeps the diode-connected device in reverse from 0 to 5 V and keeps the current in every parameter file, with its largest departure from the weak-inversion law as the reverse residual (doc/characterisation.md, Reverse branch). At 5 V the nfet_01v8_lvt leaks 107 to 1,010 times what the law gives. Every engine point prints the largest |Vds|, |Vgs| and |Vgb| of any device and the peak source voltage, flagged against the device's rating and junction breakdown (over_rating, over_breakdown), and tests/engine.test holds the flags just past and just below each limit (engine-1.8) and the largest voltage whichever stage carries it (engine-1.4). The agree bench's point table gives the device voltages of every point and counts the devices whose peak reverse voltage lies beyond the 5 V of the reverse table, which none does at any of its 14 points, so the characterised branch covers them (doc/agree.md).
    * - DR14
      - A bar typed into bench code could be loosened by a patch that leaves the lock intact.
      - minor

@@ -37,14 +37,7 @@ proc copump::parasitics::capacitors {path n} {
         copump::fail "-parasitics $path: cannot be read"
     }
     set in [open $path]
-    set lines {}
-    foreach line [split [read $in] \n] {
-        if {[string match +* $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [copump::spice::joined [read $in]]
     close $in
 
     set known [list rf out vss]

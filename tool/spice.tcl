@@ -73,6 +73,19 @@ proc copump::spice::run {deck} {
     return $log
 }
 
+# the lines of a netlist with its + continuations joined to the line before
+proc copump::spice::joined {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
 # reads a wrdata file written with wr_singlescale and wr_vecnames; rows start with the sweep
 proc copump::spice::read_table {path names} {
     if {![file exists $path]} {

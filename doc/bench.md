@@ -36,7 +36,7 @@ One transient runs 55 RF periods with a maximum step of 1/50 period, and the las
 
 A point that has not settled prints settled = 0 with the figures of its last record, its reason goes to the standard error, and the run goes on. The same holds for a point at which the tool gives no answer. Only an ngspice failure or a missing input ends a run.
 
-The settling window is short on purpose. With 60 periods before the record, the chain's faster modes had died out before the record began, the Jacobian was nearly singular and the quasi-Newton step diverged (a first step of 1.4 V on n1). With 5 periods and the match started in its steady state, the point below settled in 5 steps from the tool's seeds. A Jacobian kept from one point to the next was also far off whenever the next point lay at another power or load: in the first agree run the point at -20 dBm into 1 MΩ, after -5 dBm into 300 kΩ, was asked for a first step of 9.4 V and had not settled after 8 steps, which the rebuilding rule of step 4 cured.
+The settling window is short on purpose. With 60 periods before the record, the chain's faster modes had died out before the record began, the Jacobian was nearly singular and the quasi-Newton step diverged (a first step of 1.4 V on n1). With 5 periods and the match started in its steady state, the point below settled in 4 steps from the tool's seeds. A Jacobian kept from one point to the next was also far off whenever the next point lay at another power or load: in the first agree run the point at -20 dBm into 1 MΩ, after -5 dBm into 300 kΩ, was asked for a first step of 9.4 V and had not settled after 8 steps, which the rebuilding rule of step 4 cured.
 
 ## Measurement
 
@@ -99,44 +99,44 @@ At the cancelling C1, which is how every bench point is set, every figure lies w
 
 ### Chain point
 
-The N = 8 schematic chain (cells/copump_n8.spice) of nfet_01v8_lvt at tt behind the sens match (L1 = 134.3 nH, C1 = 177.4 fF), at -14 dBm into 1 MΩ. Command: `tclsh bench/point.tcl`, run on 2026-12-24 (2 min 25 s).
+The N = 8 schematic chain (cells/copump_n8.spice) of nfet_01v8_lvt at tt behind the sens match (L1 = 134.3 nH, C1 = 177.4 fF), at -14 dBm into 1 MΩ. Command: `tclsh bench/point.tcl`, run on 2026-12-24 (2 min 17 s).
 
 | figure | value |
 |---|---|
 | settled | 1 |
-| steps | 5 |
-| Vo | 2.35975 V |
-| Va | 0.985725 V |
-| Rin | 27298.4 Ω |
-| Cin | 3.68552e-14 F |
-| power into RF | 1.77969e-5 W |
-| power drawn from the source | 3.03438e-5 W |
-| power in the coil loss | 1.25446e-5 W |
-| power into RL | 5.56842e-6 W |
-| reflection | 0.485935 |
-| largest Vds and Vgs | 1.39995 V |
-| largest Vgb | 3.09374 V |
-| largest Vsb | 3.09374 V |
+| steps | 4 |
+| Vo | 2.35969 V |
+| Va | 0.985712 V |
+| Rin | 27296.3 Ω |
+| Cin | 3.68546e-14 F |
+| power into RF | 1.77978e-05 W |
+| power drawn from the source | 3.03424e-05 W |
+| power in the coil loss | 1.25443e-05 W |
+| power into RL | 5.56812e-06 W |
+| reflection | 0.485972 |
+| largest Vds and Vgs | 1.39993 V |
+| largest Vgb | 3.09379 V |
+| largest Vsb | 3.09379 V |
 | over_rating | 1, from the gate of the top device at 3.09 V above the body |
-| recheck_vo_pct | 0.005011 % |
-| recheck_rin_pct | 0.01423 % |
-| drift_pct | 0.02235 % |
+| recheck_vo_pct | 0.009023 % |
+| recheck_rin_pct | 0.01837 % |
+| drift_pct | 0.02509 % |
 
-The tool's answer behind the same section is Vo = 3.038 V at Va = 1.037 V. The schematic chain in ngspice settles at Vo = 2.360 V with Va = 0.986 V and reflects 0.49 of the source's amplitude. Its measured Cin (36.9 fF) lies well below the tool's (48.7 fF), because the schematic leaf gives its devices no source and drain areas, so ngspice has no junction capacitance there, and the section, sized on the tool's Cin, is detuned. On the extracted chain, whose devices carry their areas, the two agree within 2.3% (doc/agree.md). Tuned at the same L1 (`tclsh bench/point.tcl -tune -recheck no`), C1 moves to 190.1 fF, 1.072 times the design's, in 3 passes, and Vo rises to 2.938 V with a reflection of 0.07.
+The tool's answer behind the same section is Vo = 3.038 V at Va = 1.037 V. The schematic chain in ngspice settles at Vo = 2.360 V with Va = 0.986 V and reflects 0.49 of the source's amplitude. Its measured Cin (36.9 fF) lies well below the tool's (48.7 fF), because the schematic leaf gives its devices no source and drain areas or perimeters, which the kit's subcircuit then takes as zero, so ngspice has no junction capacitance there, and the section, sized on the tool's Cin, is detuned. On the extracted chain, whose devices carry their areas, the two agree within 2.3% (doc/agree.md). Tuned at the same L1 (`tclsh bench/point.tcl -tune -recheck no`), C1 moves to 190.1 fF, 1.072 times the design's, in 3 passes, and Vo rises to 2.938 V with a reflection of 0.07.
 
-The settle of this point took 5 steps. Its first step, on the Jacobian built at the tool's seeds, did not halve the drift, so the Jacobian was built again where it landed. The recheck's second seed ended its 8 steps with a correction of 2.6 mV against the bound of 2.4 mV, and its Vo still lies within 0.005% of the settled one.
+The settle of this point took 4 steps. Its first step, on the Jacobian built at the tool's seeds, and its third did not halve the drift, so the Jacobian was built again where each landed. The second seed, every settled seed 20% high, settled in 3 steps.
 
 ### Cold start
 
-Command: `make cold-start`, run on 2026-12-24 (Q 50, f 915 MHz, Rs 50 Ω, -14 dBm into 1 MΩ, L1 = 142.2 nH, C1 = 163.9 fF).
+Command: `make cold-start`, run on 2026-12-24 (Q 50, f 915 MHz, Rs 50 Ω, -14 dBm into 1 MΩ, L1 = 134.3 nH, C1 = 177.4 fF).
 
 | corner | settled Vo (V) | steps | Vo after 50 µs from 0 V (V) | difference | drift of OUT over the last 50 periods |
 |---|---|---|---|---|---|
-| tt | 2.23143 | 3 | 2.23242 | 0.044% | -3.5 nV |
-| ss_cold | 1.96243 | 6 | 1.96312 | 0.035% | -3.3 nV |
-| ff_hot | 2.52276 | 3 | 2.52355 | 0.031% | -0.5 nV |
+| tt | 2.35969 | 4 | 2.36030 | 0.026% | +5.7 nV |
+| ss_cold | 2.08018 | 8 | 2.08091 | 0.035% | -3.7 nV |
+| ff_hot | 2.66477 | 5 | 2.66497 | 0.008% | -12.7 nV |
 
-Every corner reached the settled Vo within 0.05%, and the settled Vo lies 0.03 to 0.04% below the Vo that the chain reaches from either start, which the 20 µs run of the recheck also shows (drift_pct 0.04% at tt). Each cold start took 250 to 257 s, and each settled point 5.5 to 8.5 s with its Jacobian. The whole run took 13 minutes.
+Every corner reached the settled Vo within 0.04%, and the settled Vo lies 0.008 to 0.035% below the Vo that the chain reaches from 0 V, which the 20 µs run of the recheck also shows (drift_pct 0.025% at tt). At ss_cold the settle used all 8 of its steps. Each cold start took 250 to 260 s, and each settled point 16 to 20 s with its Jacobians, while other runs shared the machine. The whole run took 13 minutes 50 seconds.
 
 ## Listed misses
 

@@ -1,27 +1,27 @@
 # Budget
 
-CI runs .ci/run on a clean clone. The times below come from that script, run on a clean clone of main (commit 2e2f971) with an empty HOME on the 8-core development machine on 2026-12-24. CI may get a 2-core machine, where the signoff checks take longer.
+CI runs .ci/run on a clean clone. The times below come from that script, run on a clean clone of main (commit 300d7ff) with an empty HOME on the 8-core development machine on 2026-12-24. CI may get a 2-core machine, where the signoff checks take longer.
 
 | step of .ci/run | time | budget |
 |---|---|---|
-| packages (apt-get, tool look-up) | 5 s | |
-| build of the chain layouts, netlists, six parameter files and the match | 66 s | 3 min |
-| make test (240 tcltest cases with 27 of the engine, and 63 pytest checks in 32 s) | 283 s | 3 min |
-| signoff run, whole | 10 s | |
-| all of .ci/run | 364 s | 50 min |
+| packages (apt-get, tool look-up) | 2 s | |
+| build of the chain layouts, netlists, six parameter files and the match | 64 s | 3 min |
+| make test (264 tcltest cases, and 63 pytest checks in 26 s) | 434 s | 3 min |
+| signoff run, whole | 626 s | |
+| all of .ci/run | 1126 s | 50 min |
 
-make test is over its 3 minute budget. The engine's tests take about 2.7 minutes of it, most of that the one 20 µs recheck of a chain point, and the tool's tests the rest.
+make test is over its 3 minute budget. The engine's and the agree bench's tests take about 4 minutes of it, most of that the one 20 µs recheck of a chain point and three short bench runs, and the tool's tests the rest.
 
 The signoff run's own step times, from the same run:
 
 | signoff check | time |
 |---|---|
-| drc, copump_half and copump_n8 (KLayout deck and Magic's full rules) | 9 s |
-| lvs | 2 s |
-| pex | 2 s |
-| spec (area only, no bench yet) | 1 s |
-| faults, gate_miswired and ring_removed | 4 s |
-| lock and rebuilt (the chain netlist and six parameter files) | under 1 s |
+| drc, copump_half and copump_n8 (KLayout deck and Magic's full rules) | 6 s |
+| lvs | 1 s |
+| pex | 1 s |
+| spec (the agree bench at tt and the area) | 302 s |
+| faults, gate_miswired, ring_removed and regime_swap (the agree bench again on the patched tool) | 323 s |
+| lock and rebuilt (the chain netlist, six parameter files and the match) | under 1 s |
 
 ## Characterisation
 
@@ -57,34 +57,34 @@ A point costs two Newton solves, one for each set, of three to five iterations, 
 
 ## Operating-point engine
 
-One run of `tclsh bench/point.tcl` on 2026-12-24 on the development machine: the schematic N = 8 chain at tt behind the sens match, one point at -14 dBm into 1 MΩ, with its recheck. The engine charges each ngspice transient to the step that asked for it, and the Tcl reading and measuring of the records separately.
+One run of `tclsh bench/point.tcl` on 2026-12-24 on the development machine, with other runs sharing it: the schematic N = 8 chain at tt behind the sens match, one point at -14 dBm into 1 MΩ, with its recheck. The engine charges each ngspice transient to the step that asked for it, the recheck's own Jacobians to the recheck, and the Tcl reading and measuring of the records separately.
 
 | item | plan's budget | measured |
 |---|---|---|
-| ngspice process start with the kit's models | about 6 s | 2.2 s |
-| one transient of 55 periods (60 ns) in a running process | 0.6 s for 200 ns | 0.15 s of ngspice and 0.12 s of measurement |
-| Jacobian of the run (8 perturbations) | about 5 s | 2.8 s |
-| one settled point (the repeat and 3 quasi-Newton steps here) | 2 to 5 s | 1.8 s of settling |
-| measurement of all 19 records of the run | | 2.3 s |
-| recheck (second seed in 3 steps, and 20 µs from the settled seeds) | 45 to 65 s | 106.7 s, of which about 104 s is the 20 µs transient |
-| whole command | | 116 s |
+| ngspice process start with the kit's models | about 6 s | 4.0 s (2.2 to 2.5 s on an idle machine) |
+| one transient of 55 periods (60 ns) in a running process | 0.6 s for 200 ns | about 0.15 s of ngspice and 0.12 s of measurement |
+| Jacobians of the point (the first and two built again, 8 perturbations each) | about 5 s | 9.7 s |
+| one settled point (the repeat and 4 quasi-Newton steps here) | 2 to 5 s | 2.3 s of settling |
+| measurement of all 51 records of the run | | 7.0 s |
+| recheck (second seed with two Jacobians and 3 steps, and 20 µs from the settled seeds) | 45 to 65 s | 113.5 s, of which about 100 s is the 20 µs transient |
+| whole command | | 137 s |
 
-Tuning C1 at the same point (`tclsh bench/point.tcl -tune -recheck no`) took 3 passes, 4.5 s of settling and 2.4 s of measurement, with 3.8 s of process start while another run shared the machine. The recheck is about twice the plan's row, because 20 µs is 18,300 periods at 1/50 period a step. Over the plan's 10 corner runs that is about 18 minutes of one core instead of 8 to 11, which the bench issues must fit. The hand check and the rest of tests/engine.test run in about 2.7 minutes, most of it the one 20 µs recheck of engine-4.1.
+Tuning C1 at the same point (`tclsh bench/point.tcl -tune -recheck no`) took 3 passes, 19.0 s of Jacobians, 5.2 s of settling and 8.7 s of measurement. The recheck is about twice the plan's row, because 20 µs is 18,300 periods at 1/50 period a step. Over the plan's 10 corner runs that is about 19 minutes of one core instead of 8 to 11, which the bench issues must fit. Jacobians cost more than the plan's one a run, because one is built again wherever a step fails to halve the drift (doc/bench.md, Settling).
 
 ## Agree bench
 
-From `make signoff` on 2026-12-24 on the development machine, the agree bench at tt, 14 points with C1 tuning, on the extracted copump_n8:
+From the same clean-clone run, the agree bench at tt, 14 points with C1 tuning, on the extracted copump_n8:
 
 | item | plan's budget | measured |
 |---|---|---|
 | characterisation on the run's header | about 20 s | about 10 s, before the engine starts |
 | ngspice process start with signoff's header | about 6 s | 0.2 s |
-| points, about 3 settles each with the tuning of C1 | about 45 points | 14 points, 265 transients in the run |
-| Jacobians (the first, and those built again between points) | about 5 s | 57.8 s |
-| settling | | 45.9 s |
-| measurement | | 36.6 s |
-| recheck | 45 to 65 s | 129.2 s |
-| the bench in signoff's spec check | | 332 s |
-| the fault regime_swap, the bench again on the patched tool | | 359 s |
+| points, about 3 settles each with the tuning of C1 | about 45 points | 14 points, 266 transients in the run |
+| Jacobians (the first, and those built again) | about 5 s | 51.5 s |
+| settling | | 44.9 s |
+| measurement | | 33.7 s |
+| recheck, with its own Jacobians | 45 to 65 s | 115.9 s |
+| the bench in signoff's spec check | | 302 s |
+| the fault regime_swap, the bench again on the patched tool | | 323 s with the other two faults |
 
 The Jacobian is built again at most points, because consecutive points lie at other powers or loads, and this costs more than the plan's one Jacobian a run.
