@@ -4,7 +4,7 @@ The engine (bench/engine.tcl, Tcl package copump::engine) finds the periodic ste
 
 ## Deck
 
-The engine writes engine.sp and a .spiceinit (one thread, ngbehavior=hsa) in the run folder, which is $SIGNOFF_DIR under signoff or the folder it is given. The deck holds the header, the chain netlist and the source and L-section below. The L-section and source are the bench's own ideal elements, and no ideal element is placed in a cell.
+The engine writes engine.sp in the run folder, which is $SIGNOFF_DIR under signoff or the folder it is given, and beside it a .spiceinit (one thread, ngbehavior=hsa) unless signoff has given its own. The deck holds the header, the chain netlist and the source and L-section below. The L-section and source are the bench's own ideal elements, and no ideal element is placed in a cell.
 
 | element | nodes | value |
 |---|---|---|
