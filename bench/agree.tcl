@@ -18,7 +18,7 @@ namespace eval copump::agree {
 proc copump::agree::environment {name} {
     global env
     if {![info exists env($name)] || $env($name) eq ""} {
-        copump::fail "$name is not set; the agree bench runs under signoff, or with it set by hand"
+        copump::fail "$name is not set; the agree bench runs under signoff, or with it set in its environment"
     }
     return $env($name)
 }

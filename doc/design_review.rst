@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and its findings are kept here with the test or run that covers each. A finding whose part is not built yet names the part and the pending row that holds it open. Severity is the review's own: serious where the finding would sign off a wrong design or stop a run, minor otherwise.
+The findings of the design review of the plan are kept here with the test or run that covers each. A finding whose part is not built yet names the part and the pending row that holds it open. Severity is the review's own: serious where the finding would sign off a wrong design or stop a run, minor otherwise.
 
 First review
 ------------

@@ -106,7 +106,7 @@ test agree-1.4 {an error that is not a number or an empty set of points fails} -
 test agree-2.1 {a missing SIGNOFF_NETLIST ends the bench with a message} -body {
     lassign [agree_test::bench no_netlist [dict create SIGNOFF_NETLIST "" SIGNOFF_HEADER $agree_test::header]] code stdout stderr
     list $code $stderr
-} -result {1 {agree: SIGNOFF_NETLIST is not set; the agree bench runs under signoff, or with it set by hand}}
+} -result {1 {agree: SIGNOFF_NETLIST is not set; the agree bench runs under signoff, or with it set in its environment}}
 
 test agree-2.2 {a header without the model library ends the bench with a message} -body {
     lassign [agree_test::bench no_models [dict create SIGNOFF_NETLIST [file join $agree_test::cases flat_n8.spice] \

@@ -3,6 +3,22 @@ package require json::write
 
 namespace eval copump {
     variable commands [dict create]
+    # the chain, drive and source options that solve, sweep and match share
+    variable chain_options {
+        {name -device kind string required 1 help "kit device, full or short name"}
+        {name -corner kind string help "corner of the committed parameter file device/params/DEVICE_CORNER.tcl"}
+        {name -params kind file help "parameter file from copump characterise, instead of -corner"}
+        {name -pav kind number required 1 min -40 max 10 unit dBm help "available power"}
+        {name -rl kind number required 1 unit ohm help "load resistance, above zero"}
+        {name -n kind integer required 1 min 2 max 24 help "devices in the chain, even"}
+        {name -w kind number required 1 unit m help "whole device width"}
+        {name -l kind number required 1 unit m help "channel length, as in the parameter file"}
+        {name -f kind number min 1e6 max 100e9 unit Hz help "frequency, default f_rf of the locked limits"}
+        {name -rs kind number unit ohm help "source resistance, default rs_ohm of the locked limits"}
+        {name -parasitics kind file help "flat extracted netlist whose capacitors load the chain nodes and RF"}
+        {name -form kind choice choices {stage single} default stage help "threshold per device from its source level, or one threshold"}
+        {name -iterations kind integer default 50 min 1 max 1000 help "newton iterations for each set"}
+    }
 }
 package provide copump 0.1
 

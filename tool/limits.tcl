@@ -1,6 +1,10 @@
-namespace eval copump::limits {}
+namespace eval copump::limits {
+    # no leading zeros, since expr reads 010 as octal
+    variable decimal {^[-+]?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][-+]?[0-9]+)?$}
+}
 
 proc copump::limits::value {path count text} {
+    variable decimal
     set text [string trim $text]
     if {[regexp {^"([^"]*)"$} $text -> word]} {
         return $word
@@ -8,15 +12,15 @@ proc copump::limits::value {path count text} {
     if {$text in {true false}} {
         return [expr {$text eq "true"}]
     }
-    # no leading zeros, since expr reads 010 as octal
-    if {[regexp {^[-+]?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $text]} {
+    if {[regexp $decimal $text]} {
         return [expr {double($text)}]
     }
     copump::fail "$path line $count: '$text' is neither a quoted word nor a decimal number"
 }
 
-# the corners of a locked limits file: name, process, temp and the specification's conditions
-proc copump::limits::corners {path} {
+# every [[TABLE]] entry of a limits file as a dict: an inline table becomes a dict and an array of
+# quoted words or numbers a list; the keys in inline must be inline tables
+proc copump::limits::tables {path table {inline {}}} {
     if {![file readable $path]} {
         copump::fail "limits file $path cannot be read"
     }
@@ -24,7 +28,7 @@ proc copump::limits::corners {path} {
     set lines [split [read $in] \n]
     close $in
 
-    set corners {}
+    set entries {}
     set inside 0
     set count 0
     foreach line $lines {
@@ -33,12 +37,12 @@ proc copump::limits::corners {path} {
         if {$line eq ""} {
             continue
         }
-        if {[regexp {^\[\[?([a-z_]+)\]\]?$} $line -> table]} {
+        if {[regexp {^\[\[?([a-z_]+)\]\]?$} $line]} {
             if {$inside} {
-                lappend corners $corner
+                lappend entries $entry
             }
-            set inside [expr {$line eq "\[\[corner\]\]"}]
-            set corner [dict create]
+            set inside [expr {$line eq "\[\[$table\]\]"}]
+            set entry [dict create]
             continue
         }
         if {!$inside} {
@@ -47,25 +51,33 @@ proc copump::limits::corners {path} {
         if {![regexp {^([a-z_]+)\s*=\s*(.*)$} $line -> key text]} {
             copump::fail "$path line $count: '$line' is not a key = value line"
         }
-        if {$key eq "params"} {
-            if {![regexp {^\{(.*)\}$} [string trim $text] -> inner]} {
-                copump::fail "$path line $count: params is not an inline table"
-            }
-            set params [dict create]
+        set text [string trim $text]
+        if {[regexp {^\{(.*)\}$} $text -> inner]} {
+            set items [dict create]
             foreach item [split $inner ,] {
                 if {![regexp {^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$} $item -> name number]} {
-                    copump::fail "$path line $count: params entry '[string trim $item]' is not name = number"
+                    copump::fail "$path line $count: $key entry '[string trim $item]' is not name = number"
                 }
-                dict set params $name [value $path $count $number]
+                dict set items $name [value $path $count $number]
             }
-            dict set corner params $params
+            dict set entry $key $items
+        } elseif {$key in $inline} {
+            copump::fail "$path line $count: $key is not an inline table"
+        } elseif {[regexp {^\[(.*)\]$} $text -> inner]} {
+            dict set entry $key [lmap item [split $inner ,] {value $path $count $item}]
         } else {
-            dict set corner $key [value $path $count $text]
+            dict set entry $key [value $path $count $text]
         }
     }
     if {$inside} {
-        lappend corners $corner
+        lappend entries $entry
     }
+    return $entries
+}
+
+# the corners of a locked limits file: name, process, temp and the specification's conditions
+proc copump::limits::corners {path} {
+    set corners [tables $path corner params]
     if {[llength $corners] == 0} {
         copump::fail "limits file $path holds no corner"
     }
@@ -90,11 +102,12 @@ proc copump::limits::default_path {} {
 
 # a condition of the specification: signoff's SIGNOFF_ variable, else the corner's params in the limits file
 proc copump::limits::condition {key {corner ""} {path ""}} {
+    variable decimal
     global env
     set name SIGNOFF_[string toupper $key]
     if {[info exists env($name)]} {
         set text $env($name)
-        if {![regexp {^[-+]?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $text]} {
+        if {![regexp $decimal $text]} {
             copump::fail "$name '$text' is not a plain decimal number"
         }
         return [expr {double($text)}]
@@ -121,47 +134,9 @@ proc copump::limits::condition {key {corner ""} {path ""}} {
     return [lindex $values 0]
 }
 
-# the [[spec]] rows of a limits file, each a dict of its keys; arrays of quoted words become lists
+# the [[spec]] rows of a limits file, each a dict of its keys
 proc copump::limits::specs {path} {
-    if {![file readable $path]} {
-        copump::fail "limits file $path cannot be read"
-    }
-    set in [open $path]
-    set lines [split [read $in] \n]
-    close $in
-    set rows {}
-    set inside 0
-    set count 0
-    foreach line $lines {
-        incr count
-        set line [string trim [regsub {^([^"#]*("[^"]*"[^"#]*)*)#.*$} $line {\1}]]
-        if {$line eq ""} {
-            continue
-        }
-        if {[regexp {^\[\[?([a-z_]+)\]\]?$} $line]} {
-            if {$inside} {
-                lappend rows $row
-            }
-            set inside [expr {$line eq "\[\[spec\]\]"}]
-            set row [dict create]
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {![regexp {^([a-z_]+)\s*=\s*(.*)$} $line -> key text]} {
-            copump::fail "$path line $count: '$line' is not a key = value line"
-        }
-        if {[regexp {^\[(.*)\]$} [string trim $text] -> inner]} {
-            dict set row $key [lmap item [split $inner ,] {value $path $count $item}]
-        } else {
-            dict set row $key [value $path $count $text]
-        }
-    }
-    if {$inside} {
-        lappend rows $row
-    }
-    return $rows
+    return [tables $path spec]
 }
 
 # one key of a named spec row, which must be there

@@ -3,24 +3,10 @@ namespace eval copump::match {
     # golden-section steps over ln L1, and the bracket around the matched L1
     variable steps 30
     variable bracket {0.5 4.0}
-    variable spec {
-        {name -device kind string required 1 help "kit device, full or short name"}
-        {name -corner kind string help "corner of the committed parameter file device/params/DEVICE_CORNER.tcl"}
-        {name -params kind file help "parameter file from copump characterise, instead of -corner"}
-        {name -pav kind number required 1 min -40 max 10 unit dBm help "available power"}
-        {name -rl kind number required 1 unit ohm help "load resistance, above zero"}
-        {name -n kind integer required 1 min 2 max 24 help "devices in the chain, even"}
-        {name -w kind number required 1 unit m help "whole device width"}
-        {name -l kind number required 1 unit m help "channel length, as in the parameter file"}
-        {name -f kind number min 1e6 max 100e9 unit Hz help "frequency, default f_rf of the locked limits"}
-        {name -rs kind number unit ohm help "source resistance, default rs_ohm of the locked limits"}
-        {name -q kind number help "coil Q, above zero; without it the match is lossless"}
-        {name -parasitics kind file help "flat extracted netlist whose capacitors load the chain nodes and RF"}
-        {name -form kind choice choices {stage single} default stage help "threshold per device from its source level, or one threshold"}
-        {name -printed kind flag help "the matched answer from (27) and (28) as printed, for comparison"}
-        {name -iterations kind integer default 50 min 1 max 1000 help "newton iterations for each set"}
-        {name -json kind flag help "print JSON"}
-    }
+    variable spec [list {*}$copump::chain_options \
+        {name -q kind number help "coil Q, above zero; without it the match is lossless"} \
+        {name -printed kind flag help "the matched answer from (27) and (28) as printed, for comparison"} \
+        {name -json kind flag help "print JSON"}]
 }
 
 # (22) to (24): the shunt L1 and series C1 that present rs

@@ -1,25 +1,11 @@
 namespace eval copump::solve {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable spec {
-        {name -device kind string required 1 help "kit device, full or short name"}
-        {name -corner kind string help "corner of the committed parameter file device/params/DEVICE_CORNER.tcl"}
-        {name -params kind file help "parameter file from copump characterise, instead of -corner"}
-        {name -pav kind number required 1 min -40 max 10 unit dBm help "available power; a lossless match delivers all of it"}
-        {name -rl kind number required 1 unit ohm help "load resistance, above zero"}
-        {name -n kind integer required 1 min 2 max 24 help "devices in the chain, even"}
-        {name -w kind number required 1 unit m help "whole device width"}
-        {name -l kind number required 1 unit m help "channel length, as in the parameter file"}
-        {name -f kind number min 1e6 max 100e9 unit Hz help "frequency, default f_rf of the locked limits"}
-        {name -rs kind number unit ohm help "source resistance, default rs_ohm of the locked limits"}
-        {name -l1 kind number unit H help "shunt coil of a given L-section in front of the chain"}
-        {name -c1 kind number unit F help "series capacitor of that L-section"}
-        {name -q kind number help "coil Q of that L-section, above zero; without it the coil is lossless"}
-        {name -parasitics kind file help "flat extracted netlist whose capacitors load the chain nodes and RF"}
-        {name -form kind choice choices {stage single} default stage help "threshold per device from its source level, or one threshold"}
-        {name -high kind choice choices {derived printed} default derived help "high-power set rederived from (11), or (12) and (13) as printed"}
-        {name -iterations kind integer default 50 min 1 max 1000 help "newton iterations for each set"}
-        {name -json kind flag help "print JSON"}
-    }
+    variable spec [list {*}$copump::chain_options \
+        {name -l1 kind number unit H help "shunt coil of a given L-section in front of the chain"} \
+        {name -c1 kind number unit F help "series capacitor of that L-section"} \
+        {name -q kind number help "coil Q of that L-section, above zero; without it the coil is lossless"} \
+        {name -high kind choice choices {derived printed} default derived help "high-power set rederived from (11), or (12) and (13) as printed"} \
+        {name -json kind flag help "print JSON"}]
     variable swept {pav rl n w l f}
 }
 
