@@ -8,9 +8,9 @@ set scaled {
     is0 1 %.3e A
     n 1 %.3f {}
     lambda_sub 1 %.3g 1/V
-    mu_cox 1e6 %.1f uA/V2
-    vth_sat 1 %.4f V
-    lambda_sat 1 %.3f 1/V
+    mu_cox_rated 1e6 %.1f uA/V2
+    vth_sat_rated 1 %.4f V
+    lambda_sat_rated 1 %.3f 1/V
     gamma 1 %.3f V^0.5
     kappa 1 %.4f {}
     phi 1 %.3f V
@@ -55,7 +55,7 @@ puts [table $headings $rows]
 puts ""
 
 set rows {}
-foreach group {weak lambda_sub sat lambda_sat body overlap cj cjsw reverse} {
+foreach group {weak lambda_sub sat_rated lambda_sat_rated diode body overlap cj cjsw reverse} {
     set row [list $group]
     foreach device $devices {
         foreach corner $corners {

@@ -148,9 +148,9 @@ test characterise-1.2 {level-1 saturation fit returns kp, vto and lambda} -body 
     set vth [dict get [copump::characterise::fit_threshold $sweeps $context] vth]
     set fitted [copump::characterise::fit_saturation $sweeps $context $vth]
     characterise_test::outside [list \
-        mu_cox [dict get $fitted mu_cox] $kp 0.01 \
-        vth_sat [dict get $fitted vth_sat] $vto {5e-3 absolute} \
-        lambda_sat [dict get $fitted lambda_sat] $lambda 0.02]
+        mu_cox_rated [dict get $fitted mu_cox_rated] $kp 0.01 \
+        vth_sat_rated [dict get $fitted vth_sat_rated] $vto {5e-3 absolute} \
+        lambda_sat_rated [dict get $fitted lambda_sat_rated] $lambda 0.02]
 } -result {}
 
 test characterise-1.3 {level-1 body fit returns gamma and phi with no linear term} -body {
@@ -527,10 +527,15 @@ test characterise-6.1 {a committed parameter file prints as json with every key}
     set params [copump::params::read [file join $characterise_test::root device params nfet_03v3_nvt_ss_cold.tcl]]
     set parsed [json::json2dict [copump::report::json $params [copump::params::json_types]]]
     list [lsort [dict keys $parsed]] [expr {[dict get $parsed cj] == [dict get $params cj]}] \
-        [llength [dict get $parsed vth_vsb]] [dict get $parsed residual body]
+        [llength [dict get $parsed vth_vsb]] [dict get $parsed residual body] \
+        [lsort -unique [lmap row [dict get $parsed diode] {llength $row}]] \
+        [lsort -unique [lmap a [concat {*}[dict get $parsed diode]] b [concat {*}[dict get $params diode]] {
+            expr {$a == $b}
+        }]] \
+        [expr {[dict get $parsed residual diode] == [dict get $params residual diode]}]
 } -result [list [lsort {device process temp models w l fingers e vt vth_current vth_vds vth is0 n lambda_sub
-    mu_cox vth_sat lambda_sat sat_vds gamma kappa phi vsb_max vth_vsb cov cox cj mj pbj cjsw mjsw pbsw cedge
-    reverse residual}] 1 17 0.000194544]
+    mu_cox_rated vth_sat_rated lambda_sat_rated sat_vds diode diode_vfit gamma kappa phi vsb_max vth_vsb
+    cov cox cj mj pbj cjsw mjsw pbsw cedge reverse residual}] 1 17 0.000194544 8 1 1]
 
 test characterise-6.2 {a kit run with -json prints what it writes} -body {
     package require json

@@ -9,6 +9,13 @@ namespace eval copump::characterise {
     variable step 0.005
     variable extra_perimeter 20e-6
     variable frequency 1e6
+    # diode-connected sweep: source levels below the body sweep's, the fit window's share of the
+    # rating, its current floor under the criterion, and its distance from junction breakdown
+    variable diode_below {-0.6 -0.4 -0.2}
+    variable diode_share [expr {2.0 / 3.0}]
+    variable diode_floor 1e-4
+    variable diode_low 0.01
+    variable diode_margin 0.3
 
     variable spec {
         {name -device kind string required 1 help "kit device, full or short name"}
@@ -29,9 +36,10 @@ namespace eval copump::characterise {
         is0 A "weak-inversion current per square at Vgs = 0"
         n {} "weak-inversion slope factor"
         lambda_sub 1/V "weak-inversion drain coefficient"
-        mu_cox A/V2 "saturation transconductance factor"
-        vth_sat V "threshold extrapolated in saturation"
-        lambda_sat 1/V "saturation drain coefficient"
+        mu_cox_rated A/V2 "square-law factor at the rated drain voltage"
+        vth_sat_rated V "square-law threshold at the rated drain voltage"
+        lambda_sat_rated 1/V "saturation drain coefficient at the rated drain voltage"
+        diode_vfit V "top of the diode-connected fit window"
         gamma V^0.5 "body-effect coefficient"
         phi V "surface potential of the body-effect fit"
         kappa {} "linear body-effect term"
@@ -134,6 +142,7 @@ proc copump::characterise::deck {options} {
     variable step
     variable extra_perimeter
     variable frequency
+    variable diode_below
 
     set rating [copump::device::get [dict get $options device] rating]
     set finger [expr {[dict get $options w] / [dict get $options fingers] * 1e6}]
@@ -164,6 +173,15 @@ vreverse_d rd 0 0
 vreverse_s rs 0 0
 xreverse rd rd rs 0 copump_dut
 
+* diode-connected at source levels; the second device has its source on its drain, so it
+* carries the drain junction's current alone, which is taken off the first one's
+vdiode_v dd ds 0
+vdiode_s ds 0 0
+vdiode_i dd dm 0
+xdiode dm dm ds 0 copump_dut
+vdiode_j dd dj 0
+xdiode_j dj dd dd 0 copump_dut
+
 * junctions, three geometries
 vjunction j 0 dc 0 ac 1
 vjunction_g jg 0 0
@@ -184,6 +202,7 @@ xgate cd cg cs cb copump_dut
 
     set grid_vds [concat {0.05 0.1 0.15 0.2 0.3 0.4 0.5} [steps 0.6 $rating 0.1]]
     set body_vsb {0 0.25 0.5 0.75 1 1.5 2 2.5 3 4 5 6 7 8 9 10 11}
+    set diode_vs [concat $diode_below $body_vsb]
     set junction_vr {0 0.1 0.25 0.5 0.75 1 1.5 2 3 4 5 6 7 8 9 10 11}
     set gate_vg [steps $sweep_low $rating 0.05]
 
@@ -193,6 +212,13 @@ xgate cd cg cs cb copump_dut
     lappend lines "dc vreverse_s 0 $reverse_max 0.05" \
         "let ir = i(vreverse_d)" \
         "wrdata reverse.txt ir" reset
+    lappend lines "foreach vs $diode_vs" \
+        "  alter vdiode_s dc = \$vs" \
+        "  dc vdiode_v 0 $rating $step" \
+        "  let vs_diode = v(ds)" \
+        "  let id = i(vdiode_i) - i(vdiode_j)" \
+        "  wrdata diode.txt vs_diode id" \
+        end reset
     lappend lines "foreach vr $junction_vr" \
         "  alter vjunction dc = \$vr" \
         "  alter vjunction_g dc = \$vr" \
@@ -305,7 +331,7 @@ proc copump::characterise::context {options} {
     set ratio [expr {$width / $length}]
     return [dict create width $width length $length ratio $ratio \
         fingers [dict get $options fingers] extension [dict get $options e] \
-        rating [copump::device::get $device rating] \
+        rating [copump::device::get $device rating] breakdown [copump::device::get $device breakdown] \
         vt [thermal_voltage [dict get $options temp]] current [expr {$criterion * $ratio}]]
 }
 
@@ -314,6 +340,7 @@ proc copump::characterise::sweeps {folder} {
         grid [copump::spice::read_table [file join $folder grid.txt] {vds_grid id}] \
         body [copump::spice::read_table [file join $folder body.txt] {vsb_body id}] \
         reverse [copump::spice::read_table [file join $folder reverse.txt] {ir}] \
+        diode [copump::spice::read_table [file join $folder diode.txt] {vs_diode id}] \
         junction [copump::spice::read_table [file join $folder junction.txt] {vr_junction c1 c2 c3}] \
         gate [copump::spice::read_table [file join $folder gate.txt] {vg_gate cgd cgs cgb}]]
 }
@@ -386,9 +413,72 @@ proc copump::characterise::fit_saturation {sweeps context vth} {
         copump::fail "saturation fit did not converge: the current falls with gate voltage"
     }
     return [dict create \
-        mu_cox [expr {2 * $root_slope ** 2 / ($ratio * (1 + $lambda_sat * $sat_vds))}] \
-        vth_sat [expr {-$root_intercept / $root_slope}] lambda_sat $lambda_sat sat_vds $sat_vds \
-        residual [dict create sat [expr {$rms / [mean $roots]}] lambda_sat [expr {$drain_rms / $base}]]]
+        mu_cox_rated [expr {2 * $root_slope ** 2 / ($ratio * (1 + $lambda_sat * $sat_vds))}] \
+        vth_sat_rated [expr {-$root_intercept / $root_slope}] lambda_sat_rated $lambda_sat sat_vds $sat_vds \
+        residual [dict create sat_rated [expr {$rms / [mean $roots]}] lambda_sat_rated [expr {$drain_rms / $base}]]]
+}
+
+# the law of doc/model.md at every source level of the diode-connected sweep, fitted on ln i from
+# the floor under the criterion to the window's top, which stays clear of junction breakdown;
+# the fit starts at vs = 0 and walks outwards from each level's answer
+proc copump::characterise::fit_diode {sweeps context vth weak} {
+    variable diode_share
+    variable diode_floor
+    variable diode_low
+    variable diode_margin
+    dict with context {}
+    set diode [dict get $sweeps diode]
+    set vfit [expr {$diode_share * $rating}]
+    set levels [lsort -real -unique [column $diode 1]]
+    set origin [lsearch -exact -real $levels 0.0]
+    if {$origin < 0} {
+        copump::fail "diode-connected fit did not converge: no sweep with the source at 0 V"
+    }
+    set origin [lindex $levels $origin]
+    set rows [dict create]
+    foreach level $levels {
+        set top [expr {min($vfit, $breakdown - $level - $diode_margin)}]
+        dict set rows $level [lmap row [block $diode 1 $level] {
+            lassign $row v vs i
+            if {$v < $diode_low - 1e-9 || $v > $top + 1e-9 || !($i >= $current * $diode_floor)} {
+                continue
+            }
+            list $v $i
+        }]
+    }
+
+    # start at vs = 0: threshold and slope of the weak fit, current matched at the window's top
+    set points [lsort -real -index 0 [dict get $rows $origin]]
+    if {[llength $points] < 8} {
+        copump::fail "diode-connected fit did not converge: [llength $points] points at 0 V, at least 8 needed"
+    }
+    set start [list 0.0 $vth [dict get $weak n] 1.0 5.0 0.0]
+    lassign [lindex $points end] v i
+    set unit [lindex [copump::law::level $start $v $vt $vfit $ratio] 0]
+    lset start 3 [expr {$i / $ratio * exp(-$unit)}]
+
+    set fitted [dict create]
+    set upward {}
+    set downward {}
+    foreach level $levels {
+        if {$level >= 0} {
+            lappend upward $level
+        } else {
+            set downward [linsert $downward 0 $level]
+        }
+    }
+    foreach order [list $upward $downward] {
+        set previous [expr {[dict exists $fitted $origin] ? [dict get $fitted $origin] : $start}]
+        foreach level $order {
+            set row [copump::law::fit_level [dict get $rows $level] [lreplace $previous 0 0 $level] \
+                $vt $vfit $ratio "diode-connected at [format %g $level] V"]
+            dict set fitted $level $row
+            set previous $row
+        }
+    }
+    set table [lmap level $levels {dict get $fitted $level}]
+    set worst [tcl::mathfunc::max {*}[lmap row $table {lindex $row 6}]]
+    return [dict create diode $table diode_vfit $vfit residual [dict create diode $worst]]
 }
 
 # the kit's short devices lose threshold again at high vsb, which the linear term takes up
@@ -487,7 +577,8 @@ proc copump::characterise::fit {folder options} {
     set vth [dict get [fit_threshold $sweeps $context] vth]
     dict set result vth $vth
     set weak [fit_weak $sweeps $context $vth]
-    foreach group [list $weak [fit_saturation $sweeps $context $vth] [fit_body $sweeps $context] \
+    foreach group [list $weak [fit_saturation $sweeps $context $vth] [fit_diode $sweeps $context $vth $weak] \
+            [fit_body $sweeps $context] \
             [fit_gate $sweeps $context $vth] [fit_junction $sweeps $context] [fit_reverse $sweeps $context $weak]] {
         set residual [dict merge $residual [dict get $group residual]]
         set result [dict merge $result [dict remove $group residual]]

@@ -1,10 +1,10 @@
 namespace eval copump::params {
     variable numbers {
-        temp w l fingers e vt vth_current vth_vds vth is0 n lambda_sub mu_cox vth_sat lambda_sat sat_vds
-        gamma kappa phi vsb_max cov cox cj mj pbj cjsw mjsw pbsw
+        temp w l fingers e vt vth_current vth_vds vth is0 n lambda_sub mu_cox_rated vth_sat_rated
+        lambda_sat_rated sat_vds diode_vfit gamma kappa phi vsb_max cov cox cj mj pbj cjsw mjsw pbsw
     }
     variable tables {vth_vsb cedge reverse}
-    variable residuals {weak lambda_sub sat lambda_sat body overlap cj cjsw reverse}
+    variable residuals {weak lambda_sub sat_rated lambda_sat_rated diode body overlap cj cjsw reverse}
 }
 
 proc copump::params::number {value} {
@@ -19,7 +19,7 @@ proc copump::params::write {path params command} {
     dict for {key value} $params {
         if {$key in $numbers} {
             set value [number $value]
-        } elseif {$key in $tables} {
+        } elseif {$key in $tables || $key eq "diode"} {
             set value [lmap row $value {lmap item $row {number $item}}]
         } elseif {$key eq "residual"} {
             set value [dict map {group figure} $value {number $figure}]
@@ -52,9 +52,9 @@ proc copump::params::read {path} {
         copump::fail "parameter file $path: not a dict of keys and values"
     }
     set params [dict create {*}$body]
-    foreach key [list device process models {*}$numbers {*}$tables residual] {
+    foreach key [list device process models {*}$numbers {*}$tables diode residual] {
         if {![dict exists $params $key]} {
-            copump::fail "parameter file $path: no $key"
+            copump::fail "parameter file $path: no $key[expr {$key eq "diode" ? " block" : ""}]"
         }
     }
     set pattern {^[-+]?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][-+]?[0-9]+)?$}
@@ -71,12 +71,43 @@ proc copump::params::read {path} {
             }
         }
     }
+    check_diode $path [dict get $params diode] $pattern
     foreach group $residuals {
         if {![dict exists $params residual $group]} {
             copump::fail "parameter file $path: no residual of $group"
         }
     }
     return $params
+}
+
+# the diode block: a row {vs vt0 n is theta lambda rms worst} a source level, rising in vs
+proc copump::params::check_diode {path rows pattern} {
+    set width [llength $copump::law::columns]
+    if {[catch {llength $rows} count] || $count < 2} {
+        copump::fail "parameter file $path: diode block holds fewer than two rows"
+    }
+    set previous ""
+    foreach row $rows {
+        if {[catch {llength $row} length] || $length != $width} {
+            copump::fail "parameter file $path: diode block row '$row' is not $width numbers"
+        }
+        foreach value $row {
+            if {![regexp $pattern $value]} {
+                copump::fail "parameter file $path: diode block row '$row' holds '$value', not a finite number"
+            }
+        }
+        lassign $row vs vt0 n is theta lambda
+        if {!($n > 0) || !($is > 0) || $theta < 0} {
+            copump::fail "parameter file $path: diode block row '$row' needs n and is above zero and theta not below"
+        }
+        if {$previous ne "" && !($vs > $previous)} {
+            copump::fail "parameter file $path: diode block source levels do not rise at '$row'"
+        }
+        set previous $vs
+    }
+    if {[lsearch -exact -real -index 0 $rows 0.0] < 0} {
+        copump::fail "parameter file $path: diode block holds no row with the source at 0 V"
+    }
 }
 
 proc copump::params::json_types {} {
@@ -90,6 +121,7 @@ proc copump::params::json_types {} {
     foreach key $tables {
         dict set types $key table
     }
+    dict set types diode table
     set residual_types {}
     foreach group $residuals {
         dict set residual_types $group number
