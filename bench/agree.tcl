@@ -59,6 +59,41 @@ proc copump::agree::tool {command} {
     return [list 1 [json::json2dict $output]]
 }
 
+proc copump::agree::workers {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+# the tool's answers to a list of commands, in their order, from at most one worker a core;
+# the answers do not depend on the number of workers, because each command runs alone
+proc copump::agree::tools {commands} {
+    variable root
+    set results [lrepeat [llength $commands] {}]
+    set running [dict create]
+    set next 0
+    set limit [workers]
+    while {$next < [llength $commands] || [dict size $running] > 0} {
+        while {$next < [llength $commands] && [dict size $running] < $limit} {
+            set channel [open |[list [info nameofexecutable] [file join $root bin copump] \
+                {*}[lindex $commands $next] -json 2>@1] r]
+            dict set running $channel $next
+            incr next
+        }
+        set channel [lindex [dict keys $running] 0]
+        set output [read $channel]
+        set index [dict get $running $channel]
+        dict unset running $channel
+        if {[catch {close $channel}]} {
+            lset results $index [list 0 [lindex [split [string trim $output] \n] 0]]
+        } else {
+            lset results $index [list 1 [json::json2dict $output]]
+        }
+    }
+    return $results
+}
+
 proc copump::agree::characterise {design dir} {
     variable root
     global env
@@ -83,14 +118,15 @@ proc copump::agree::format_value {value format} {
 
 proc copump::agree::table {rows} {
     set lines [list \
-        "| point | RL (kohm) | Pav (dBm) | L1 (nH) | C1 start (fF) | C1 tuned (fF) | settled | regime | Va tool (V) | Va sim (V) | Vo tool (V) | Vo sim (V) | Vo error (%) | Rin tool (kohm) | Rin sim (kohm) | Cin tool (fF) | Cin sim (fF) | largest Vds (V) | largest Vgb (V) | largest Vsb (V) | over rating | Vsb outside fit | reverse outside table | note |" \
-        "|[string repeat ---| 24]"]
+        "| point | RL (kohm) | Pav (dBm) | L1 (nH) | C1 start (fF) | C1 tuned (fF) | settled | regime | Va tool (V) | Va sim (V) | Vo tool (V) | Vo sim (V) | Vo error (%) | Vo low set (V) | Vo high set (V) | Rin tool (kohm) | Rin sim (kohm) | Cin tool (fF) | Cin sim (fF) | largest Vds (V) | largest Vgb (V) | largest Vsb (V) | over rating | Vsb outside fit | reverse outside table | note |" \
+        "|[string repeat ---| 26]"]
     foreach row $rows {
         dict with row {
-            lappend lines [format "| %s | %g | %g | %s | %s | %s | %s | %s | %s | %s | %s | %s | %.2f | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" \
+            lappend lines [format "| %s | %g | %g | %s | %s | %s | %s | %s | %s | %s | %s | %s | %.2f | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" \
                 $name [expr {$rl / 1e3}] $pav [format_value $l1 %.2f] [format_value $c1_start %.1f] \
                 [format_value $c1 %.1f] $settled $regime [format_value $va_tool %.4f] [format_value $va_sim %.4f] \
                 [format_value $vo_tool %.4f] [format_value $vo_sim %.4f] $vo_error_pct \
+                [format_value $vo_low %.4f] [format_value $vo_high %.4f] \
                 [format_value $rin_tool %.2f] [format_value $rin_sim %.2f] [format_value $cin_tool %.1f] \
                 [format_value $cin_sim %.1f] [format_value $vds %.3f] [format_value $vgb %.3f] [format_value $vsb %.3f] \
                 $over $outside $reverse $note]
@@ -136,15 +172,24 @@ proc copump::agree::main {argv} {
         -w [dict get $design w] -l [dict get $design l] -q [dict get $conditions coil_q] \
         -f [dict get $conditions f_rf] -rs [dict get $conditions rs_ohm] -parasitics $netlist]
 
+    # the matches need no simulation, so they are sized first, side by side
+    set commands {}
+    foreach rl $rl_list {
+        foreach pav $pav_list {
+            lappend commands [list match {*}$chain -pav $pav -rl $rl]
+        }
+    }
+    set matches [tools $commands]
+
     set rows {}
     set checked ""
     foreach rl $rl_list {
         foreach pav $pav_list {
             set name p[expr {[llength $rows] + 1}]
             set row [dict create name $name rl $rl pav $pav l1 "" c1_start "" c1 "" settled 0 regime - \
-                va_tool "" va_sim "" vo_tool "" vo_sim "" rin_tool "" rin_sim "" cin_tool "" cin_sim "" \
+                va_tool "" va_sim "" vo_tool "" vo_sim "" vo_low "" vo_high "" rin_tool "" rin_sim "" cin_tool "" cin_sim "" \
                 vds "" vgb "" vsb "" over - outside - reverse - note ""]
-            lassign [tool [list match {*}$chain -pav $pav -rl $rl]] answered match
+            lassign [lindex $matches [llength $rows]] answered match
             if {!$answered} {
                 dict set row note "no match from the tool: $match"
             } else {
@@ -176,6 +221,12 @@ proc copump::agree::main {argv} {
                         dict set row $key [expr {[dict get $solved $figure] * $scale}]
                     }
                     dict set row regime "[dict get $solved regime][expr {[dict get $solved boundary] ? "*" : ""}]"
+                    # both sets, for the regime rule's evidence
+                    foreach set {low high} {
+                        if {[dict exists $solved $set vo]} {
+                            dict set row vo_$set [dict get $solved $set vo]
+                        }
+                    }
                     dict set row outside [dict get $solved vsb_outside]
                     dict set row reverse [dict get $solved reverse_outside]
                 }

@@ -114,12 +114,21 @@ test agree-2.2 {a header without the model library ends the bench with a message
     list $code [string match "agree: characterise on *plain_header.spice failed: *" $stderr]
 } -result {1 1}
 
+# a slow command first, so that the quick one behind it finishes first when workers run side by side
+test agree-1.5 {the tool's answers come back in the order of their commands, a refused one as its first line} -body {
+    set point {-device nfet_01v8_lvt -corner tt -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6}
+    set answers [copump::agree::tools [list [list sweep {*}$point -pav {-20 -15 -10}] \
+        [list solve {*}$point -pav 0x10] [list solve {*}$point -pav -15]]]
+    list [lindex $answers 0 0] [llength [dict get [lindex $answers 0 1] points]] [lindex $answers 1] \
+        [lindex $answers 2 0] [format %.3f [dict get [lindex $answers 2 1] pav_dbm]]
+} -result {1 3 {0 {copump solve: -pav 0x10: not a plain decimal number}} 1 -15.000}
+
 # points
 
 test agree-3.1 {a point the tool cannot answer counts as 100% and the bench prints its figures} -body {
     lassign [agree_test::bench no_answer [dict create SIGNOFF_NETLIST [file join $agree_test::cases flat_n8.spice] \
-        SIGNOFF_HEADER $agree_test::header] -params [file join $agree_test::cases no_saturation_params.tcl] \
-        -pav {-10 -20} -rl 1e6 -recheck no] code stdout stderr
+        SIGNOFF_HEADER $agree_test::header] -params [file join $agree_test::cases leaky_reverse_params.tcl] \
+        -pav {-5 -20} -rl 1e6 -recheck no] code stdout stderr
     set figures [agree_test::figures $stdout]
     set rows [agree_test::points [file join $agree_test::scratch no_answer]]
     list $code [dict get $figures p1_vo_error_pct] [dict get $figures p1_settled] [dict get $figures vo_error_pct] \

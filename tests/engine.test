@@ -282,8 +282,8 @@ test engine-4.4 {c1 tuned on the chain from the design's c1 settles within 4 pas
 } -result {0 1 1 1}
 
 test engine-4.5 {a point the tool cannot answer is not settled and the next point still runs} -body {
-    lassign [engine_test::point no_answer -params [file join $engine_test::cases no_saturation_params.tcl] \
-        -pav {-10 -14} -recheck no] code stdout stderr
+    lassign [engine_test::point no_answer -params [file join $engine_test::cases leaky_reverse_params.tcl] \
+        -pav {-5 -14} -recheck no] code stdout stderr
     set figures [engine_test::figures $stdout]
     list $code [dict get $figures p1_settled] [dict exists $figures p1_vo] [dict exists $figures p2_vo] \
         [string match "*point 1: the tool gives no answer*" $stderr]

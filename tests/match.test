@@ -159,7 +159,7 @@ test match-5.12 {a garbled condition from signoff fails} -body {
 } -result {1 {} {copump match: SIGNOFF_RS_OHM '050' is not a plain decimal number}}
 
 test match-4.5 {inside the band a matched high-power set that does not converge leaves the low-power answer} -body {
-    set answer [match_json -device nfet_01v8_lvt -params [file join $root tests cases no_saturation_params.tcl] \
+    set answer [match_json -device nfet_01v8_lvt -params [file join $root tests cases leaky_reverse_params.tcl] \
         -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6 -pav -20 -q 50]
     list [dict get $answer matched regime] [dict get $answer matched boundary]
 } -result {low 1}

@@ -50,7 +50,7 @@ test solve-1.3 {a negative or garbled bessel argument is an error} -body {
 test solve-2.1 {the low-power power line gives the hand value} -body {
     set chain [lvt_chain 0 1e6 form single]
     set power [lindex [copump::model::march $chain low 0.66 1.0] 1]
-    expr {[relative $power 5.1117e-6] < 1e-4}
+    expr {[relative $power 5.1257e-6] < 1e-4}
 } -result 1
 
 test solve-2.2 {the printed power line of (6) would miss the hand value by far more than the tolerance} -body {
@@ -58,7 +58,7 @@ test solve-2.2 {the printed power line of (6) would miss the hand value by far m
     set nvt [dict get [lvt_chain 0 1e6 pin 1] nvt]
     set x [expr {0.66 / $nvt}]
     set printed [expr {8 * (1e-6 + $alpha * 0.66 * [copump::bessel::ratio $x])}]
-    expr {$printed / 5.1117e-6 > 1.5}
+    expr {$printed / 5.1257e-6 > 1.5}
 } -result 1
 
 test solve-2.3 {the closed form starts near the low-power answer where Va is above 5 nVT} -body {
@@ -88,7 +88,7 @@ test solve-3.3 {the rule refuses an empty or garbled list} -body {
 } -result {1 1 1}
 
 test solve-3.4 {a point just below the band is low-power and not boundary} -body {
-    set answer [solve_json {*}[lreplace $point 5 5 3e5] -pav -35]
+    set answer [solve_json {*}[lreplace $point 5 5 3e5] -pav -39]
     list [dict get $answer regime] [dict get $answer boundary] \
         [expr {[dict get $answer overdrive] < -[dict get $answer band]}]
 } -result {low 0 1}
@@ -101,25 +101,25 @@ test solve-3.5 {a point inside the band is the high-power answer, flagged bounda
 } -result {high 1 1 1}
 
 test solve-3.6 {a point just above the band is the high-power answer} -body {
-    set answer [solve_json {*}$point -pav -15]
+    set answer [solve_json {*}$point -pav -9]
     list [dict get $answer regime] [dict get $answer boundary] \
         [expr {[dict get $answer overdrive] > [dict get $answer band]}] \
         [expr {[relative [dict get $answer vo] [dict get $answer high vo]] < 1e-9}]
 } -result {high 0 1 1}
 
 test solve-3.7 {a high-power set that does not converge above the band is an error} -body {
-    run_copump_apart solve -device nfet_01v8_lvt -params [file join $cases no_saturation_params.tcl] \
-        -pav -10 -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6
+    run_copump_apart solve -device nfet_01v8_lvt -params [file join $cases leaky_reverse_params.tcl] \
+        -pav -5 -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6
 } -match glob -result {1 {} {copump solve: no answer: peak overdrive * V is above the band, and the high-power set is not converged (*), residual *}}
 
 test solve-3.8 {below the band the same high-power failure is reported and the answer stands} -body {
-    set answer [solve_json -device nfet_01v8_lvt -params [file join $cases no_saturation_params.tcl] \
-        -pav -35 -rl 3e5 -n 8 -w 10e-6 -l 0.15e-6]
+    set answer [solve_json -device nfet_01v8_lvt -params [file join $cases leaky_reverse_params.tcl] \
+        -pav -40 -rl 3e5 -n 8 -w 10e-6 -l 0.15e-6]
     list [dict get $answer regime] [dict get $answer high converged]
 } -result {low 0}
 
 test solve-3.9 {inside the band a high-power set that does not converge leaves the low-power answer} -body {
-    set answer [solve_json -device nfet_01v8_lvt -params [file join $cases no_saturation_params.tcl] \
+    set answer [solve_json -device nfet_01v8_lvt -params [file join $cases leaky_reverse_params.tcl] \
         -pav -20 -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6]
     list [dict get $answer regime] [dict get $answer boundary] [dict get $answer high converged] \
         [expr {[relative [dict get $answer vo] [dict get $answer low vo]] < 1e-9}]
@@ -349,10 +349,10 @@ test solve-8.3 {sweep refuses two lists and no list} -body {
 } -result {{2 {} {copump sweep: -pav and -rl: only one option can be a list}} 2}
 
 test solve-8.4 {a sweep point without an answer is listed, the others printed, and the exit is 1} -body {
-    lassign [run_copump_apart sweep -device nfet_01v8_lvt -params [file join $cases no_saturation_params.tcl] \
-        -pav {-35 -10} -rl 3e5 -n 8 -w 10e-6 -l 0.15e-6 -json] code output errors
+    lassign [run_copump_apart sweep -device nfet_01v8_lvt -params [file join $cases leaky_reverse_params.tcl] \
+        -pav {-40 -5} -rl 3e5 -n 8 -w 10e-6 -l 0.15e-6 -json] code output errors
     set result [json::json2dict $output]
     list $code [llength [dict get $result points]] [lmap entry [dict get $result failed] {dict get $entry value}] $errors
-} -result {1 1 -10.0 {copump sweep: 1 of 2 points have no answer}}
+} -result {1 1 -5.0 {copump sweep: 1 of 2 points have no answer}}
 
 cleanupTests

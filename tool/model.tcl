@@ -1,8 +1,9 @@
 namespace eval copump::model {
     variable pi [expr {acos(-1.0)}]
     variable quadrature {}
-    # regime band, in units of n*VT either side of zero peak overdrive
-    variable band_width 2.0
+    # regime band, in units of n'VT either side of zero peak overdrive; set on the agree runs of
+    # doc/model.md, Regime, where the low-power set lay 20 to 25% low at 2.2 to 2.4 n'VT below zero
+    variable band_width 4.0
 }
 
 # gauss-legendre nodes and weights on [-1, 1]
@@ -70,18 +71,26 @@ proc copump::model::chain {params settings} {
         error "chain: [llength $amplitudes] node amplitudes for $n devices"
     }
     set finger [expr {[dict get $params w] / [dict get $params fingers]}]
+    # the single form holds every device at the law of a source at VSS
+    set law [copump::law::from_params $params $w $l]
+    if {[dict get $settings form] eq "single"} {
+        dict set law rows [list [lindex [dict get $law rows] [lsearch -exact -real -index 0 [dict get $law rows] 0.0]]]
+    }
+    lassign [copump::law::weak $law 0.0] ln_alpha n_weak
     set chain [dict create \
         n $n w $w l $l rl [dict get $settings rl] pin [dict get $settings pin] \
         form [dict get $settings form] high [dict get $settings high] ratios $ratios amplitudes $amplitudes \
         cin_network [expr {[dict exists $settings cin_network] ? [dict get $settings cin_network] : 0.0}] \
         sets [list low [expr {[dict get $settings high] eq "printed" ? "printed" : "high"}]] printed_exponent 0.4 \
-        alpha [expr {[dict get $params is0] * $w / $l}] \
-        beta [expr {[dict get $params mu_cox] * $w / $l}] \
-        vt [dict get $params vt] nvt [expr {[dict get $params n] * [dict get $params vt]}] \
+        law $law source_gains [source_gains $ratios $amplitudes] \
+        alpha [expr {exp($ln_alpha)}] \
+        beta [expr {[dict get $params mu_cox_rated] * $w / $l}] \
+        vt [dict get $params vt] nvt [expr {$n_weak * [dict get $params vt]}] \
         fingers [expr {max(1, round($w / $finger))}]]
-    foreach key {vth vth_sat lambda_sub lambda_sat vth_vsb vsb_max e cov cox cj mj pbj cjsw mjsw pbsw cedge} {
+    foreach key {vth lambda_sub vth_vsb vsb_max e cov cox cj mj pbj cjsw mjsw pbsw cedge} {
         dict set chain $key [dict get $params $key]
     }
+    dict set chain vth_sat [dict get $params vth_sat_rated]
     set scale [expr {$w / [dict get $params w]}]
     dict set chain reverse_log [lmap row [dict get $params reverse] {
         list [lindex $row 0] [expr {log([lindex $row 1] * $scale)}]
@@ -97,50 +106,83 @@ proc copump::model::shift {chain vsb} {
     return [expr {[interpolate [dict get $chain vth_vsb] $vsb] - [dict get $chain vth]}]
 }
 
+# the source's swing over the device's own, with its sign: device k joins node k-1 (amplitude
+# a_(k-1)) to node k (a_k), so over the period its source sits at V_k + g_k a cos(theta) while it
+# sees v = a cos(theta) - s_k, with g_k = a_k sign(a_(k-1) - a_k) / |a_(k-1) - a_k|
+proc copump::model::source_gains {ratios amplitudes} {
+    set gains {}
+    set below 0.0
+    foreach ratio $ratios amplitude [concat $amplitudes 0.0] {
+        set difference [expr {$below - $amplitude}]
+        lappend gains [expr {$ratio > 0 && $difference != 0 ? $amplitude / $difference : 0.0}]
+        set below $amplitude
+    }
+    return $gains
+}
+
+# the source level at which the low-power law and the threshold are taken; VSS in the single form
+proc copump::model::level_of {chain level} {
+    return [expr {[dict get $chain form] eq "single" ? 0.0 : $level}]
+}
+
 # per device: swing, step, and the body-shifted constants, from node levels
 proc copump::model::devices {chain va levels} {
-    set nvt [dict get $chain nvt]
     set devices {}
     set below 0.0
     set k 0
     foreach level $levels ratio [dict get $chain ratios] {
         incr k
         set delta [shift $chain $level]
+        lassign [copump::law::weak [dict get $chain law] [level_of $chain $level]] ln_alpha n
         lappend devices [dict create k $k swing [expr {$ratio * $va}] step [expr {$level - $below}] \
-            source $level alpha [expr {[dict get $chain alpha] * exp(-$delta / $nvt)}] \
-            vth [expr {[dict get $chain vth] + $delta}] vts [expr {[dict get $chain vth_sat] + $delta}]]
+            source $level alpha [expr {exp($ln_alpha)}] nvt [expr {$n * [dict get $chain vt]}] \
+            vth [expr {[dict get $chain vth] + $delta}]]
         set below $level
     }
     return $devices
 }
 
-# low-power step of one device from the first line of (6); the body shift makes it a fixed point
+# one step of the low-power set at the level below, for a trial step
+proc copump::model::low_value {chain swing below load step} {
+    lassign [copump::law::weak [dict get $chain law] [level_of $chain [expr {$below + $step}]]] ln_alpha n
+    set nvt [expr {$n * [dict get $chain vt]}]
+    set alpha [expr {exp($ln_alpha)}]
+    set next [expr {$nvt * ($ln_alpha + [copump::bessel::ln_i0 [expr {$swing / $nvt}]] - log($load + $alpha))}]
+    return [list $next $alpha $nvt]
+}
+
+# low-power step of one device from the first line of (6), with the law's alpha and n at the
+# device's source level; a fixed point, which contracts by the slope of the law in vs, and bisection
+# where it does not
 proc copump::model::low_step {chain swing below load} {
-    set nvt [dict get $chain nvt]
-    set alpha [dict get $chain alpha]
-    set lni0 [copump::bessel::ln_i0 [expr {$swing / $nvt}]]
-    set step [expr {$nvt * (log($alpha) + $lni0 - log($load + $alpha))}]
-    if {[dict get $chain form] eq "single"} {
-        return [list $step $alpha]
-    }
-    # contracts by the slope of vth(vsb), which stays well below one
+    lassign [low_value $chain $swing $below $load 0.0] step
     for {set pass 0} {$pass < 60} {incr pass} {
-        set ln_shifted [expr {log($alpha) - [shift $chain [expr {$below + $step}]] / $nvt}]
-        set shifted [expr {exp($ln_shifted)}]
-        set next [expr {$nvt * ($ln_shifted + $lni0 - log($load + $shifted))}]
+        lassign [low_value $chain $swing $below $load $step] next alpha nvt
         if {abs($next - $step) < 1e-13} {
-            return [list $next $shifted]
+            return [list $next $alpha $nvt]
         }
         set step $next
     }
-    copump::newton::outside "low-power step not settled"
+    set low [expr {-$swing - 1.0}]
+    set high [expr {$swing + 1.0}]
+    if {[lindex [low_value $chain $swing $below $load $low] 0] < $low
+            || [lindex [low_value $chain $swing $below $load $high] 0] > $high} {
+        copump::newton::outside "low-power step not settled"
+    }
+    for {set pass 0} {$pass < 100 && $high - $low > 1e-13} {incr pass} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[lindex [low_value $chain $swing $below $load $middle] 0] > $middle} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [low_value $chain $swing $below $load [expr {($low + $high) / 2.0}]]
 }
 
 # ln of forward over load plus reverse current for a high-power step, with its slope
-proc copump::model::high_balance {chain swing below load step} {
-    set delta [shift $chain [expr {$below + $step}]]
-    set vts [expr {[dict get $chain vth_sat] + $delta}]
-    lassign [forward $chain $swing $step $vts] forward_current forward_power forward_slope
+proc copump::model::high_balance {chain swing below load step gain} {
+    lassign [forward $chain $swing $step [expr {$below + $step}] $gain] forward_current forward_power forward_slope
     lassign [reverse $chain $swing $step] reverse_current reverse_power reverse_slope
     if {$forward_current <= 0} {
         copump::newton::outside "no forward current"
@@ -152,16 +194,16 @@ proc copump::model::high_balance {chain swing below load step} {
 }
 
 # high-power step of one device: newton on the balance, kept inside a bracket that bisection shrinks
-proc copump::model::high_step {chain swing below load guess} {
+proc copump::model::high_step {chain swing below load guess gain} {
     set low [expr {-0.999 * $swing}]
     set high $swing
-    if {[catch {high_balance $chain $swing $below $load $low} balance] || [lindex $balance 0] <= 0} {
+    if {[catch {high_balance $chain $swing $below $load $low $gain} balance] || [lindex $balance 0] <= 0} {
         copump::newton::outside "device cannot carry the load"
     }
     set step [expr {$guess > $low && $guess < $high ? $guess : ($low + $high) / 2.0}]
     for {set pass 0} {$pass < 100} {incr pass} {
         try {
-            lassign [high_balance $chain $swing $below $load $step] value slope power
+            lassign [high_balance $chain $swing $below $load $step $gain] value slope power
         } trap {COPUMP DOMAIN} {} {
             set high $step
             set step [expr {($low + $high) / 2.0}]
@@ -190,22 +232,21 @@ proc copump::model::march {chain set va vo} {
         return [march_printed $chain $va $vo]
     }
     set load [expr {$vo / [dict get $chain rl]}]
-    set nvt [dict get $chain nvt]
     set below 0.0
     set power 0.0
     set levels {}
     set guess [expr {$vo / [dict get $chain n]}]
-    foreach ratio [dict get $chain ratios] {
+    foreach ratio [dict get $chain ratios] gain [dict get $chain source_gains] {
         set swing [expr {$ratio * $va}]
         if {$set eq "low"} {
-            lassign [low_step $chain $swing $below $load] step alpha
+            lassign [low_step $chain $swing $below $load] step alpha nvt
             set power [expr {$power + $swing * ($load + $alpha) * [copump::bessel::ratio [expr {$swing / $nvt}]]}]
         } elseif {$set eq "printed_low"} {
             # the second line of (6) as printed, which adds a current to a power
-            lassign [low_step $chain $swing $below $load] step alpha
+            lassign [low_step $chain $swing $below $load] step alpha nvt
             set power [expr {$power + $load + $alpha * $swing * [copump::bessel::ratio [expr {$swing / $nvt}]]}]
         } else {
-            lassign [high_step $chain $swing $below $load $guess] step device_power
+            lassign [high_step $chain $swing $below $load $guess $gain] step device_power
             set guess $step
             set power [expr {$power + $device_power}]
         }
@@ -284,47 +325,48 @@ proc copump::model::network {chain va levels power regime} {
         z_re $shunt_re z_im $total_im]
 }
 
-# forward current and power of one device in saturation, by quadrature over the window
-proc copump::model::forward {chain swing step vts} {
+# forward current and power of one device and the current's slope in its step, by quadrature of
+# the diode-connected law over the part of the period where v > 0, with the body effect at the
+# source's level at each instant; the window stops where the current has fallen e^25 below its
+# peak, so that the nodes sit where a weak-inversion current lies
+proc copump::model::forward {chain swing step source gain} {
     variable pi
     variable quadrature
-    set floor [expr {max($vts, 0.0)}]
-    set c [expr {($step + $floor) / $swing}]
+    set c [expr {$step / $swing}]
     if {$c >= 1.0} {
         copump::newton::outside "no forward window"
     }
-    set whole [expr {$c <= -1.0}]
-    set edge [expr {$whole ? $pi : acos($c)}]
-    set half_beta [expr {[dict get $chain beta] / 2.0}]
-    set lambda [dict get $chain lambda_sat]
+    set law [dict get $chain law]
+    set edge [expr {$c <= -1.0 ? $pi : acos($c)}]
+    lassign [copump::law::bracket [dict get $law rows] [level_of $chain $source]] lower upper
+    set vt0 [expr {min([lindex $lower 1], [lindex $upper 1])}]
+    set nvt [expr {max([lindex $lower 2], [lindex $upper 2]) * [dict get $chain vt]}]
+    set fall [expr {(max(0.0, $swing - $step - $vt0) + 25.0 * $nvt) / $swing}]
+    if {$fall < 1.0 - $c} {
+        set edge [expr {acos(1.0 - $fall)}]
+    }
+    set stage [expr {[dict get $chain form] ne "single"}]
+    set zero [expr {$c > -1.0 ? acos($c) : 0.0}]
     set current 0.0
     set power 0.0
     set slope 0.0
     foreach point $quadrature {
         lassign $point node weight
         set theta [expr {$edge * (1 + $node) / 2.0}]
-        # cos(theta) - cos(edge) as a product, which keeps its digits near the edge
-        if {$whole} {
-            set gap [expr {cos($theta) - $c}]
+        set cosine [expr {cos($theta)}]
+        # v as a product near the zero of the window, where a difference loses digits
+        if {$c > -1.0 && $theta > 0.5 * $zero} {
+            set v [expr {2 * $swing * sin(($zero + $theta) / 2.0) * sin(($zero - $theta) / 2.0)}]
         } else {
-            set gap [expr {2 * sin(($edge + $theta) / 2.0) * sin(($edge - $theta) / 2.0)}]
+            set v [expr {$swing * $cosine - $step}]
         }
-        set overdrive [expr {$swing * $gap + $floor - $vts}]
-        set v [expr {$swing * cos($theta) - $step}]
-        set i [expr {$half_beta * $overdrive * $overdrive * (1 + $lambda * $v)}]
+        lassign [copump::law::current $law $v [expr {$stage ? $source + $gain * $swing * $cosine : 0.0}]] i di_dv di_dvs
         set current [expr {$current + $weight * $i}]
-        set power [expr {$power + $weight * $swing * cos($theta) * $i}]
-        set slope [expr {$slope - $weight * $half_beta * $overdrive * (2 * (1 + $lambda * $v) + $lambda * $overdrive)}]
+        set power [expr {$power + $weight * $swing * $cosine * $i}]
+        set slope [expr {$slope + $weight * ($stage ? $di_dvs - $di_dv : -$di_dv)}]
     }
     set scale [expr {$edge / 2.0 / $pi}]
-
-    # the window edge moves with the step, which matters where the current is not zero there
-    set edge_slope 0.0
-    if {!$whole && $floor > $vts} {
-        set at_edge [expr {$half_beta * ($floor - $vts) ** 2 * (1 + $lambda * $floor)}]
-        set edge_slope [expr {-$at_edge / ($swing * sin($edge)) / $pi}]
-    }
-    return [list [expr {$current * $scale}] [expr {$power * $scale}] [expr {$slope * $scale + $edge_slope}]]
+    return [list [expr {$current * $scale}] [expr {$power * $scale}] [expr {$slope * $scale}]]
 }
 
 # reverse current of the characterised diode-connected device and its slope, log-linear in its

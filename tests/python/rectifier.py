@@ -1,5 +1,7 @@
+import functools
 import math
 import re
+from bisect import bisect_left
 
 import mpmath
 import numpy
@@ -33,24 +35,8 @@ def read_params(path):
     return params
 
 
-def interpolate(table, x):
-    xs = [row[0] for row in table]
-    ys = [row[1] for row in table]
-    if len(xs) == 1:
-        return ys[0]
-
-    # end segments carry on straight past the table
-    index = 1
-    while index < len(xs) - 1 and xs[index] < x:
-        index += 1
-    x0, x1 = xs[index - 1], xs[index]
-    y0, y1 = ys[index - 1], ys[index]
-    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
-
-
-def bisect(function, low, high, tolerance=1e-12, iterations=200):
-    f_low = function(low)
-    f_high = function(high)
+def bisect(function, low, high, tolerance=1e-12, iterations=200, ends=None, scale=0.0):
+    f_low, f_high = ends if ends else (function(low), function(high))
     if f_low == 0:
         return low
     if f_high == 0:
@@ -59,7 +45,7 @@ def bisect(function, low, high, tolerance=1e-12, iterations=200):
         raise ValueError(f"no sign change on [{low}, {high}]: {f_low}, {f_high}")
     for _ in range(iterations):
         middle = 0.5 * (low + high)
-        if high - low <= tolerance * max(abs(low), abs(high)):
+        if high - low <= tolerance * max(abs(low), abs(high), scale):
             break
         f_middle = function(middle)
         if f_middle == 0:
@@ -71,6 +57,7 @@ def bisect(function, low, high, tolerance=1e-12, iterations=200):
     return 0.5 * (low + high)
 
 
+@functools.lru_cache(maxsize=None)
 def bessel_terms(x):
     x = mpmath.mpf(x)
     i0 = mpmath.besseli(0, x)
@@ -78,210 +65,389 @@ def bessel_terms(x):
     return float(mpmath.log(i0)), float(i1 / i0)
 
 
+def ln_i0(x):
+    # the power series has only positive terms, so it keeps its digits up to x of several hundred
+    square = 0.25 * x * x
+    term = 1.0
+    total = 1.0
+    k = 0
+    while term > 1e-17 * total:
+        k += 1
+        term *= square / (k * k)
+        total += term
+    return math.log(total)
+
+
 class Chain:
     def __init__(self, params, n, w, l, rl, pav_dbm, form):
         self.n = n
         self.rl = rl
         self.pin = 1e-3 * 10 ** (pav_dbm / 10)
-        self.form = form
-        self.nvt = params["n"] * params["vt"]
-        self.alpha = params["is0"] * w / l
-        self.beta = params["mu_cox"] * w / l
-        self.vth = params["vth"]
-        self.vth_sat = params["vth_sat"]
-        self.lambda_sub = params["lambda_sub"]
-        self.lambda_sat = params["lambda_sat"]
-        self.vth_vsb = params["vth_vsb"]
+        self.vt = params["vt"]
+        self.vfit = params["diode_vfit"]
+
+        # the single form keeps only the row with the source at VSS
+        rows = [row[:6] for row in params["diode"]]
+        if form == "single":
+            rows = [row for row in rows if row[0] == 0.0]
+        self.rows = numpy.array(rows, dtype=float)
+        self.ratio = w / l
+        levels, vt0, slope, is_, theta, lam = self.rows.T
+        nvt = slope * self.vt
+        self.levels = levels
+        self.spacing = numpy.append(numpy.diff(levels), 1.0)
+        self.law = numpy.stack([vt0, nvt, numpy.log(is_ * self.ratio), 2 * theta * nvt, lam], axis=1)
+        self.level_list = levels.tolist()
+        self.spacing_list = self.spacing.tolist()
+        self.law_list = [tuple(row) for row in self.law.tolist()]
+
+        # weak-inversion limit of each row
+        self.ln_alphas = numpy.log(is_ * self.ratio) - vt0 / nvt
+        self.inverse_slopes = 1.0 / slope + lam * self.vt
+
+        # odd devices have their source on a node that follows RF
+        self.gains = [0.0 if form == "single" or k % 2 == 0 else -1.0 for k in range(1, n + 1)]
+
         scale = w / params["w"]
         self.reverse = [(float(v), math.log(i * scale)) for v, i in params["reverse"]]
+        self.reverse_v = numpy.array([v for v, _ in self.reverse])
+        self.reverse_ln = numpy.array([y for _, y in self.reverse])
+        self.reverse_rise = numpy.diff(self.reverse_ln) / numpy.diff(self.reverse_v)
+
+    def weak(self, source):
+        # alpha and n' VT of the exponential law at a source level, held at the table's ends
+        ln_alpha = numpy.interp(source, self.levels, self.ln_alphas)
+        inverse = numpy.interp(source, self.levels, self.inverse_slopes)
+        return math.exp(ln_alpha), self.vt / inverse
+
+    def ln_level(self, constants, v):
+        vt0, nvt, ln_scale, spread, lam = constants
+        forward = (v - vt0) / nvt
+        q = numpy.logaddexp(0.0, 0.5 * numpy.stack((forward, forward - v / self.vt)))
+        terms = q * q / (1.0 + spread * q)
+        return ln_scale + numpy.log(terms[0] - terms[1]) + lam * self.vfit * numpy.tanh(v / self.vfit)
+
+    def forward_current(self, v, source):
+        # diode-connected law at v > 0, ln i linear in the source level between rows
+        v = numpy.asarray(v, dtype=float)
+        if numpy.ndim(source) == 0:
+            # one bracket serves every node, found without numpy's cost per call
+            upper = min(bisect_left(self.level_list, source), len(self.level_list) - 1)
+            lower = max(upper - 1, 0)
+            weight = min(max((source - self.level_list[lower]) / self.spacing_list[lower], 0.0), 1.0)
+            if lower == upper or weight in (0.0, 1.0):
+                return numpy.exp(self.ln_level(self.law_list[upper if weight else lower], v))
+            constants = self.law[[lower, upper]].T.reshape((5, 2) + (1,) * v.ndim)
+        else:
+            upper = numpy.minimum(numpy.searchsorted(self.levels, source), len(self.levels) - 1)
+            lower = numpy.maximum(upper - 1, 0)
+            weight = numpy.clip((source - self.levels[lower]) / self.spacing[lower], 0.0, 1.0)
+            constants = numpy.moveaxis(self.law[numpy.stack((lower, upper))], -1, 0)
+        ln_lower, ln_upper = self.ln_level(constants, v)
+        return numpy.exp(ln_lower + weight * (ln_upper - ln_lower))
 
     def reverse_current(self, vr):
-        # the characterised reverse branch: linear to zero below the table, log-linear in it and past its end
-        first_v, first_ln = self.reverse[0]
-        if vr <= first_v:
-            return max(vr, 0.0) / first_v * math.exp(first_ln)
-        for (v0, y0), (v1, y1) in zip(self.reverse, self.reverse[1:]):
-            if vr <= v1:
-                break
-        return math.exp(y0 + (y1 - y0) * (vr - v0) / (v1 - v0))
-
-    def device(self, source):
-        # alpha_k and vts_k for a device whose source is at this level
-        if self.form == "single":
-            return self.alpha, self.vth_sat
-        shift = interpolate(self.vth_vsb, source) - self.vth
-        return self.alpha * math.exp(-shift / self.nvt), self.vth_sat + shift
+        # characterised reverse branch: linear to zero below the table, log-linear in it and past its end
+        vr = numpy.asarray(vr, dtype=float)
+        ln_i = (numpy.interp(vr, self.reverse_v, self.reverse_ln)
+                + self.reverse_rise[-1] * numpy.maximum(vr - self.reverse_v[-1], 0.0))
+        first = self.reverse_v[0]
+        return numpy.where(vr > first, numpy.exp(ln_i), numpy.maximum(vr, 0.0) / first * math.exp(self.reverse_ln[0]))
 
 
 # low-power set
 
-def low_step(chain, alpha, ln_i0, load):
-    return chain.nvt * (math.log(alpha) + ln_i0 - math.log(load + alpha))
+def low_step(chain, va, below, load, step):
+    # right-hand side of the charge line with alpha and n' at the device's own source level
+    alpha, nvt = chain.weak(below + step)
+    return nvt * (math.log(alpha) + ln_i0(va / nvt) - math.log(load + alpha))
 
 
-def low_power(chain, va, load, alphas, ratio):
-    return sum(va * (load + alpha) * ratio for alpha in alphas)
+def low_power(chain, va, load, devices):
+    total = 0.0
+    for alpha, nvt in devices:
+        _, ratio = bessel_terms(va / nvt)
+        total += va * (load + alpha) * ratio
+    return total
 
 
 # high-power set, means over one period
 
 def rule(count):
     nodes, weights = numpy.polynomial.legendre.leggauss(count)
-    return [((float(node) + 1) / 2, float(weight) / 2) for node, weight in zip(nodes, weights)]
+    return (nodes + 1) / 2, weights / 2
 
 
 FORWARD_RULE = rule(24)
 REVERSE_RULE = rule(6)
 
 
-def high_means(chain, a, step, vts, alpha):
-    floor = max(vts, 0.0)
+def pieces(cuts, rule):
+    cuts = numpy.sort(cuts)
+    spans = numpy.diff(cuts)[:, None]
+    nodes, weights = rule
+    return (cuts[:-1, None] + spans * nodes).ravel(), (spans * weights).ravel()
+
+
+def high_means(chain, a, step, source, gain):
+    # v = 0, where forward turns to reverse
+    c = step / a
+    zero = PI if c <= -1.0 else (0.0 if c >= 1.0 else math.acos(c))
     current = 0.0
     power = 0.0
 
-    # forward window, split off at its edge so each piece is smooth
-    c = (step + floor) / a
-    if c < 1.0:
-        edge = PI if c <= -1.0 else math.acos(c)
-        for unit, weight in FORWARD_RULE:
-            drive = a * math.cos(edge * unit)
-            v = drive - step
-            if v > floor:
-                i = 0.5 * chain.beta * (v - vts) ** 2 * (1 + chain.lambda_sat * v)
-                current += weight * edge * i
-                power += weight * edge * drive * i
+    # forward window, split where v reaches the fit's limit and where the source crosses a row
+    if zero > 0.0:
+        levels = [step + chain.vfit]
+        if gain != 0.0:
+            levels = numpy.append((chain.levels - source) / gain, levels)
+        cosines = numpy.asarray(levels) / a
+        cosines = cosines[(cosines > max(c, -1.0)) & (cosines < 1.0)]
+        theta, weight = pieces(numpy.concatenate(([0.0, zero], numpy.arccos(cosines))), FORWARD_RULE)
+        drive = a * numpy.cos(theta)
+        if gain == 0.0:
+            i = chain.forward_current(drive - step, source)
+        else:
+            i = chain.forward_current(drive - step, source + gain * drive)
+        current += weight @ i
+        power += weight @ (drive * i)
 
     # reverse window, split at the table's points where the law has kinks
-    c = step / a
-    if c > -1.0:
-        edge = 0.0 if c >= 1.0 else math.acos(c)
-        cuts = [edge, PI]
-        for vr, _ in chain.reverse:
-            level = (step - vr) / a
-            if -1.0 < level < 1.0 and math.acos(level) > edge:
-                cuts.append(math.acos(level))
-        cuts.sort()
-        for start, stop in zip(cuts, cuts[1:]):
-            span = stop - start
-            for unit, weight in REVERSE_RULE:
-                drive = a * math.cos(start + span * unit)
-                v = drive - step
-                if v < 0:
-                    i = -chain.reverse_current(-v)
-                    current += weight * span * i
-                    power += weight * span * drive * i
+    if zero < PI:
+        cosines = (step - chain.reverse_v) / a
+        cosines = cosines[(cosines > -1.0) & (cosines < min(c, 1.0))]
+        theta, weight = pieces(numpy.concatenate(([zero, PI], numpy.arccos(cosines))), REVERSE_RULE)
+        drive = a * numpy.cos(theta)
+        i = chain.reverse_current(step - drive)
+        current -= weight @ i
+        power -= weight @ (drive * i)
 
     # both integrands are even in theta, so half a period divided by pi gives the mean
-    return current / PI, power / PI
+    return float(current) / PI, float(power) / PI
 
 
 # slow reference for the quadrature
-def high_means_reference(chain, a, step, vts, alpha):
-    floor = max(vts, 0.0)
+def high_means_reference(chain, a, step, source, gain):
+    a, step, source = mpmath.mpf(a), mpmath.mpf(step), mpmath.mpf(source)
+    vt = mpmath.mpf(chain.vt)
+    rows = [[mpmath.mpf(float(x)) for x in row] for row in chain.rows]
+
+    def ln_row(row, v):
+        vs, vt0, slope, is_, theta, lam = row
+        nvt = slope * vt
+
+        def term(u):
+            q = mpmath.log(1 + mpmath.exp(u / 2))
+            return q * q / (1 + 2 * theta * nvt * q)
+
+        forward = (v - vt0) / nvt
+        difference = term(forward) - term(forward - v / vt)
+        return mpmath.log(chain.ratio * is_ * difference) + lam * chain.vfit * mpmath.tanh(v / chain.vfit)
+
+    def forward(v, level):
+        if len(rows) == 1 or level <= rows[0][0]:
+            return mpmath.exp(ln_row(rows[0], v))
+        if level >= rows[-1][0]:
+            return mpmath.exp(ln_row(rows[-1], v))
+        j = max(index for index, row in enumerate(rows) if row[0] < level)
+        t = (level - rows[j][0]) / (rows[j + 1][0] - rows[j][0])
+        return mpmath.exp((1 - t) * ln_row(rows[j], v) + t * ln_row(rows[j + 1], v))
+
+    def reverse(vr):
+        first_v, first_ln = chain.reverse[0]
+        if vr <= first_v:
+            return max(vr, 0) / first_v * mpmath.exp(first_ln)
+        for (v0, y0), (v1, y1) in zip(chain.reverse, chain.reverse[1:]):
+            if vr <= v1:
+                break
+        return mpmath.exp(y0 + (y1 - y0) * (vr - v0) / (v1 - v0))
+
+    # the power pass lands on the same nodes as the current pass, so each value is kept
+    values = {}
 
     def current(theta):
-        v = a * mpmath.cos(theta) - step
-        if v > floor:
-            return chain.beta / 2 * (v - vts) ** 2 * (1 + chain.lambda_sat * v)
-        if v < 0:
-            return -chain.reverse_current(float(-v))
-        return mpmath.mpf(0)
+        if theta not in values:
+            drive = a * mpmath.cos(theta)
+            v = drive - step
+            if v > 0:
+                values[theta] = forward(v, source + gain * drive)
+            elif v < 0:
+                values[theta] = -reverse(-v)
+            else:
+                values[theta] = mpmath.mpf(0)
+        return values[theta]
 
-    breaks = [-mpmath.pi, mpmath.pi]
-    for level in [step + floor, step] + [step - vr for vr, _ in chain.reverse]:
+    levels = [step, step + chain.vfit] + [step - vr for vr, _ in chain.reverse]
+    if gain != 0.0:
+        levels += [(row[0] - source) / gain for row in rows]
+    points = [-mpmath.pi, mpmath.pi]
+    for level in levels:
         if abs(level) < a:
             edge = mpmath.acos(level / a)
-            breaks += [-edge, edge]
-    breaks = sorted(set(breaks))
-    mean = mpmath.quad(current, breaks) / (2 * mpmath.pi)
-    mean_power = mpmath.quad(lambda t: a * mpmath.cos(t) * current(t), breaks) / (2 * mpmath.pi)
+            points += [-edge, edge]
+    points = sorted(set(points))
+    with mpmath.workdps(25):
+        mean = mpmath.quad(current, points) / (2 * mpmath.pi)
+        mean_power = mpmath.quad(lambda t: a * mpmath.cos(t) * current(t), points) / (2 * mpmath.pi)
     return float(mean), float(mean_power)
 
 
-# single form: one step Vo/N for every device
+# single form: one step Vo/N for every device, all at the row with the source at VSS
 
 def solve_single_low(chain):
     n = chain.n
+    alpha, nvt = chain.weak(0.0)
 
     def output(va):
-        ln_i0, ratio = bessel_terms(va / chain.nvt)
-        vo = bisect(lambda vo: vo / n - low_step(chain, chain.alpha, ln_i0, vo / chain.rl),
-                    0.0, n * chain.nvt * ln_i0 + n * va)
-        return vo, ratio
+        return bisect(lambda vo: vo / n - low_step(chain, va, 0.0, vo / chain.rl, 0.0), 0.0, n * va)
 
     def mismatch(va):
-        vo, ratio = output(va)
-        return low_power(chain, va, vo / chain.rl, [chain.alpha] * n, ratio) - chain.pin
+        vo = output(va)
+        return low_power(chain, va, vo / chain.rl, [(alpha, nvt)] * n) - chain.pin
 
     va = bisect(mismatch, 1e-3, 10.0)
-    return va, output(va)[0]
+    return va, output(va)
 
 
 def solve_single_high(chain):
     n = chain.n
-    vts = chain.vth_sat
 
     def output(va):
-        step = bisect(lambda s: high_means(chain, va, s, vts, chain.alpha)[0] - n * s / chain.rl,
-                      0.0, va - max(vts, 0.0))
+        step = bisect(lambda s: high_means(chain, va, s, 0.0, 0.0)[0] - n * s / chain.rl,
+                      0.0, va, tolerance=1e-11)
         return n * step
 
     def mismatch(va):
         vo = output(va)
-        return n * high_means(chain, va, vo / n, vts, chain.alpha)[1] - chain.pin
+        return n * high_means(chain, va, vo / n, 0.0, 0.0)[1] - chain.pin
 
-    va = bisect(mismatch, max(vts, 0.0) + 1e-3, 10.0, tolerance=1e-10)
+    va = bisect(mismatch, 0.05, 10.0, tolerance=1e-9)
     return va, output(va)
 
 
 # stage form: march up the chain, one bisection per step
 
-def march_low(chain, va, vo):
+def falling_root(surplus, tolerance, guess, spread, floor=-math.inf, scale=0.0):
+    # step out from the last answer the way the sign points, eight times further each time,
+    # until the sign changes
+    low = high = max(guess, floor)
+    f_low = f_high = surplus(low)
+    for _ in range(60):
+        if f_low > 0 >= f_high:
+            return bisect(surplus, low, high, tolerance=tolerance, ends=(f_low, f_high), scale=scale)
+        if f_high > 0:
+            low, f_low = high, f_high
+            high += spread
+            f_high = surplus(high)
+        elif low > floor:
+            high, f_high = low, f_low
+            low = max(low - spread, floor)
+            f_low = surplus(low)
+        else:
+            break
+        spread *= 8
+    raise ValueError(f"no sign change near {guess}")
+
+
+class Warm:
+    # each device's last step and how far it last moved, so that the next march of nearly the
+    # same point bisects a narrow bracket
+    def __init__(self):
+        self.steps = {}
+        self.moves = {}
+
+    def start(self, k, swing):
+        if k not in self.steps:
+            return 0.0, swing
+        return self.steps[k], max(2 * self.moves[k], 1e-9)
+
+    def keep(self, k, step):
+        self.moves[k] = abs(step - self.steps.get(k, step))
+        self.steps[k] = step
+
+
+def march(chain, va, vo, surplus, warm, tolerance):
     load = vo / chain.rl
-    ln_i0, ratio = bessel_terms(va / chain.nvt)
     levels = []
     below = 0.0
-    for _ in range(chain.n):
-        def excess(s):
-            alpha, _ = chain.device(below + s)
-            return s - low_step(chain, alpha, ln_i0, load)
-
-        # a device that cannot carry the load even at zero step is held there, which keeps
-        # the outer bisection on Vo monotone
-        step = 0.0 if excess(0.0) >= 0 else bisect(excess, 0.0, va, tolerance=1e-13)
+    for k, gain in enumerate(chain.gains):
+        guess, spread = warm.start(k, va)
+        step = falling_root(lambda s: surplus(chain, va, below, s, gain, load), tolerance, guess, spread,
+                            scale=vo / chain.n)
+        warm.keep(k, step)
         below += step
         levels.append(below)
-    alphas = [chain.device(level)[0] for level in levels]
-    return levels, low_power(chain, va, load, alphas, ratio)
+    return levels
 
 
-def march_high(chain, va, vo):
-    load = vo / chain.rl
-    levels = []
+def low_surplus(chain, va, below, step, gain, load):
+    return low_step(chain, va, below, load, step) - step
+
+
+def high_surplus(chain, va, below, step, gain, load):
+    return high_means(chain, va, step, below + step, gain)[0] - load
+
+
+def power_low(chain, va, vo, levels):
+    return low_power(chain, va, vo / chain.rl, [chain.weak(level) for level in levels])
+
+
+def power_high(chain, va, vo, levels):
     power = 0.0
     below = 0.0
-    for _ in range(chain.n):
-        def surplus(s):
-            alpha, vts = chain.device(below + s)
-            return high_means(chain, va, s, vts, alpha)[0] - load
-
-        step = 0.0 if surplus(0.0) <= 0 else bisect(surplus, 0.0, va, tolerance=1e-11)
-        below += step
-        levels.append(below)
-        alpha, vts = chain.device(below)
-        power += high_means(chain, va, step, vts, alpha)[1]
-    return levels, power
+    for level, gain in zip(levels, chain.gains):
+        power += high_means(chain, va, level - below, level, gain)[1]
+        below = level
+    return power
 
 
-def solve_stage(chain, march, tolerance):
-    def output(va):
-        vo = bisect(lambda vo: march(chain, va, vo)[0][-1] - vo, 0.0, chain.n * va,
-                    tolerance=tolerance)
-        return vo, march(chain, va, vo)
+SETS = {"low": (low_surplus, power_low), "high": (high_surplus, power_high)}
 
-    def mismatch(va):
-        return output(va)[1][1] - chain.pin
 
-    va = bisect(mismatch, 0.05, 5.0, tolerance=tolerance)
-    vo, (levels, _) = output(va)
+def solve_stage(chain, set_name, guess, tolerance=1e-7):
+    surplus, power = SETS[set_name]
+    warm = Warm()
+    found = {}
+
+    # Vo rises with Va, so each new Vo is sought about the line through the answers on either
+    # side, whose miss shrinks with the square of their distance
+    def output(va, precision):
+        below = max((key for key in found if key < va), default=None)
+        above = min((key for key in found if key > va), default=None)
+        if below is None and above is None:
+            guess, spread = chain.n * va / 2, chain.n * va / 2
+        elif below is None or above is None:
+            near = below if above is None else above
+            guess, spread = found[near] * va / near, 0.1 * found[near]
+        else:
+            share = (va - below) / (above - below)
+            guess = found[below] + share * (found[above] - found[below])
+            spread = (found[above] - found[below]) * (above - below) / va + precision * guess / 2
+        marched = {}
+
+        def closure(vo):
+            marched[vo] = march(chain, va, vo, surplus, warm, precision / 4)
+            return marched[vo][-1] - vo
+
+        vo = falling_root(closure, precision, guess, spread, floor=0.0)
+        found[va] = vo
+        nearest = min(marched, key=lambda key: abs(key - vo))
+        if abs(nearest - vo) > precision * vo:
+            nearest = vo
+            closure(vo)
+        return vo, marched[nearest]
+
+    # far from the answer a coarse Vo settles the sign of the power error, so only near it is
+    # the fine one worked out
+    def shortfall(va):
+        span = min((abs(key - va) for key in found), default=va)
+        for precision in ((1e-4, tolerance) if span > 1e-3 * va else (tolerance,)):
+            vo, levels = output(va, precision)
+            error = 1 - power(chain, va, vo, levels) / chain.pin
+            if abs(error) > 1e-2:
+                break
+        return error
+
+    va = falling_root(shortfall, tolerance, guess, 0.1 * guess, floor=0.01)
+    vo, levels = output(va, tolerance)
     return va, vo, levels

@@ -1,14 +1,19 @@
+import math
+
 import mpmath
 import pytest
 
-from rectifier import (Chain, bessel_terms, high_means, high_means_reference, low_power,
-                       march_high, march_low, solve_single_high, solve_single_low, solve_stage)
+from rectifier import (Chain, high_means, high_means_reference, low_power, solve_single_high, solve_single_low,
+                       solve_stage)
 
 N = 8
 W = 10e-6
 L = 0.15e-6
 TOLERANCE = 1e-3
 POINTS = [(-20, 3e5), (-15, 1e6), (-12, 3e5), (-8, 1e6), (-5, 3e5)]
+
+SINGLE_HIGH = POINTS
+STAGE = [(set_name, pav, rl) for pav, rl in [(-35, 3e5), (-15, 1e6)] for set_name in ("low", "high")]
 
 
 def chain(params, pav, rl, form):
@@ -23,18 +28,49 @@ def converged(reported, set_name, pav, rl):
 
 
 # quadrature against mpmath
-@pytest.mark.parametrize("a, step, vts", [
-    (1.1, 0.45, 0.437155),
-    (0.7, 0.08, 0.437155),
-    (2.0, 1.3, 0.52),
-    (0.6, 0.3, 0.437155),
-    (1.0, 0.2, -0.1),
+@pytest.mark.parametrize("form, a, step, source, gain", [
+    ("single", 1.1, 0.45, 0.0, 0.0),
+    ("single", 2.0, 0.3, 0.0, 0.0),
+    ("single", 1.0, 1.5, 0.0, 0.0),
+    ("stage", 1.15, 0.59, 0.59, -1.0),
+    ("stage", 1.2, 0.5, 0.5, -1.0),
+    ("stage", 1.15, 0.44, 1.03, 0.0),
+    ("stage", 1.0, -1.2, 0.3, -1.0),
+    ("stage", 3.0, 0.9, 3.9, -1.0),
 ])
-def test_quadrature(params, a, step, vts):
-    model = chain(params, -15, 1e6, "single")
-    ours = high_means(model, a, step, vts, model.alpha)
-    reference = high_means_reference(model, a, step, vts, model.alpha)
+def test_quadrature(params, form, a, step, source, gain):
+    model = chain(params, -15, 1e6, form)
+    ours = high_means(model, a, step, source, gain)
+    reference = high_means_reference(model, a, step, source, gain)
     assert ours == pytest.approx(reference, rel=1e-9, abs=1e-22)
+
+
+# no step in the law at a row
+def test_continuous_across_rows(params):
+    model = chain(params, -15, 1e6, "stage")
+    for level in model.levels[1:-1]:
+        for v in (0.02, 0.3, 0.7, 1.5):
+            below = float(model.forward_current(v, level - 1e-9))
+            above = float(model.forward_current(v, level + 1e-9))
+            assert above == pytest.approx(below, rel=1e-6), f"{v} V at a source of {level} V"
+
+
+@pytest.mark.xfail(strict=True, reason="the law at 20 mV is 0.538 of alpha exp(v/nVT'), which is its "
+                                       "drain term 1 - exp(-v/VT) there")
+def test_weak_limit(params):
+    model = chain(params, -15, 1e6, "stage")
+    alpha, nvt = model.weak(0.0)
+    v = 0.02
+    assert float(model.forward_current(v, 0.0)) == pytest.approx(alpha * math.exp(v / nvt), rel=1e-2)
+
+
+# the law's own weak limit keeps the drain term, which the paper's form of the low-power set drops
+def test_weak_limit_with_drain_term(params):
+    model = chain(params, -15, 1e6, "stage")
+    alpha, nvt = model.weak(0.0)
+    v = 0.02
+    expected = alpha * math.exp(v / nvt) * (1 - math.exp(-v / model.vt))
+    assert float(model.forward_current(v, 0.0)) == pytest.approx(expected, rel=1e-2)
 
 
 @pytest.mark.parametrize("pav, rl", POINTS)
@@ -45,7 +81,7 @@ def test_single_low(params, solve_tool, pav, rl):
     assert summary["vo"] == pytest.approx(vo, rel=TOLERANCE)
 
 
-@pytest.mark.parametrize("pav, rl", POINTS)
+@pytest.mark.parametrize("pav, rl", SINGLE_HIGH)
 def test_single_high(params, solve_tool, pav, rl):
     summary = converged(solve_tool(pav, rl, "single"), "high", pav, rl)
     va, vo = solve_single_high(chain(params, pav, rl, "single"))
@@ -53,17 +89,15 @@ def test_single_high(params, solve_tool, pav, rl):
     assert summary["vo"] == pytest.approx(vo, rel=TOLERANCE)
 
 
-# the tool reports -35 dBm into 300 kohm in the low regime and -15 dBm into 1 Mohm in the high
-# one, so each set has its node levels compared once
-@pytest.mark.parametrize("set_name, march, tolerance", [
-    ("low", march_low, 1e-9),
-    ("high", march_high, 1e-8),
-])
-@pytest.mark.parametrize("pav, rl", [(-35, 3e5), (-15, 1e6)])
-def test_stage(params, solve_tool, set_name, march, tolerance, pav, rl):
+# the node levels are compared only for the set the tool reports as the regime
+@pytest.mark.parametrize("set_name, pav, rl", STAGE)
+def test_stage(params, solve_tool, set_name, pav, rl):
     reported = solve_tool(pav, rl, "stage")
     summary = converged(reported, set_name, pav, rl)
-    va, vo, levels = solve_stage(chain(params, pav, rl, "stage"), march, tolerance)
+
+    # the single-form low set gives the search its start
+    start, _ = solve_single_low(chain(params, pav, rl, "single"))
+    va, vo, levels = solve_stage(chain(params, pav, rl, "stage"), set_name, start)
     assert summary["va"] == pytest.approx(va, rel=TOLERANCE)
     assert summary["vo"] == pytest.approx(vo, rel=TOLERANCE)
     if reported["regime"] == set_name:
@@ -74,11 +108,10 @@ def test_power_line(params):
     va = 0.66
     load = 1e-6
     model = chain(params, -15, 1e6, "single")
-    alpha = model.alpha
-    ln_i0, ratio = bessel_terms(va / model.nvt)
-    ours = low_power(model, va, load, [alpha] * N, ratio)
+    alpha, nvt = model.weak(0.0)
+    ours = low_power(model, va, load, [(alpha, nvt)] * N)
 
-    x = mpmath.mpf(va) / model.nvt
+    x = mpmath.mpf(va) / nvt
     bessel_ratio = mpmath.besseli(1, x) / mpmath.besseli(0, x)
     expected = float(N * va * (load + alpha) * bessel_ratio)
     printed = float(N * (load + alpha * va * bessel_ratio))
