@@ -19,12 +19,12 @@ First review
      - The printed low-power power line of equation (6) adds a current to a power. At Va = 0.66 V a settled chain drew 3.88 µW, the printed line gives 6.08 µW and a Vo 36% low.
      - serious
      - Use P_in = N·Va·(I_Load + α_C)·I1/I0, derived again in doc/model.md.
-     - tests/solve.test (solve-2.1) holds the power line to the value worked in doc/model.md, 5.1117 µW at Va = 0.66 V, I_L = 1 µA and N = 8, within 0.01%, and solve-2.2 shows that the printed line misses it by a factor of 1.56. The Python checks in tests/python compute the same value with mpmath.
+     - tests/solve.test (solve-2.1) holds the power line to the value worked in doc/model.md, 5.1257 µW at Va = 0.66 V, I_L = 1 µA and N = 8 with the law of the device-law landing, within 0.01%, and solve-2.2 shows that the printed line misses it by a factor of 1.56. The Python checks in tests/python compute the same value with mpmath.
    * - DR2
      - The high-power regime test reduces to Vov > Vc and always passes at Vc = 0, so the sensitivity point becomes a tie.
      - serious
-     - The low-power solution's peak overdrive decides, with a ±2nV_T band flagged as boundary. A set that did not converge is never a candidate.
-     - tests/solve.test: the rule fed unequal overdrives in both orders (solve-3.1), the band edges and a hair outside them (solve-3.2), solves just below the band, inside it and just above it (solve-3.4 to 3.6), a high-power set that cannot converge above the band, which is an error (solve-3.7), and one inside the band, which leaves the low-power answer (solve-3.9, and match-4.5 for the matched answer). Since the first agree run the band returns the high-power answer, which lay nearer to ngspice at every boundary point (doc/model.md, Regime). The two sets differ by at most 10.8% in Vo outside the band, but the fault regime_swap, which inverts the test, is caught by spec:model_vo at 30.35% through the boundary points (doc/agree.md, Fault).
+     - The low-power solution's peak overdrive decides, with a band flagged as boundary, ±2nV_T in the plan and ±4n'V_T since the device-law landing (R17). A set that did not converge is never a candidate.
+     - tests/solve.test: the rule fed unequal overdrives in both orders (solve-3.1), the band edges and a hair outside them (solve-3.2), solves just below the band, inside it and just above it (solve-3.4 to 3.6), a high-power set that cannot converge above the band, which is an error (solve-3.7), and one inside the band, which leaves the low-power answer (solve-3.9, and match-4.5 for the matched answer). The band returns the high-power answer, which lies nearer to ngspice at the agree points (doc/model.md, Regime). With both sets on one fit of the diode-connected device they differ by a few percent at the agree points, and the fault regime_swap, which inverts the test, is no longer caught by spec:model_vo (R19, doc/agree.md, Fault).
    * - DR3
      - The lossy solve starts where R'in ∥ R_P equals Rs, so the match Q is zero and sqrt fails in 80 of 140 cases.
      - serious
@@ -199,7 +199,42 @@ The fourth case of the second review, and the findings of two later readings of 
      - The body-effect fit stopped at a source voltage of 3 V, while the top device reaches about 11 V.
      - minor
      - Fit out to 11 V and keep the fitted range in the parameter file.
-     - Every parameter file holds Vth at 17 source voltages from 0 to 11 V and vsb_max = 11 (doc/characterisation.md, Body effect). The solver counts the devices whose source lies outside that range (vsb_outside), and the agree bench's point table gives the count at every point: at -5 dBm into 1 MΩ one device lies at 11.7 V (doc/agree.md).
+     - Every parameter file holds Vth at 17 source voltages from 0 to 11 V and vsb_max = 11 (doc/characterisation.md, Body effect). The solver counts the devices whose source lies outside that range (vsb_outside), and the agree bench's point table gives the count at every point. At -5 dBm into 1 MΩ the bench measures a largest |Vsb| of 11.7 V, while the tool's top level, 10.8 V, lies inside the fitted range (doc/agree.md).
+
+Review at the tool's landing
+----------------------------
+
+The landed tool was measured against ideal-drive ngspice points, as a new user would try it, and against the kit device in a probe that put the kit's own I–V into the solver. The findings of this review that the device-law issue covers are kept here. The others belong to the native device's law, the repairs and the later benches, and are held by their pending rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - R15
+     - The high-power law was a square law fitted at Vds = 1.8 V, which started 148 mV below the constant-current threshold and gave 4 to 5.7 times the kit device's current where the diode-connected devices conduct. The tool's Vo lay 3.0 to 11.1% above ngspice at every agree point, and its Rin 9 to 17% below.
+     - serious
+     - characterise sweeps the diode-connected device (Vgs = Vds from 0 to the rating) at 20 source levels from -0.6 to 11 V, and fits at every level an EKV law continuous from weak through strong inversion, which both sets use (doc/model.md, Device law). The square law at the rated drain voltage is kept as mu_cox_rated, vth_sat_rated and lambda_sat_rated for the printed form only.
+     - tests/law.test holds the law against the kit device in a deck of its own at source levels of -0.4 and 3 V, at a weak, a moderate and a strong point, within 10% for nfet_01v8_lvt at tt and ss_cold (law-1.1, law-1.2), shows that the rated square law as landed, with its body shift, gives 4.0 to 5.2 times the kit current at the weak points and misses a point of each level by more than 10% (law-1.3), and holds the law's current and slope continuous across its levels and regions (law-2.1 to law-2.4). The agree bench at tt in `signoff run` on the working tree of the landing, 2026-12-24, put the tool's Vo within 0.2 to 2.2% of ngspice and its Rin within -0.7 to -6.0% (doc/agree.md).
+   * - R16
+     - The body effect of each device was taken at its source's DC level, while an odd device conducts with its source 0.4 to 0.55 V below VSS at -20 dBm, where the forward-biased body gives 1.9 to 8.3 times the current. This hid part of R15.
+     - serious
+     - The high-power set takes the law at each device's source level at each instant of its quadrature, V_k + g_k·a·cos θ, with g_k from the RF amplitudes of the device's two nodes (doc/model.md, High-power set). The sweep reaches -0.6 V of source level for it.
+     - tests/python (test_solve.py) solves the high-power set again with its own quadrature split where the source crosses a level and compares it with the tool within 0.1% in the single and stage forms, and with mpmath.quad for odd and even devices. law-1.1 and law-1.2 hold the law at a source of -0.4 V. The agree bench at ss_cold put the -20 dBm points within 4.2% with the high-power set, where the low-power set, which takes the body at the DC level, lay 20 to 25% low (doc/model.md, Regime).
+   * - R17
+     - The regime band was given to the high-power set on the agree points that judge it, at tt only, while the landed law lay 7 to 26% high at ff_hot.
+     - serious
+     - The rule was set again on the new laws, from the agree bench at tt, ss_cold and ff_hot and two points below the agree powers, and its band widened to ±4n'V_T. doc/model.md, Regime, gives the evidence and says that model_vo is judged on the agree points that informed the rule. The agree bench was run once at ss_cold and ff_hot outside CI.
+     - `signoff sim signoff/rectifier.toml agree --corner ss_cold` and `--corner ff_hot` on the working tree of the landing, with the band of the landing (doc/agree.md, Corners outside CI). tests/solve.test (solve-3.2 to solve-3.9) holds the rule at the new band.
+   * - R19
+     - regime_swap was caught only through the boundary points, and closer laws could lose the catch.
+     - serious
+     - The fault was run on the new laws. It no longer takes model_vo past 15%, so it stays on the pending list as copump:fault:regime_swap and rectifier:faults:regime_swap with the figure it reached, and neither the model nor the bench was made worse to catch it.
+     - signoff's faults check in `signoff run` on the working tree of the landing measured model_vo at 10.15% under the fault (doc/agree.md, Fault).
 
 Found while building
 --------------------

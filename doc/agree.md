@@ -24,39 +24,83 @@ Because each point uses the tuned C1 on both sides, an error of the tool's capac
 | pN_vo_error_pct, pN_settled | printed | each point's error and settled flag |
 | coil_q, f_rf, rs_ohm | printed | the conditions used |
 
-The project's own rows agree_settled, agree_recheck_vo, agree_recheck_rin and agree_drift are [[spec]] entries of signoff/rectifier.toml, at the typical corner only, as model_vo is. The point table, with the tool's and ngspice's Va, Vo, Rin and Cin, the regime, the device voltages and the count of devices whose source lies outside the fitted body-effect range of the parameter file, is written to points.md in the run folder.
+The project's own rows agree_settled, agree_recheck_vo, agree_recheck_rin and agree_drift are [[spec]] entries of signoff/rectifier.toml, at the typical corner only, as model_vo is. The point table, with the tool's and ngspice's Va, Vo, Rin and Cin, the regime, the Vo of each of the tool's two sets behind the same section (the evidence of the regime rule, doc/model.md, Regime), the device voltages and the count of devices whose source lies outside the fitted body-effect range of the parameter file, is written to points.md in the run folder.
 
 ## Results
 
-From the clean-clone run of .ci/run at commit 300d7ff on 2026-12-24 (`signoff run signoff/rectifier.toml`), the agree bench at tt on the extracted copump_n8 that the run's pex wrote. Q 50, f 915 MHz and Rs 50 Ω, from the locked limits.
+The tool's laws are those of the device-law landing (doc/model.md, Device law): the diode-connected device fitted on its own sweep, with the body effect at each device's instantaneous source level. At tt the figures come from `signoff run signoff/rectifier.toml` on the working tree of that landing, 2026-12-24, on the extracted copump_n8 that the run's pex wrote. The ss_cold and ff_hot figures come from one run each outside CI, `signoff sim signoff/rectifier.toml agree --corner ss_cold` and `--corner ff_hot` on the same working tree and day, which run `tclsh bench/agree.tcl` with that corner's header and characterise on it. Q 50, f 915 MHz and Rs 50 Ω, from the locked limits, at every corner.
 
-| figure | value | row |
-|---|---|---|
-| vo_error_pct | 11.01% at -20 dBm into 300 kΩ | model_vo, at most 15%: met |
-| va_error_pct | 5.30% at -17.5 dBm into 300 kΩ | printed |
-| rin_error_pct | 16.84% at -20 dBm into 300 kΩ | printed |
-| settled_min | 1 | agree_settled: met |
-| recheck_vo_pct, recheck_rin_pct | 0.013%, 0.0072% | agree_recheck_vo and agree_recheck_rin: met |
-| drift_pct | 0.086% | agree_drift: met |
+| figure | tt | ss_cold (outside CI) | ff_hot (outside CI) | row |
+|---|---|---|---|---|
+| vo_error_pct | 2.18% at -15 dBm into 1 MΩ | 2.49% at -20 dBm into 300 kΩ | 2.73% at -20 dBm into 1 MΩ | model_vo, at most 15%, at tt: met |
+| Vo error, signed | -0.17 to +2.18% | -2.43 to +2.00% | -0.40 to +2.73% | |
+| va_error_pct | 2.37% at -20 dBm into 300 kΩ | 2.38% at -20 dBm into 300 kΩ | 2.68% at -7.5 dBm into 1 MΩ | printed |
+| rin_error_pct | 5.96% at -5 dBm into 300 kΩ | 5.51% at -5 dBm into 300 kΩ | 6.71% at -20 dBm into 300 kΩ | printed |
+| Rin error, signed | -6.02 to -0.74% | -5.66 to +0.27% | -6.70 to +2.71% | |
+| settled_min | 1 | 1 | 1 | agree_settled: met |
+| recheck_vo_pct, recheck_rin_pct | 0.127%, 0.037% | 0.022%, 0.0093% | 0.106%, 0.043% | agree_recheck_vo and agree_recheck_rin: met |
+| drift_pct | 0.029% | 0.19% | 0.020% | agree_drift: met |
 
-| point | RL (kohm) | Pav (dBm) | L1 (nH) | C1 start (fF) | C1 tuned (fF) | settled | regime | Va tool (V) | Va sim (V) | Vo tool (V) | Vo sim (V) | Vo error (%) | Rin tool (kohm) | Rin sim (kohm) | Cin tool (fF) | Cin sim (fF) | largest Vds (V) | largest Vgb (V) | largest Vsb (V) | over rating | Vsb outside fit | reverse outside table | note |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| p1 | 300 | -20 | 85.83 | 164.7 | 161.8 | 1 | high* | 0.5497 | 0.5744 | 0.2372 | 0.2137 | 11.01 | 44.80 | 53.87 | 188.5 | 191.2 | 0.641 | 0.784 | 0.784 | 0 | 0 | 0 |  |
-| p2 | 300 | -17.5 | 79.00 | 198.7 | 195.2 | 1 | high* | 0.6273 | 0.6624 | 0.5229 | 0.4761 | 9.83 | 23.27 | 27.91 | 185.4 | 188.5 | 0.775 | 1.106 | 1.106 | 0 | 0 | 0 |  |
-| p3 | 300 | -15 | 73.15 | 233.1 | 229.7 | 1 | high* | 0.7305 | 0.7694 | 0.9652 | 0.8959 | 7.74 | 14.71 | 17.20 | 182.1 | 185.1 | 0.951 | 1.584 | 1.584 | 0 | 0 | 0 |  |
-| p4 | 300 | -12.5 | 68.20 | 267.2 | 263.9 | 1 | high | 0.8659 | 0.9061 | 1.6230 | 1.5356 | 5.69 | 10.38 | 11.80 | 178.7 | 181.6 | 1.185 | 2.281 | 2.281 | 1 | 0 | 0 |  |
-| p5 | 300 | -10 | 63.64 | 300.4 | 299.8 | 1 | high | 1.0427 | 1.0833 | 2.5845 | 2.4767 | 4.35 | 7.86 | 8.73 | 178.2 | 178.4 | 1.495 | 3.274 | 3.274 | 1 | 0 | 0 |  |
-| p6 | 300 | -7.5 | 59.89 | 332.3 | 333.1 | 1 | high | 1.2709 | 1.3162 | 3.9620 | 3.8378 | 3.24 | 6.25 | 6.86 | 177.1 | 175.7 | 1.908 | 4.682 | 4.682 | 1 | 0 | 0 |  |
-| p7 | 300 | -5 | 56.78 | 362.7 | 364.0 | 1 | high | 1.5666 | 1.6236 | 5.9274 | 5.7567 | 2.97 | 5.14 | 5.65 | 175.5 | 173.5 | 2.458 | 6.649 | 6.649 | 1 | 0 | 0 |  |
-| p8 | 1000 | -20 | 91.16 | 147.3 | 144.9 | 1 | high* | 0.6009 | 0.6183 | 0.5440 | 0.5034 | 8.07 | 70.96 | 81.33 | 185.2 | 187.4 | 0.738 | 1.088 | 1.088 | 0 | 0 | 0 |  |
-| p9 | 1000 | -17.5 | 87.25 | 166.5 | 164.3 | 1 | high* | 0.7270 | 0.7527 | 1.1528 | 1.0616 | 8.59 | 40.58 | 46.99 | 181.0 | 183.0 | 0.965 | 1.715 | 1.715 | 0 | 0 | 0 |  |
-| p10 | 1000 | -15 | 83.77 | 184.9 | 183.1 | 1 | high* | 0.8906 | 0.9216 | 2.0531 | 1.9183 | 7.03 | 27.94 | 31.77 | 177.2 | 178.7 | 1.263 | 2.632 | 2.632 | 1 | 0 | 0 |  |
-| p11 | 1000 | -12.5 | 80.70 | 202.2 | 201.0 | 1 | high* | 1.1024 | 1.1381 | 3.3571 | 3.1788 | 5.61 | 21.15 | 23.64 | 173.8 | 174.8 | 1.656 | 3.942 | 3.942 | 1 | 0 | 0 |  |
-| p12 | 1000 | -10 | 77.96 | 218.6 | 217.9 | 1 | high | 1.3763 | 1.4194 | 5.2226 | 4.9847 | 4.77 | 16.97 | 18.77 | 170.8 | 171.4 | 2.175 | 5.781 | 5.781 | 1 | 0 | 0 |  |
-| p13 | 1000 | -7.5 | 74.96 | 234.3 | 236.5 | 1 | high | 1.7269 | 1.7887 | 7.8298 | 7.5006 | 4.39 | 14.20 | 15.70 | 171.0 | 168.5 | 2.863 | 8.329 | 8.329 | 1 | 0 | 0 |  |
-| p14 | 1000 | -5 | 72.66 | 248.3 | 251.9 | 1 | high | 2.1855 | 2.2668 | 11.4678 | 10.7790 | 6.39 | 12.26 | 13.47 | 170.0 | 166.1 | 3.761 | 11.702 | 11.702 | 1 | 1 | 0 |  |
+The tool's Vo now lies within 2.8% of ngspice at every point of the three corners, against 3.0 to 11.1% above it at tt before the device-law landing, and its Rin lies 0.7 to 6.7% below ngspice at most points, against 9 to 17% below before. Its Cin, with the extracted network, lies within -1.9 to +4.1% of the measured Cin, and the C1 that the engine tunes lies within 0.97 to 1.03 times the tool's own C1. The largest errors stand at the lowest powers, where the chain's devices conduct in weak and moderate inversion, and the Rin error grows with power at 300 kΩ. At 9 or 10 of the 14 points of each corner the gate of the top device rises more than 1.8 V above the body (over rating), and at -5 dBm into 1 MΩ the largest source-to-body voltage that the bench measures reaches 11.6 to 11.7 V, while the tool's top level stays inside the 11 V of the fit. No device's peak reverse voltage passes the 5 V of the characterised reverse branch.
 
-The tool's Vo lies above ngspice at every point, by 3.0 to 11.0%, most at the lowest powers, which lie inside the boundary band of the regime rule (marked *). Its Rin lies 9 to 17% below ngspice, so at a given Va the model draws more power than the extracted chain. Its Cin, with the extracted network, lies within 2.3% of the measured Cin at every point, and the C1 that the engine tunes lies within 0.98 to 1.014 times the tool's own C1. At 9 of the 14 points the gate of the top device rises more than 1.8 V above the body (over rating), and at -5 dBm into 1 MΩ the top device's source reaches 11.7 V, beyond the 11 V of the body-effect fit, which the point table flags. No device's peak reverse voltage passes the 5 V of the characterised reverse branch at any point. The run took 302 s in signoff's spec check, with 266 transients: 51.5 s of Jacobians, 44.9 s of settling, 33.7 s of measurement and 115.9 s for the recheck, after the characterisation on the header.
+At every corner each point lies inside the regime band or above it, so the high-power set answers everywhere (marked * inside the band). At ss_cold the two points at -20 dBm lie 2.2 and 2.4 n'VT below zero peak overdrive. With the first band of ±2n'VT they took the low-power answer, 24.7 and 19.5% below ngspice, and inside the band of ±4n'VT they take the high-power answer, 2.5 and 1.0% below it (doc/model.md, Regime). The columns of the two sets show the low-power set up to 10% low at tt and up to 24.5% low at ss_cold at the lowest powers, and within 3% of ngspice at ff_hot.
+
+### tt
+
+| point | RL (kohm) | Pav (dBm) | L1 (nH) | C1 tuned (fF) | regime | Va tool (V) | Va sim (V) | Vo tool (V) | Vo sim (V) | Vo error (%) | Vo low set (V) | Vo high set (V) | Rin tool (kohm) | Rin sim (kohm) | Cin tool (fF) | Cin sim (fF) | largest Vds (V) | largest Vsb (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| p1 | 300 | -20 | 87.19 | 156.3 | high* | 0.5609 | 0.5745 | 0.2163 | 0.2140 | 1.10 | 0.1927 | 0.2163 | 51.16 | 53.84 | 187.8 | 191.2 | 0.641 | 0.785 |
+| p2 | 300 | -17.5 | 80.71 | 187.3 | high* | 0.6481 | 0.6626 | 0.4837 | 0.4770 | 1.41 | 0.4540 | 0.4837 | 26.33 | 27.89 | 185.0 | 188.5 | 0.775 | 1.107 |
+| p3 | 300 | -15 | 74.33 | 223.3 | high* | 0.7554 | 0.7697 | 0.9147 | 0.8971 | 1.97 | 0.8767 | 0.9147 | 16.17 | 17.18 | 183.7 | 185.0 | 0.951 | 1.586 |
+| p4 | 300 | -12.5 | 68.98 | 259.0 | high* | 0.8894 | 0.9062 | 1.5581 | 1.5355 | 1.47 | 1.5240 | 1.5581 | 11.14 | 11.79 | 181.2 | 181.6 | 1.185 | 2.281 |
+| p5 | 300 | -10 | 64.29 | 294.9 | high* | 1.0624 | 1.0839 | 2.5043 | 2.4803 | 0.97 | 2.4802 | 2.5043 | 8.26 | 8.74 | 179.5 | 178.4 | 1.496 | 3.278 |
+| p6 | 300 | -7.5 | 60.43 | 328.6 | high | 1.2885 | 1.3166 | 3.8707 | 3.8401 | 0.80 | 3.8590 | 3.8707 | 6.47 | 6.86 | 177.5 | 175.7 | 1.908 | 4.684 |
+| p7 | 300 | -5 | 57.32 | 359.0 | high | 1.5874 | 1.6242 | 5.8017 | 5.7603 | 0.72 | 5.8173 | 5.8017 | 5.31 | 5.65 | 175.6 | 173.5 | 2.459 | 6.653 |
+| p8 | 1000 | -20 | 91.96 | 142.0 | high* | 0.6060 | 0.6183 | 0.5125 | 0.5034 | 1.82 | 0.4655 | 0.5125 | 77.49 | 81.37 | 184.7 | 187.4 | 0.738 | 1.088 |
+| p9 | 1000 | -17.5 | 88.33 | 160.1 | high* | 0.7403 | 0.7529 | 1.0851 | 1.0620 | 2.17 | 1.0286 | 1.0851 | 44.48 | 46.98 | 180.7 | 183.0 | 0.965 | 1.716 |
+| p10 | 1000 | -15 | 84.63 | 179.5 | high* | 0.9092 | 0.9219 | 1.9618 | 1.9199 | 2.18 | 1.8959 | 1.9618 | 30.09 | 31.78 | 177.7 | 178.7 | 1.264 | 2.634 |
+| p11 | 1000 | -12.5 | 81.14 | 199.0 | high* | 1.1217 | 1.1384 | 3.2277 | 3.1811 | 1.46 | 3.1702 | 3.2277 | 22.50 | 23.65 | 175.6 | 174.8 | 1.657 | 3.944 |
+| p12 | 1000 | -10 | 78.08 | 217.2 | high* | 1.3944 | 1.4195 | 5.0149 | 4.9850 | 0.60 | 4.9998 | 5.0149 | 17.97 | 18.77 | 174.1 | 171.4 | 2.175 | 5.782 |
+| p13 | 1000 | -7.5 | 75.52 | 233.5 | high | 1.7515 | 1.7901 | 7.4977 | 7.5108 | 0.17 | 7.6004 | 7.4977 | 15.10 | 15.71 | 172.9 | 168.5 | 2.866 | 8.340 |
+| p14 | 1000 | -5 | 73.72 | 245.9 | high | 2.2347 | 2.2686 | 10.8310 | 10.7915 | 0.37 | 11.0509 | 10.8310 | 13.37 | 13.47 | 172.0 | 166.1 | 3.764 | 11.713 |
+
+### ss_cold
+
+| point | RL (kohm) | Pav (dBm) | L1 (nH) | C1 tuned (fF) | regime | Va tool (V) | Va sim (V) | Vo tool (V) | Vo sim (V) | Vo error (%) | Vo low set (V) | Vo high set (V) | Rin tool (kohm) | Rin sim (kohm) | Cin tool (fF) | Cin sim (fF) | largest Vds (V) | largest Vsb (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| p1 | 300 | -20 | 91.07 | 137.1 | high* | 0.6185 | 0.6336 | 0.1126 | 0.1154 | 2.49 | 0.0871 | 0.1126 | 107.26 | 106.97 | 192.0 | 195.4 | 0.698 | 0.770 |
+| p2 | 300 | -17.5 | 84.22 | 167.4 | high* | 0.7086 | 0.7235 | 0.3516 | 0.3495 | 0.61 | 0.3154 | 0.3516 | 39.26 | 40.89 | 189.0 | 192.6 | 0.835 | 1.068 |
+| p3 | 300 | -15 | 77.38 | 203.3 | high* | 0.8159 | 0.8296 | 0.7552 | 0.7404 | 2.01 | 0.7071 | 0.7552 | 21.00 | 22.20 | 186.9 | 188.7 | 1.013 | 1.521 |
+| p4 | 300 | -12.5 | 71.48 | 240.2 | high* | 0.9486 | 0.9641 | 1.3674 | 1.3468 | 1.53 | 1.3233 | 1.3674 | 13.46 | 14.18 | 183.9 | 184.7 | 1.247 | 2.186 |
+| p5 | 300 | -10 | 66.38 | 277.3 | high* | 1.1194 | 1.1386 | 2.2827 | 2.2580 | 1.09 | 2.2517 | 2.2827 | 9.50 | 10.00 | 181.1 | 181.0 | 1.557 | 3.148 |
+| p6 | 300 | -7.5 | 61.96 | 313.7 | high* | 1.3408 | 1.3659 | 3.6252 | 3.5935 | 0.88 | 3.6124 | 3.6252 | 7.16 | 7.54 | 178.9 | 177.9 | 1.963 | 4.519 |
+| p7 | 300 | -5 | 58.29 | 348.0 | high* | 1.6304 | 1.6641 | 5.5571 | 5.5152 | 0.76 | 5.5670 | 5.5571 | 5.67 | 6.01 | 176.8 | 175.4 | 2.499 | 6.455 |
+| p8 | 1000 | -20 | 93.97 | 129.4 | high* | 0.6451 | 0.6597 | 0.2743 | 0.2771 | 1.01 | 0.2226 | 0.2743 | 152.77 | 152.36 | 189.9 | 192.9 | 0.758 | 0.941 |
+| p9 | 1000 | -17.5 | 90.29 | 148.0 | high* | 0.7852 | 0.7980 | 0.8015 | 0.7882 | 1.68 | 0.7333 | 0.8015 | 63.42 | 66.12 | 185.0 | 187.6 | 0.991 | 1.532 |
+| p10 | 1000 | -15 | 86.54 | 167.8 | high* | 0.9551 | 0.9677 | 1.6361 | 1.6054 | 1.91 | 1.5614 | 1.6361 | 37.68 | 39.47 | 180.6 | 182.3 | 1.294 | 2.417 |
+| p11 | 1000 | -12.5 | 82.70 | 188.9 | high* | 1.1689 | 1.1826 | 2.8816 | 2.8338 | 1.69 | 2.8074 | 2.8816 | 26.13 | 27.32 | 177.9 | 177.7 | 1.689 | 3.694 |
+| p12 | 1000 | -10 | 79.25 | 209.1 | high* | 1.4386 | 1.4588 | 4.6637 | 4.6249 | 0.84 | 4.6242 | 4.6637 | 19.85 | 20.62 | 175.6 | 173.7 | 2.203 | 5.504 |
+| p13 | 1000 | -7.5 | 76.25 | 227.7 | high* | 1.7885 | 1.8200 | 7.1885 | 7.1867 | 0.02 | 7.2304 | 7.1885 | 16.00 | 16.58 | 173.9 | 170.4 | 2.880 | 8.055 |
+| p14 | 1000 | -5 | 73.90 | 243.3 | high | 2.2549 | 2.2972 | 10.6547 | 10.7302 | 0.70 | 11.0382 | 10.6547 | 13.64 | 14.01 | 172.7 | 167.6 | 3.780 | 11.589 |
+
+### ff_hot
+
+| point | RL (kohm) | Pav (dBm) | L1 (nH) | C1 tuned (fF) | regime | Va tool (V) | Va sim (V) | Vo tool (V) | Vo sim (V) | Vo error (%) | Vo low set (V) | Vo high set (V) | Rin tool (kohm) | Rin sim (kohm) | Cin tool (fF) | Cin sim (fF) | largest Vds (V) | largest Vsb (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| p1 | 300 | -20 | 82.31 | 181.7 | high* | 0.4982 | 0.5112 | 0.3450 | 0.3383 | 1.99 | 0.3281 | 0.3450 | 28.83 | 30.90 | 183.3 | 186.5 | 0.583 | 0.821 |
+| p2 | 300 | -17.5 | 76.35 | 213.4 | high* | 0.5844 | 0.5984 | 0.6461 | 0.6335 | 1.99 | 0.6259 | 0.6461 | 17.95 | 19.24 | 181.2 | 183.9 | 0.717 | 1.170 |
+| p3 | 300 | -15 | 70.78 | 248.2 | high* | 0.6912 | 0.7065 | 1.1071 | 1.0876 | 1.79 | 1.0860 | 1.1071 | 12.32 | 13.16 | 180.2 | 181.0 | 0.893 | 1.678 |
+| p4 | 300 | -12.5 | 65.98 | 283.0 | high* | 0.8268 | 0.8454 | 1.7827 | 1.7622 | 1.17 | 1.7692 | 1.7827 | 9.11 | 9.69 | 179.2 | 178.0 | 1.129 | 2.408 |
+| p5 | 300 | -10 | 61.98 | 316.0 | high* | 1.0029 | 1.0266 | 2.7575 | 2.7352 | 0.81 | 2.7553 | 2.7575 | 7.12 | 7.56 | 178.0 | 175.4 | 1.443 | 3.439 |
+| p6 | 300 | -7.5 | 58.78 | 345.7 | high* | 1.2349 | 1.2656 | 4.1390 | 4.1091 | 0.73 | 4.1525 | 4.1390 | 5.82 | 6.20 | 176.4 | 173.1 | 1.865 | 4.878 |
+| p7 | 300 | -5 | 56.29 | 371.3 | high | 1.5450 | 1.5845 | 6.0458 | 6.0070 | 0.65 | 6.0972 | 6.0458 | 4.98 | 5.31 | 174.9 | 171.1 | 2.436 | 6.870 |
+| p8 | 1000 | -20 | 89.15 | 157.9 | high* | 0.5612 | 0.5721 | 0.7953 | 0.7742 | 2.73 | 0.7606 | 0.7953 | 46.61 | 49.82 | 179.7 | 182.0 | 0.716 | 1.270 |
+| p9 | 1000 | -17.5 | 85.81 | 174.9 | high* | 0.6919 | 0.7047 | 1.4120 | 1.3803 | 2.29 | 1.3748 | 1.4120 | 32.14 | 34.26 | 176.4 | 178.3 | 0.940 | 1.935 |
+| p10 | 1000 | -15 | 82.40 | 193.4 | high* | 0.8592 | 0.8733 | 2.3240 | 2.2752 | 2.14 | 2.2836 | 2.3240 | 24.12 | 25.63 | 174.7 | 174.8 | 1.237 | 2.887 |
+| p11 | 1000 | -12.5 | 79.31 | 211.0 | high* | 1.0709 | 1.0921 | 3.5995 | 3.5609 | 1.08 | 3.5855 | 3.5995 | 19.33 | 20.40 | 173.7 | 171.6 | 1.631 | 4.225 |
+| p12 | 1000 | -10 | 76.72 | 226.9 | high* | 1.3458 | 1.3790 | 5.3653 | 5.3604 | 0.09 | 5.4239 | 5.3653 | 16.25 | 17.06 | 172.9 | 168.7 | 2.157 | 6.082 |
+| p13 | 1000 | -7.5 | 74.72 | 240.1 | high | 1.7108 | 1.7579 | 7.7638 | 7.7951 | 0.40 | 7.9230 | 7.7638 | 14.21 | 14.83 | 172.0 | 166.2 | 2.861 | 8.610 |
+| p14 | 1000 | -5 | 73.24 | 250.2 | high | 2.2016 | 2.2162 | 10.8127 | 10.6142 | 1.87 | 10.8274 | 10.8127 | 12.90 | 12.56 | 171.3 | 164.6 | 3.709 | 11.625 |
 
 ## Attempts on model_vo
 
@@ -64,13 +108,14 @@ The tool's Vo lies above ngspice at every point, by 3.0 to 11.0%, most at the lo
 |---|---|---|---|
 | 1 | the boundary band returned the low-power answer | 30.35% at -20 dBm into 300 kΩ, every point settled | `tclsh bench/agree.tcl` outside signoff, on the extraction of the signoff run of commit 2e2f971, 2026-12-24 |
 | 2 | the band returns the high-power answer | 20.25%, from -20 dBm into 1 MΩ, which did not settle in 8 steps on the Jacobian of the point before | the same, with the rule of doc/model.md, Regime |
-| 3 | the Jacobian is built again where a step fails to halve the drift or an earlier point's Jacobian asks for more than a tenth of Vo | 11.01%, every point settled | `make signoff` on the working tree before commit 300d7ff, and the run above |
+| 3 | the Jacobian is built again where a step fails to halve the drift or an earlier point's Jacobian asks for more than a tenth of Vo | 11.01%, every point settled | the clean-clone run of .ci/run at commit 300d7ff, 2026-12-24 |
+| 4 | both sets on the law of the diode-connected device, fitted on its own sweep, with the body effect at the source's instantaneous level; band of ±4n'VT | 2.18% at -15 dBm into 1 MΩ, every point settled | `signoff run signoff/rectifier.toml` on the working tree of the device-law landing, 2026-12-24 |
 
-In the first attempt all seven boundary points lay 6.8 to 30.3% below ngspice, and the high-power set at the same points 5.5 to 9.3% above it, which led to the rule of the second (doc/model.md, Regime). The second attempt's figure came from a point that had not settled, not from the model.
+In the first attempt all seven boundary points lay 6.8 to 30.3% below ngspice, and the high-power set at the same points 5.5 to 9.3% above it, which led to the rule of the second. The second attempt's figure came from a point that had not settled, not from the model. The third attempt's law was the square law fitted at the rated drain voltage, whose excess current at the chain's own bias was partly cancelled by the body effect taken at the DC source level.
 
 ## Fault
 
-The fault regime_swap (tests/faults/regime_swap.patch, a deliberate test bug) inverts the regime test of the solver, so that every point below the band takes the high-power set and every other point the low-power set. Under it, signoff's faults check of the same run measured model_vo at 30.35%, and the fault is caught by spec:model_vo. The two sets differ by at most 10.8% outside the band with a lossless match (doc/model.md, The two sets), so the catch comes from the boundary points, where the low-power answer lies up to 30% below ngspice.
+The fault regime_swap (tests/faults/regime_swap.patch, a deliberate test bug) inverts the regime test of the solver, so that every point below the band takes the high-power set and every other point the low-power set. With both sets on one fit of the diode-connected device they lie within a few percent of each other at the agree points (doc/model.md, The two sets), and signoff's faults check of the tt run above measured model_vo at 10.15% under the fault, at -20 dBm into 300 kΩ, where the low-power set lies 10% below ngspice. That is under the 15% bar, so the fault is no longer caught. It stays on the pending list as copump:fault:regime_swap and rectifier:faults:regime_swap with that figure, and neither the model nor the bench was made worse to catch it. Before the device-law landing the same fault was caught at 30.35%, through the boundary points where the low-power answer then lay up to 30% below ngspice.
 
 ## Tests
 

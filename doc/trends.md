@@ -4,70 +4,70 @@ These tables recompute the inductor and capacitor trends of "Systematic Co-Desig
 
 The paper's values are its model figures for a 130 nm process, lossless in Table I and lossy in Table II, quoted beside the rows with the same N, W or Q. They describe another process and device, and they are never pass marks. The paper's Vc column is left out, because the tool takes no Vc until threshold compensation has its own regime rule.
 
-The tables are printed by `tclsh doc/trends.tcl`, run on 2026-12-24 in 57 s, after the regime rule gave the boundary band to the high-power set.
+The tables are printed by `tclsh doc/trends.tcl`, run on 2026-12-24 with the laws and the regime band of the device-law landing, in 161 s on a shared machine.
 
 ## Results
 
-For nfet_01v8_lvt the optimum coil shrinks as N grows, from 401 nH at N = 2 to 106 nH at N = 12, because Rin falls with N, and the optimum PCE at Q = 50 falls from 25.5% at N = 4 to 14.7% at N = 12. At Q = 50 the optimum lies 13 to 57% above the matched coil, most at small N, where the rectifier's resistance is high and the coil's parallel loss resistance matters most. Against Q the matched coil follows the paper's trend (73 to 202 nH for Q = 10 to 100, against the paper's 63 to 146 nH), while the optimum stays within 13% of the lossless coil. At Q = 10 the optimum coil is 2.8 times the matched one, and even so the chain reaches only 0.56 V.
+For nfet_01v8_lvt the optimum coil shrinks as N grows, from 398 nH at N = 2 to 109 nH at N = 12, because Rin falls with N, and the optimum PCE at Q = 50 falls from 24.8% at N = 4 to 13.4% at N = 12. At Q = 50 the optimum lies 13 to 57% above the matched coil, most at small N, where the rectifier's resistance is high and the coil's parallel loss resistance matters most. Against Q the matched coil follows the paper's trend (73 to 202 nH for Q = 10 to 100, against the paper's 63 to 146 nH), while the optimum stays within 12% of the lossless coil. At Q = 10 the optimum coil is 2.8 times the matched one, and even so the chain reaches only 0.55 V.
 
-nfet_03v3_nvt at L = 0.5 um conducts strongly in reverse, so its Rin at -15 dBm is 0.1 to 7 kΩ over these rows, the coils are 16 to 100 nH with C1 of 0.3 to 3.2 pF, and the PCE stays below 3%. The Copump architecture (Circuit) therefore has the rival sized by the tool, with L free, before it is drawn.
+nfet_03v3_nvt at L = 0.5 um conducts strongly in reverse, so its coils are 24 to 95 nH with C1 of 0.3 to 1.4 pF where the tool answers, and the PCE stays below 3.4%. Its matched answer has no solution at N = 6 to 12 and at W = 20 um, where the low-power set of the matched solve does not converge, and the tool then gives none of the three answers of that row. These rows wait for the native device's own law. The Copump architecture (Circuit) has the rival sized by the tool, with L free, before it is drawn.
 
 ### nfet_01v8_lvt against N, W = 10 um, L = 0.15 um, Q = 50
 
 | N | lossless L1 (nH) | lossless C1 (fF) | matched L1 (nH) | matched C1 (fF) | optimum L1 (nH) | optimum C1 (fF) | optimum Vo (V) | optimum PCE (%) | paper L1 (nH) | paper C1 (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 2 | 418.4 | 61 | 254.6 | 107 | 400.7 | 63 | 2.634 | 21.9 | 279 | 65 |
-| 4 | 231.0 | 108 | 176.3 | 147 | 229.1 | 108 | 2.841 | 25.5 | 166 | 122 |
-| 6 | 167.9 | 145 | 139.2 | 180 | 168.9 | 142 | 2.726 | 23.5 | |  |
-| 8 | 136.3 | 175 | 117.9 | 207 | 138.1 | 170 | 2.539 | 20.4 | 77 | 218 |
-| 10 | 117.2 | 199 | 104.0 | 229 | 119.2 | 192 | 2.343 | 17.4 | |  |
-| 12 | 104.3 | 218 | 94.1 | 246 | 106.3 | 210 | 2.158 | 14.7 | |  |
+| 2 | 417.0 | 61 | 253.6 | 107 | 397.7 | 64 | 2.655 | 22.3 | 279 | 65 |
+| 4 | 230.5 | 107 | 176.6 | 146 | 229.6 | 107 | 2.802 | 24.8 | 166 | 122 |
+| 6 | 168.7 | 143 | 140.3 | 178 | 170.5 | 140 | 2.654 | 22.3 | |  |
+| 8 | 137.7 | 171 | 119.5 | 203 | 140.2 | 165 | 2.449 | 19.0 | 77 | 218 |
+| 10 | 119.0 | 192 | 105.8 | 222 | 121.6 | 186 | 2.245 | 15.9 | |  |
+| 12 | 106.3 | 210 | 96.2 | 238 | 108.9 | 202 | 2.057 | 13.4 | |  |
 
 ### nfet_01v8_lvt against W, N = 4, L = 0.15 um, Q = 50
 
 | W (um) | lossless L1 (nH) | lossless C1 (fF) | matched L1 (nH) | matched C1 (fF) | optimum L1 (nH) | optimum C1 (fF) | optimum Vo (V) | optimum PCE (%) | paper L1 (nH) | paper C1 (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 292.6 | 101 | 221.6 | 134 | 312.9 | 94 | 2.781 | 24.5 | 243 | 119 |
-| 2.5 | 273.4 | 104 | 208.6 | 139 | 287.1 | 99 | 2.872 | 26.1 | |  |
-| 5 | 255.0 | 107 | 196.0 | 142 | 263.5 | 103 | 2.892 | 26.5 | |  |
-| 10 | 231.0 | 108 | 176.3 | 147 | 229.1 | 108 | 2.841 | 25.5 | 166 | 122 |
-| 20 | 195.1 | 110 | 148.1 | 155 | 183.7 | 116 | 2.686 | 22.8 | 124 | 124 |
+| 1 | 290.1 | 102 | 220.9 | 134 | 311.1 | 95 | 2.791 | 24.6 | 243 | 119 |
+| 2.5 | 274.0 | 104 | 209.3 | 138 | 288.4 | 99 | 2.852 | 25.7 | |  |
+| 5 | 256.3 | 106 | 196.2 | 141 | 263.9 | 102 | 2.855 | 25.8 | |  |
+| 10 | 230.5 | 107 | 176.6 | 146 | 229.6 | 107 | 2.802 | 24.8 | 166 | 122 |
+| 20 | 195.1 | 109 | 149.2 | 154 | 185.5 | 114 | 2.665 | 22.5 | 124 | 124 |
 
 ### nfet_01v8_lvt against Q, N = 4, W = 10 um, L = 0.15 um
 
 | Q | lossless L1 (nH) | lossless C1 (fF) | matched L1 (nH) | matched C1 (fF) | optimum L1 (nH) | optimum C1 (fF) | optimum Vo (V) | optimum PCE (%) | paper L1 (nH) | paper C1 (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 10 | 231.0 | 108 | 73.4 | 380 | 202.3 | 120 | 0.562 | 1.0 | 63 | 330 |
-| 20 | 231.0 | 108 | 120.2 | 224 | 221.3 | 110 | 1.558 | 7.7 | 95 | 217 |
-| 50 | 231.0 | 108 | 176.3 | 147 | 229.1 | 108 | 2.841 | 25.5 | 130 | 150 |
-| 100 | 231.0 | 108 | 201.8 | 126 | 230.4 | 108 | 3.521 | 39.2 | 146 | 128 |
+| 10 | 230.5 | 107 | 73.4 | 381 | 204.6 | 119 | 0.547 | 0.9 | 63 | 330 |
+| 20 | 230.5 | 107 | 120.9 | 223 | 224.3 | 109 | 1.521 | 7.3 | 95 | 217 |
+| 50 | 230.5 | 107 | 176.6 | 146 | 229.6 | 107 | 2.802 | 24.8 | 130 | 150 |
+| 100 | 230.5 | 107 | 202.0 | 125 | 230.7 | 107 | 3.487 | 38.4 | 146 | 128 |
 
 ### nfet_03v3_nvt against N, W = 10 um, L = 0.5 um, Q = 50
 
 | N | lossless L1 (nH) | lossless C1 (fF) | matched L1 (nH) | matched C1 (fF) | optimum L1 (nH) | optimum C1 (fF) | optimum Vo (V) | optimum PCE (%) | paper L1 (nH) | paper C1 (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 2 | 38.4 | 807 | 36.4 | 858 | 38.1 | 822 | 0.234 | 0.2 | 279 | 65 |
-| 4 | 25.3 | 1314 | 24.6 | 1363 | 25.4 | 1329 | 0.350 | 0.4 | 166 | 122 |
-| 6 | 20.6 | 1740 | 20.3 | 1796 | 20.9 | 1763 | 0.461 | 0.7 | |  |
-| 8 | 18.1 | 2170 | 17.9 | 2232 | 18.5 | 2202 | 0.557 | 1.0 | 77 | 218 |
-| 10 | 16.7 | 2627 | 16.6 | 2698 | 17.1 | 2675 | 0.642 | 1.3 | |  |
-| 12 | 15.9 | 3139 | 15.9 | 3222 | 16.5 | 3212 | 0.719 | 1.6 | |  |
+| 2 | 38.8 | 796 | 37.0 | 840 | 38.8 | 805 | 0.197 | 0.1 | 279 | 65 |
+| 4 | 27.1 | 1192 | 26.4 | 1232 | 27.4 | 1197 | 0.244 | 0.2 | 166 | 122 |
+| 6 | copump match: matched answer: low-power set not converged (no convergence in 50 iterations), residual 0.244 | | | | | | | | | |
+| 8 | copump match: matched answer: low-power set not converged (no convergence in 50 iterations), residual 1.42 | | | | | | | | | |
+| 10 | copump match: matched answer: low-power set not converged (no convergence in 50 iterations), residual 1.89 | | | | | | | | | |
+| 12 | copump match: matched answer: low-power set not converged (no convergence in 50 iterations), residual 2.34 | | | | | | | | | |
 
 ### nfet_03v3_nvt against W, N = 4, L = 0.5 um, Q = 50
 
 | W (um) | lossless L1 (nH) | lossless C1 (fF) | matched L1 (nH) | matched C1 (fF) | optimum L1 (nH) | optimum C1 (fF) | optimum Vo (V) | optimum PCE (%) | paper L1 (nH) | paper C1 (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 100.3 | 300 | 88.1 | 342 | 98.8 | 305 | 0.934 | 2.8 | 243 | 119 |
-| 2.5 | 59.1 | 512 | 54.5 | 558 | 58.4 | 522 | 0.615 | 1.2 | |  |
-| 5 | 38.5 | 804 | 36.5 | 855 | 38.3 | 819 | 0.452 | 0.6 | |  |
-| 10 | 25.3 | 1314 | 24.6 | 1363 | 25.4 | 1329 | 0.350 | 0.4 | 166 | 122 |
-| 20 | 18.0 | 2190 | 17.8 | 2252 | 18.3 | 2223 | 0.286 | 0.3 | 124 | 124 |
+| 1 | 95.0 | 317 | 84.2 | 359 | 93.9 | 322 | 1.036 | 3.4 | 243 | 119 |
+| 2.5 | 57.5 | 528 | 53.4 | 571 | 57.1 | 535 | 0.608 | 1.2 | |  |
+| 5 | 38.9 | 794 | 37.1 | 838 | 38.9 | 803 | 0.380 | 0.5 | |  |
+| 10 | 27.1 | 1192 | 26.4 | 1232 | 27.4 | 1197 | 0.244 | 0.2 | 166 | 122 |
+| 20 | copump match: matched answer: low-power set not converged (no convergence in 50 iterations), residual 1.55 | | | | | | | | | |
 
 ### nfet_03v3_nvt against Q, N = 4, W = 10 um, L = 0.5 um
 
 | Q | lossless L1 (nH) | lossless C1 (fF) | matched L1 (nH) | matched C1 (fF) | optimum L1 (nH) | optimum C1 (fF) | optimum Vo (V) | optimum PCE (%) | paper L1 (nH) | paper C1 (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 10 | 25.3 | 1314 | 22.1 | 1574 | 26.2 | 1389 | 0.331 | 0.3 | 63 | 330 |
-| 20 | 25.3 | 1314 | 23.6 | 1440 | 25.7 | 1351 | 0.342 | 0.4 | 95 | 217 |
-| 50 | 25.3 | 1314 | 24.6 | 1363 | 25.4 | 1329 | 0.350 | 0.4 | 130 | 150 |
-| 100 | 25.3 | 1314 | 24.9 | 1338 | 25.3 | 1321 | 0.352 | 0.4 | 146 | 128 |
+| 10 | 27.1 | 1192 | 23.8 | 1405 | 28.4 | 1220 | 0.217 | 0.1 | 63 | 330 |
+| 20 | 27.1 | 1192 | 25.4 | 1294 | 27.8 | 1205 | 0.233 | 0.2 | 95 | 217 |
+| 50 | 27.1 | 1192 | 26.4 | 1232 | 27.4 | 1197 | 0.244 | 0.2 | 130 | 150 |
+| 100 | 27.1 | 1192 | 26.8 | 1211 | 27.2 | 1194 | 0.248 | 0.2 | 146 | 128 |
