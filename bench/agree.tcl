@@ -59,13 +59,6 @@ proc copump::agree::tool {command} {
     return [list 1 [json::json2dict $output]]
 }
 
-proc copump::agree::workers {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
-        return 1
-    }
-    return $count
-}
-
 # the tool's answers to a list of commands, in their order, from at most one worker a core;
 # the answers do not depend on the number of workers, because each command runs alone
 proc copump::agree::tools {commands} {
@@ -73,7 +66,7 @@ proc copump::agree::tools {commands} {
     set results [lrepeat [llength $commands] {}]
     set running [dict create]
     set next 0
-    set limit [workers]
+    set limit [copump::workers]
     while {$next < [llength $commands] || [dict size $running] > 0} {
         while {$next < [llength $commands] && [dict size $running] < $limit} {
             set channel [open |[list [info nameofexecutable] [file join $root bin copump] \

@@ -7,14 +7,6 @@ set devices {
     nfet_03v3_nvt {w 10e-6 l 0.5e-6 fingers 4}
 }
 
-# one worker a run, each in its own folder with one ngspice thread, at most the core count
-proc workers {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
-        return 1
-    }
-    return $count
-}
-
 proc finish {channel} {
     global started
     lassign [dict get $started $channel] name start
@@ -39,7 +31,8 @@ set status [catch {
                 -dir build/characterise/${device}_$name -out [file join $folder ${device}_$name.tcl]]
         }
     }
-    set limit [workers]
+    # one worker a run, each in its own folder with one ngspice thread
+    set limit [copump::workers]
     foreach {name command} $runs {
         if {[dict size $started] >= $limit} {
             finish [lindex [dict keys $started] 0]

@@ -219,7 +219,7 @@ The landed tool was measured against ideal-drive ngspice points, as a new user w
      - The high-power law was a square law fitted at Vds = 1.8 V, which started 148 mV below the constant-current threshold and gave 4 to 5.7 times the kit device's current where the diode-connected devices conduct. The tool's Vo lay 3.0 to 11.1% above ngspice at every agree point, and its Rin 9 to 17% below.
      - serious
      - characterise sweeps the diode-connected device (Vgs = Vds from 0 to the rating) at 20 source levels from -0.6 to 11 V, and fits at every level an EKV law continuous from weak through strong inversion, which both sets use (doc/model.md, Device law). The square law at the rated drain voltage is kept as mu_cox_rated, vth_sat_rated and lambda_sat_rated for the printed form only.
-     - tests/law.test holds the law against the kit device in a deck of its own at source levels of -0.4 and 3 V, at a weak, a moderate and a strong point, within 10% for nfet_01v8_lvt at tt and ss_cold (law-1.1, law-1.2), shows that the rated square law as landed, with its body shift, gives 4.0 to 5.2 times the kit current at the weak points and misses a point of each level by more than 10% (law-1.3), and holds the law's current and slope continuous across its levels and regions (law-2.1 to law-2.4). The agree bench at tt in `signoff run` on the working tree of the landing, 2026-12-24, put the tool's Vo within 0.2 to 2.2% of ngspice and its Rin within -0.7 to -6.0% (doc/agree.md).
+     - tests/law.test holds the law against the kit device in a deck of its own at source levels of -0.4 and 3 V, at a weak, a moderate and a strong point, within 10% for nfet_01v8_lvt at tt and ss_cold (law-1.1, law-1.2), shows that the rated square law as landed, with its body shift, gives 4.0 to 5.2 times the kit current at the weak points and misses a point of each level by more than 10% (law-1.3), and holds the law's current and slope continuous across its levels and regions (law-2.1 to law-2.4). The agree bench at tt in the clean-clone run of .ci/run at commit 0bed261, 2026-12-24, put the tool's Vo within 0.2 to 2.2% of ngspice and its Rin within -0.7 to -6.0% (doc/agree.md).
    * - R16
      - The body effect of each device was taken at its source's DC level, while an odd device conducts with its source 0.4 to 0.55 V below VSS at -20 dBm, where the forward-biased body gives 1.9 to 8.3 times the current. This hid part of R15.
      - serious
@@ -234,7 +234,7 @@ The landed tool was measured against ideal-drive ngspice points, as a new user w
      - regime_swap was caught only through the boundary points, and closer laws could lose the catch.
      - serious
      - The fault was run on the new laws. It no longer takes model_vo past 15%, so it stays on the pending list as copump:fault:regime_swap and rectifier:faults:regime_swap with the figure it reached, and neither the model nor the bench was made worse to catch it.
-     - signoff's faults check in `signoff run` on the working tree of the landing measured model_vo at 10.15% under the fault (doc/agree.md, Fault).
+     - signoff's faults check in the clean-clone run of .ci/run at commit 0bed261 measured model_vo at 10.15% under the fault (doc/agree.md, Fault).
 
 Found while building
 --------------------

@@ -37,6 +37,14 @@ proc copump::fail {message} {
     error $message {} {COPUMP FAIL}
 }
 
+# worker processes a run may start side by side: the core count
+proc copump::workers {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
 proc copump::usage {} {
     variable commands
     set rows [list {help {lists the subcommands, or with a name prints its options}}]

@@ -28,7 +28,7 @@ The project's own rows agree_settled, agree_recheck_vo, agree_recheck_rin and ag
 
 ## Results
 
-The tool's laws are those of the device-law landing (doc/model.md, Device law): the diode-connected device fitted on its own sweep, with the body effect at each device's instantaneous source level. At tt the figures come from `signoff run signoff/rectifier.toml` on the working tree of that landing, 2026-12-24, on the extracted copump_n8 that the run's pex wrote. The ss_cold and ff_hot figures come from one run each outside CI, `signoff sim signoff/rectifier.toml agree --corner ss_cold` and `--corner ff_hot` on the same working tree and day, which run `tclsh bench/agree.tcl` with that corner's header and characterise on it. Q 50, f 915 MHz and Rs 50 Ω, from the locked limits, at every corner.
+The tool's laws are those of the device-law landing (doc/model.md, Device law): the diode-connected device fitted on its own sweep, with the body effect at each device's instantaneous source level. At tt the figures come from the clean-clone run of .ci/run at commit 0bed261 on 2026-12-24 (`signoff run signoff/rectifier.toml`), on the extracted copump_n8 that the run's pex wrote. A `signoff run` on the working tree before that commit gave the same figures and point table. The ss_cold and ff_hot figures come from one run each outside CI, `signoff sim signoff/rectifier.toml agree --corner ss_cold` and `--corner ff_hot` on the same working tree and day, which run `tclsh bench/agree.tcl` with that corner's header and characterise on it. Q 50, f 915 MHz and Rs 50 Ω, from the locked limits, at every corner.
 
 | figure | tt | ss_cold (outside CI) | ff_hot (outside CI) | row |
 |---|---|---|---|---|
@@ -54,14 +54,14 @@ At every corner each point lies inside the regime band or above it, so the high-
 | p3 | 300 | -15 | 74.33 | 223.3 | high* | 0.7554 | 0.7697 | 0.9147 | 0.8971 | 1.97 | 0.8767 | 0.9147 | 16.17 | 17.18 | 183.7 | 185.0 | 0.951 | 1.586 |
 | p4 | 300 | -12.5 | 68.98 | 259.0 | high* | 0.8894 | 0.9062 | 1.5581 | 1.5355 | 1.47 | 1.5240 | 1.5581 | 11.14 | 11.79 | 181.2 | 181.6 | 1.185 | 2.281 |
 | p5 | 300 | -10 | 64.29 | 294.9 | high* | 1.0624 | 1.0839 | 2.5043 | 2.4803 | 0.97 | 2.4802 | 2.5043 | 8.26 | 8.74 | 179.5 | 178.4 | 1.496 | 3.278 |
-| p6 | 300 | -7.5 | 60.43 | 328.6 | high | 1.2885 | 1.3166 | 3.8707 | 3.8401 | 0.80 | 3.8590 | 3.8707 | 6.47 | 6.86 | 177.5 | 175.7 | 1.908 | 4.684 |
+| p6 | 300 | -7.5 | 60.43 | 328.6 | high* | 1.2885 | 1.3166 | 3.8707 | 3.8401 | 0.80 | 3.8590 | 3.8707 | 6.47 | 6.86 | 177.5 | 175.7 | 1.908 | 4.684 |
 | p7 | 300 | -5 | 57.32 | 359.0 | high | 1.5874 | 1.6242 | 5.8017 | 5.7603 | 0.72 | 5.8173 | 5.8017 | 5.31 | 5.65 | 175.6 | 173.5 | 2.459 | 6.653 |
 | p8 | 1000 | -20 | 91.96 | 142.0 | high* | 0.6060 | 0.6183 | 0.5125 | 0.5034 | 1.82 | 0.4655 | 0.5125 | 77.49 | 81.37 | 184.7 | 187.4 | 0.738 | 1.088 |
 | p9 | 1000 | -17.5 | 88.33 | 160.1 | high* | 0.7403 | 0.7529 | 1.0851 | 1.0620 | 2.17 | 1.0286 | 1.0851 | 44.48 | 46.98 | 180.7 | 183.0 | 0.965 | 1.716 |
 | p10 | 1000 | -15 | 84.63 | 179.5 | high* | 0.9092 | 0.9219 | 1.9618 | 1.9199 | 2.18 | 1.8959 | 1.9618 | 30.09 | 31.78 | 177.7 | 178.7 | 1.264 | 2.634 |
 | p11 | 1000 | -12.5 | 81.14 | 199.0 | high* | 1.1217 | 1.1384 | 3.2277 | 3.1811 | 1.46 | 3.1702 | 3.2277 | 22.50 | 23.65 | 175.6 | 174.8 | 1.657 | 3.944 |
 | p12 | 1000 | -10 | 78.08 | 217.2 | high* | 1.3944 | 1.4195 | 5.0149 | 4.9850 | 0.60 | 4.9998 | 5.0149 | 17.97 | 18.77 | 174.1 | 171.4 | 2.175 | 5.782 |
-| p13 | 1000 | -7.5 | 75.52 | 233.5 | high | 1.7515 | 1.7901 | 7.4977 | 7.5108 | 0.17 | 7.6004 | 7.4977 | 15.10 | 15.71 | 172.9 | 168.5 | 2.866 | 8.340 |
+| p13 | 1000 | -7.5 | 75.52 | 233.5 | high* | 1.7515 | 1.7901 | 7.4977 | 7.5108 | 0.17 | 7.6004 | 7.4977 | 15.10 | 15.71 | 172.9 | 168.5 | 2.866 | 8.340 |
 | p14 | 1000 | -5 | 73.72 | 245.9 | high | 2.2347 | 2.2686 | 10.8310 | 10.7915 | 0.37 | 11.0509 | 10.8310 | 13.37 | 13.47 | 172.0 | 166.1 | 3.764 | 11.713 |
 
 ### ss_cold
@@ -109,13 +109,13 @@ At every corner each point lies inside the regime band or above it, so the high-
 | 1 | the boundary band returned the low-power answer | 30.35% at -20 dBm into 300 kΩ, every point settled | `tclsh bench/agree.tcl` outside signoff, on the extraction of the signoff run of commit 2e2f971, 2026-12-24 |
 | 2 | the band returns the high-power answer | 20.25%, from -20 dBm into 1 MΩ, which did not settle in 8 steps on the Jacobian of the point before | the same, with the rule of doc/model.md, Regime |
 | 3 | the Jacobian is built again where a step fails to halve the drift or an earlier point's Jacobian asks for more than a tenth of Vo | 11.01%, every point settled | the clean-clone run of .ci/run at commit 300d7ff, 2026-12-24 |
-| 4 | both sets on the law of the diode-connected device, fitted on its own sweep, with the body effect at the source's instantaneous level; band of ±4n'VT | 2.18% at -15 dBm into 1 MΩ, every point settled | `signoff run signoff/rectifier.toml` on the working tree of the device-law landing, 2026-12-24 |
+| 4 | both sets on the law of the diode-connected device, fitted on its own sweep, with the body effect at the source's instantaneous level; band of ±4n'VT | 2.18% at -15 dBm into 1 MΩ, every point settled | the clean-clone run of .ci/run at commit 0bed261, 2026-12-24 |
 
 In the first attempt all seven boundary points lay 6.8 to 30.3% below ngspice, and the high-power set at the same points 5.5 to 9.3% above it, which led to the rule of the second. The second attempt's figure came from a point that had not settled, not from the model. The third attempt's law was the square law fitted at the rated drain voltage, whose excess current at the chain's own bias was partly cancelled by the body effect taken at the DC source level.
 
 ## Fault
 
-The fault regime_swap (tests/faults/regime_swap.patch, a deliberate test bug) inverts the regime test of the solver, so that every point below the band takes the high-power set and every other point the low-power set. With both sets on one fit of the diode-connected device they lie within a few percent of each other at the agree points (doc/model.md, The two sets), and signoff's faults check of the tt run above measured model_vo at 10.15% under the fault, at -20 dBm into 300 kΩ, where the low-power set lies 10% below ngspice. That is under the 15% bar, so the fault is no longer caught. It stays on the pending list as copump:fault:regime_swap and rectifier:faults:regime_swap with that figure, and neither the model nor the bench was made worse to catch it. Before the device-law landing the same fault was caught at 30.35%, through the boundary points where the low-power answer then lay up to 30% below ngspice.
+The fault regime_swap (tests/faults/regime_swap.patch, a deliberate test bug) inverts the regime test of the solver, so that every point below the band takes the high-power set and every other point the low-power set. With both sets on one fit of the diode-connected device they lie within a few percent of each other at the agree points (doc/model.md, The two sets), and signoff's faults check of the same clean-clone run measured model_vo at 10.15% under the fault, at -20 dBm into 300 kΩ, where the low-power set lies 10% below ngspice. That is under the 15% bar, so the fault is no longer caught. It stays on the pending list as copump:fault:regime_swap and rectifier:faults:regime_swap with that figure, and neither the model nor the bench was made worse to catch it. Before the device-law landing the same fault was caught at 30.35%, through the boundary points where the low-power answer then lay up to 30% below ngspice.
 
 ## Tests
 

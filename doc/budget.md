@@ -1,59 +1,64 @@
 # Budget
 
-CI runs .ci/run on a clean clone. The times below come from that script, run on a clean clone of main (commit 300d7ff) with an empty HOME on the 8-core development machine on 2026-12-24. CI may get a 2-core machine, where the signoff checks take longer.
+CI runs .ci/run on a clean clone. The times below come from that script, run on a clean clone of main (commit 0bed261) with an empty HOME on the 8-core development machine on 2026-12-24, with nothing else running. CI may get a 2-core machine, where the build's parallel characterisation and the signoff checks take longer.
 
 | step of .ci/run | time | budget |
 |---|---|---|
-| packages (apt-get, tool look-up) | 2 s | |
-| build of the chain layouts, netlists, six parameter files and the match | 64 s | 3 min |
-| make test (264 tcltest cases, and 63 pytest checks in 26 s) | 434 s | 3 min |
-| signoff run, whole | 626 s | |
-| all of .ci/run | 1126 s | 50 min |
+| packages (apt-get, tool look-up) | 4 s | |
+| build of the chain layouts, netlists, six parameter files and the match | 65 s | 4 min |
+| make test (287 tcltest cases, and 68 pytest checks with one listed miss in 35 s) | 1,007 s | 3 min |
+| signoff run, whole | 971 s | |
+| all of .ci/run | 2,047 s | 51 min |
 
-make test is over its 3 minute budget. The engine's and the agree bench's tests take about 4 minutes of it, most of that the one 20 µs recheck of a chain point and three short bench runs, and the tool's tests the rest.
+make test is over its 3 minute budget, and more so than at the agree bench's landing (434 s). The tool's optimum lossy match still solves the rectifier at 32 trial coils, and with the law of the diode-connected device each solve costs about twice as much (Model tool, below), which the tests of the match, the engine and the agree bench pay at every `copump match` they run. The few-solve optimum match is the lever here.
 
 The signoff run's own step times, from the same run:
 
-| signoff check | time |
-|---|---|
-| drc, copump_half and copump_n8 (KLayout deck and Magic's full rules) | 6 s |
-| lvs | 1 s |
-| pex | 1 s |
-| spec (the agree bench at tt and the area) | 302 s |
-| faults, gate_miswired, ring_removed and regime_swap (the agree bench again on the patched tool) | 323 s |
-| lock and rebuilt (the chain netlist, six parameter files and the match) | under 1 s |
+| signoff check | time | budget |
+|---|---|---|
+| drc, copump_half and copump_n8 (KLayout deck and Magic's full rules) | 7 s | |
+| lvs | 1 s | |
+| pex | 1 s | |
+| drc, lvs and pex together | 9 s | 2 min |
+| spec (the agree bench at tt and the area) | 461 s | 6.5 min |
+| faults, gate_miswired, ring_removed and regime_swap (the agree bench again on the patched tool) | 509 s | |
+| lock and rebuilt (the chain netlist, six parameter files and the match) | under 1 s | |
+
+The agree bench is over its row of 6.5 minutes by 71 s (Agree bench, below). It was not cut by count: its 14 points are the specification's, and the 20 µs long run and the second-seed recheck are fixed by the plan, so no count in it can fall without dropping a point or a check. It stays open here.
 
 ## Characterisation
 
-One `copump characterise` run is one ngspice process. Loading the kit's models takes 4.4 to 4.7 s of it (three runs of a deck that holds only the models and one device), and the sweeps and fits take the rest.
+One `copump characterise` run is one ngspice process. Loading the kit's models takes 4.4 to 4.7 s of it (three runs of a deck that holds only the models and one device), and the sweeps and fits take the rest. The diode-connected sweep (20 source levels, 361 points each for nfet_01v8_lvt and 661 for nfet_03v3_nvt) and its fit are new at the device-law landing.
 
-| device (W = 10 um in four fingers) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| nfet_01v8_lvt | 13.5 s | 11.6 s | 10.7 s |
-| nfet_03v3_nvt | 22.5 s | 16.3 s | 16.5 s |
+| run (W = 10 um in four fingers) | time |
+|---|---|
+| nfet_01v8_lvt at tt, whole command, idle machine | 19.5 s |
+| nfet_03v3_nvt at tt, whole command, idle machine | 29.6 s |
+| nfet_01v8_lvt at tt, ngspice on the whole deck, busy machine | 12.5 to 16.2 s |
+| the same deck without the diode-connected sweep, busy machine | 7.1 to 7.5 s |
+| the Tcl fits of one nfet_01v8_lvt file, mostly the diode-connected law | 3.0 to 3.6 s |
 
-The times are those that `make` printed in the same CI run, while two runs of the width-scaling study shared the machine; one run of `make params` alone gave 9.5 to 10.5 s for nfet_01v8_lvt and 14.5 to 16.1 s for nfet_03v3_nvt the same day. At W = 100 um the body sweep of nfet_01v8_lvt fails or stalls (doc/characterisation.md, Width scaling), and CI runs no such width.
+The first two rows were run on 2026-12-24 with nothing else on the machine, and the last three on the same day with a load average of 4 to 8 on 8 cores, so they are a rough guide only. `make` runs the six files side by side, one worker a run with its own folder and one ngspice thread, at most the core count (`nproc`). In the clean-clone run above the six were done 22.6 s (nfet_01v8_lvt at tt) to 47.6 s (nfet_03v3_nvt at ff_hot) after they started, and the files do not depend on the number of workers (a run of `make params` into another folder gave six equal files). At W = 100 um the body sweep of nfet_01v8_lvt fails or stalls (doc/characterisation.md, Width scaling), and CI runs no such width.
 
 ## Model tool
 
-`copump solve` runs in one tclsh process without ngspice. The times below were taken on 2026-12-24 on the development machine, for nfet_01v8_lvt at tt, N = 8, W = 10 um, into 1 MΩ, in the stage form.
+`copump solve` runs in one tclsh process without ngspice. The times below were taken on 2026-12-24 on the development machine with nothing else running, for nfet_01v8_lvt at tt, N = 8, W = 10 um, into 1 MΩ, in the stage form, with the laws of the device-law landing.
 
-| run | time |
-|---|---|
-| one solve at -15 dBm, whole command with JSON (three runs) | 0.11 to 0.16 s |
-| one sweep of 1,600 powers, -20 to -4.01 dBm in 0.01 dB steps, with JSON | 163 s, about 0.1 s a point |
-| the tables of doc/model.md, 224 solves (`tclsh doc/model_cases.tcl`) | 26 s |
+| run | time | at the solver's landing |
+|---|---|---|
+| one solve at -15 dBm, whole command with JSON (three runs) | 0.23 to 0.27 s | 0.11 to 0.16 s |
+| the tables of doc/model.md, 224 solves (`tclsh doc/model_cases.tcl`, busy machine) | 107 s | 26 s |
 
 `copump match -q` solves the lossless and the matched answers once each and the rectifier at every one of the 32 trial coils of the optimum's search, each trial started from the one before.
 
-| run | time |
-|---|---|
-| one optimum lossy match, -15 dBm into 1 MΩ, Q = 50 (two runs) | 3.5 to 3.7 s |
-| the same at -20 dBm with Q = 10, where the high-power set fails at every trial | 4.7 s |
-| `make match`, the sensitivity and efficiency points | 10 s |
-| the tables of doc/trends.md (`tclsh doc/trends.tcl`, 30 lossy matches) | 83 s |
+| run | time | at the match's landing |
+|---|---|---|
+| one optimum lossy match, -15 dBm into 1 MΩ, Q = 50 (two runs) | 7.7 to 9.6 s | 3.5 to 3.7 s |
+| the same at -20 dBm with Q = 10 | 7.9 s | 4.7 s |
+| `make build-match`, the sensitivity and efficiency points | 19.8 s | 10 s |
+| the tables of doc/trends.md (`tclsh doc/trends.tcl`, 30 lossy matches, busy machine) | 161 s | 83 s |
 
-A point costs two Newton solves, one for each set, of three to five iterations, and each iteration walks the chain three times. The high-power walk takes most of it, because every device's step is a Newton search over two 20-point quadratures.
+A point costs two Newton solves, one for each set, of three to five iterations, and each iteration walks the chain three times. The high-power walk takes most of it: every device's step is a Newton search over two 20-point quadratures, and each forward point now evaluates the diode-connected law at two source levels and interpolates between them, about 13 µs a point against a few for the square law.
 
 ## Operating-point engine
 
@@ -77,14 +82,15 @@ From the same clean-clone run, the agree bench at tt, 14 points with C1 tuning, 
 
 | item | plan's budget | measured |
 |---|---|---|
-| characterisation on the run's header | about 20 s | about 10 s, before the engine starts |
-| ngspice process start with signoff's header | about 6 s | 0.2 s |
-| points, about 3 settles each with the tuning of C1 | about 45 points | 14 points, 266 transients in the run |
-| Jacobians (the first, and those built again) | about 5 s | 51.5 s |
-| settling | | 44.9 s |
-| measurement | | 33.7 s |
-| recheck, with its own Jacobians | 45 to 65 s | 115.9 s |
-| the bench in signoff's spec check | | 302 s |
-| the fault regime_swap, the bench again on the patched tool | | 323 s with the other two faults |
+| characterisation on the run's header | about 20 s | about 20 s, before the engine starts |
+| ngspice process start with signoff's header | about 6 s | 0.3 s |
+| the 14 optimum matches, sized side by side before the engine starts, one worker a core | | not timed apart (one match takes 8 to 10 s, and 8 run at once on 8 cores) |
+| points, about 3 settles each with the tuning of C1 | about 45 points | 14 points, 272 transients in the run |
+| Jacobians (the first, and those built again) | about 5 s | 84.4 s |
+| settling | | 49.9 s |
+| measurement | | 43.9 s |
+| recheck, with its own Jacobians and the 20 µs run | 45 to 65 s | 159.1 s |
+| the bench in signoff's spec check | 6.5 min | 461 s |
+| the fault regime_swap, the bench again on the patched tool | | 509 s with the other two faults |
 
-The Jacobian is built again at most points, because consecutive points lie at other powers or loads, and this costs more than the plan's one Jacobian a run.
+The Jacobian is built again at most points, because consecutive points lie at other powers or loads, and this costs more than the plan's one Jacobian a run. The engine's own share (Jacobians, settling, measurement and recheck, 337 s) is larger than at the agree bench's landing (246 s), with the engine unchanged and the same points. The matches, which took 3.5 s each one after another at that landing and take 8 to 10 s each now, are sized side by side, so the tool's share fell. The agree bench also ran once outside CI at ss_cold and ff_hot (`signoff sim`, doc/agree.md) in 492 s and 468 s on a busy machine.

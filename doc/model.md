@@ -97,7 +97,7 @@ Through the first line of (12) the paper's high-power test reduces to Vov > Vc, 
 
 The rule follows from the two laws. Well below the band every device's peak forward voltage stays far under its threshold, the law reduces to its exponential limit, and the low-power set's Bessel form of the charge line holds. Nearer to threshold the moderate-inversion part of the law carries the current, and the odd devices draw much of it while their sources swing below VSS, which only the high-power set takes at each instant. The high-power set's reverse branch is the characterised table, straight to zero below 0.25 V, so a chain that is nearly off, whose devices carry mostly reverse and leakage current, is better answered by the low-power set, whose law is symmetric about v = 0.
 
-The rule was set on the laws of the device-law landing, from runs of the agree bench on the extracted copump_n8, with both sets solved behind each point's section and tuned C1 (`copump solve` with the run's parameter file, -l1, -c1, -q 50 and -parasitics). The runs were `signoff run signoff/rectifier.toml` at tt on the working tree, `signoff sim signoff/rectifier.toml agree --corner ss_cold` and `--corner ff_hot` with the first band of ±2n'VT, and `tclsh bench/agree.tcl -pav "-30 -25" -recheck no` on the tt header and extraction, all on 2026-12-24.
+The rule was set on the laws of the device-law landing, from runs of the agree bench on the extracted copump_n8, with both sets solved behind each point's section and tuned C1 (`copump solve` with the run's parameter file, -l1, -c1, -q 50 and -parasitics). The runs were `signoff run signoff/rectifier.toml` at tt on the working tree (whose agree figures equal those of the clean-clone run of .ci/run at commit 0bed261), `signoff sim signoff/rectifier.toml agree --corner ss_cold` and `--corner ff_hot` with the first band of ±2n'VT, and `tclsh bench/agree.tcl -pav "-30 -25" -recheck no` on the tt header and extraction, all on 2026-12-24.
 
 | corner | points | peak overdrive (n'VT) | low-power set against ngspice (Vo) | high-power set against ngspice (Vo) |
 |---|---|---|---|---|
