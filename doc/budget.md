@@ -24,7 +24,7 @@ The signoff run's own step times, from the same run:
 | faults, gate_miswired, ring_removed and regime_swap (the agree bench again on the patched tool) | 509 s | |
 | lock and rebuilt (the chain netlist, six parameter files and the match) | under 1 s | |
 
-The agree bench is over its row of 6.5 minutes by 71 s (Agree bench, below). It was not cut by count: its 14 points are the specification's, and the 20 µs long run and the second-seed recheck are fixed by the plan, so no count in it can fall without dropping a point or a check. It stays open here.
+A second clean-clone run, at commit e8aec69 (a worker count shared by the build and the agree bench, and documents), gave the same figures and was green in 2,176 s: build 52 s, make test 994 s, signoff 1,128 s with the spec check at 551 s and the faults at 576 s. Its agree run made the same 272 transients, so the 20% between the two runs is the machine's own spread. The agree bench is over its row of 6.5 minutes by 71 s in the first run and 161 s in the second (Agree bench, below). It was not cut by count: its 14 points are the specification's, and the 20 µs long run and the second-seed recheck are fixed by the plan, so no count in it can fall without dropping a point or a check. It stays open here.
 
 ## Characterisation
 

@@ -184,7 +184,7 @@ The optimum coil is 17% larger than the matched one and delivers 0.18 dB more po
 
 ## Independent checks
 
-tests/python solves both sets again in Python with its own parameter reader, its own quadrature of the device law (checked against mpmath.quad to 1e-9) and bisection on a scalar reduction: for each Va the step or Vo that closes the charge line, then Va from the power. At five points in the single form (-20 dBm into 300 kΩ, -15 and -8 dBm into 1 MΩ, -12 and -5 dBm into 300 kΩ) and at two in the stage form it agrees with the tool's Va and Vo within 0.1% for both sets. The Bessel functions are compared with mpmath, and the power line with the worked value above.
+tests/python solves both sets again in Python with its own parameter reader, its own evaluation of the diode-connected law and its weak-inversion limit, its own quadrature of the period (split at v = 0, at the reverse table's points and where the source crosses a level of the table, and checked against mpmath.quad to 1e-9 for odd and even devices) and bisection on a scalar reduction: for each Va the step or Vo that closes the charge line, then Va from the power. At five points in the single form (-20 dBm into 300 kΩ, -15 and -8 dBm into 1 MΩ, -12 and -5 dBm into 300 kΩ) and at two in the stage form it agrees with the tool's Va and Vo within 0.1% for both sets, and with the node levels where the tool's regime is the set's. It also holds the law continuous across a level of the table and its weak-inversion limit, with the drain term 1 − exp(−v/VT), within 1% at 20 mV. A case that compares the law at 20 mV with α·exp(v/n'VT) alone, the paper's form without the drain term, is kept as a listed miss: the law lies at 0.538 of it there, which is that drain term. The Bessel functions are compared with mpmath, and the power line with the worked value above.
 
 tests/python/test_match.py checks the match with complex arithmetic of its own at -15 dBm into 1 MΩ with Q = 50, -20 dBm into 1 MΩ with Q = 10 and -5 dBm into 300 kΩ with Q = 100. The lossless C1 in series with L1 ∥ Rin ∥ Cin presents Rs within 0.1% in real and imaginary part, and the matched answer with its loss resistor within 0.5%, with the coil's power and the rectifier's adding up to Pav within 0.5%. With the optimum's Rin and Cin held fixed, a brute-force search over L1 (4,001 points over 0.5 to 2 times the tool's L1, then 60 golden-section steps) finds the most power within 1% of the tool's L1, and that power is at least the matched answer's. Planted errors are caught by the same checks: L1 doubled, the sign of the susceptance of Cin flipped, the loss resistor placed in parallel with L1, and the matched L1 offered as the optimum.
 
