@@ -51,13 +51,6 @@ proc copump::agree::error_pct {tool simulated} {
     return [expr {100.0 * abs($tool - $simulated) / $simulated}]
 }
 
-proc copump::agree::tool {command} {
-    variable root
-    if {[catch {exec [info nameofexecutable] [file join $root bin copump] {*}$command -json 2>@1} output]} {
-        return [list 0 [lindex [split [string trim $output] \n] 0]]
-    }
-    return [list 1 [json::json2dict $output]]
-}
 
 # the tool's answers to a list of commands, in their order, from at most one worker a core;
 # the answers do not depend on the number of workers, because each command runs alone
@@ -85,6 +78,10 @@ proc copump::agree::tools {commands} {
         }
     }
     return $results
+}
+
+proc copump::agree::tool {command} {
+    return [lindex [tools [list $command]] 0]
 }
 
 proc copump::agree::characterise {design dir} {

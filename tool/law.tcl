@@ -105,17 +105,19 @@ proc copump::law::from_params {params w l} {
         vfit [dict get $params diode_vfit] ratio [expr {$w / $l}]]
 }
 
+# ln law - ln data of one row at points {v i}
+proc copump::law::residuals {row points vt vfit ratio} {
+    return [lmap point $points {
+        lassign $point v i
+        expr {[lindex [level $row $v $vt $vfit $ratio] 0] - log($i)}
+    }]
+}
+
 # rms and largest |ln law - ln data| of one row over points {v i}
 proc copump::law::misfit {row points vt vfit ratio} {
-    set sum 0.0
-    set worst 0.0
-    foreach point $points {
-        lassign $point v i
-        set error [expr {[lindex [level $row $v $vt $vfit $ratio] 0] - log($i)}]
-        set sum [expr {$sum + $error * $error}]
-        set worst [expr {max($worst, abs($error))}]
-    }
-    return [list [expr {sqrt($sum / [llength $points])}] $worst]
+    set errors [residuals $row $points $vt $vfit $ratio]
+    set worst [tcl::mathfunc::max {*}[lmap error $errors {expr {abs($error)}}]]
+    return [list [expr {sqrt([sum_squares $errors] / [llength $points])}] $worst]
 }
 
 proc copump::law::clamp {name value} {
@@ -138,14 +140,14 @@ proc copump::law::fit_level {points start vt vfit ratio what} {
     foreach value [list $vt0 $n [expr {log($is)}] [expr {log(max($theta, 1e-12))}] $lambda] name $names {
         lappend p [expr {$name eq "" ? $value : [clamp $name $value]}]
     }
-    set steps {1e-6 1e-6 1e-6 1e-6 1e-6}
+    set h 1e-6
     set residuals [fit_residuals $points $vs $p $vt $vfit $ratio]
     set cost [sum_squares $residuals]
     set damping 1e-3
     for {set pass 0} {$pass < $iterations} {incr pass} {
         # forward-difference jacobian
         set columns {}
-        foreach index {0 1 2 3 4} h $steps {
+        foreach index {0 1 2 3 4} {
             set trial [lreplace $p $index $index [expr {[lindex $p $index] + $h}]]
             set shifted [fit_residuals $points $vs $trial $vt $vfit $ratio]
             lappend columns [lmap a $shifted b $residuals {expr {($a - $b) / $h}}]
@@ -231,13 +233,10 @@ proc copump::law::fit_level {points start vt vfit ratio what} {
     return [concat $row $rms $worst]
 }
 
+# the residuals of the unknowns {vt0 n ln_is ln_theta lambda} at one source level
 proc copump::law::fit_residuals {points vs p vt vfit ratio} {
     lassign $p vt0 n ln_is ln_theta lambda
-    set row [list $vs $vt0 $n [expr {exp($ln_is)}] [expr {exp($ln_theta)}] $lambda]
-    return [lmap point $points {
-        lassign $point v i
-        expr {[lindex [level $row $v $vt $vfit $ratio] 0] - log($i)}
-    }]
+    return [residuals [list $vs $vt0 $n [expr {exp($ln_is)}] [expr {exp($ln_theta)}] $lambda] $points $vt $vfit $ratio]
 }
 
 proc copump::law::sum_squares {values} {
