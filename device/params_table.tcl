@@ -55,11 +55,12 @@ puts [table $headings $rows]
 puts ""
 
 set rows {}
-foreach group {weak lambda_sub sat_rated lambda_sat_rated diode body overlap cj cjsw reverse} {
+foreach group {weak lambda_sub sat_rated lambda_sat_rated diode body overlap cj cjsw triode} {
     set row [list $group]
     foreach device $devices {
         foreach corner $corners {
-            lappend row [format %.3g [dict get $files $device $corner residual $group]]
+            set residual [dict get $files $device $corner residual]
+            lappend row [expr {[dict exists $residual $group] ? [format %.3g [dict get $residual $group]] : "-"}]
         }
     }
     lappend rows $row
@@ -84,22 +85,50 @@ foreach vsb {0 1 2 3 5 7 9 11} {
 puts [table [list "vsb (V)" {*}[lrange $headings 2 end]] $rows]
 puts ""
 
+# reverse branch at a source level, with its ratio to the weak-inversion law with source and drain
+# swapped at 0 V
 set rows {}
-foreach v {0.5 1 2 3 4 5} {
-    set row [list [format %g $v]]
+foreach {vs v} {0 0.001 0 0.01 0 0.1 0 0.501187 2 0.01 2 1 5 1 5 5.01187} {
+    set row [list [format %g $vs] [format %.3g $v]]
     foreach device $devices {
         foreach corner $corners {
             set params [dict get $files $device $corner]
-            foreach pair [dict get $params reverse] {
-                if {abs([lindex $pair 0] - $v) < 1e-6} {
-                    set ratio [expr {[dict get $params w] / [dict get $params l]}]
-                    set vt [dict get $params vt]
-                    set law [expr {[dict get $params is0] * $ratio * (1 - exp(-$v / $vt)) * (1 + [dict get $params lambda_sub] * $v)}]
-                    lappend row "[format %.3g [lindex $pair 1]] ([format %.3g [expr {[lindex $pair 1] / $law}]])"
+            set found -
+            foreach point [dict get $params reverse] {
+                lassign $point level vr ir
+                if {abs($level - $vs) < 1e-6 && abs($vr / $v - 1.0) < 1e-4} {
+                    set found [format %.3g $ir]
+                    if {$vs == 0} {
+                        set ratio [expr {[dict get $params w] / [dict get $params l]}]
+                        set vt [dict get $params vt]
+                        set law [expr {[dict get $params is0] * $ratio * (1 - exp(-$v / $vt)) * (1 + [dict get $params lambda_sub] * $v)}]
+                        append found " ([format %.3g [expr {$ir / $law}]])"
+                    }
                 }
             }
+            lappend row $found
         }
     }
     lappend rows $row
 }
-puts [table [list "reverse (V)" {*}[lrange $headings 2 end]] $rows]
+puts [table [list "source (V)" "reverse (V)" {*}[lrange $headings 2 end]] $rows]
+puts ""
+
+# the triode law of the native device, where its threshold lies below zero
+set rows {}
+foreach corner $corners {
+    set params [dict get $files nfet_03v3_nvt $corner]
+    set law [copump::law::from_params $params [dict get $params w] [dict get $params l]]
+    set ratio [expr {[dict get $params w] / [dict get $params l]}]
+    foreach vs {-0.6 0 1 2 4} {
+        set row [lsearch -inline -exact -real -index 0 [dict get $params triode] $vs]
+        if {$row eq ""} {
+            continue
+        }
+        lassign $row level vth beta worst
+        set slope [expr {$ratio * $beta * abs($vth)}]
+        lappend rows [list $corner [format %.2f [lindex [dict get $law crossings] 0]] [format %g $vs] [format %.4f $vth] \
+            [format %.3f [expr {$ratio * $beta * 1e3}]] [format %.3f [expr {1e-3 / $slope}]] [format %.1f [expr {100 * $worst}]]]
+    }
+}
+puts [table {corner "crossing (V)" "source (V)" "Vth (V)" "beta (mA/V2)" "resistance at v = 0 (kohm)" "worst (%)"} $rows]

@@ -424,15 +424,53 @@ test characterise-5.7 {nearest picks the same row from rows in either order at a
     expr {[copump::characterise::nearest $rows 0 0.5] eq [copump::characterise::nearest [lreverse $rows] 0 0.5]}
 } -result 1
 
-test characterise-5.8 {the worst reverse-branch error does not depend on the row order} -body {
-    set context [dict create ratio 10.0 vt 0.0258649]
-    set weak [dict create is0 1e-13 lambda_sub 0.3]
-    set rows {{0.0 0.0} {0.05 4e-13} {0.1 1.0e-12} {0.25 1.3e-12} {0.5 1.0e-12} {1.0 1.2e-12} {1.5 2.5e-12}}
-    set forward [copump::characterise::fit_reverse [dict create reverse $rows] $context $weak]
-    set backward [copump::characterise::fit_reverse [dict create reverse [lreverse $rows]] $context $weak]
-    set worst [dict get $forward residual reverse]
-    list [expr {$worst > 0.5}] [expr {$worst == [dict get $backward residual reverse]}]
-} -result {1 1}
+test characterise-5.8 {the reverse table is the same with the sweep rows in either order, and noise under the floor is held at it} -body {
+    set rows {{-6.9 0 0.001 2e-12} {-6.7 0 0.00125893 2.5e-12} {-6.9 0.25 0.001 -9e-16} {-6.7 0.25 0.00125893 3e-16}}
+    set forward [dict get [copump::characterise::fit_reverse [dict create reverse $rows]] reverse]
+    set backward [dict get [copump::characterise::fit_reverse [dict create reverse [lreverse $rows]]] reverse]
+    list [expr {$forward eq $backward}] $forward
+} -result {1 {{0 0.001 2e-12} {0 0.00125893 2.5e-12} {0.25 0.001 1e-15} {0.25 0.00125893 1e-15}}}
+
+test characterise-5.8.1 {a reverse current just past the floor the wrong way is refused} -body {
+    set rows {{-6.9 0.25 0.001 -1.1e-15} {-6.7 0.25 0.00125893 3e-12}}
+    characterise_test::failure {copump::characterise::fit_reverse [dict create reverse $rows]}
+} -result {{COPUMP FAIL} {reverse branch at 0.25 V: the current at 0.001 V does not flow backwards}}
+
+test characterise-5.8.2 {the deck sweeps the reverse branch at every level from 1 mV, ten points a decade, to 5 V or one window below the lowest level} -body {
+    set options [characterise_test::options -device nfet_01v8_lvt -process tt -temp 27 -w 10e-6 -fingers 4 -out x.tcl]
+    set lines [lsearch -all -inline -regexp [split [copump::characterise::deck $options] \n] {^dc vreverse_x }]
+    set first [lindex $lines 0]
+    list [llength $lines] [format %.6f [expr {exp([lindex $first 2])}]] [format %.4f [expr {exp([lindex $first 4])}]] \
+        [format %.4f [expr {exp([lindex $first 3] - 0.999 * [lindex $first 4])}]] \
+        [format %.4f [expr {exp([lindex $lines 3 3] - 0.999 * [lindex $lines 3 4])}]] \
+        [format %.4f [expr {exp([lindex $lines end 3] - 0.999 * [lindex $lines end 4])}]]
+} -result {20 0.001000 1.2589 0.0250 0.6250 5.0000}
+
+test characterise-5.8.3 {both committed tt files hold the reverse branch from 1 mV at every diode level, on the log grid} -body {
+    lmap device {nfet_01v8_lvt nfet_03v3_nvt} {
+        set params [copump::params::read [file join $characterise_test::root device params ${device}_tt.tcl]]
+        set levels [lmap row [dict get $params diode] {lindex $row 0}]
+        set misses {}
+        foreach level $levels {
+            set points [lsearch -all -inline -exact -real -index 0 [dict get $params reverse] $level]
+            if {[lindex $points 0 1] != 0.001 || abs([lindex $points 1 1] / [lindex $points 0 1] - 10 ** 0.1) > 1e-5} {
+                lappend misses $level
+            }
+        }
+        list $device [llength $levels] $misses
+    }
+} -result {{nfet_01v8_lvt 20 {}} {nfet_03v3_nvt 20 {}}}
+
+test characterise-5.8.4 {the triode law is fitted at every level whose threshold lies below zero, and nowhere else} -body {
+    lmap corner {ss_cold tt ff_hot} {
+        set params [copump::params::read [file join $characterise_test::root device params nfet_03v3_nvt_$corner.tcl]]
+        set expected [lmap row [dict get $params diode] {
+            expr {[copump::law::interpolate [dict get $params vth_vsb] [lindex $row 0]] < 0 ? [lindex $row 0] : [continue]}
+        }]
+        list $corner [expr {$expected eq [lmap row [dict get $params triode] {lindex $row 0}]}] [llength $expected] \
+            [expr {[dict get $params residual triode] < 0.10}]
+    }
+} -result {{ss_cold 1 6 1} {tt 1 11 1} {ff_hot 1 14 1}}
 
 # fits
 
@@ -525,7 +563,7 @@ test characterise-5.15 {a capacitance that changes by less than 1% is taken as c
 test characterise-6.1 {a committed parameter file prints as json with every key} -body {
     package require json
     set params [copump::params::read [file join $characterise_test::root device params nfet_03v3_nvt_ss_cold.tcl]]
-    set parsed [json::json2dict [copump::report::json $params [copump::params::json_types]]]
+    set parsed [json::json2dict [copump::report::json $params [copump::params::json_types $params]]]
     list [lsort [dict keys $parsed]] [expr {[dict get $parsed cj] == [dict get $params cj]}] \
         [llength [dict get $parsed vth_vsb]] [dict get $parsed residual body] \
         [lsort -unique [lmap row [dict get $parsed diode] {llength $row}]] \
@@ -534,8 +572,8 @@ test characterise-6.1 {a committed parameter file prints as json with every key}
         }]] \
         [expr {[dict get $parsed residual diode] == [dict get $params residual diode]}]
 } -result [list [lsort {device process temp models w l fingers e vt vth_current vth_vds vth is0 n lambda_sub
-    mu_cox_rated vth_sat_rated lambda_sat_rated sat_vds diode diode_vfit gamma kappa phi vsb_max vth_vsb
-    cov cox cj mj pbj cjsw mjsw pbsw cedge reverse residual}] 1 17 0.000194544 8 1 1]
+    mu_cox_rated vth_sat_rated lambda_sat_rated sat_vds diode diode_vfit triode_window gamma kappa phi vsb_max vth_vsb
+    cov cox cj mj pbj cjsw mjsw pbsw cedge reverse triode residual}] 1 17 0.000194544 8 1 1]
 
 test characterise-6.2 {a kit run with -json prints what it writes} -body {
     package require json

@@ -140,7 +140,7 @@ proc law_test::misses {corner} {
 # its threshold moved by the body effect at the source level; zero below that threshold
 proc law_test::square {params v vs} {
     dict with params {}
-    set threshold [expr {$vth_sat_rated + [copump::model::interpolate $vth_vsb $vs] - $vth}]
+    set threshold [expr {$vth_sat_rated + [copump::law::interpolate $vth_vsb $vs] - $vth}]
     if {$v <= $threshold} {
         return 0.0
     }
@@ -183,11 +183,12 @@ proc law_test::tt_law {} {
     return [copump::law::from_params $params [dict get $params w] [dict get $params l]]
 }
 
-# places where current and di/dv from v - h and v + h, or from vs - h and vs + h, differ by over 1%
+# places where current and di/dv from v - h and v + h, or from vs - h and vs + h, differ by over 1%;
+# a point marked current is held to its current alone
 proc law_test::jumps {law points} {
     set result {}
     foreach point $points {
-        lassign $point v vs along
+        lassign $point v vs along only
         set h 1e-9
         if {$along eq "v"} {
             lassign [copump::law::current $law [expr {$v - $h}] $vs] below slope_below
@@ -196,7 +197,7 @@ proc law_test::jumps {law points} {
             lassign [copump::law::current $law $v [expr {$vs - $h}]] below slope_below
             lassign [copump::law::current $law $v [expr {$vs + $h}]] above slope_above
         }
-        if {[apart $below $above] > 0.01 || [apart $slope_below $slope_above] > 0.01} {
+        if {[apart $below $above] > 0.01 || ($only ne "current" && [apart $slope_below $slope_above] > 0.01)} {
             lappend result [list $v $vs $along]
         }
     }
@@ -270,7 +271,7 @@ test law-2.3 {di/dv and di/dvs of the law meet their finite differences within 1
     set misses
 } -result {}
 
-test law-2.4 {the current falls to zero linearly as v goes to 0 from above, and is zero at and below 0} -body {
+test law-2.4 {the current falls to zero as v goes to 0, linearly from above and along the reverse grid's first segment from below} -body {
     set law [law_test::tt_law]
     set result {}
     foreach vs {-0.4 0 3} {
@@ -278,26 +279,29 @@ test law-2.4 {the current falls to zero linearly as v goes to 0 from above, and 
             expr {[lindex [copump::law::current $law $v $vs] 0] / $v}
         }]
         lassign $conductances first second third
-        lappend result [expr {[law_test::apart $first $second] < 0.01 && [law_test::apart $second $third] < 0.01}]
+        lappend result [expr {$first > 0 && [law_test::apart $first $second] < 0.01 && [law_test::apart $second $third] < 0.01}]
+        set reverse [lmap v {-1e-4 -1e-6 -1e-8} {lindex [copump::law::current $law $v $vs] 0}]
+        lassign $reverse first second third
+        lappend result [expr {$first < 0 && $second / $first < 1e-1 && $third / $second < 1e-1}]
     }
-    lappend result [copump::law::current $law 0.0 0.0] [copump::law::current $law -0.1 3.0]
-} -result {1 1 1 {0.0 0.0 0.0} {0.0 0.0 0.0}}
+    lappend result [copump::law::current $law 0.0 0.0] [expr {[lindex [copump::law::current $law -0.1 3.0] 0] < 0}]
+} -result {1 1 1 1 1 1 {0.0 0.0 0.0} 1}
 
 # bad parameter files, written at run time from the committed tt file with its diode block changed
 
-proc law_test::variant {name rows} {
+proc law_test::variant {name rows {key diode} {file nfet_01v8_lvt_tt}} {
     variable root
     variable scratch
-    set in [open [file join $root device params nfet_01v8_lvt_tt.tcl]]
+    set in [open [file join $root device params $file.tcl]]
     set text [read $in]
     close $in
     set lines {}
     foreach line [split [string trimright $text \n] \n] {
-        if {[string match "diode *" $line]} {
+        if {[string match "$key *" $line]} {
             if {$rows eq "missing"} {
                 continue
             }
-            set line [list diode $rows]
+            set line [list $key $rows]
         }
         lappend lines $line
     }
@@ -608,6 +612,238 @@ test law-5.3 {misfit gives the same rms and largest error with the points in eit
     list [format %.4f [lindex $forward 1]] [expr {abs([lindex $forward 0] - [lindex $backward 0]) < 1e-15}] \
         [expr {[lindex $forward 1] == [lindex $backward 1]}]
 } -result {0.3000 1 1}
+
+# native law
+
+proc law_test::nvt {corner} {
+    variable root
+    return [copump::params::read [file join $root device params nfet_03v3_nvt_$corner.tcl]]
+}
+
+proc law_test::law_of {params} {
+    return [copump::law::from_params $params [dict get $params w] [dict get $params l]]
+}
+
+# currents of the kit device of a parameter file at points {vs v}, v positive forward and negative
+# in reverse, and its small-signal conductance at v = 0 with the source at 0 V, in one deck
+proc law_test::device_currents {params points name} {
+    global env
+    variable scratch
+    set device [copump::device::lookup [dict get $params device]]
+    set fingers [dict get $params fingers]
+    set finger [expr {[dict get $params w] / $fingers * 1e6}]
+    set extension [expr {[dict get $params e] * 1e6}]
+    set area [expr {$finger * $extension}]
+    set perimeter [expr {2 * ($finger + $extension)}]
+    set geometry [format "w=%.6g l=%.6g as=%.6g ad=%.6g ps=%.6g pd=%.6g" \
+        $finger [expr {[dict get $params l] * 1e6}] $area $area $perimeter $perimeter]
+    set lines [list "* diode-connected $device at source levels, forward and reverse" \
+        ".lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] [dict get $params process]" \
+        ".temp [format %g [dict get $params temp]]" \
+        ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 gmin=1e-15" \
+        "vsource s 0 0" "vforward g s dc 0 ac 1" "vmeter g d 0"]
+    for {set index 1} {$index <= $fingers} {incr index} {
+        lappend lines "x$index d d s 0 $device $geometry"
+    }
+    lappend lines .control "set wr_singlescale" "set wr_vecnames" "set appendwrite"
+    foreach point $points {
+        lassign $point vs v
+        lappend lines "alter vsource dc = $vs" [format "dc vforward %.6f %.6f 0.01" $v $v] \
+            "let vs_point = v(s)" "let id = i(vmeter)" "wrdata $name.txt vs_point id"
+    }
+    lappend lines "alter vsource dc = 0" "alter vforward dc = 0" "ac lin 1 1k 1k" \
+        "let g = real(i(vmeter))" "wrdata ${name}_ac.txt g" .endc .end
+    set deck [write [file join $scratch $name.sp] [join $lines \n]\n]
+    copump::spice::run $deck
+    set rows {}
+    if {[llength $points]} {
+        set rows [copump::spice::read_table [file join $scratch $name.txt] {vs_point id}]
+    }
+    if {[llength $rows] != [llength $points]} {
+        error "ngspice wrote [llength $rows] points, expected [llength $points]"
+    }
+    set conductance [lindex [copump::spice::read_table [file join $scratch ${name}_ac.txt] {g}] 0 1]
+    return [list [lmap row $rows {lindex $row 2}] $conductance]
+}
+
+test law-6.1 {nfet_03v3_nvt tt: zero current at v = 0, slope beta |vth| of the file within 1%, and ngspice's conductance there within 15%} -body {
+    set params [law_test::nvt tt]
+    set law [law_test::law_of $params]
+    lassign [lsearch -inline -exact -real -index 0 [dict get $params triode] 0.0] vs vth beta
+    set hand [expr {[dict get $params w] / [dict get $params l] * $beta * abs($vth)}]
+    lassign [copump::law::current $law 0.0 0.0] i slope
+    set difference [expr {([lindex [copump::law::current $law 1e-7 0.0] 0] - [lindex [copump::law::current $law -1e-7 0.0] 0]) / 2e-7}]
+    lassign [law_test::device_currents $params {} nvt_zero] - conductance
+    list $i [expr {[law_test::apart $slope $hand] < 0.01}] [expr {[law_test::apart $difference $hand] < 0.01}] \
+        [expr {abs($conductance / $hand - 1.0) < 0.15}] [copump::law::native $law 0.0]
+} -result {0.0 1 1 1 1}
+
+test law-6.2 {nfet_03v3_nvt tt: the native law meets the kit within 10% at +-20 mV, +-0.2 V and +1 V, with the source at 0 and 1 V} -body {
+    set params [law_test::nvt tt]
+    set law [law_test::law_of $params]
+    set points {}
+    foreach vs {0 1} {
+        foreach v {0.02 -0.02 0.2 -0.2 1} {
+            lappend points [list $vs $v]
+        }
+    }
+    lassign [law_test::device_currents $params $points nvt_points] currents
+    set misses {}
+    foreach point $points id $currents {
+        lassign $point vs v
+        set i [lindex [copump::law::current $law $v $vs] 0]
+        if {!(abs($i / $id - 1.0) <= 0.10)} {
+            lappend misses [list $vs $v [format %.4g $id] [format %.4g $i]]
+        }
+    }
+    list [llength $points] $misses
+} -result {10 {}}
+
+test law-6.3 {nfet_03v3_nvt ss_cold at a 2 V source level: threshold above zero, forward current never negative, reverse current the kit's off-device leakage} -body {
+    set params [law_test::nvt ss_cold]
+    set law [law_test::law_of $params]
+    set forward [lmap v {1e-6 1e-4 1e-3 0.01 0.025 0.1 0.5 1 2} {
+        expr {[lindex [copump::law::current $law $v 2.0] 0] > 0 ? [continue] : $v}
+    }]
+    lassign [law_test::device_currents $params {{2 -0.02} {2 -0.2} {2 0.2}} nvt_off] currents
+    lassign $currents kit_low kit_high kit_on
+    set low [lindex [copump::law::current $law -0.02 2.0] 0]
+    set high [lindex [copump::law::current $law -0.2 2.0] 0]
+    list [copump::law::native $law 2.0] $forward [expr {abs($low / $kit_low - 1.0) < 0.10}] \
+        [expr {abs($high / $kit_high - 1.0) < 0.10}] [expr {-$kit_high < 0.01 * $kit_on}]
+} -result {0 {} 1 1 1}
+
+# the fade keeps the current continuous at the window's edges, but not di/dv
+test law-6.4 {the native law is continuous at v = 0, at the window's edges and across its rows, and its slopes meet their differences} -body {
+    set params [law_test::nvt tt]
+    set law [law_test::law_of $params]
+    set window [dict get $params triode_window]
+    set misses {}
+    foreach vs {-0.5 0 0.125 1 2.25} {
+        set h 1e-9
+        set below [expr {[lindex [copump::law::current $law -$h $vs] 0] / -$h}]
+        set above [expr {[lindex [copump::law::current $law $h $vs] 0] / $h}]
+        set slope [lindex [copump::law::current $law 0.0 $vs] 1]
+        if {[law_test::apart $below $above] > 0.01 || [law_test::apart $slope $above] > 0.01} {
+            lappend misses [list zero $vs]
+        }
+    }
+    set points {}
+    foreach row [dict get $params triode] {
+        set vs [lindex $row 0]
+        foreach v [list $window -$window] {
+            lappend points [list $v $vs v current]
+        }
+        foreach v {0.01 -0.01 0.05 -0.05} {
+            lappend points [list $v $vs vs]
+        }
+    }
+    set misses [concat $misses [law_test::jumps $law $points]]
+    set h 1e-6
+    foreach vs {0.125 1.25} {
+        foreach v {-0.3 -0.04 -0.01 0.01 0.04 0.3} {
+            lassign [copump::law::current $law $v $vs] i slope slope_vs
+            set along_v [expr {([lindex [copump::law::current $law [expr {$v + $h}] $vs] 0] - [lindex [copump::law::current $law [expr {$v - $h}] $vs] 0]) / (2 * $h)}]
+            set along_vs [expr {([lindex [copump::law::current $law $v [expr {$vs + $h}]] 0] - [lindex [copump::law::current $law $v [expr {$vs - $h}]] 0]) / (2 * $h)}]
+            if {[law_test::apart $slope $along_v] > 0.01 || [law_test::apart $slope_vs $along_vs] > 0.01} {
+                lappend misses [list slope $v $vs]
+            }
+        }
+    }
+    list [llength $points] $misses
+} -result {66 {}}
+
+test law-6.5 {the law changes form where the threshold crosses zero, and only there} -body {
+    set result {}
+    foreach corner {ss_cold tt ff_hot} {
+        set law [law_test::law_of [law_test::nvt $corner]]
+        lassign [dict get $law crossings] crossing
+        lappend result $corner [format %.2f $crossing] [copump::law::native $law [expr {$crossing - 1e-6}]] \
+            [copump::law::native $law [expr {$crossing + 1e-6}]] [llength [dict get $law crossings]]
+    }
+    set law [law_test::tt_law]
+    lappend result lvt [dict get $law native_low] [dict get $law crossings] [copump::law::native $law -0.6]
+} -result {ss_cold 0.68 1 0 1 tt 2.77 1 0 1 ff_hot 5.47 1 0 1 lvt 0 {} 0}
+
+test law-6.6 {crossings finds rising, falling and double crossings, those of the straight ends, and the sign below them} -body {
+    lmap table {{{0 -0.2} {1 0.2}} {{0 0.2} {1 -0.2}} {{0 0.1} {1 -0.1} {2 0.1}} {{0 0.1} {1 0.3}}
+            {{0 -0.1} {1 -0.3}} {{0 0.0} {1 0.1}} {{0 -0.1} {1 -0.1}}} {
+        lassign [copump::law::crossings $table] below levels
+        list $below [lmap level $levels {format %.3f $level}]
+    }
+} -result {{1 0.500} {0 0.500} {0 {0.500 1.500}} {1 -0.500} {0 -0.500} {1 0.000} {1 {}}}
+
+# points {v i} of a triode row {vs vth beta} about v = 0: the forward 5 mV grid and the reverse log grid
+proc law_test::triode_points {row ratio {window 0.025}} {
+    set points {}
+    for {set step 1} {$step * 0.005 <= $window + 1e-9} {incr step} {
+        set v [expr {$step * 0.005}]
+        lappend points [list $v [lindex [copump::law::triode $row $v $ratio] 0]]
+    }
+    for {set index 0} {1e-3 * 10 ** ($index / 10.0) <= $window} {incr index} {
+        set v [expr {-1e-3 * 10 ** ($index / 10.0)}]
+        lappend points [list $v [lindex [copump::law::triode $row $v $ratio] 0]]
+    }
+    return $points
+}
+
+test law-6.7 {fit_triode recovers a known row, saturated points included, with the points in either order} -body {
+    set ratio 20.0
+    set result {}
+    foreach row {{0 -0.117 3.38e-4} {2.5 -0.012 7.5e-5}} {
+        set points [law_test::triode_points $row $ratio]
+        set forward [copump::law::fit_triode $points [lindex $row 0] $ratio test]
+        set backward [copump::law::fit_triode [lreverse $points] [lindex $row 0] $ratio test]
+        lappend result [format %.4f [lindex $forward 1]] [format %.4g [lindex $forward 2]] \
+            [expr {[lindex $forward 3] < 1e-9}] [expr {abs([lindex $forward 1] - [lindex $backward 1]) < 1e-12}]
+    }
+    set result
+} -result {-0.1170 0.000338 1 1 -0.0120 7.5e-05 1 1}
+
+test law-6.8 {fit_triode refuses a threshold at or above zero and a falling slope, and needs 3 points} -body {
+    set ratio 20.0
+    set above [lmap v {0.005 0.01 0.015 -0.001 -0.002} {list $v [expr {1e-3 * $v * $v - 1e-6 * $v}]}]
+    set falling [lmap v {0.005 0.01 0.015 -0.001 -0.002} {list $v [expr {1e-4 * $v - 1e-3 * $v * $v}]}]
+    set points [law_test::triode_points {0 -0.1 3e-4} $ratio]
+    lmap case [list $above $falling [lrange $points 0 1] [lrange $points 0 2]] {
+        set answer [law_test::failure {copump::law::fit_triode $case 0.0 $ratio "triode at 0 V"}]
+        expr {[lindex $answer 0] eq "accepted" ? "accepted" : [lindex $answer 1]}
+    }
+} -result {{triode at 0 V fit did not converge: beta 0.002, slope at zero -1e-06} {triode at 0 V fit did not converge: beta -0.002, slope at zero 0.0001} {triode at 0 V fit did not converge: 2 points, at least 3 needed} accepted}
+
+test law-6.9 {the triode and reverse tables are refused missing, garbled or just past each limit} -body {
+    set params [law_test::nvt tt]
+    set triode [dict get $params triode]
+    set reverse [dict get $params reverse]
+    set first [lindex $triode 0]
+    set at_zero [lsearch -exact -real -index 0 $triode 0.0]
+    set cases [list \
+        triode_missing missing triode \
+        triode_word [lreplace $triode 0 0 [lreplace $first 1 1 nan]] triode \
+        triode_short [lreplace $triode 0 0 [lrange $first 0 2]] triode \
+        vth_zero [lreplace $triode 0 0 [lreplace $first 1 1 0]] triode \
+        vth_just_below [lreplace $triode 0 0 [lreplace $first 1 1 -1e-9]] triode \
+        beta_zero [lreplace $triode 0 0 [lreplace $first 2 2 0]] triode \
+        row_dropped [lreplace $triode $at_zero $at_zero] triode \
+        reverse_missing missing reverse \
+        reverse_zero [lreplace $reverse 0 0 [lreplace [lindex $reverse 0] 2 2 0]] reverse \
+        reverse_falling [lreplace $reverse 0 1 [lindex $reverse 1] [lindex $reverse 0]] reverse \
+        reverse_level [lsearch -all -inline -not -exact -real -index 0 $reverse 0.0] reverse \
+        window_missing missing triode_window]
+    set folder [file join $law_test::scratch params]
+    string map [list $folder/ {}] [lmap {name value key} $cases {
+        set path [law_test::variant $name $value $key nfet_03v3_nvt_tt]
+        set answer [law_test::failure {llength [dict get [copump::params::read $path] triode]}]
+        list $name [expr {[lindex $answer 0] eq "accepted" ? [lindex $answer 1] : [regsub -all {'[^']*'} [lindex $answer 1] {'...'}]}]
+    }]
+} -result {{triode_missing {parameter file triode_missing.tcl: no triode}} {triode_word {parameter file triode_word.tcl: triode row '...' holds '...', not a finite number}} {triode_short {parameter file triode_short.tcl: triode row '...' is not 4 numbers}} {vth_zero {parameter file vth_zero.tcl: triode row '...' needs a threshold below zero and beta above zero}} {vth_just_below 11} {beta_zero {parameter file beta_zero.tcl: triode row '...' needs a threshold below zero and beta above zero}} {row_dropped {parameter file row_dropped.tcl: the threshold at 0 V lies below zero, but the triode table has no row there}} {reverse_missing {parameter file reverse_missing.tcl: no reverse}} {reverse_zero {parameter file reverse_zero.tcl: reverse row '...' needs a voltage and a current above zero}} {reverse_falling {parameter file reverse_falling.tcl: reverse voltages do not rise at '...'}} {reverse_level {parameter file reverse_level.tcl: reverse table has no level at 0 V}} {window_missing {parameter file window_missing.tcl: no triode_window}}}
+
+test law-6.10 {a triode row at a level whose threshold lies above zero is refused} -body {
+    set params [law_test::tt_law]
+    set folder [file join $law_test::scratch params]
+    set path [law_test::variant lvt_triode {{0 -0.1 3e-4 0.01}} triode]
+    string map [list $folder/ {}] [law_test::failure {copump::params::read $path}]
+} -result {{COPUMP FAIL} {parameter file lvt_triode.tcl: the threshold at 0 V lies above zero, but the triode table holds a row there}}
 
 namespace delete law_test
 

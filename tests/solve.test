@@ -213,11 +213,11 @@ test solve-5.8 {a source above the fitted body-effect range is counted} -body {
         [dict get [solve_json {*}$point -pav -5] vsb_max]
 } -result {0 3 11}
 
-test solve-5.9 {a peak reverse voltage beyond the reverse table is counted} -body {
+test solve-5.9 {a peak reverse voltage beyond the reverse grid's top, its first point past 5 V, is counted} -body {
     list [dict get [solve_json {*}$point -pav -5] reverse_outside] \
         [expr {[dict get [solve_json {*}[lreplace $point 5 5 3e6] -pav 0] reverse_outside] > 0}] \
         [dict get [solve_json {*}$point -pav -5] reverse_max]
-} -result {0 1 5}
+} -result {0 1 5.01187}
 
 # input capacitance
 test solve-6.1 {low-power cin is (18) summed at the odd node levels} -body {
@@ -354,5 +354,35 @@ test solve-8.4 {a sweep point without an answer is listed, the others printed, a
     set result [json::json2dict $output]
     list $code [llength [dict get $result points]] [lmap entry [dict get $result failed] {dict get $entry value}] $errors
 } -result {1 1 -5.0 {copump sweep: 1 of 2 points have no answer}}
+
+# native device
+
+set nvt_point {-device nfet_03v3_nvt -n 8 -w 10e-6 -l 0.5e-6}
+
+test solve-9.1 {an nvt chain at a low drive gives Vo near Va, not near N Va, from the high-power set with the low-power set withheld} -body {
+    set answer [solve_json {*}$nvt_point -corner tt -rl 3e5 -pav -20]
+    set va [dict get $answer va]
+    set vo [dict get $answer vo]
+    list [expr {$vo < 2.0 * $va}] [dict get $answer regime] [dict get $answer native] [dict get $answer law_changes] \
+        [dict get $answer low withheld] [lsort -unique [dict get $answer laws]]
+} -result {1 high 8 0 {threshold below zero at device 1, 2, 3, 4, 5, 6, 7, 8} triode}
+
+test solve-9.2 {a device whose source swings across the threshold's zero is flagged, and the table names its law} -body {
+    set answer [solve_json {*}$nvt_point -corner ss_cold -rl 1e6 -pav -10]
+    lassign [run_copump solve {*}$nvt_point -corner ss_cold -rl 1e6 -pav -10] code text
+    list [dict get $answer law_changes] [lindex [dict get $answer laws] 0] [regexp -line {^law changes +1 } $text] \
+        [regexp -line {^n1 .* both$} $text]
+} -result {1 both 1 1}
+
+test solve-9.3 {an lvt chain has no device on the triode law and no law change} -body {
+    set answer [solve_json {*}$point -pav -10]
+    list [dict get $answer native] [dict get $answer law_changes] [lsort -unique [dict get $answer laws]] \
+        [dict exists $answer low withheld]
+} -result {0 0 diode 0}
+
+test solve-9.4 {sweep marks a point whose law changes form} -body {
+    lassign [run_copump sweep {*}$nvt_point -corner ss_cold -rl 1e6 -pav {-20 -10}] code text
+    list $code [regexp -line {^-10 .*law changes in 1 device$} $text] [regexp -line {^-20 .*law changes} $text]
+} -result {0 1 0}
 
 cleanupTests

@@ -16,6 +16,14 @@ namespace eval copump::characterise {
     variable diode_floor 1e-4
     variable diode_low 0.01
     variable diode_margin 0.3
+    # reverse branch from 1 mV on a log grid, ten points a decade, to the first point past
+    # reverse_max or past the gate's lowest level, and the window about v = 0 in which a device
+    # whose threshold is below zero follows the triode law
+    variable reverse_low 1e-3
+    variable reverse_points 10
+    variable triode_window 0.025
+    # the deck's abstol; a reverse current under it is noise of the junction subtraction, and is held there
+    variable reverse_floor 1e-15
 
     variable spec {
         {name -device kind string required 1 help "kit device, full or short name"}
@@ -40,6 +48,7 @@ namespace eval copump::characterise {
         vth_sat_rated V "square-law threshold at the rated drain voltage"
         lambda_sat_rated 1/V "saturation drain coefficient at the rated drain voltage"
         diode_vfit V "top of the diode-connected fit window"
+        triode_window V "half-width of the triode law's window about v = 0"
         gamma V^0.5 "body-effect coefficient"
         phi V "surface potential of the body-effect fit"
         kappa {} "linear body-effect term"
@@ -136,13 +145,16 @@ proc copump::characterise::dut {name options area perimeter} {
 # the sweeps of one device, as an ngspice deck with its control script
 proc copump::characterise::deck {options} {
     variable vds_low
-    variable reverse_max
     variable sweep_low
     variable body_high
     variable step
     variable extra_perimeter
     variable frequency
     variable diode_below
+    variable reverse_low
+    variable reverse_points
+    variable reverse_max
+    variable triode_window
 
     set rating [copump::device::get [dict get $options device] rating]
     set finger [expr {[dict get $options w] / [dict get $options fingers] * 1e6}]
@@ -156,7 +168,7 @@ proc copump::characterise::deck {options} {
     lappend lines [dut copump_dut $options $area $perimeter]
     lappend lines [dut copump_dut_area $options [expr {2 * $area}] $perimeter]
     lappend lines [dut copump_dut_edge $options $area [expr {$perimeter + $extra_perimeter * 1e6}]]
-    lappend lines [string map [list @vds_low@ $vds_low] {
+    lappend lines [string map [list @vds_low@ $vds_low @ln_low@ [format %.9g [expr {log($reverse_low)}]]] {
 * transfer grid at vsb = 0
 vgrid_g gg 0 0
 vgrid_d gd 0 0
@@ -168,11 +180,6 @@ vbody_d bd bs @vds_low@
 vbody_s bs 0 0
 xbody bd bg bs 0 copump_dut
 
-* reverse branch, gate and drain low
-vreverse_d rd 0 0
-vreverse_s rs 0 0
-xreverse rd rd rs 0 copump_dut
-
 * diode-connected at source levels; the second device has its source on its drain, so it
 * carries the drain junction's current alone, which is taken off the first one's
 vdiode_v dd ds 0
@@ -181,6 +188,16 @@ vdiode_i dd dm 0
 xdiode dm dm ds 0 copump_dut
 vdiode_j dd dj 0
 xdiode_j dj dd dd 0 copump_dut
+
+* reverse branch, the source held and the gate and drain below it by exp(v(rx)), so that a linear
+* sweep of vreverse_x is a log grid of reverse voltage; a companion device as above
+vreverse_s rs 0 0
+vreverse_x rx 0 @ln_low@
+breverse rd rs v = -exp(v(rx))
+vreverse_i rd rm 0
+xreverse rm rm rs 0 copump_dut
+vreverse_j rd rj 0
+xreverse_j rj rd rd 0 copump_dut
 
 * junctions, three geometries
 vjunction j 0 dc 0 ac 1
@@ -209,9 +226,6 @@ xgate cd cg cs cb copump_dut
     # the body sweep runs last: a 40-finger device took minutes over the reverse
     # sweep after it, even with a reset between them
     lappend lines .control "set wr_singlescale" "set wr_vecnames" "set appendwrite"
-    lappend lines "dc vreverse_s 0 $reverse_max 0.05" \
-        "let ir = i(vreverse_d)" \
-        "wrdata reverse.txt ir" reset
     lappend lines "foreach vs $diode_vs" \
         "  alter vdiode_s dc = \$vs" \
         "  dc vdiode_v 0 $rating $step" \
@@ -219,6 +233,21 @@ xgate cd cg cs cb copump_dut
         "  let id = i(vdiode_i) - i(vdiode_j)" \
         "  wrdata diode.txt vs_diode id" \
         end reset
+    # the gate and drain go no lower than the lowest source level, which is as far below VSS as a
+    # chain node swings, and one triode window more
+    set ln_low [expr {log($reverse_low)}]
+    set ln_step [expr {log(10.0) / $reverse_points}]
+    set lowest [lindex $diode_vs 0]
+    foreach vs $diode_vs {
+        set top [expr {min($reverse_max, $vs - $lowest + $triode_window)}]
+        lappend lines "alter vreverse_s dc = $vs" \
+            [format "dc vreverse_x %.9g %.9g %.9g" $ln_low [expr {log($top) + 0.999 * $ln_step}] $ln_step] \
+            "let vs_reverse = v(rs)" \
+            "let vr_reverse = v(rs) - v(rd)" \
+            "let ir = i(vreverse_j) - i(vreverse_i)" \
+            "wrdata reverse.txt vs_reverse vr_reverse ir"
+    }
+    lappend lines reset
     lappend lines "foreach vr $junction_vr" \
         "  alter vjunction dc = \$vr" \
         "  alter vjunction_g dc = \$vr" \
@@ -339,7 +368,7 @@ proc copump::characterise::sweeps {folder} {
     return [dict create \
         grid [copump::spice::read_table [file join $folder grid.txt] {vds_grid id}] \
         body [copump::spice::read_table [file join $folder body.txt] {vsb_body id}] \
-        reverse [copump::spice::read_table [file join $folder reverse.txt] {ir}] \
+        reverse [copump::spice::read_table [file join $folder reverse.txt] {vs_reverse vr_reverse ir}] \
         diode [copump::spice::read_table [file join $folder diode.txt] {vs_diode id}] \
         junction [copump::spice::read_table [file join $folder junction.txt] {vr_junction c1 c2 c3}] \
         gate [copump::spice::read_table [file join $folder gate.txt] {vg_gate cgd cgs cgb}]]
@@ -544,26 +573,52 @@ proc copump::characterise::fit_gate {sweeps context vth} {
     return [dict create cov $cov cox $cox residual [dict create overlap $spread]]
 }
 
-# reverse branch against the weak-inversion law with source and drain swapped
-proc copump::characterise::fit_reverse {sweeps context weak} {
-    dict with context {}
+# reverse branch at every source level from the grid's first point; the drain junction's current
+# is already taken off, so what is left must flow backwards
+proc copump::characterise::fit_reverse {sweeps} {
+    variable reverse_floor
     set table {}
-    set worst 0.0
-    foreach row [dict get $sweeps reverse] {
-        lassign $row v ir
-        if {$v < 0.1 - 1e-9} {
+    foreach row [lsort -real -index 1 [lsort -real -index 2 [dict get $sweeps reverse]]] {
+        lassign $row scale vs vr ir
+        if {!($ir > -$reverse_floor)} {
+            copump::fail "reverse branch at [format %g $vs] V: the current at [format %g $vr] V does not flow backwards"
+        }
+        lappend table [list $vs $vr [expr {max($ir, $reverse_floor)}]]
+    }
+    return [dict create reverse $table residual {}]
+}
+
+# the triode law at every diode level whose constant-current threshold lies below zero, on both
+# branches inside the window about v = 0
+proc copump::characterise::fit_triode {sweeps context thresholds} {
+    variable triode_window
+    set diode [dict get $sweeps diode]
+    set reverse [dict get $sweeps reverse]
+    set table {}
+    set residual {}
+    foreach level [lsort -real -unique [column $diode 1]] {
+        if {[copump::law::interpolate $thresholds $level] >= 0} {
             continue
         }
-        if {$ir <= 0} {
-            copump::fail "reverse branch: the current at [format %g $v] V flows forward"
+        set points {}
+        foreach row [block $diode 1 $level] {
+            lassign $row v vs i
+            if {$v > 1e-9 && $v <= $triode_window + 1e-9} {
+                lappend points [list $v $i]
+            }
         }
-        set law [expr {[dict get $weak is0] * $ratio * (1 - exp(-$v / $vt)) * (1 + [dict get $weak lambda_sub] * $v)}]
-        set worst [expr {max($worst, abs(log($ir / $law)))}]
-        if {abs($v * 4 - round($v * 4)) < 1e-6} {
-            lappend table [list $v $ir]
+        foreach row [block $reverse 1 $level] {
+            lassign $row scale vs vr ir
+            if {$vr <= $triode_window + 1e-9} {
+                lappend points [list [expr {-$vr}] [expr {-$ir}]]
+            }
         }
+        lappend table [copump::law::fit_triode $points $level [dict get $context ratio] "triode at [format %g $level] V"]
     }
-    return [dict create reverse $table residual [dict create reverse $worst]]
+    if {[llength $table]} {
+        set residual [dict create triode [tcl::mathfunc::max {*}[lmap row $table {lindex $row 3}]]]
+    }
+    return [dict create triode $table triode_window $triode_window residual $residual]
 }
 
 # every group, from the sweep files of a run folder
@@ -577,9 +632,10 @@ proc copump::characterise::fit {folder options} {
     set vth [dict get [fit_threshold $sweeps $context] vth]
     dict set result vth $vth
     set weak [fit_weak $sweeps $context $vth]
-    foreach group [list $weak [fit_saturation $sweeps $context $vth] [fit_diode $sweeps $context $vth $weak] \
-            [fit_body $sweeps $context] \
-            [fit_gate $sweeps $context $vth] [fit_junction $sweeps $context] [fit_reverse $sweeps $context $weak]] {
+    set body [fit_body $sweeps $context]
+    foreach group [list $weak [fit_saturation $sweeps $context $vth] [fit_diode $sweeps $context $vth $weak] $body \
+            [fit_gate $sweeps $context $vth] [fit_junction $sweeps $context] [fit_reverse $sweeps] \
+            [fit_triode $sweeps $context [dict get $body vth_vsb]]] {
         set residual [dict merge $residual [dict get $group residual]]
         set result [dict merge $result [dict remove $group residual]]
     }
@@ -631,7 +687,7 @@ proc copump::characterise::run {options} {
         w [dict get $options w] l [dict get $options l] fingers [dict get $options fingers] e [dict get $options e]]
     set params [dict merge $params $fitted]
     if {[dict get $options json]} {
-        set text [copump::report::json $params [copump::params::json_types]]
+        set text [copump::report::json $params [copump::params::json_types $params]]
     } else {
         set text [report $params]
     }

@@ -81,28 +81,48 @@ proc copump::match::figures {chain set va levels power l1 c1 q rs omega pav} {
         pout $pout pce [expr {$pout / $pav}]]]
 }
 
-# the matched answer: low set first, whose peak overdrive decides as in solve
+# the matched answer: low set first, whose peak overdrive decides as in solve; a chain with a device
+# whose threshold lies below zero takes the high-power set
 proc copump::match::matched {chain q rs omega pav start iterations} {
     lassign [dict get $chain sets] low_set high_set
     set low [matched_set $chain $low_set $q $rs $omega $pav $start $iterations]
-    if {![dict get $low converged]} {
+    set native_chain [copump::law::native [dict get $chain law] 0.0]
+    if {![dict get $low converged] && !$native_chain} {
         copump::fail "matched answer: low-power set not converged ([dict get $low reason]), residual [format %.3g [dict get $low residual]]"
     }
     set band [expr {$copump::model::band_width * [dict get $chain nvt]}]
-    set overdrives [copump::model::overdrives $chain [dict get $low va] [dict get $low levels]]
-    lassign [copump::model::regime $overdrives $band] regime boundary worst
+    set regime high
+    set boundary 0
+    set natives {}
     set chosen $low
+    if {[dict get $low converged]} {
+        set overdrives [copump::model::overdrives $chain [dict get $low va] [dict get $low levels]]
+        lassign [copump::model::regime $overdrives $band] regime boundary worst
+        set natives [lmap device [copump::model::devices $chain [dict get $low va] [dict get $low levels]] {
+            expr {[dict get $device native] ? [dict get $device k] : [continue]}
+        }]
+        set start [list [dict get $low va] [dict get $low vo] [dict get $low l1]]
+    }
+    if {[llength $natives] || ![dict get $low converged]} {
+        set regime high
+        set boundary 0
+    }
     if {$regime eq "high"} {
-        set high [matched_set $chain $high_set $q $rs $omega $pav \
-            [list [dict get $low va] [dict get $low vo] [dict get $low l1]] $iterations]
+        set high [matched_set $chain $high_set $q $rs $omega $pav $start $iterations]
         if {[dict get $high converged]} {
             set chosen $high
         } elseif {$boundary} {
             # inside the band a high-power set that did not converge leaves the low-power answer, as in solve
             set regime low
+        } elseif {[llength $natives] || ![dict get $low converged]} {
+            copump::fail "matched answer: a device's threshold lies below zero, so the low-power set does not apply, and the high-power set is not converged ([dict get $high reason])"
         } else {
             copump::fail "matched answer: peak overdrive [format %.4g $worst] V is above the band, and the high-power set is not converged ([dict get $high reason])"
         }
+    }
+    if {![dict get $low converged]} {
+        set overdrives [copump::model::overdrives $chain [dict get $chosen va] [dict get $chosen levels]]
+        set worst [tcl::mathfunc::max {*}$overdrives]
     }
     set l1 [dict get $chosen l1]
     set va [dict get $chosen va]

@@ -33,22 +33,6 @@ proc copump::model::legendre {count} {
 }
 set copump::model::quadrature [copump::model::legendre 20]
 
-proc copump::model::interpolate {table x} {
-    set first [lindex $table 0]
-    set last [lindex $table end]
-    if {[llength $table] == 1} {
-        return [lindex $first 1]
-    }
-    # straight on past either end, along the end segment
-    set index 1
-    while {$index < [llength $table] - 1 && [lindex $table $index 0] < $x} {
-        incr index
-    }
-    lassign [lindex $table [expr {$index - 1}]] x0 y0
-    lassign [lindex $table $index] x1 y1
-    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
-}
-
 # the chain's constants from a parameter file and the point's conditions
 proc copump::model::chain {params settings} {
     set n [dict get $settings n]
@@ -91,10 +75,6 @@ proc copump::model::chain {params settings} {
         dict set chain $key [dict get $params $key]
     }
     dict set chain vth_sat [dict get $params vth_sat_rated]
-    set scale [expr {$w / [dict get $params w]}]
-    dict set chain reverse_log [lmap row [dict get $params reverse] {
-        list [lindex $row 0] [expr {log([lindex $row 1] * $scale)}]
-    }]
     return $chain
 }
 
@@ -103,7 +83,7 @@ proc copump::model::shift {chain vsb} {
     if {[dict get $chain form] eq "single"} {
         return 0.0
     }
-    return [expr {[interpolate [dict get $chain vth_vsb] $vsb] - [dict get $chain vth]}]
+    return [expr {[copump::law::interpolate [dict get $chain vth_vsb] $vsb] - [dict get $chain vth]}]
 }
 
 # the source's swing over the device's own, with its sign: device k joins node k-1 (amplitude
@@ -126,17 +106,28 @@ proc copump::model::level_of {chain level} {
 }
 
 # per device: swing, step, and the body-shifted constants, from node levels
+# a device's law is triode where its threshold lies below zero at its source level, diode where
+# it does not, and both where its source swings across that level within the period
 proc copump::model::devices {chain va levels} {
     set devices {}
     set below 0.0
     set k 0
-    foreach level $levels ratio [dict get $chain ratios] {
+    set law [dict get $chain law]
+    foreach level $levels ratio [dict get $chain ratios] gain [dict get $chain source_gains] {
         incr k
         set delta [shift $chain $level]
         lassign [copump::law::weak [dict get $chain law] [level_of $chain $level]] ln_alpha n
-        lappend devices [dict create k $k swing [expr {$ratio * $va}] step [expr {$level - $below}] \
+        set swing [expr {$ratio * $va}]
+        set reach [expr {abs($gain) * $swing}]
+        set native [copump::law::native $law [level_of $chain $level]]
+        set law_name [expr {$native ? "triode" : "diode"}]
+        if {[dict get $chain form] ne "single" && ([copump::law::native $law [expr {$level - $reach}]] != $native
+                || [copump::law::native $law [expr {$level + $reach}]] != $native)} {
+            set law_name both
+        }
+        lappend devices [dict create k $k swing $swing step [expr {$level - $below}] \
             source $level alpha [expr {exp($ln_alpha)}] nvt [expr {$n * [dict get $chain vt]}] \
-            vth [expr {[dict get $chain vth] + $delta}]]
+            vth [expr {[dict get $chain vth] + $delta}] native $native law $law_name]
         set below $level
     }
     return $devices
@@ -182,8 +173,9 @@ proc copump::model::low_step {chain swing below load} {
 
 # ln of forward over load plus reverse current for a high-power step, with its slope
 proc copump::model::high_balance {chain swing below load step gain} {
-    lassign [forward $chain $swing $step [expr {$below + $step}] $gain] forward_current forward_power forward_slope
-    lassign [reverse $chain $swing $step] reverse_current reverse_power reverse_slope
+    set source [expr {$below + $step}]
+    lassign [forward $chain $swing $step $source $gain] forward_current forward_power forward_slope
+    lassign [reverse $chain $swing $step $source $gain] reverse_current reverse_power reverse_slope
     if {$forward_current <= 0} {
         copump::newton::outside "no forward current"
     }
@@ -369,43 +361,31 @@ proc copump::model::forward {chain swing step source gain} {
     return [list [expr {$current * $scale}] [expr {$power * $scale}] [expr {$slope * $scale}]]
 }
 
-# reverse current of the characterised diode-connected device and its slope, log-linear in its
-# table and linear to zero below it
-proc copump::model::reverse_current {chain vr} {
-    set table [dict get $chain reverse_log]
-    lassign [lindex $table 0] v1 ln1
-    if {$vr <= $v1} {
-        set slope [expr {$vr > 0 ? exp($ln1) / $v1 : 0.0}]
-        return [list [expr {max($vr, 0.0) / $v1 * exp($ln1)}] $slope]
-    }
-    set index 1
-    while {$index < [llength $table] - 1 && [lindex $table $index 0] < $vr} {
-        incr index
-    }
-    lassign [lindex $table [expr {$index - 1}]] x0 y0
-    lassign [lindex $table $index] x1 y1
-    set rise [expr {($y1 - $y0) / ($x1 - $x0)}]
-    set i [expr {exp($y0 + $rise * ($vr - $x0))}]
-    return [list $i [expr {$i * $rise}]]
-}
-
 # reverse current, power and slope of one device while it is reversed, by quadrature over that part
-proc copump::model::reverse {chain swing step} {
+# of the period of the same law at the source's level at each instant
+proc copump::model::reverse {chain swing step source gain} {
     variable pi
     variable quadrature
     set c [expr {$step / $swing}]
     set edge [expr {$c >= 1.0 ? 0.0 : ($c <= -1.0 ? $pi : acos($c))}]
     set span [expr {$pi - $edge}]
+    set law [dict get $chain law]
+    set stage [expr {[dict get $chain form] ne "single"}]
     set current 0.0
     set power 0.0
     set slope 0.0
     foreach point $quadrature {
         lassign $point node weight
         set theta [expr {$edge + $span * (1 + $node) / 2.0}]
-        lassign [reverse_current $chain [expr {$step - $swing * cos($theta)}]] i di
-        set current [expr {$current + $weight * $i}]
-        set power [expr {$power - $weight * $swing * cos($theta) * $i}]
-        set slope [expr {$slope + $weight * $di}]
+        set cosine [expr {cos($theta)}]
+        set v [expr {$swing * $cosine - $step}]
+        if {!($v < 0.0)} {
+            continue
+        }
+        lassign [copump::law::current $law $v [expr {$stage ? $source + $gain * $swing * $cosine : 0.0}]] i di_dv di_dvs
+        set current [expr {$current - $weight * $i}]
+        set power [expr {$power + $weight * $swing * $cosine * $i}]
+        set slope [expr {$slope + $weight * ($stage ? $di_dv - $di_dvs : $di_dv)}]
     }
     set scale [expr {$span / 2.0 / $pi}]
     return [list [expr {$current * $scale}] [expr {$power * $scale}] [expr {$slope * $scale}]]
@@ -464,11 +444,14 @@ proc copump::model::proportional {chain vo} {
     return $levels
 }
 
-# vo at which the march closes on itself for a given va, by bisection in ln vo
+# vo at which the march closes on itself for a given va, by bisection in ln vo, with its power and
+# levels; 24 halvings of the 21 units of ln vo leave 1.3e-6 of vo, far inside what a start needs
 proc copump::model::closing_vo {chain set va} {
     set low [expr {log(1e-6)}]
     set high [expr {log(1e3)}]
-    for {set pass 0} {$pass < 60} {incr pass} {
+    # a walk that fails at the lowest vo fails at every higher one, whose load is larger
+    march $chain $set $va [expr {exp($low)}]
+    for {set pass 0} {$pass < 24} {incr pass} {
         set middle [expr {($low + $high) / 2.0}]
         set vo [expr {exp($middle)}]
         if {[catch {march $chain $set $va $vo} walked]} {
@@ -482,20 +465,39 @@ proc copump::model::closing_vo {chain set va} {
         }
     }
     set vo [expr {exp(($low + $high) / 2.0)}]
-    return [list $vo [lindex [march $chain $set $va $vo] 1]]
+    lassign [march $chain $set $va $vo] levels power
+    return [list $vo $power $levels]
+}
+
+# the scan's walks are kept for the last chain: they do not depend on the drive or the match,
+# so the trial coils of one match share one scan
+namespace eval copump::model {
+    variable scan_key ""
+    variable scan_walks {}
 }
 
 # a start found by scanning va on a log grid for the first rise of the power through pin
 proc copump::model::scan_start {chain set} {
+    variable scan_key
+    variable scan_walks
+    set key [list $set [dict remove $chain pin network]]
+    if {$key ne $scan_key} {
+        set scan_key $key
+        set scan_walks [dict create]
+    }
     set previous ""
     for {set index 0} {$index <= 48} {incr index} {
         set va [expr {1e-3 * 10 ** ($index / 12.0)}]
-        if {[catch {closing_vo $chain $set $va} pair]} {
+        if {![dict exists $scan_walks $index]} {
+            dict set scan_walks $index [list [catch {closing_vo $chain $set $va} walk] $walk]
+        }
+        lassign [dict get $scan_walks $index] failed walk
+        if {$failed} {
             set previous ""
             continue
         }
-        lassign $pair vo power
-        if {[catch {delivered $chain $set $va [lindex [march $chain $set $va $vo] 0] $power} pin]} {
+        lassign $walk vo power levels
+        if {[catch {delivered $chain $set $va $levels $power} pin]} {
             set previous ""
             continue
         }
@@ -567,7 +569,7 @@ proc copump::model::junction {chain level} {
     set perimeter [expr {2 * ($w + [dict get $chain fingers] * $e)}]
     return [expr {$w * $e * [dict get $chain cj] / (1 + $v / [dict get $chain pbj]) ** [dict get $chain mj]
         + $perimeter * [dict get $chain cjsw] / (1 + $v / [dict get $chain pbsw]) ** [dict get $chain mjsw]
-        + $w * [interpolate [dict get $chain cedge] [expr {min($v, [lindex [dict get $chain cedge] end 0])}]]}]
+        + $w * [copump::law::interpolate [dict get $chain cedge] [expr {min($v, [lindex [dict get $chain cedge] end 0])}]]}]
 }
 
 # (18) and (19): both junctions at each node and each device's gate, weighted by the square of the
@@ -618,23 +620,51 @@ proc copump::model::solve {chain {iterations 50} {first ""}} {
         set low [retry $chain $low_set $low $iterations]
     }
     set result [dict create low $low band [expr {$band_width * [dict get $chain nvt]}]]
-    if {![dict get $low converged]} {
+
+    # a chain whose first device has its threshold below zero never takes the low-power answer,
+    # so that set need not converge for it
+    set native_chain [copump::law::native [dict get $chain law] 0.0]
+    if {![dict get $low converged] && !$native_chain} {
         dict set result answer 0
         dict set result reason "low-power set not converged ([dict get $low reason]), residual [format %.3g [dict get $low residual]]"
         return $result
     }
 
     # the high-power set starts from the low-power answer, and else from the closed form
-    set va [dict get $low va]
-    set levels [dict get $low levels]
-    foreach pair [list [list $va [lindex $levels end]] [list $start_va $start_vo]] {
+    set starts [list [list $start_va $start_vo]]
+    if {[dict get $low converged]} {
+        set starts [linsert $starts 0 [list [dict get $low va] [lindex [dict get $low levels] end]]]
+    }
+    foreach pair $starts {
         set high [solve_set $chain $high_set {*}$pair $iterations]
         if {[dict get $high converged]} {
             break
         }
     }
+    if {![dict get $low converged] && ![dict get $high converged] && $high_set eq "high"} {
+        set high [retry $chain high $high $iterations]
+    }
+    set judged [expr {[dict get $low converged] ? $low : $high}]
+    if {![dict get $judged converged]} {
+        dict set result high $high
+        dict set result answer 0
+        dict set result reason "no set converged: low-power [dict get $low reason], high-power [dict get $high reason]"
+        return $result
+    }
+    set va [dict get $judged va]
+    set levels [dict get $judged levels]
     set overdrives [overdrives $chain $va $levels]
     lassign [regime $overdrives [dict get $result band]] regime boundary worst index
+
+    # no weak-inversion answer for a device whose threshold lies below zero at its source level
+    set natives [lmap device [devices $chain $va $levels] {
+        expr {[dict get $device native] ? [dict get $device k] : [continue]}
+    }]
+    if {[llength $natives]} {
+        set regime high
+        set boundary 0
+    }
+    dict set result natives $natives
 
     # the scan costs a hundred walks, so it runs only where the answer needs the high-power set
     if {![dict get $high converged] && $high_set eq "high" && $regime eq "high"} {
@@ -653,7 +683,11 @@ proc copump::model::solve {chain {iterations 50} {first ""}} {
     dict set result boundary $boundary
     if {$regime eq "high" && ![dict get $high converged]} {
         dict set result answer 0
-        dict set result reason "peak overdrive [format %.4g $worst] V is above the band, and the high-power set is not converged ([dict get $high reason]), residual [format %.3g [dict get $high residual]]"
+        if {[llength $natives]} {
+            dict set result reason "the threshold of device [join $natives {, }] lies below zero, so the low-power set does not apply, and the high-power set is not converged ([dict get $high reason]), residual [format %.3g [dict get $high residual]]"
+        } else {
+            dict set result reason "peak overdrive [format %.4g $worst] V is above the band, and the high-power set is not converged ([dict get $high reason]), residual [format %.3g [dict get $high residual]]"
+        }
         return $result
     }
 
@@ -664,15 +698,16 @@ proc copump::model::solve {chain {iterations 50} {first ""}} {
     set pin [dict get $chosen power]
     set outside 0
     set reverse_outside 0
-    set reverse_top [lindex [dict get $chain reverse_log] end 0]
+    set laws {}
     foreach device [devices $chain $va $levels] {
         set level [dict get $device source]
         if {$level < 0 || $level > [dict get $chain vsb_max]} {
             incr outside
         }
-        if {[dict get $device step] + [dict get $device swing] > $reverse_top} {
+        if {[dict get $device step] + [dict get $device swing] > [dict get $chain law reverse_top]} {
             incr reverse_outside
         }
+        lappend laws [dict get $device law]
     }
     dict set result answer 1
     dict set result set [dict get $chosen set]
@@ -685,5 +720,8 @@ proc copump::model::solve {chain {iterations 50} {first ""}} {
     dict set result pout [expr {$vo * $vo / [dict get $chain rl]}]
     dict set result vsb_outside $outside
     dict set result reverse_outside $reverse_outside
+    dict set result laws $laws
+    dict set result native [llength [lsearch -all -exact $laws triode]]
+    dict set result law_changes [llength [lsearch -all -exact $laws both]]
     return $result
 }

@@ -1,10 +1,10 @@
 namespace eval copump::params {
     variable numbers {
         temp w l fingers e vt vth_current vth_vds vth is0 n lambda_sub mu_cox_rated vth_sat_rated
-        lambda_sat_rated sat_vds diode_vfit gamma kappa phi vsb_max cov cox cj mj pbj cjsw mjsw pbsw
+        lambda_sat_rated sat_vds diode_vfit triode_window gamma kappa phi vsb_max cov cox cj mj pbj cjsw mjsw pbsw
     }
-    variable tables {vth_vsb cedge reverse}
-    variable residuals {weak lambda_sub sat_rated lambda_sat_rated diode body overlap cj cjsw reverse}
+    variable tables {vth_vsb cedge}
+    variable residuals {weak lambda_sub sat_rated lambda_sat_rated diode body overlap cj cjsw}
 }
 
 proc copump::params::number {value} {
@@ -19,7 +19,7 @@ proc copump::params::write {path params command} {
     dict for {key value} $params {
         if {$key in $numbers} {
             set value [number $value]
-        } elseif {$key in $tables || $key eq "diode"} {
+        } elseif {$key in $tables || $key in {diode reverse triode}} {
             set value [lmap row $value {lmap item $row {number $item}}]
         } elseif {$key eq "residual"} {
             set value [dict map {group figure} $value {number $figure}]
@@ -52,7 +52,7 @@ proc copump::params::read {path} {
         copump::fail "parameter file $path: not a dict of keys and values"
     }
     set params [dict create {*}$body]
-    foreach key [list device process models {*}$numbers {*}$tables diode residual] {
+    foreach key [list device process models {*}$numbers {*}$tables diode reverse triode residual] {
         if {![dict exists $params $key]} {
             copump::fail "parameter file $path: no $key[expr {$key eq "diode" ? " block" : ""}]"
         }
@@ -72,12 +72,89 @@ proc copump::params::read {path} {
         }
     }
     check_diode $path [dict get $params diode] $pattern
-    foreach group $residuals {
+    check_reverse $path [dict get $params reverse] [lmap row [dict get $params diode] {lindex $row 0}] $pattern
+    check_triode $path $params $pattern
+    set needed $residuals
+    if {[llength [dict get $params triode]] > 0} {
+        lappend needed triode
+    }
+    foreach group $needed {
         if {![dict exists $params residual $group]} {
             copump::fail "parameter file $path: no residual of $group"
         }
     }
     return $params
+}
+
+# rows of numbers of one width, each value finite
+proc copump::params::check_rows {path key rows width pattern} {
+    if {[catch {llength $rows}]} {
+        copump::fail "parameter file $path: $key table is not a list"
+    }
+    foreach row $rows {
+        if {[catch {llength $row} length] || $length != $width} {
+            copump::fail "parameter file $path: $key row '$row' is not $width numbers"
+        }
+        foreach value $row {
+            if {![regexp $pattern $value]} {
+                copump::fail "parameter file $path: $key row '$row' holds '$value', not a finite number"
+            }
+        }
+    }
+}
+
+# the reverse table: rows {vs vr ir} at every source level of the diode block, vr rising from the
+# grid's first point within a level, and every current above zero since it flows backwards
+proc copump::params::check_reverse {path rows levels pattern} {
+    check_rows $path reverse $rows 3 $pattern
+    set seen {}
+    set previous ""
+    foreach row $rows {
+        lassign $row vs vr ir
+        if {!($vr > 0) || !($ir > 0)} {
+            copump::fail "parameter file $path: reverse row '$row' needs a voltage and a current above zero"
+        }
+        if {$previous ne "" && [lindex $previous 0] == $vs && !($vr > [lindex $previous 1])} {
+            copump::fail "parameter file $path: reverse voltages do not rise at '$row'"
+        }
+        if {$previous eq "" || [lindex $previous 0] != $vs} {
+            if {$vs in $seen || ($previous ne "" && !($vs > [lindex $previous 0]))} {
+                copump::fail "parameter file $path: reverse source levels do not rise at '$row'"
+            }
+            lappend seen $vs
+        }
+        set previous $row
+    }
+    foreach level $levels {
+        if {[lsearch -exact -real $seen $level] < 0} {
+            copump::fail "parameter file $path: reverse table has no level at [format %g $level] V"
+        }
+    }
+    foreach vs $seen {
+        if {[llength [lsearch -all -exact -real -index 0 $rows $vs]] < 2} {
+            copump::fail "parameter file $path: reverse table holds fewer than two points at [format %g $vs] V"
+        }
+    }
+}
+
+# the triode table: a row {vs vth beta worst} at every diode level whose threshold lies below zero
+proc copump::params::check_triode {path params pattern} {
+    set rows [dict get $params triode]
+    check_rows $path triode $rows 4 $pattern
+    foreach row $rows {
+        lassign $row vs vth beta
+        if {!($vth < 0) || !($beta > 0)} {
+            copump::fail "parameter file $path: triode row '$row' needs a threshold below zero and beta above zero"
+        }
+    }
+    foreach row [dict get $params diode] {
+        set vs [lindex $row 0]
+        set native [expr {[copump::law::interpolate [dict get $params vth_vsb] $vs] < 0}]
+        set found [expr {[lsearch -exact -real -index 0 $rows $vs] >= 0}]
+        if {$native != $found} {
+            copump::fail "parameter file $path: the threshold at [format %g $vs] V lies [expr {$native ? "below" : "above"}] zero, but the triode table [expr {$found ? "holds a row" : "has no row"}] there"
+        }
+    }
 }
 
 # the diode block: a row {vs vt0 n is theta lambda rms worst} a source level, rising in vs
@@ -110,20 +187,18 @@ proc copump::params::check_diode {path rows pattern} {
     }
 }
 
-proc copump::params::json_types {} {
+proc copump::params::json_types {params} {
     variable numbers
     variable tables
-    variable residuals
     set types [dict create device string process string models string]
     foreach key $numbers {
         dict set types $key number
     }
-    foreach key $tables {
+    foreach key [list {*}$tables diode reverse triode] {
         dict set types $key table
     }
-    dict set types diode table
     set residual_types {}
-    foreach group $residuals {
+    foreach group [dict keys [dict get $params residual]] {
         dict set residual_types $group number
     }
     dict set types residual [list object $residual_types]

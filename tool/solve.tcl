@@ -135,8 +135,13 @@ proc copump::solve::answer {point iterations} {
     return $result
 }
 
-proc copump::solve::set_summary {result} {
+# a set whose law does not hold for the chain is withheld, with the devices that it does not hold for
+proc copump::solve::set_summary {result {withheld {}}} {
     set summary [dict create converged [dict get $result converged] iterations [dict get $result iterations]]
+    if {[llength $withheld]} {
+        dict set summary withheld "threshold below zero at device [join $withheld {, }]"
+        return $summary
+    }
     # a start outside the domain has no residual to give
     if {[string is double -strict [dict get $result residual]] && [dict get $result residual] < 1e300} {
         dict set summary residual [dict get $result residual]
@@ -152,6 +157,9 @@ proc copump::solve::set_summary {result} {
 
 proc copump::solve::set_type {summary} {
     set type {converged number iterations number}
+    if {[dict exists $summary withheld]} {
+        return [list object [list {*}$type withheld string]]
+    }
     if {[dict exists $summary residual]} {
         lappend type residual number
     }
@@ -165,7 +173,7 @@ proc copump::solve::set_type {summary} {
 
 proc copump::solve::record {point result} {
     set chain [dict get $point chain]
-    set low [set_summary [dict get $result low]]
+    set low [set_summary [dict get $result low] [dict get $result natives]]
     set high [set_summary [dict get $result high]]
     set value [dict create device [dict get $point device] params [dict get $point path] \
         form [dict get $chain form] high_form [dict get $chain high] \
@@ -177,13 +185,15 @@ proc copump::solve::record {point result} {
         overdrive [dict get $result overdrive] band [dict get $result band] \
         nodes [dict get $result levels] overdrives [dict get $result overdrives] \
         vsb_outside [dict get $result vsb_outside] vsb_max [dict get $chain vsb_max] \
-        reverse_outside [dict get $result reverse_outside] reverse_max [lindex [dict get $chain reverse_log] end 0] \
+        reverse_outside [dict get $result reverse_outside] reverse_max [dict get $chain law reverse_top] \
+        native [dict get $result native] law_changes [dict get $result law_changes] laws [dict get $result laws] \
         low $low high $high]
     set type [list object [list device string params string form string high_form string \
         n number w number l number rl number pav_dbm number pin number f number rs number \
         va number vo number rin number cin number q_in number pout number pce number \
         regime string boundary number overdrive number band number nodes numbers overdrives numbers \
         vsb_outside number vsb_max number reverse_outside number reverse_max number \
+        native number law_changes number laws strings \
         low [set_type $low] high [set_type $high]]]
     if {[dict get $point network] ne ""} {
         dict set value parasitics [dict get $point network]
@@ -201,6 +211,9 @@ proc copump::solve::record {point result} {
 }
 
 proc copump::solve::set_text {summary} {
+    if {[dict exists $summary withheld]} {
+        return "withheld: [dict get $summary withheld]"
+    }
     if {[dict get $summary converged]} {
         return [format "Vo %.4g V, Va %.4g V" [dict get $summary vo] [dict get $summary va]]
     }
@@ -228,13 +241,15 @@ proc copump::solve::report {value} {
         [list Cin [format %.5g [dict get $value cin]] F "input capacitance, (18) or (19)"] \
         [list Qin [format %.4g [dict get $value q_in]] {} "2 pi f Rin Cin"] \
         [list PCE [format %.4g [expr {100 * [dict get $value pce]}]] % "Vo^2/RL over available power"] \
-        [list regime $regime {} "from the low-power set's peak overdrive"] \
+        [list regime $regime {} "from the low-power set's peak overdrive; high wherever a device is on the native law"] \
         [list overdrive [format %.4g [dict get $value overdrive]] V "largest peak overdrive, low-power set"] \
         [list band [format %.4g [dict get $value band]] V "boundary band either side of zero"] \
         [list "low-power set" [set_text [dict get $value low]] {} {}] \
         [list "high-power set" [set_text [dict get $value high]] {} {}] \
         [list "Vsb outside fit" [dict get $value vsb_outside] {} "devices whose source is above [format %g [dict get $value vsb_max]] V"] \
-        [list "reverse outside table" [dict get $value reverse_outside] {} "devices whose peak reverse voltage is above [format %g [dict get $value reverse_max]] V"]]
+        [list "reverse outside table" [dict get $value reverse_outside] {} "devices whose peak reverse voltage is above [format %g [dict get $value reverse_max]] V"] \
+        [list "triode law" [dict get $value native] {} "devices whose threshold lies below zero at their source level"] \
+        [list "law changes" [dict get $value law_changes] {} "devices whose source swings across the level where that threshold crosses zero"]]
     if {[dict exists $value parasitics]} {
         set network [dict get $value parasitics]
         lappend rows [list "Cin network" [format %.5g [dict get $network cin]] F "charge per volt that RF gives the capacitors of [dict get $network file]"]
@@ -250,15 +265,15 @@ proc copump::solve::report {value} {
     set nodes {}
     set below 0.0
     set k 0
-    set headings {node level_V step_V peak_overdrive_V}
+    set headings {node level_V step_V peak_overdrive_V law}
     if {[dict exists $value parasitics]} {
         lappend headings rf_amplitude device_swing
         set amplitudes [list {*}[dict get $value parasitics amplitudes] 0.0]
         set ratios [dict get $value parasitics ratios]
     }
-    foreach level [dict get $value nodes] overdrive [dict get $value overdrives] {
+    foreach level [dict get $value nodes] overdrive [dict get $value overdrives] law [dict get $value laws] {
         set name [expr {$k + 1 == $n ? "OUT" : "n[expr {$k + 1}]"}]
-        set row [list $name [format %.4f $level] [format %.4f [expr {$level - $below}]] [format %.4f $overdrive]]
+        set row [list $name [format %.4f $level] [format %.4f [expr {$level - $below}]] [format %.4f $overdrive] $law]
         if {[dict exists $value parasitics]} {
             lappend row [format %.4f [lindex $amplitudes $k]] [format %.4f [lindex $ratios $k]]
         }
@@ -297,6 +312,13 @@ proc copump::solve::sweep_spec {} {
         }
         set entry
     }]
+}
+
+proc copump::solve::law_note {changes} {
+    if {$changes == 0} {
+        return ""
+    }
+    return "law changes in $changes device[expr {$changes == 1 ? "" : "s"}]"
 }
 
 proc copump::solve::run_sweep {options} {
@@ -355,11 +377,12 @@ proc copump::solve::run_sweep {options} {
         set low [dict get $record low]
         set high [dict get $record high]
         lappend rows [list [format %g $value] [format %.4g [dict get $record va]] [format %.4g [dict get $record vo]] \
-            [expr {[dict get $low converged] ? [format %.4g [dict get $low vo]] : "-"}] \
+            [expr {[dict exists $low vo] ? [format %.4g [dict get $low vo]] : "-"}] \
             [expr {[dict get $high converged] ? [format %.4g [dict get $high vo]] : "-"}] \
             "[dict get $record regime][expr {[dict get $record boundary] ? "*" : ""}]" \
             [format %.4g [dict get $record rin]] [format %.4g [dict get $record cin]] \
-            [format %.4g [expr {100 * [dict get $record pce]}]] ""]
+            [format %.4g [expr {100 * [dict get $record pce]}]] \
+            [law_note [dict get $record law_changes]]]
     }
     if {[dict get $options json]} {
         # the set summaries differ in keys between points, so each point carries its own type

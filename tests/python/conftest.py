@@ -20,14 +20,20 @@ def params():
     return read_params(ROOT / "device" / "params" / "nfet_01v8_lvt_tt.tcl")
 
 
+@pytest.fixture(scope="session")
+def nvt_params():
+    return read_params(ROOT / "device" / "params" / "nfet_03v3_nvt_tt.tcl")
+
+
 @functools.lru_cache(maxsize=None)
-def run_solve(pav, rl, form):
+def run_solve(pav, rl, form, device="nfet_01v8_lvt", length="0.15e-6", params=None):
+    table = ["-params", params] if params else ["-corner", "tt"]
     command = ["tclsh", str(ROOT / "bin" / "copump"), "solve",
-               "-device", "nfet_01v8_lvt", "-corner", "tt",
+               "-device", device, *table,
                "-pav", repr(pav), "-rl", repr(rl), "-n", "8",
-               "-w", "10e-6", "-l", "0.15e-6", "-form", form, "-json"]
+               "-w", "10e-6", "-l", length, "-form", form, "-json"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, f"copump solve {pav} dBm {rl} ohm {form}: {done.stderr.strip()}"
+    assert done.returncode == 0, f"copump solve {device} {pav} dBm {rl} ohm {form}: {done.stderr.strip()}"
     return json.loads(done.stdout)
 
 

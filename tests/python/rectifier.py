@@ -78,6 +78,33 @@ def ln_i0(x):
     return math.log(total)
 
 
+def straight_on(xs, ys, x):
+    # linear, straight on past either end
+    xs = numpy.asarray(xs, dtype=float)
+    ys = numpy.asarray(ys, dtype=float)
+    index = numpy.clip(numpy.searchsorted(xs, x, side="right") - 1, 0, len(xs) - 2)
+    share = (x - xs[index]) / (xs[index + 1] - xs[index])
+    return ys[index] + share * (ys[index + 1] - ys[index])
+
+
+def bracket(levels, source):
+    # rows either side and the upper one's weight, held at the ends
+    source = numpy.asarray(source, dtype=float)
+    if len(levels) == 1:
+        zeros = numpy.zeros(source.shape, dtype=int)
+        return zeros, zeros, numpy.zeros(source.shape)
+    upper = numpy.clip(numpy.searchsorted(levels, source, side="right"), 1, len(levels) - 1)
+    lower = upper - 1
+    weight = numpy.clip((source - levels[lower]) / (levels[upper] - levels[lower]), 0.0, 1.0)
+    return lower, upper, weight
+
+
+def law_constants(rows, ratio, vt):
+    levels, vt0, slope, is_, theta, lam = numpy.array([row[:6] for row in rows], dtype=float).T
+    nvt = slope * vt
+    return numpy.stack([vt0, nvt, numpy.log(is_ * ratio), 2 * theta * nvt, lam], axis=1)
+
+
 class Chain:
     def __init__(self, params, n, w, l, rl, pav_dbm, form):
         self.n = n
@@ -96,7 +123,7 @@ class Chain:
         nvt = slope * self.vt
         self.levels = levels
         self.spacing = numpy.append(numpy.diff(levels), 1.0)
-        self.law = numpy.stack([vt0, nvt, numpy.log(is_ * self.ratio), 2 * theta * nvt, lam], axis=1)
+        self.law = law_constants(rows, self.ratio, self.vt)
         self.level_list = levels.tolist()
         self.spacing_list = self.spacing.tolist()
         self.law_list = [tuple(row) for row in self.law.tolist()]
@@ -108,11 +135,44 @@ class Chain:
         # odd devices have their source on a node that follows RF
         self.gains = [0.0 if form == "single" or k % 2 == 0 else -1.0 for k in range(1, n + 1)]
 
+        # reverse table in ln-ln, per source level
         scale = w / params["w"]
-        self.reverse = [(float(v), math.log(i * scale)) for v, i in params["reverse"]]
-        self.reverse_v = numpy.array([v for v, _ in self.reverse])
-        self.reverse_ln = numpy.array([y for _, y in self.reverse])
-        self.reverse_rise = numpy.diff(self.reverse_ln) / numpy.diff(self.reverse_v)
+        tables = {}
+        for level, vr, ir in params["reverse"]:
+            tables.setdefault(level, {})[math.log(vr)] = math.log(ir * scale)
+        self.reverse_levels = numpy.array(sorted(tables))
+        self.reverse_points = [sorted(tables[level].items()) for level in sorted(tables)]
+
+        # every level is laid on the union of the grids, which keeps its segments and end slopes
+        # and lets one index serve all levels
+        self.reverse_grid = numpy.array(sorted(set().union(*tables.values())))
+        self.reverse_ln = numpy.array([straight_on(*zip(*points), self.reverse_grid)
+                                       for points in self.reverse_points])
+
+        # native law per triode row
+        self.thresholds = numpy.array(params["vth_vsb"], dtype=float)
+        self.window = params["triode_window"]
+        self.triode = [row[:3] for row in params["triode"]]
+        diode_levels = [row[0] for row in params["diode"]]
+        reverse_levels = self.reverse_levels.tolist()
+        missing = [row[0] for row in self.triode if row[0] not in diode_levels or row[0] not in reverse_levels]
+        if missing:
+            raise ValueError(f"triode rows at {missing} V have no forward row or reverse level")
+        self.full_rows = params["diode"]
+        full_law = law_constants(self.full_rows, self.ratio, self.vt)
+        self.triode_levels = numpy.array([row[0] for row in self.triode])
+        self.triode_vth = numpy.array([row[1] for row in self.triode])
+        self.triode_beta = numpy.array([row[2] for row in self.triode]) * self.ratio
+        self.triode_forward = full_law[[diode_levels.index(row[0]) for row in self.triode]]
+        self.triode_reverse = numpy.array([reverse_levels.index(row[0]) for row in self.triode], dtype=int)
+        every = numpy.arange(len(self.triode))
+        edge = numpy.full(len(self.triode), self.window)
+        self.gap_forward = (self.triode_law(every, edge)
+                            - numpy.exp(self.ln_level(self.triode_forward.T, edge)))
+        self.gap_reverse = (self.triode_law(every, -edge)
+                            + numpy.exp(self.ln_reverse(self.triode_reverse, numpy.log(edge))))
+        self.crossings = self.threshold_crossings() if self.triode else numpy.zeros(0)
+        self.v_cuts, self.level_cuts = self.kinks()
 
     def weak(self, source):
         # alpha and n' VT of the exponential law at a source level, held at the table's ends
@@ -146,13 +206,87 @@ class Chain:
         ln_lower, ln_upper = self.ln_level(constants, v)
         return numpy.exp(ln_lower + weight * (ln_upper - ln_lower))
 
-    def reverse_current(self, vr):
-        # characterised reverse branch: linear to zero below the table, log-linear in it and past its end
-        vr = numpy.asarray(vr, dtype=float)
-        ln_i = (numpy.interp(vr, self.reverse_v, self.reverse_ln)
-                + self.reverse_rise[-1] * numpy.maximum(vr - self.reverse_v[-1], 0.0))
-        first = self.reverse_v[0]
-        return numpy.where(vr > first, numpy.exp(ln_i), numpy.maximum(vr, 0.0) / first * math.exp(self.reverse_ln[0]))
+    def ln_reverse(self, level, ln_vr):
+        # ln ir at ln vr, straight on past the grid
+        grid = self.reverse_grid
+        column = numpy.clip(numpy.searchsorted(grid, ln_vr, side="right") - 1, 0, len(grid) - 2)
+        share = (ln_vr - grid[column]) / (grid[column + 1] - grid[column])
+        low = self.reverse_ln[level, column]
+        return low + share * (self.reverse_ln[level, column + 1] - low)
+
+    def reverse_current(self, vr, source):
+        # size of the reverse current at v = -vr
+        ln_vr = numpy.log(vr)
+        lower, upper, weight = bracket(self.reverse_levels, source)
+        ln_lower = self.ln_reverse(lower, ln_vr)
+        ln_upper = self.ln_reverse(upper, ln_vr)
+        return numpy.exp(ln_lower + weight * (ln_upper - ln_lower))
+
+    def threshold(self, source):
+        return straight_on(self.thresholds[:, 0], self.thresholds[:, 1], source)
+
+    def native(self, source):
+        if not self.triode:
+            return numpy.zeros(numpy.shape(source), dtype=bool)
+        return self.threshold(source) < 0.0
+
+    def threshold_crossings(self):
+        # where the threshold changes sign
+        xs, ys = self.thresholds.T
+        roots = xs[:-1] - ys[:-1] * numpy.diff(xs) / numpy.diff(ys)
+        inside = (roots >= xs[:-1]) & (roots < xs[1:])
+        inside[0] |= roots[0] < xs[0]
+        inside[-1] |= roots[-1] >= xs[-1]
+        return roots[inside & numpy.isfinite(roots)]
+
+    def triode_law(self, row, v):
+        vth = self.triode_vth[row]
+        beta = self.triode_beta[row]
+        return numpy.where(v >= vth, beta * (v * v / 2 - vth * v), -beta * vth * vth / 2)
+
+    def native_level(self, row, v):
+        # outside the window the gap to the triode law fades over one window width
+        excess = numpy.abs(v) - self.window
+        fade = numpy.exp(-numpy.maximum(excess, 0.0) / self.window)
+        outside = numpy.maximum(numpy.abs(v), self.window)
+        forward = numpy.exp(self.ln_level(self.triode_forward[row].T, outside)) + self.gap_forward[row] * fade
+        reverse = (-numpy.exp(self.ln_reverse(self.triode_reverse[row], numpy.log(outside)))
+                   + self.gap_reverse[row] * fade)
+        return numpy.where(excess <= 0.0, self.triode_law(row, v), numpy.where(v > 0.0, forward, reverse))
+
+    def native_current(self, v, source):
+        # ln |i| linear in the source level, sign of v
+        lower, upper, weight = bracket(self.triode_levels, source)
+        with numpy.errstate(divide="ignore", invalid="ignore"):
+            ln_lower = numpy.log(numpy.abs(self.native_level(lower, v)))
+            ln_upper = numpy.log(numpy.abs(self.native_level(upper, v)))
+            size = numpy.exp(ln_lower + weight * (ln_upper - ln_lower))
+        return numpy.where(v == 0.0, 0.0, numpy.sign(v) * size)
+
+    def current(self, v, source):
+        # signed law, v positive forward
+        v = numpy.asarray(v, dtype=float)
+        source = numpy.broadcast_to(numpy.asarray(source, dtype=float), v.shape)
+        i = numpy.zeros(v.shape)
+        native = self.native(source)
+        ahead = (v > 0.0) & ~native
+        behind = (v < 0.0) & ~native
+        if ahead.any():
+            i[ahead] = self.forward_current(v[ahead], source[ahead])
+        if behind.any():
+            i[behind] = -self.reverse_current(-v[behind], source[behind])
+        if native.any():
+            i[native] = self.native_current(v[native], source[native])
+        return i
+
+    def kinks(self):
+        # kinks and steps of the law in v and in the source level
+        v = [self.vfit] + (-numpy.exp(self.reverse_grid)).tolist()
+        if self.triode:
+            v += [self.window, -self.window]
+            v += [vth for vth in self.triode_vth if vth >= -self.window]
+        levels = set(self.levels) | set(self.reverse_levels) | set(self.triode_levels) | set(self.crossings)
+        return numpy.array(v), numpy.array(sorted(levels))
 
 
 # low-power set
@@ -179,7 +313,7 @@ def rule(count):
 
 
 FORWARD_RULE = rule(24)
-REVERSE_RULE = rule(6)
+REVERSE_RULE = rule(8)
 
 
 def pieces(cuts, rule):
@@ -193,44 +327,64 @@ def high_means(chain, a, step, source, gain):
     # v = 0, where forward turns to reverse
     c = step / a
     zero = PI if c <= -1.0 else (0.0 if c >= 1.0 else math.acos(c))
-    current = 0.0
-    power = 0.0
 
-    # forward window, split where v reaches the fit's limit and where the source crosses a row
+    # split at the law's kinks
+    drives = chain.v_cuts + step
+    if gain != 0.0:
+        drives = numpy.append(drives, (chain.level_cuts - source) / gain)
+    cosines = drives / a
+    angles = numpy.arccos(cosines[(cosines > -1.0) & (cosines < 1.0)])
+
+    # long rule forward, short rule reverse
+    theta = []
+    weight = []
     if zero > 0.0:
-        levels = [step + chain.vfit]
-        if gain != 0.0:
-            levels = numpy.append((chain.levels - source) / gain, levels)
-        cosines = numpy.asarray(levels) / a
-        cosines = cosines[(cosines > max(c, -1.0)) & (cosines < 1.0)]
-        theta, weight = pieces(numpy.concatenate(([0.0, zero], numpy.arccos(cosines))), FORWARD_RULE)
-        drive = a * numpy.cos(theta)
-        if gain == 0.0:
-            i = chain.forward_current(drive - step, source)
-        else:
-            i = chain.forward_current(drive - step, source + gain * drive)
-        current += weight @ i
-        power += weight @ (drive * i)
-
-    # reverse window, split at the table's points where the law has kinks
+        nodes, weights = pieces(numpy.concatenate(([0.0, zero], angles[angles < zero])), FORWARD_RULE)
+        theta.append(nodes)
+        weight.append(weights)
     if zero < PI:
-        cosines = (step - chain.reverse_v) / a
-        cosines = cosines[(cosines > -1.0) & (cosines < min(c, 1.0))]
-        theta, weight = pieces(numpy.concatenate(([zero, PI], numpy.arccos(cosines))), REVERSE_RULE)
-        drive = a * numpy.cos(theta)
-        i = chain.reverse_current(step - drive)
-        current -= weight @ i
-        power -= weight @ (drive * i)
+        nodes, weights = pieces(numpy.concatenate(([zero, PI], angles[angles > zero])), REVERSE_RULE)
+        theta.append(nodes)
+        weight.append(weights)
+    theta = numpy.concatenate(theta)
+    weight = numpy.concatenate(weight)
 
-    # both integrands are even in theta, so half a period divided by pi gives the mean
-    return float(current) / PI, float(power) / PI
+    drive = a * numpy.cos(theta)
+    i = chain.current(drive - step, source + gain * drive if gain != 0.0 else source)
+
+    # the integrands are even in theta, so half a period divided by pi gives the mean
+    return float(weight @ i) / PI, float(weight @ (drive * i)) / PI
 
 
 # slow reference for the quadrature
 def high_means_reference(chain, a, step, source, gain):
     a, step, source = mpmath.mpf(a), mpmath.mpf(step), mpmath.mpf(source)
     vt = mpmath.mpf(chain.vt)
+    window = mpmath.mpf(chain.window)
     rows = [[mpmath.mpf(float(x)) for x in row] for row in chain.rows]
+    diode = {float(row[0]): [mpmath.mpf(float(x)) for x in row[:6]] for row in chain.full_rows}
+    reverse = [[(mpmath.mpf(x), mpmath.mpf(y)) for x, y in points] for points in chain.reverse_points]
+    reverse_levels = [mpmath.mpf(float(level)) for level in chain.reverse_levels]
+    reverse_at = dict(zip(chain.reverse_levels.tolist(), reverse))
+    triode = [[mpmath.mpf(float(x)) for x in row] for row in chain.triode]
+    thresholds = [(mpmath.mpf(float(x)), mpmath.mpf(float(y))) for x, y in chain.thresholds]
+
+    def held(levels, level):
+        if len(levels) == 1 or level <= levels[0]:
+            return 0, 0, 0
+        if level >= levels[-1]:
+            return len(levels) - 1, len(levels) - 1, 0
+        j = max(index for index, value in enumerate(levels) if value < level)
+        return j, j + 1, (level - levels[j]) / (levels[j + 1] - levels[j])
+
+    def line(points, x):
+        for j in range(len(points) - 2):
+            if x < points[j + 1][0]:
+                break
+        else:
+            j = len(points) - 2
+        (x0, y0), (x1, y1) = points[j], points[j + 1]
+        return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
     def ln_row(row, v):
         vs, vt0, slope, is_, theta, lam = row
@@ -245,22 +399,36 @@ def high_means_reference(chain, a, step, source, gain):
         return mpmath.log(chain.ratio * is_ * difference) + lam * chain.vfit * mpmath.tanh(v / chain.vfit)
 
     def forward(v, level):
-        if len(rows) == 1 or level <= rows[0][0]:
-            return mpmath.exp(ln_row(rows[0], v))
-        if level >= rows[-1][0]:
-            return mpmath.exp(ln_row(rows[-1], v))
-        j = max(index for index, row in enumerate(rows) if row[0] < level)
-        t = (level - rows[j][0]) / (rows[j + 1][0] - rows[j][0])
-        return mpmath.exp((1 - t) * ln_row(rows[j], v) + t * ln_row(rows[j + 1], v))
+        j, k, t = held([row[0] for row in rows], level)
+        return mpmath.exp((1 - t) * ln_row(rows[j], v) + t * ln_row(rows[k], v))
 
-    def reverse(vr):
-        first_v, first_ln = chain.reverse[0]
-        if vr <= first_v:
-            return max(vr, 0) / first_v * mpmath.exp(first_ln)
-        for (v0, y0), (v1, y1) in zip(chain.reverse, chain.reverse[1:]):
-            if vr <= v1:
-                break
-        return mpmath.exp(y0 + (y1 - y0) * (vr - v0) / (v1 - v0))
+    def backward(vr, level):
+        j, k, t = held(reverse_levels, level)
+        ln_vr = mpmath.log(vr)
+        return mpmath.exp((1 - t) * line(reverse[j], ln_vr) + t * line(reverse[k], ln_vr))
+
+    def native_level(row, v):
+        vs, vth, beta = row
+        beta *= chain.ratio
+
+        def law(v):
+            return beta * (v * v / 2 - vth * v) if v >= vth else -beta * vth * vth / 2
+
+        ahead = diode[float(vs)]
+        behind = reverse_at[float(vs)]
+        if abs(v) <= window:
+            return law(v)
+        fade = mpmath.exp(-(abs(v) - window) / window)
+        if v > 0:
+            return mpmath.exp(ln_row(ahead, v)) + (law(window) - mpmath.exp(ln_row(ahead, window))) * fade
+        outer = mpmath.exp(line(behind, mpmath.log(window)))
+        return -mpmath.exp(line(behind, mpmath.log(-v))) + (law(-window) + outer) * fade
+
+    def native(v, level):
+        j, k, t = held([row[0] for row in triode], level)
+        low = abs(native_level(triode[j], v))
+        high = abs(native_level(triode[k], v))
+        return mpmath.sign(v) * mpmath.exp((1 - t) * mpmath.log(low) + t * mpmath.log(high))
 
     # the power pass lands on the same nodes as the current pass, so each value is kept
     values = {}
@@ -269,17 +437,24 @@ def high_means_reference(chain, a, step, source, gain):
         if theta not in values:
             drive = a * mpmath.cos(theta)
             v = drive - step
-            if v > 0:
-                values[theta] = forward(v, source + gain * drive)
-            elif v < 0:
-                values[theta] = -reverse(-v)
-            else:
+            level = source + gain * drive
+            if v == 0:
                 values[theta] = mpmath.mpf(0)
+            elif triode and line(thresholds, level) < 0:
+                values[theta] = native(v, level)
+            elif v > 0:
+                values[theta] = forward(v, level)
+            else:
+                values[theta] = -backward(-v, level)
         return values[theta]
 
-    levels = [step, step + chain.vfit] + [step - vr for vr, _ in chain.reverse]
+    grid = sorted({x for points in reverse for x, _ in points})
+    levels = [step, step + chain.vfit] + [step - mpmath.exp(x) for x in grid]
+    if triode:
+        levels += [step + window, step - window] + [step + row[1] for row in triode]
     if gain != 0.0:
-        levels += [(row[0] - source) / gain for row in rows]
+        kinks = set(chain.levels) | set(chain.reverse_levels) | set(chain.triode_levels) | set(chain.crossings)
+        levels += [(float(x) - source) / gain for x in kinks]
     points = [-mpmath.pi, mpmath.pi]
     for level in levels:
         if abs(level) < a:
@@ -313,9 +488,16 @@ def solve_single_high(chain):
     n = chain.n
 
     def output(va):
-        step = bisect(lambda s: high_means(chain, va, s, 0.0, 0.0)[0] - n * s / chain.rl,
-                      0.0, va, tolerance=1e-11)
-        return n * step
+        def surplus(step):
+            return high_means(chain, va, step, 0.0, 0.0)[0] - n * step / chain.rl
+
+        # past its last point the reverse table runs on along its end segment, so far above the
+        # answer the reverse current outweighs the forward one at every step. such a Va counts as
+        # no output, which draws more than pin and keeps the search for Va bracketed
+        at_zero = surplus(0.0)
+        if at_zero <= 0.0:
+            return 0.0
+        return n * bisect(surplus, 0.0, va, tolerance=1e-11, ends=(at_zero, surplus(va)))
 
     def mismatch(va):
         vo = output(va)

@@ -32,14 +32,14 @@ Every sweep holds the body at 0 V.
 |---|---|---|
 | transfer grid | Vgs from -1.2 V to the rating in 5 mV steps, at Vds of 0.05 to 0.5 V and then to the rating in 0.1 V steps, Vsb = 0 | threshold, weak inversion, saturation |
 | body | Vgs from -1.2 to 2 V in 5 mV steps at Vds = 0.1 V, with the source at 17 voltages from 0 to 11 V | threshold against Vsb |
-| reverse | gate and drain at 0 V, source from 0 to 5 V in 50 mV steps | reverse branch, Vgs = Vds from 0 to -5 V |
 | diode-connected | gate and drain together, Vgs = Vds from 0 to the rating in 5 mV steps, with the source at 20 levels (-0.6, -0.4 and -0.2 V and the 17 voltages of the body sweep) | diode-connected law |
+| reverse | gate and drain together below the source, from 1 mV on a log grid of ten points a decade to 5 V or until the gate lies 25 mV below -0.6 V, with the source at the same 20 levels | reverse branch, Vgs = Vds from -1 mV down |
 | junction | source and drain together at 17 reverse voltages from 0 to 11 V, gate at the same voltage, small signal at 1 MHz into the body, three geometries | Cj, Cjsw and their grading |
 | gate | Vgs from -1.2 V to the rating in 50 mV steps at Vds = Vsb = 0, small signal at 1 MHz on the gate | overlap and oxide capacitance |
 
-The rating is 1.8 V for nfet_01v8_lvt and 3.3 V for nfet_03v3_nvt. The top source voltage of 11 V is the largest that the study and agree points reach (the top device of an N = 8 chain at -5 dBm into 1 MΩ), below the models' junction breakdown of 11.9 V (lvt) and 12.69 V (nvt). The sweeps run in the order reverse, diode-connected, junction, gate, transfer grid and body.
+The rating is 1.8 V for nfet_01v8_lvt and 3.3 V for nfet_03v3_nvt. The top source voltage of 11 V is the largest that the study and agree points reach (the top device of an N = 8 chain at -5 dBm into 1 MΩ), below the models' junction breakdown of 11.9 V (lvt) and 12.69 V (nvt). The sweeps run in the order diode-connected, reverse, junction, gate, transfer grid and body. A dc sweep is linear, so the reverse sweep drives the gate and drain from a behavioural source at exp(V) below the source and sweeps V linearly.
 
-In the diode-connected sweep a second device with its source on its drain carries the drain junction's current alone, and that current is taken off the swept device's drain current, so the sweep file (diode.txt) holds the channel's current. This matters at the negative levels, where the swept device's drain junction is forward biased while v is below the level's magnitude, and at the top levels, where it nears breakdown.
+In the diode-connected sweep a second device with its source on its drain carries the drain junction's current alone, and that current is taken off the swept device's drain current, so the sweep file (diode.txt) holds the channel's current. This matters at the negative levels, where the swept device's drain junction is forward biased while v is below the level's magnitude, and at the top levels, where it nears breakdown. The reverse sweep takes off its drain junction the same way. What remains under 1e-15 A, the deck's abstol, is noise of that subtraction (nfet_01v8_lvt at ss_cold reads -4e-17 to +6e-17 A at 1 mV), and it is held at 1e-15 A. A current more than that the wrong way fails the run.
 
 ## Parameters
 
@@ -58,14 +58,26 @@ In the diode-connected sweep a second device with its source on its drain carrie
 | cj, mj, pbj | F/m², 1, V | area junction capacitance C = cj/(1 + V_R/pbj)^mj, from the geometry with doubled AS and AD |
 | cjsw, mjsw, pbsw | F/m, 1, V | perimeter junction capacitance, from the geometry with PS and PD 20 um longer |
 | cedge | table, F/m | what remains of the nominal geometry's body capacitance per width and per junction after the area and perimeter parts, against V_R; it holds the gate-edge junction and intrinsic charge, follows no grading law, and is kept as a table |
-| reverse | table, A | reverse current at 0.25 V steps to 5 V |
-| residual | | one figure per fitted group (below) |
+| reverse | table, A | rows {vs vr ir}: the reverse current at every source level of the diode table, on the log grid from 1 mV |
+| triode, triode_window | table, V | rows {vs vth beta worst} of the triode law i = (W/L)·beta·(v²/2 − vth·v) about v = 0 at every diode level whose constant-current threshold (vth_vsb, straight on past its ends) lies below zero, and the half-width of its window, 25 mV; beta is per square and worst the largest relative error over the window |
+| residual | 01v8_lvt tt | 01v8_lvt ss_cold | 01v8_lvt ff_hot | 03v3_nvt tt | 03v3_nvt ss_cold | 03v3_nvt ff_hot |
+|---|---|---|---|---|---|---|
+| weak | 0.011 | 0.0121 | 0.0114 | 0.0103 | 0.0109 | 0.00937 |
+| lambda_sub | 0.0463 | 0.0395 | 0.1 | 0.345 | 1 | 0.269 |
+| sat_rated | 0.0128 | 0.0142 | 0.00979 | 0.0219 | 0.0178 | 0.0242 |
+| lambda_sat_rated | 0.000756 | 0.000231 | 0.00342 | 0.00476 | 0.00201 | 0.0107 |
+| diode | 0.0965 | 0.0827 | 0.108 | 0.0216 | 0.0137 | 0.0206 |
+| body | 0.00335 | 0.00233 | 0.00739 | 0.000389 | 0.000195 | 0.000713 |
+| overlap | 0.0827 | 0.0478 | 0.118 | 0.0456 | 0.0267 | 0.0458 |
+| cj | 3.55e-9 | 3.6e-9 | 0.000607 | 0.00121 | 4.18e-9 | 4.06e-9 |
+| cjsw | 0.00143 | 0.00141 | 0.00141 | 0.000228 | 1.86e-9 | 2.95e-9 |
+| triode | - | - | - | 0.0582 | 0.0914 | 0.0255 |
 
-The residuals are the rms of ln Id for weak, relative rms for lambda_sub, sat_rated, lambda_sat_rated, cj and cjsw, the largest per-level rms of ln i for diode, rms volts for body, the spread (max − min)/mean of the overlap samples, and for reverse the largest |ln(I/I_law)| from 0.1 to 5 V, where I_law is the weak-inversion law with source and drain swapped (Vgs = 0, Vds = V_R).
+The residuals are the rms of ln Id for weak, relative rms for lambda_sub, sat_rated, lambda_sat_rated, cj and cjsw, the largest per-level rms of ln i for diode, rms volts for body, the spread (max − min)/mean of the overlap samples, and for triode the largest worst of its rows. A file without triode rows, such as every nfet_01v8_lvt file, has no triode residual.
 
 A junction capacitance that changes by less than 1% over the sweep has no readable built-in potential, so it is taken as constant, with m = 0 and pb = 1 V. The kit's nfet_01v8_lvt sidewall is such a case: its grading coefficient is 0.001 in the models, and in a single 10 um instance two of its samples step by up to 0.3% off the smooth curve, which drove the search for its built-in potential to the end of its bracket.
 
-A fit that cannot be made fails the command with a message that names the group, and no file is written: fewer than three points in a window, a criterion that the sweep never crosses, a slope factor outside 1 to 5, a current or capacitance that is not positive, a golden-section search for φ or a built-in potential (log bracket of 0.05 or 0.02 to 5 V, 60 steps) whose minimum sits at the end of its bracket, a capacitance that rises with reverse voltage, a diode-connected sweep without a level at 0 V, or a diode-connected level with fewer than 8 points in its window or an rms error of ln i of 0.5 or more, whose message names the level.
+A fit that cannot be made fails the command with a message that names the group, and no file is written: fewer than three points in a window, a criterion that the sweep never crosses, a slope factor outside 1 to 5, a current or capacitance that is not positive, a golden-section search for φ or a built-in potential (log bracket of 0.05 or 0.02 to 5 V, 60 steps) whose minimum sits at the end of its bracket, a capacitance that rises with reverse voltage, a diode-connected sweep without a level at 0 V, a diode-connected level with fewer than 8 points in its window or an rms error of ln i of 0.5 or more, whose message names the level, a reverse current that flows forward, or a triode fit whose slope at zero or beta is not above zero.
 
 ## Results
 
@@ -217,18 +229,40 @@ At tt 9 and 10 V, ss_cold 11 V and ff_hot 8 and 9 V, θ is 1e-12 /V, where it ha
 
 ## Reverse branch
 
-The chain's devices see about 2·Va' in reverse. The reverse sweep lifts the source of the diode-connected device from 0 to 5 V with gate and drain at 0 V. The current and, in brackets, its ratio to the weak-inversion law with source and drain swapped (Vgs = 0, Vds = V):
+In reverse the gate and drain lie below the source terminal, so the lower node is the physical source and the device conducts at Vgs' = 0 with its body at VSS. The chain's devices see up to about 2·Va' in reverse, with the upper node anywhere from VSS to the top of the chain, so the branch is swept at every source level of the diode table. The current at a few of its points and, at 0 V of source, its ratio to the weak-inversion law with source and drain swapped (Vgs = 0, Vds = V):
 
-| reverse (V) | 01v8_lvt tt | 01v8_lvt ss_cold | 01v8_lvt ff_hot | 03v3_nvt tt | 03v3_nvt ss_cold | 03v3_nvt ff_hot |
+| source (V) | reverse (V) | 01v8_lvt tt | 01v8_lvt ss_cold | 01v8_lvt ff_hot | 03v3_nvt tt | 03v3_nvt ss_cold | 03v3_nvt ff_hot |
+|---|---|---|---|---|---|---|---|
+| 0 | 0.001 | 1.25e-13 (0.785) | 1e-15 (9.45) | 1.22e-11 (1.04) | 7.82e-07 (0.431) | 2.01e-07 (3.33) | 1.34e-06 (0.111) |
+| 0 | 0.01 | 1.21e-12 (0.862) | 1e-15 (1.13) | 1.19e-10 (1.09) | 7.6e-06 (0.341) | 1.88e-06 (1.71) | 1.32e-05 (0.0941) |
+| 0 | 0.1 | 8.68e-12 (1.47) | 4.6e-15 (1.49) | 8.26e-10 (1.39) | 5.64e-05 (0.202) | 1.15e-05 (0.625) | 0.000108 (0.0637) |
+| 0 | 0.501 | 6.11e-10 (45.3) | 2.02e-12 (295) | 2.07e-08 (12.7) | 0.000164 (0.131) | 7.05e-05 (0.796) | 0.000277 (0.0375) |
+| 2 | 0.01 | 3.46e-14 | 1e-15 | 1.23e-11 | 1.04e-06 | 2.28e-08 | 5.05e-06 |
+| 2 | 1 | 1.21e-12 | 1e-15 | 5.12e-10 | 9.13e-05 | 9.2e-06 | 0.000209 |
+| 5 | 1 | 3.72e-11 | 1.27e-14 | 4.25e-09 | 4.03e-06 | 2.27e-08 | 4.58e-05 |
+| 5 | 5.01 | 2.43e-08 | 5.77e-12 | 1.37e-05 | 0.000751 | 0.000371 | 0.000914 |
+
+At 0 V of source the gate and drain lie below VSS, so the body of the reversed device is forward biased and its threshold falls with the reverse voltage. The nfet_01v8_lvt current therefore lies near the weak-inversion law below 0.1 V and 13 to 295 times above it at 0.5 V. At nfet_01v8_lvt ss_cold it stays at the 1e-15 A floor at 2 V of source. The nfet_03v3_nvt conducts 0.2 to 1.3 uA at 1 mV of reverse at 0 V of source, because its threshold lies below zero there, and up to 0.9 mA at 5 V, so a diode-connected native device blocks poorly. From 2 to 5 V of source its reverse current at 1 V falls by 4.6 times at ff_hot, 23 times at tt and 400 times at ss_cold, as the threshold rises through zero.
+
+## Native device
+
+Where the constant-current threshold lies below zero (nfet_03v3_nvt below the crossing), the tool takes the triode law about v = 0 (doc/model.md, Native device). Its Vth and beta are fitted at each such diode level on the forward points of 5 to 25 mV and the reverse points of 1 to 20 mV, as a line of i/v against v, and reverse points past |Vth| leave the fit. The crossing, and the fit at a few levels, for W = 10 um:
+
+| corner | crossing (V) | source (V) | Vth (V) | beta (mA/V2) | resistance at v = 0 (kohm) | worst (%) |
 |---|---|---|---|---|---|---|
-| 0.5 | 1.07e-11 (0.798) | 4.09e-15 (0.598) | 1.47e-09 (0.907) | 0.000115 (0.0919) | 3.14e-05 (0.355) | 0.000229 (0.031) |
-| 1 | 2.67e-11 (1.17) | 9.86e-15 (0.857) | 4.45e-09 (1.55) | 0.000181 (0.0739) | 6.31e-05 (0.359) | 0.000311 (0.0217) |
-| 2 | 1.53e-10 (3.71) | 5.16e-14 (2.48) | 3.8e-08 (7.08) | 0.000316 (0.0651) | 0.000133 (0.379) | 0.000461 (0.0163) |
-| 3 | 8.37e-10 (14) | 2.51e-13 (8.3) | 2.99e-07 (38) | 0.000456 (0.0628) | 0.000208 (0.395) | 0.000609 (0.0144) |
-| 4 | 4.42e-09 (56.3) | 1.16e-12 (29.4) | 2.1e-06 (203) | 0.000599 (0.0621) | 0.000285 (0.407) | 0.000759 (0.0135) |
-| 5 | 2.27e-08 (234) | 5.23e-12 (107) | 1.3e-05 (1.01e+03) | 0.000746 (0.0619) | 0.000364 (0.416) | 0.000911 (0.0129) |
+| tt | 2.77 | -0.6 | -0.1543 | 7.409 | 0.875 | 0.1 |
+| tt | 2.77 | 0 | -0.1169 | 6.769 | 1.264 | 1.6 |
+| tt | 2.77 | 1 | -0.0677 | 4.895 | 3.017 | 3.8 |
+| tt | 2.77 | 2 | -0.0481 | 2.392 | 8.693 | 5.3 |
+| ss_cold | 0.68 | -0.6 | -0.0796 | 7.547 | 1.664 | 2.3 |
+| ss_cold | 0.68 | 0 | -0.0470 | 4.436 | 4.799 | 6.4 |
+| ff_hot | 5.47 | -0.6 | -0.2725 | 5.924 | 0.619 | 0.9 |
+| ff_hot | 5.47 | 0 | -0.2543 | 5.284 | 0.744 | 0.2 |
+| ff_hot | 5.47 | 1 | -0.1589 | 5.502 | 1.144 | 0.7 |
+| ff_hot | 5.47 | 2 | -0.1056 | 5.007 | 1.891 | 1.7 |
+| ff_hot | 5.47 | 4 | -0.0616 | 2.363 | 6.874 | 2.5 |
 
-Below 1 V the nfet_01v8_lvt leakage lies within 0.6 to 1.6 times the law. Above it barrier lowering takes over, and at 5 V the device leaks 107 to 1,010 times what the law gives. A model that uses the law for leakage therefore understates the reverse loss of the upper stages at high drive. The nfet_03v3_nvt conducts 30 to 900 µA in reverse at 0.5 to 5 V, so a diode-connected native device blocks poorly.
+The triode threshold lies above the constant-current one (-0.117 against -0.190 V at 0 V at tt), because it is read from the slope at v = 0 and not at 100 nA per square. The resistance at v = 0 is 1.26 kOhm at 0 V at tt, against 1.275 kOhm from ngspice's small-signal conductance (tests/law.test, law-6.1). Near the crossing the window's reverse points pass |Vth| and the triode law's worst error over the window grows to 5 to 9%.
 
 ## Width scaling
 
@@ -298,6 +332,6 @@ tests/law.test holds the diode-connected law against the kit device in a second 
 | ss_cold | 3 | moderate | 0.9309 | 1.715e-04 | 0.982 | 1.36 |
 | ss_cold | 3 | strong | 1.1809 | 1.443e-03 | 1.000 | 0.789 |
 
-The other tests of the file run no simulator. On the tt file they hold current and di/dv within 1% from either side of every row's source level (60 points at v of 0.3, 0.7 and 1.1 V) and across the regions at the source levels of -0.4, 0 and 3 V, at uf of -4, 0 and 4 and at uf = 60 and ur = -60, where the EKV term changes its formula. The derivatives in v and in the source level must meet their finite differences within 1%, and the current must fall linearly to zero as v goes to 0 and be zero at and below it. On synthetic points the fit of one level recovers the current of a known row within 0.5% from a distant start, refuses 7 points and fits 8, accepts an rms error of ln i of 0.49 and refuses 0.51, and holds n at 1 and at 10 when the points lie past them. The whole diode-connected fit keeps the ends of its window (10 mV, 1.2 V, 0.6 V at 11 V and the current floor) and drops a point just past each, names the level that it cannot fit above and below 0 V, gives the largest level rms as its residual, and gives the same currents with the sweep rows in either order.
+The other tests of the file run no simulator. On the tt file they hold current and di/dv within 1% from either side of every row's source level (60 points at v of 0.3, 0.7 and 1.1 V) and across the regions at the source levels of -0.4, 0 and 3 V, at uf of -4, 0 and 4 and at uf = 60 and ur = -60, where the EKV term changes its formula. The derivatives in v and in the source level must meet their finite differences within 1%, and the current must fall linearly to zero as v goes to 0 from above, fall to zero along the reverse grid's first segment from below, and be zero at v = 0. On synthetic points the fit of one level recovers the current of a known row within 0.5% from a distant start, refuses 7 points and fits 8, accepts an rms error of ln i of 0.49 and refuses 0.51, and holds n at 1 and at 10 when the points lie past them. The whole diode-connected fit keeps the ends of its window (10 mV, 1.2 V, 0.6 V at 11 V and the current floor) and drops a point just past each, names the level that it cannot fit above and below 0 V, gives the largest level rms as its residual, and gives the same currents with the sweep rows in either order.
 
 The parameter reader, and `copump solve` through it, refuse a file whose diode block is missing, holds a row of seven numbers or a word, has source levels that do not rise or has no row at 0 V, with a message that names the block. The reader also refuses a single row, a row of nine numbers, n or is at zero and θ below zero, and accepts two rows, θ = 0 and very small n and is. A file without diode_vfit or without the diode residual is refused.

@@ -39,7 +39,9 @@ Exactly one of -corner and -params is given. Every number is matched against a p
 | nodes | V | DC level of n1 to n(N-1) and OUT |
 | vsb_outside, vsb_max | 1, V | devices whose source lies above the fitted range of the body-effect table, and its top |
 | reverse_outside, reverse_max | 1, V | devices whose peak reverse voltage lies beyond the reverse table, and its top |
-| low, high | | each set's converged flag, iterations and residual, with va and vo when it converged or the reason when not |
+| native, law_changes | 1 | devices on the native law at their DC source level, and devices whose source swings across the level where their threshold crosses zero |
+| laws | | each device's law over the period: triode, diode or both |
+| low, high | | each set's converged flag, iterations and residual, with va and vo when it converged or the reason when not; the low set carries withheld instead when a device's threshold lies below zero |
 | parasitics | | with -parasitics: the file, the RF amplitude of n1 to n(N-1) per volt at RF, each device's swing over Va, and the network's part of cin in F |
 
 ## Device law and constants
@@ -55,6 +57,22 @@ with vt0, n, is, θ and λ of the level from the diode table of the parameter fi
 
 The law replaces the square law fitted at the rated drain voltage, which is kept in the parameter file as mu_cox_rated, vth_sat_rated and lambda_sat_rated for the printed comparison form only. At Vds = 1.8 V barrier lowering put the start of that square law 148 mV below the constant-current threshold, so where the chain's devices conduct, 60 to 120 mV above its start, it gave 4 to 5.7 times the kit device's current (Design review of the architecture, R15). tests/law.test finds 4.0 to 5.2 times at its weak points for nfet_01v8_lvt at tt and ss_cold.
 
+In reverse (v < 0) the gate and drain lie below the source terminal of the forward direction, so the lower node becomes the source and the device conducts at Vgs' = 0 with its body at VSS. `copump characterise` sweeps this branch at the same 20 source levels, holding the upper node at the level and taking the gate and drain below it on a log grid of reverse voltage from 1 mV, ten points a decade, up to 5 V or until the gate lies 25 mV below the lowest level (-0.6 V), as far as a chain node swings below VSS. At one level the law reads ln|i| linearly in ln|v| between grid points and straight on past both ends, so below 1 mV it falls to zero along the first segment's power law and is never interpolated linearly to zero. Between levels ln|i| is linear in the source level, as in forward. The drain junction's current is taken off as in the forward sweep, and currents under 1e-15 A, the deck's abstol, are held there because the subtraction leaves only noise below it.
+
+### Native device
+
+nfet_03v3_nvt has its constant-current threshold below zero at low source levels (-0.19 V at 0 V at tt), and diode-connected it never meets the saturation condition, which with Vgs = Vds needs the threshold at or above zero. A device whose threshold lies below zero at its source level takes the native law, decided at each quadrature point from the device's instantaneous source level. The level where the threshold crosses zero is found on vth_vsb, straight on past its ends: 0.68 V at ss_cold, 2.77 V at tt and 5.47 V at ff_hot for nfet_03v3_nvt. nfet_01v8_lvt has none.
+
+About v = 0 the native law is the triode law
+
+    i(v) = β·(v²/2 − Vth·v)  for v ≥ Vth,   i(v) = −β·Vth²/2  below,
+
+which is zero at v = 0 with slope β·|Vth|, triode in reverse up to |v| = |Vth| and saturated beyond. Its Vth and β are fitted at every diode level whose threshold lies below zero, on the sweep's points within 25 mV of v = 0 (forward 5 to 25 mV, reverse 1 to 20 mV), as a line of i/v against v so that every point weighs by its relative error. Reverse points past |Vth| leave the fit and it is made again. At 0 V at tt the fit gives Vth = -0.117 V and β = 6.77 mA/V² for W = 10 um, 1.26 kΩ about v = 0. This is the one place where the threshold is not the constant-current one, which with the rated square law's β would make each device about 9 kΩ.
+
+Outside ±25 mV the triode law leaves the kit device: at 0 V at tt it gives 2.7 times the kit's current at +1 V, because the bulk charge and the fall of mobility bend the diode-connected native device over, and 45% too little at -0.2 V, because barrier lowering keeps the reverse current rising past |Vth|. Beyond the window the native law is therefore the level's forward law or its reverse table, with the gap to the triode law at the window's edge fading as exp(−(|v| − 25 mV)/25 mV). The current is continuous at the edges, its slope is not. Between native levels ln|i| is linear in the source level and held at the end rows, so the law of the last native level holds up to the crossing. tests/law.test holds the law within 1.3 to 3.1% of the kit at 0 and 1 V of source level at ±20 mV, ±0.2 V and +1 V.
+
+Where a device's source swings across the crossing within the period, its law changes form there and the current steps by the difference between the held native law and the ordinary one. No point is refused for it. The point counts such devices (law_changes), and the node table names each device's law over the period: triode, diode or both.
+
 The constant-current threshold vth and its table vth_vsb against the source level keep their meaning. They set the peak overdrive of the regime rule and the conducting fraction of (19), and the stage form takes vth_k = vth_vsb(V_k) at each device's DC source level. In the single form every device has vth and the law of the level at 0 V.
 
 ## Low-power set
@@ -64,6 +82,8 @@ The low-power set keeps the paper's exponential law, on the same fit. At a sourc
     s_k = n'_k·VT·ln( α_k·I0(x_k) / (I_L + α_k) ),
 
 a fixed point in s_k because α_k and n'_k follow V_k = V_(k-1) + s_k. It contracts by the slope of the law against the source level, and bisection takes over where it does not settle in 60 passes.
+
+The exponential law has no meaning for a device whose threshold lies below zero. No low-power answer is returned for a chain with such a device at its DC source level in that answer, and the set is reported as withheld. A chain whose first device is native at 0 V needs no low-power answer at all, and its high-power set starts from the closed form or the scan.
 
 The power the source delivers to the device is the mean of a·cos θ·i, which is a·α·exp(−s/n'VT)·I1(x). With the charge line this becomes a·(I_L + α)·I1(x)/I0(x), so for the chain
 
@@ -79,7 +99,7 @@ which replaces (10). It is used only as the solver's starting point, with α and
 
 ## High-power set
 
-The high-power set takes the whole law of the diode-connected device, with the body effect at each device's source level at each instant. The source of device k sits at V_k + g_k·a·cos θ while the device sees v(θ) = a·cos θ − s_k, where g_k = a_k/(a_(k-1) − a_k) follows from the RF amplitudes a of its two nodes. With ideal couplers g_k = −1 for an odd device, whose source follows RF, and 0 for an even one, so an odd device conducts while its source has swung a·Va below its DC level. At -20 dBm that puts the source 0.4 to 0.55 V below VSS, where the forward-biased body gives 1.9 to 8.3 times the current at the DC level. In the reverse part of the period (v < 0) the device carries the characterised reverse current of the diode-connected device at reverse voltage −v, read log-linearly from the reverse table, scaled by W, straight to zero below its first point and continued along its last segment beyond 5 V. This replaces the weak-inversion leakage of the paper, which underestimates the nfet_01v8_lvt reverse current by up to 1,000 times at 5 V and describes nfet_03v3_nvt not at all (doc/characterisation.md).
+The high-power set takes the whole law of the diode-connected device, with the body effect at each device's source level at each instant. The source of device k sits at V_k + g_k·a·cos θ while the device sees v(θ) = a·cos θ − s_k, where g_k = a_k/(a_(k-1) − a_k) follows from the RF amplitudes a of its two nodes. With ideal couplers g_k = −1 for an odd device, whose source follows RF, and 0 for an even one, so an odd device conducts while its source has swung a·Va below its DC level. At -20 dBm that puts the source 0.4 to 0.55 V below VSS, where the forward-biased body gives 1.9 to 8.3 times the current at the DC level. In the reverse part of the period (v < 0) the device carries the reverse branch of the same law, scaled by W, with the upper node's level at each instant, V_k + g_k·a·cos θ. This replaces the weak-inversion leakage of the paper, which underestimates the nfet_01v8_lvt reverse current by up to 1,000 times at 5 V and describes nfet_03v3_nvt not at all (doc/characterisation.md).
 
 The charge balance of device k sets the mean of i over the period to I_L, and its power is the mean of a·cos θ·i. The forward mean is taken by 20-point Gauss-Legendre quadrature over the part of the period where v > 0, cut where the current has fallen e^25 below its peak so that the nodes lie where a weak-inversion current is, with v written as a product of sines near its zero so that it keeps its digits. The reverse mean is taken by the same rule over the reverse part. Each step is a Newton search on ln of the forward current over the load and reverse currents, with the analytic slope in the step (through both v and the source level), kept inside a bracket that bisection shrinks.
 
@@ -89,13 +109,13 @@ The same balance, taken with the square law, the parabolic approximation of the 
 
 Both sets are solved in the unknowns ln Va and ln Vo. For a trial pair the chain is walked from ground: each device's step follows from its charge line given I_L and the level below it (a fixed point in the low-power set, which contracts by the slope of the law against the source level, and a Newton search kept inside a shrinking bracket in the high-power set), and the power is summed on the way. The two residuals are the top level against Vo, in units of N·n'VT with n' of the level at 0 V, and ln Pin of the walk against ln Pin. Damped Newton iteration with a forward-difference Jacobian (step 1e-6) solves them to a residual norm below 1e-9. A step that does not lower the norm is halved, at most 20 times, and a trial point at which a device has no forward window, or where the arithmetic overflows, counts as a step that failed to lower it. The count is 50 iterations by default. A set that ends over its count, stalls or ends above its tolerance is reported as not converged with its last residual and is never returned.
 
-The low-power set starts from the closed form above. The high-power set starts from the low-power answer and, if that fails, from the closed form. If both fail, the solver scans Va over a log grid (1 mV to 10 V, twelve points a decade), finds Vo at each by bisection on the walk, and starts again from the first rise of the power through Pin. The scan was needed for nfet_03v3_nvt, whose low-power power line in the stage form folds back with rising Va at N = 4 into 1 MΩ.
+The low-power set starts from the closed form above. The high-power set starts from the low-power answer and, if that fails, from the closed form. If both fail, the solver scans Va over a log grid (1 mV to 10 V, twelve points a decade), finds Vo at each by 24 halvings of ln Vo between 1 µV and 1 kV on the walk, skipping a Va whose walk already fails at 1 µV, and starts again from the first rise of the power through Pin. The walks of the scan depend on neither the drive nor the match, so they are kept for the last chain, and the trial coils of one `copump match` share them. The scan was needed for nfet_03v3_nvt, whose low-power power line in the stage form folds back with rising Va at N = 4 into 1 MΩ.
 
 ## Regime
 
-Through the first line of (12) the paper's high-power test reduces to Vov > Vc, which always holds at Vc = 0, so the low-power answer decides. Its peak overdrive is a − s_k − vth_k on the device where it is largest, with vth_k the constant-current threshold at the device's DC source level. The band is ±4n'VT with n' of the law at 0 V (±152 mV for nfet_01v8_lvt at tt). Below the band the low-power answer is returned. Above it the high-power answer is returned, and it must have converged, or the point has no answer. Inside the band the high-power answer is returned if it converged, and the low-power answer otherwise, and the point is flagged boundary, which every table marks. A set that did not converge is never a candidate, and a low-power set that does not converge leaves the point without an answer.
+Through the first line of (12) the paper's high-power test reduces to Vov > Vc, which always holds at Vc = 0, so the low-power answer decides. Its peak overdrive is a − s_k − vth_k on the device where it is largest, with vth_k the constant-current threshold at the device's DC source level. The band is ±4n'VT with n' of the law at 0 V (±152 mV for nfet_01v8_lvt at tt). Below the band the low-power answer is returned. Above it the high-power answer is returned, and it must have converged, or the point has no answer. Inside the band the high-power answer is returned if it converged, and the low-power answer otherwise, and the point is flagged boundary, which every table marks. A set that did not converge is never a candidate, and a low-power set that does not converge leaves the point without an answer. A chain with a device on the native law takes the high-power answer whatever its overdrive, as the Low-power set section says, so the regime rule does not act on it.
 
-The rule follows from the two laws. Well below the band every device's peak forward voltage stays far under its threshold, the law reduces to its exponential limit, and the low-power set's Bessel form of the charge line holds. Nearer to threshold the moderate-inversion part of the law carries the current, and the odd devices draw much of it while their sources swing below VSS, which only the high-power set takes at each instant. The high-power set's reverse branch is the characterised table, straight to zero below 0.25 V, so a chain that is nearly off, whose devices carry mostly reverse and leakage current, is better answered by the low-power set, whose law is symmetric about v = 0.
+The rule follows from the two laws. Well below the band every device's peak forward voltage stays far under its threshold, the law reduces to its exponential limit, and the low-power set's Bessel form of the charge line holds. Nearer to threshold the moderate-inversion part of the law carries the current, and the odd devices draw much of it while their sources swing below VSS, which only the high-power set takes at each instant. At the device-law landing the high-power set's reverse branch was a table at VSS that ran straight to zero below 0.25 V, so a chain that is nearly off, whose devices carry mostly reverse and leakage current, was better answered by the low-power set, whose law is symmetric about v = 0. The native-law landing replaced that table with the branch from 1 mV above. The runs below were made before it and have not been repeated for the band.
 
 The rule was set on the laws of the device-law landing, from runs of the agree bench on the extracted copump_n8, with both sets solved behind each point's section and tuned C1 (`copump solve` with the run's parameter file, -l1, -c1, -q 50 and -parasitics). The runs were `signoff run signoff/rectifier.toml` at tt on the working tree (whose agree figures equal those of the clean-clone run of .ci/run at commit 0bed261), `signoff sim signoff/rectifier.toml agree --corner ss_cold` and `--corner ff_hot` with the first band of ±2n'VT, and `tclsh bench/agree.tcl -pav "-30 -25" -recheck no` on the tt header and extraction, all on 2026-12-24.
 
@@ -184,7 +204,7 @@ The optimum coil is 17% larger than the matched one and delivers 0.18 dB more po
 
 ## Independent checks
 
-tests/python solves both sets again in Python with its own parameter reader, its own evaluation of the diode-connected law and its weak-inversion limit, its own quadrature of the period (split at v = 0, at the reverse table's points and where the source crosses a level of the table, and checked against mpmath.quad to 1e-9 for odd and even devices) and bisection on a scalar reduction: for each Va the step or Vo that closes the charge line, then Va from the power. At five points in the single form (-20 dBm into 300 kΩ, -15 and -8 dBm into 1 MΩ, -12 and -5 dBm into 300 kΩ) and at two in the stage form it agrees with the tool's Va and Vo within 0.1% for both sets, and with the node levels where the tool's regime is the set's. It also holds the law continuous across a level of the table and its weak-inversion limit, with the drain term 1 − exp(−v/VT), within 1% at 20 mV. A case that compares the law at 20 mV with α·exp(v/n'VT) alone, the paper's form without the drain term, is kept as a listed miss: the law lies at 0.538 of it there, which is that drain term. The Bessel functions are compared with mpmath, and the power line with the worked value above.
+tests/python solves both sets again in Python with its own parameter reader, its own evaluation of the diode-connected law, its reverse branch, the native law and its weak-inversion limit, its own quadrature of the period (split at v = 0, at the reverse grid's points, at the native window's edges, where the source crosses a level of the tables or the threshold's zero, and checked against mpmath.quad to 1e-9 for odd and even devices of both kinds) and bisection on a scalar reduction: for each Va the step or Vo that closes the charge line, then Va from the power. At five points in the single form (-20 dBm into 300 kΩ, -15 and -8 dBm into 1 MΩ, -12 and -5 dBm into 300 kΩ) and at two in the stage form it agrees with the tool's Va and Vo within 0.1% for both sets, and with the node levels where the tool's regime is the set's. At the nfet_03v3_nvt chain of N = 8 into 300 kΩ at -20 dBm, every device on the native law, it agrees with the tool's high-power Va, Vo and node levels within 1e-4. It holds the reverse branch exact at the grid's points and on its power law below 1 mV, the native law's slope at v = 0 equal to β·|Vth| of the file within 1%, and its current continuous at the window's edges within 0.1%. It also holds the law continuous across a level of the table and its weak-inversion limit, with the drain term 1 − exp(−v/VT), within 1% at 20 mV. A case that compares the law at 20 mV with α·exp(v/n'VT) alone, the paper's form without the drain term, is kept as a listed miss: the law lies at 0.538 of it there, which is that drain term. The Bessel functions are compared with mpmath, and the power line with the worked value above.
 
 tests/python/test_match.py checks the match with complex arithmetic of its own at -15 dBm into 1 MΩ with Q = 50, -20 dBm into 1 MΩ with Q = 10 and -5 dBm into 300 kΩ with Q = 100. The lossless C1 in series with L1 ∥ Rin ∥ Cin presents Rs within 0.1% in real and imaginary part, and the matched answer with its loss resistor within 0.5%, with the coil's power and the rectifier's adding up to Pav within 0.5%. With the optimum's Rin and Cin held fixed, a brute-force search over L1 (4,001 points over 0.5 to 2 times the tool's L1, then 60 golden-section steps) finds the most power within 1% of the tool's L1, and that power is at least the matched answer's. Planted errors are caught by the same checks: L1 doubled, the sign of the susceptance of Cin flipped, the loss resistor placed in parallel with L1, and the matched L1 offered as the optimum.
 
@@ -196,19 +216,19 @@ tests/python/test_match.py checks the match with complex arithmetic of its own a
 | the low-power set takes the body effect at the DC source level | below the band it misses the forward-biased body of the odd devices, which the high-power set takes at each instant |
 | the law is held at its end rows outside -0.6 to 11 V of source level | a device beyond them takes the end row's law, and the point counts the devices above the top (vsb_outside) |
 | the law's fit is poorer at 6 V and more of source level for nfet_01v8_lvt | the kit's short device departs from the EKV form there (doc/characterisation.md, Diode-connected law) |
-| the reverse branch is a table at VSS with no body effect, straight to zero below 0.25 V | the high-power set overstates Vo of a chain that is nearly off (a few tens of millivolts), where reverse and leakage currents dominate; such points lie below the band, where the low-power set answers |
-| the reverse table ends at 5 V | beyond it the last segment is extrapolated and the point says how many devices lie there |
+| the reverse branch stops 25 mV below the lowest level at its gate, and at 5 V | past either end the last segment is extrapolated, and the point says how many devices lie past 5 V |
+| the native law's slope steps at ±25 mV, and its current steps where a device's source crosses the threshold's zero | the current is continuous at the window's edges, and the law changes are counted per point (law_changes) |
 | the extracted network leaves out the devices' own capacitance | the node amplitudes are solved from the wiring and MIM capacitors only, and the devices' junction and gate capacitance, about 1% of a coupler at each node, is then taken at those amplitudes |
-| a device whose threshold lies below zero (nfet_03v3_nvt at low source levels) | its forward law is the same EKV fit, but no law of its own through v = 0 is built, and its chains are not compared with ngspice |
+| node amplitudes come from capacitance alone | a native device is about 1.3 kΩ about v = 0, which loads a 1 pF coupler (174 Ω at 915 MHz), so an nvt chain's nodes swing less than the network says; the nvt schematic run of doc/agree.md (Native chains) puts the tool's Cin 2 to 4 times below ngspice's, its Rin 8 to 24% and its Va 4 to 12% low, while Vo lies within 1.9% |
 | Vc = 0 | threshold compensation is not modelled |
 
 ## The two sets
 
-Over -20 to -5 dBm for N = 8 (nfet_01v8_lvt, tt, lossless match) the peak overdrive of the low-power answer rises from -12 to 258 mV, so the band of ±152 mV covers -20 to -7 dBm into 300 kΩ and -20 to -10 dBm into 1 MΩ, and the high-power set holds above. With both laws on one fit the two sets differ in Vo by at most 3.3% over these points (300 kΩ at -20 dBm, inside the band) and by at most 1.4% outside it. A tool with an inverted regime test therefore moves Vo by a few percent at these points, far less than the 15% of the model_vo row, and the agree bench no longer catches regime_swap (doc/agree.md, Fault). The table at the end of this page gives every point.
+Over -20 to -5 dBm for N = 8 (nfet_01v8_lvt, tt, lossless match) the peak overdrive of the low-power answer rises from -12 to 258 mV, so the band of ±152 mV covers -20 to -7 dBm into 300 kΩ and -20 to -10 dBm into 1 MΩ, and the high-power set holds above. With both laws on one fit the two sets differ in Vo by at most 3.3% over these points (300 kΩ at -20 dBm, inside the band) and by at most 0.6% outside it. A tool with an inverted regime test therefore moves Vo by a few percent at these points, far less than the 15% of the model_vo row, and the agree bench no longer catches regime_swap (doc/agree.md, Fault). The table at the end of this page gives every point.
 
 ## Paper's cases
 
-Both devices at tt, W = 10 um in the fingers of the parameter file at the minimum length, stage form, lossless match so that Pin is the available power. These are model figures only. They are not pass marks, and the proof against ngspice is the agree bench. The tables are printed by `tclsh doc/model_cases.tcl`, run on 2026-12-24 with the laws and the regime band of the device-law landing, in 107 s on a shared machine. The nfet_03v3_nvt rows are figures for a device whose threshold lies below zero at low source levels, whose own law (triode forward and reverse through v = 0) is not built yet, and no ngspice run backs them.
+Both devices at tt, W = 10 um in the fingers of the parameter file at the minimum length, stage form, lossless match so that Pin is the available power. These are model figures only. They are not pass marks, and the proof against ngspice is the agree bench. The tables are printed by `tclsh doc/model_cases.tcl`, run on 2026-12-24 on the working tree of the native-law landing, before its commit, in 137 s beside other runs. Against the device-law landing the nfet_01v8_lvt rows moved by less than 0.5% in Vo at 81 of 96 points. They moved by 0.5 to 6.5% at N = 4 from -13 dBm into 1 MΩ and from -7 dBm into 300 kΩ, and by 0.5 to 1.5% at N = 8 and 12 into 1 MΩ from -7 dBm, at reverse voltages of 2.8 V and more, where the reverse branch, now taken at each device's source level at each instant rather than at VSS, returns a different charge; the low-power set did not move. Every nfet_03v3_nvt row is on the native law and takes the high-power set, with the low-power set withheld. Its Vo lies within 2% of ngspice at the points of the nvt schematic run (doc/agree.md, Native chains), which backs these rows at N = 4 and 8, while its Rin and Cin lie below ngspice's (Limits of the model).
 
 ### nfet_01v8_lvt, tt, L = 0.15 um
 
@@ -219,65 +239,65 @@ Both devices at tt, W = 10 um in the fingers of the parameter file at the minimu
 | 4 | 300 | -18 | 0.969 | 1.254 | high (boundary) | 29.7 | 28.3 | 33.1 |
 | 4 | 300 | -17 | 1.040 | 1.470 | high (boundary) | 27.1 | 27.9 | 36.1 |
 | 4 | 300 | -16 | 1.118 | 1.719 | high (boundary) | 24.9 | 27.4 | 39.2 |
-| 4 | 300 | -15 | 1.206 | 2.005 | high (boundary) | 23 | 27.0 | 42.4 |
-| 4 | 300 | -14 | 1.304 | 2.331 | high (boundary) | 21.4 | 26.7 | 45.5 |
-| 4 | 300 | -13 | 1.415 | 2.704 | high (boundary) | 20 | 26.3 | 48.6 |
-| 4 | 300 | -12 | 1.538 | 3.128 | high (boundary) | 18.7 | 25.8 | 51.7 |
-| 4 | 300 | -11 | 1.676 | 3.611 | high (boundary) | 17.7 | 25.4 | 54.7 |
-| 4 | 300 | -10 | 1.831 | 4.159 | high (boundary) | 16.8 | 25.0 | 57.7 |
-| 4 | 300 | -9 | 2.005 | 4.780 | high (boundary) | 16 | 24.6 | 60.5 |
-| 4 | 300 | -8 | 2.200 | 5.482 | high | 15.3 | 24.2 | 63.2 |
-| 4 | 300 | -7 | 2.419 | 6.275 | high | 14.7 | 23.8 | 65.8 |
-| 4 | 300 | -6 | 2.665 | 7.168 | high | 14.1 | 23.5 | 68.2 |
-| 4 | 300 | -5 | 2.942 | 8.173 | high | 13.7 | 23.2 | 70.4 |
-| 4 | 1000 | -20 | 1.189 | 2.140 | high (boundary) | 70.7 | 25.9 | 45.8 |
-| 4 | 1000 | -19 | 1.289 | 2.481 | high (boundary) | 66 | 25.4 | 48.9 |
-| 4 | 1000 | -18 | 1.402 | 2.871 | high (boundary) | 62 | 25.0 | 52.0 |
-| 4 | 1000 | -17 | 1.527 | 3.315 | high (boundary) | 58.4 | 24.6 | 55.1 |
-| 4 | 1000 | -16 | 1.667 | 3.819 | high (boundary) | 55.3 | 24.3 | 58.1 |
-| 4 | 1000 | -15 | 1.825 | 4.391 | high (boundary) | 52.6 | 24.1 | 61.0 |
-| 4 | 1000 | -14 | 2.001 | 5.039 | high (boundary) | 50.3 | 23.7 | 63.8 |
-| 4 | 1000 | -13 | 2.198 | 5.772 | high (boundary) | 48.2 | 23.4 | 66.5 |
-| 4 | 1000 | -12 | 2.419 | 6.600 | high (boundary) | 46.4 | 23.1 | 69.0 |
-| 4 | 1000 | -11 | 2.668 | 7.533 | high (boundary) | 44.8 | 22.8 | 71.4 |
-| 4 | 1000 | -10 | 2.947 | 8.581 | high | 43.4 | 22.5 | 73.6 |
-| 4 | 1000 | -9 | 3.261 | 9.753 | high | 42.2 | 22.3 | 75.6 |
-| 4 | 1000 | -8 | 3.629 | 11.014 | high | 41.5 | 22.2 | 76.5 |
-| 4 | 1000 | -7 | 4.005 | 12.416 | high | 40.2 | 21.9 | 77.3 |
-| 4 | 1000 | -6 | 4.385 | 13.824 | high | 38.3 | 21.7 | 76.1 |
-| 4 | 1000 | -5 | 4.720 | 15.053 | high | 35.2 | 21.6 | 71.7 |
+| 4 | 300 | -15 | 1.206 | 2.004 | high (boundary) | 23 | 27.0 | 42.3 |
+| 4 | 300 | -14 | 1.304 | 2.330 | high (boundary) | 21.4 | 26.7 | 45.5 |
+| 4 | 300 | -13 | 1.414 | 2.703 | high (boundary) | 20 | 26.3 | 48.6 |
+| 4 | 300 | -12 | 1.537 | 3.126 | high (boundary) | 18.7 | 25.8 | 51.6 |
+| 4 | 300 | -11 | 1.676 | 3.610 | high (boundary) | 17.7 | 25.4 | 54.7 |
+| 4 | 300 | -10 | 1.830 | 4.155 | high (boundary) | 16.7 | 25.0 | 57.6 |
+| 4 | 300 | -9 | 2.005 | 4.778 | high (boundary) | 16 | 24.6 | 60.5 |
+| 4 | 300 | -8 | 2.198 | 5.475 | high | 15.2 | 24.2 | 63.1 |
+| 4 | 300 | -7 | 2.395 | 6.186 | high | 14.4 | 23.9 | 63.9 |
+| 4 | 300 | -6 | 2.630 | 7.036 | high | 13.8 | 23.5 | 65.7 |
+| 4 | 300 | -5 | 2.891 | 7.983 | high | 13.2 | 23.2 | 67.2 |
+| 4 | 1000 | -20 | 1.189 | 2.139 | high (boundary) | 70.7 | 25.9 | 45.8 |
+| 4 | 1000 | -19 | 1.289 | 2.480 | high (boundary) | 66 | 25.4 | 48.9 |
+| 4 | 1000 | -18 | 1.401 | 2.870 | high (boundary) | 62 | 25.0 | 52.0 |
+| 4 | 1000 | -17 | 1.526 | 3.311 | high (boundary) | 58.4 | 24.6 | 55.0 |
+| 4 | 1000 | -16 | 1.667 | 3.818 | high (boundary) | 55.3 | 24.3 | 58.0 |
+| 4 | 1000 | -15 | 1.823 | 4.386 | high (boundary) | 52.6 | 24.1 | 60.8 |
+| 4 | 1000 | -14 | 2.000 | 5.036 | high (boundary) | 50.2 | 23.7 | 63.7 |
+| 4 | 1000 | -13 | 2.190 | 5.741 | high (boundary) | 47.8 | 23.4 | 65.8 |
+| 4 | 1000 | -12 | 2.385 | 6.470 | high (boundary) | 45.1 | 23.1 | 66.4 |
+| 4 | 1000 | -11 | 2.623 | 7.359 | high (boundary) | 43.3 | 22.9 | 68.2 |
+| 4 | 1000 | -10 | 2.869 | 8.279 | high | 41.1 | 22.6 | 68.5 |
+| 4 | 1000 | -9 | 3.258 | 9.743 | high | 42.2 | 22.3 | 75.4 |
+| 4 | 1000 | -8 | 3.628 | 11.008 | high | 41.5 | 22.2 | 76.5 |
+| 4 | 1000 | -7 | 4.027 | 12.496 | high | 40.6 | 21.9 | 78.3 |
+| 4 | 1000 | -6 | 4.474 | 14.164 | high | 39.9 | 21.7 | 79.9 |
+| 4 | 1000 | -5 | 4.978 | 16.038 | high | 39.2 | 21.5 | 81.3 |
 | 8 | 300 | -20 | 0.665 | 0.582 | high (boundary) | 22.1 | 59.3 | 11.3 |
 | 8 | 300 | -19 | 0.694 | 0.700 | high (boundary) | 19.1 | 59.0 | 13.0 |
 | 8 | 300 | -18 | 0.727 | 0.841 | high (boundary) | 16.7 | 58.4 | 14.9 |
 | 8 | 300 | -17 | 0.764 | 1.006 | high (boundary) | 14.6 | 57.7 | 16.9 |
 | 8 | 300 | -16 | 0.805 | 1.201 | high (boundary) | 12.9 | 56.8 | 19.2 |
-| 8 | 300 | -15 | 0.851 | 1.430 | high (boundary) | 11.4 | 55.9 | 21.5 |
+| 8 | 300 | -15 | 0.851 | 1.429 | high (boundary) | 11.4 | 55.9 | 21.5 |
 | 8 | 300 | -14 | 0.902 | 1.696 | high (boundary) | 10.2 | 55.2 | 24.1 |
 | 8 | 300 | -13 | 0.959 | 2.006 | high (boundary) | 9.18 | 54.7 | 26.8 |
 | 8 | 300 | -12 | 1.023 | 2.367 | high (boundary) | 8.29 | 54.0 | 29.6 |
-| 8 | 300 | -11 | 1.094 | 2.784 | high (boundary) | 7.53 | 53.4 | 32.5 |
+| 8 | 300 | -11 | 1.093 | 2.784 | high (boundary) | 7.53 | 53.4 | 32.5 |
 | 8 | 300 | -10 | 1.173 | 3.266 | high (boundary) | 6.88 | 52.6 | 35.6 |
 | 8 | 300 | -9 | 1.261 | 3.821 | high (boundary) | 6.32 | 51.9 | 38.7 |
-| 8 | 300 | -8 | 1.360 | 4.459 | high (boundary) | 5.84 | 51.1 | 41.8 |
-| 8 | 300 | -7 | 1.471 | 5.188 | high (boundary) | 5.42 | 50.4 | 45.0 |
-| 8 | 300 | -6 | 1.596 | 6.020 | high | 5.07 | 49.8 | 48.1 |
-| 8 | 300 | -5 | 1.736 | 6.966 | high | 4.77 | 49.3 | 51.1 |
+| 8 | 300 | -8 | 1.360 | 4.458 | high (boundary) | 5.83 | 51.1 | 41.8 |
+| 8 | 300 | -7 | 1.471 | 5.187 | high (boundary) | 5.42 | 50.4 | 44.9 |
+| 8 | 300 | -6 | 1.595 | 6.017 | high | 5.07 | 49.8 | 48.0 |
+| 8 | 300 | -5 | 1.736 | 6.964 | high | 4.77 | 49.3 | 51.1 |
 | 8 | 1000 | -20 | 0.822 | 1.558 | high (boundary) | 33.8 | 52.7 | 24.3 |
 | 8 | 1000 | -19 | 0.874 | 1.842 | high (boundary) | 30.3 | 52.0 | 27.0 |
 | 8 | 1000 | -18 | 0.932 | 2.173 | high (boundary) | 27.4 | 51.6 | 29.8 |
 | 8 | 1000 | -17 | 0.997 | 2.555 | high (boundary) | 24.9 | 50.9 | 32.7 |
 | 8 | 1000 | -16 | 1.068 | 2.998 | high (boundary) | 22.7 | 50.1 | 35.8 |
 | 8 | 1000 | -15 | 1.148 | 3.509 | high (boundary) | 20.9 | 49.5 | 38.9 |
-| 8 | 1000 | -14 | 1.238 | 4.096 | high (boundary) | 19.2 | 49.1 | 42.1 |
-| 8 | 1000 | -13 | 1.337 | 4.770 | high (boundary) | 17.8 | 48.5 | 45.4 |
-| 8 | 1000 | -12 | 1.449 | 5.541 | high (boundary) | 16.6 | 48.1 | 48.7 |
-| 8 | 1000 | -11 | 1.574 | 6.422 | high (boundary) | 15.6 | 47.7 | 51.9 |
-| 8 | 1000 | -10 | 1.714 | 7.423 | high (boundary) | 14.7 | 47.2 | 55.1 |
-| 8 | 1000 | -9 | 1.873 | 8.559 | high | 13.9 | 46.8 | 58.2 |
-| 8 | 1000 | -8 | 2.052 | 9.840 | high | 13.3 | 46.4 | 61.1 |
-| 8 | 1000 | -7 | 2.264 | 11.256 | high | 12.8 | 46.1 | 63.5 |
-| 8 | 1000 | -6 | 2.493 | 12.871 | high | 12.4 | 45.8 | 66.0 |
-| 8 | 1000 | -5 | 2.765 | 14.637 | high | 12.1 | 45.6 | 67.7 |
+| 8 | 1000 | -14 | 1.238 | 4.095 | high (boundary) | 19.2 | 49.1 | 42.1 |
+| 8 | 1000 | -13 | 1.337 | 4.769 | high (boundary) | 17.8 | 48.5 | 45.4 |
+| 8 | 1000 | -12 | 1.449 | 5.540 | high (boundary) | 16.6 | 48.1 | 48.7 |
+| 8 | 1000 | -11 | 1.573 | 6.419 | high (boundary) | 15.6 | 47.7 | 51.9 |
+| 8 | 1000 | -10 | 1.714 | 7.421 | high (boundary) | 14.7 | 47.2 | 55.1 |
+| 8 | 1000 | -9 | 1.872 | 8.552 | high | 13.9 | 46.8 | 58.1 |
+| 8 | 1000 | -8 | 2.050 | 9.822 | high | 13.3 | 46.4 | 60.9 |
+| 8 | 1000 | -7 | 2.252 | 11.167 | high | 12.7 | 46.2 | 62.5 |
+| 8 | 1000 | -6 | 2.471 | 12.709 | high | 12.2 | 45.8 | 64.3 |
+| 8 | 1000 | -5 | 2.734 | 14.422 | high | 11.8 | 45.7 | 65.8 |
 | 12 | 300 | -20 | 0.606 | 0.426 | high (boundary) | 18.4 | 89.6 | 6.1 |
 | 12 | 300 | -19 | 0.628 | 0.518 | high (boundary) | 15.7 | 88.3 | 7.1 |
 | 12 | 300 | -18 | 0.652 | 0.627 | high (boundary) | 13.4 | 88.4 | 8.3 |
@@ -289,128 +309,128 @@ Both devices at tt, W = 10 um in the fingers of the parameter file at the minimu
 | 12 | 300 | -12 | 0.860 | 1.882 | high (boundary) | 5.86 | 82.3 | 18.7 |
 | 12 | 300 | -11 | 0.909 | 2.240 | high (boundary) | 5.2 | 81.5 | 21.1 |
 | 12 | 300 | -10 | 0.963 | 2.659 | high (boundary) | 4.64 | 80.7 | 23.6 |
-| 12 | 300 | -9 | 1.024 | 3.149 | high (boundary) | 4.16 | 79.7 | 26.3 |
+| 12 | 300 | -9 | 1.024 | 3.149 | high (boundary) | 4.16 | 79.7 | 26.2 |
 | 12 | 300 | -8 | 1.091 | 3.718 | high (boundary) | 3.75 | 78.6 | 29.1 |
-| 12 | 300 | -7 | 1.166 | 4.379 | high (boundary) | 3.41 | 77.6 | 32.0 |
-| 12 | 300 | -6 | 1.249 | 5.143 | high (boundary) | 3.11 | 76.7 | 35.1 |
-| 12 | 300 | -5 | 1.344 | 6.021 | high | 2.85 | 75.9 | 38.2 |
-| 12 | 1000 | -20 | 0.707 | 1.212 | high (boundary) | 25 | 81.1 | 14.7 |
+| 12 | 300 | -7 | 1.166 | 4.379 | high (boundary) | 3.4 | 77.6 | 32.0 |
+| 12 | 300 | -6 | 1.249 | 5.142 | high (boundary) | 3.11 | 76.7 | 35.1 |
+| 12 | 300 | -5 | 1.343 | 6.020 | high | 2.85 | 75.9 | 38.2 |
+| 12 | 1000 | -20 | 0.707 | 1.211 | high (boundary) | 25 | 81.1 | 14.7 |
 | 12 | 1000 | -19 | 0.744 | 1.449 | high (boundary) | 22 | 79.4 | 16.7 |
 | 12 | 1000 | -18 | 0.784 | 1.728 | high (boundary) | 19.4 | 77.8 | 18.8 |
 | 12 | 1000 | -17 | 0.829 | 2.056 | high (boundary) | 17.2 | 77.2 | 21.2 |
 | 12 | 1000 | -16 | 0.878 | 2.441 | high (boundary) | 15.3 | 76.3 | 23.7 |
 | 12 | 1000 | -15 | 0.933 | 2.890 | high (boundary) | 13.8 | 75.2 | 26.4 |
 | 12 | 1000 | -14 | 0.993 | 3.414 | high (boundary) | 12.4 | 74.5 | 29.3 |
-| 12 | 1000 | -13 | 1.061 | 4.024 | high (boundary) | 11.2 | 73.9 | 32.3 |
+| 12 | 1000 | -13 | 1.061 | 4.023 | high (boundary) | 11.2 | 73.9 | 32.3 |
 | 12 | 1000 | -12 | 1.135 | 4.730 | high (boundary) | 10.2 | 73.3 | 35.5 |
 | 12 | 1000 | -11 | 1.219 | 5.546 | high (boundary) | 9.35 | 72.6 | 38.7 |
-| 12 | 1000 | -10 | 1.312 | 6.487 | high (boundary) | 8.61 | 72.0 | 42.1 |
-| 12 | 1000 | -9 | 1.418 | 7.564 | high (boundary) | 7.98 | 71.5 | 45.4 |
-| 12 | 1000 | -8 | 1.537 | 8.793 | high | 7.45 | 71.0 | 48.8 |
-| 12 | 1000 | -7 | 1.673 | 10.185 | high | 7.01 | 70.6 | 52.0 |
-| 12 | 1000 | -6 | 1.832 | 11.737 | high | 6.68 | 70.3 | 54.8 |
-| 12 | 1000 | -5 | 2.016 | 13.459 | high | 6.42 | 70.2 | 57.3 |
+| 12 | 1000 | -10 | 1.312 | 6.486 | high (boundary) | 8.61 | 72.0 | 42.1 |
+| 12 | 1000 | -9 | 1.417 | 7.562 | high (boundary) | 7.98 | 71.5 | 45.4 |
+| 12 | 1000 | -8 | 1.536 | 8.786 | high | 7.44 | 71.0 | 48.7 |
+| 12 | 1000 | -7 | 1.670 | 10.159 | high | 6.99 | 70.6 | 51.7 |
+| 12 | 1000 | -6 | 1.827 | 11.678 | high | 6.64 | 70.4 | 54.3 |
+| 12 | 1000 | -5 | 2.009 | 13.380 | high | 6.38 | 70.2 | 56.6 |
 
 ### nfet_03v3_nvt, tt, L = 0.5 um
 
 | N | RL (kOhm) | Pav (dBm) | Va (V) | Vo (V) | regime | Rin (kOhm) | Cin (fF) | PCE (%) |
 |---|---|---|---|---|---|---|---|---|
-| 4 | 300 | -20 | 0.099 | 0.131 | high | 0.49 | 58.7 | 0.6 |
-| 4 | 300 | -19 | 0.111 | 0.149 | high | 0.487 | 58.6 | 0.6 |
-| 4 | 300 | -18 | 0.124 | 0.169 | high | 0.484 | 58.6 | 0.6 |
-| 4 | 300 | -17 | 0.138 | 0.192 | high | 0.48 | 55.1 | 0.6 |
-| 4 | 300 | -16 | 0.155 | 0.219 | high | 0.477 | 51.9 | 0.6 |
-| 4 | 300 | -15 | 0.173 | 0.248 | high | 0.473 | 49.8 | 0.7 |
-| 4 | 300 | -14 | 0.194 | 0.285 | high | 0.473 | 48.2 | 0.7 |
-| 4 | 300 | -13 | 0.221 | 0.336 | high | 0.485 | 46.6 | 0.8 |
-| 4 | 300 | -12 | 0.252 | 0.401 | high | 0.502 | 45.1 | 0.8 |
-| 4 | 300 | -11 | 0.288 | 0.478 | high | 0.52 | 43.7 | 1.0 |
-| 4 | 300 | -10 | 0.328 | 0.566 | high | 0.538 | 42.6 | 1.1 |
-| 4 | 300 | -9 | 0.374 | 0.669 | high | 0.557 | 41.5 | 1.2 |
-| 4 | 300 | -8 | 0.428 | 0.791 | high | 0.578 | 40.4 | 1.3 |
-| 4 | 300 | -7 | 0.488 | 0.930 | high | 0.598 | 39.5 | 1.4 |
-| 4 | 300 | -6 | 0.557 | 1.089 | high | 0.617 | 38.6 | 1.6 |
-| 4 | 300 | -5 | 0.634 | 1.271 | high | 0.636 | 37.8 | 1.7 |
-| 4 | 1000 | -20 | 0.099 | 0.134 | high | 0.493 | 58.7 | 0.2 |
-| 4 | 1000 | -19 | 0.111 | 0.152 | high | 0.489 | 58.6 | 0.2 |
-| 4 | 1000 | -18 | 0.124 | 0.172 | high | 0.486 | 58.6 | 0.2 |
-| 4 | 1000 | -17 | 0.139 | 0.196 | high | 0.483 | 54.8 | 0.2 |
-| 4 | 1000 | -16 | 0.155 | 0.222 | high | 0.48 | 51.7 | 0.2 |
-| 4 | 1000 | -15 | 0.174 | 0.252 | high | 0.476 | 49.7 | 0.2 |
-| 4 | 1000 | -14 | 0.195 | 0.290 | high | 0.477 | 48.0 | 0.2 |
-| 4 | 1000 | -13 | 0.221 | 0.343 | high | 0.489 | 46.4 | 0.2 |
-| 4 | 1000 | -12 | 0.253 | 0.409 | high | 0.507 | 44.9 | 0.3 |
-| 4 | 1000 | -11 | 0.289 | 0.488 | high | 0.526 | 43.6 | 0.3 |
-| 4 | 1000 | -10 | 0.330 | 0.578 | high | 0.545 | 42.4 | 0.3 |
-| 4 | 1000 | -9 | 0.377 | 0.684 | high | 0.564 | 41.3 | 0.4 |
-| 4 | 1000 | -8 | 0.431 | 0.810 | high | 0.586 | 40.3 | 0.4 |
-| 4 | 1000 | -7 | 0.492 | 0.952 | high | 0.607 | 39.3 | 0.5 |
-| 4 | 1000 | -6 | 0.562 | 1.116 | high | 0.628 | 38.5 | 0.5 |
-| 4 | 1000 | -5 | 0.640 | 1.302 | high | 0.648 | 37.7 | 0.5 |
-| 8 | 300 | -20 | 0.071 | 0.172 | high | 0.25 | 117.1 | 1.0 |
-| 8 | 300 | -19 | 0.079 | 0.195 | high | 0.249 | 117.0 | 1.0 |
-| 8 | 300 | -18 | 0.089 | 0.221 | high | 0.248 | 116.8 | 1.0 |
-| 8 | 300 | -17 | 0.099 | 0.250 | high | 0.246 | 116.7 | 1.0 |
-| 8 | 300 | -16 | 0.111 | 0.283 | high | 0.245 | 116.5 | 1.1 |
-| 8 | 300 | -15 | 0.124 | 0.321 | high | 0.244 | 115.5 | 1.1 |
-| 8 | 300 | -14 | 0.139 | 0.364 | high | 0.242 | 107.2 | 1.1 |
-| 8 | 300 | -13 | 0.155 | 0.413 | high | 0.241 | 101.4 | 1.1 |
-| 8 | 300 | -12 | 0.174 | 0.468 | high | 0.239 | 97.5 | 1.2 |
-| 8 | 300 | -11 | 0.195 | 0.534 | high | 0.239 | 94.3 | 1.2 |
-| 8 | 300 | -10 | 0.221 | 0.628 | high | 0.244 | 91.0 | 1.3 |
-| 8 | 300 | -9 | 0.252 | 0.745 | high | 0.253 | 88.0 | 1.5 |
-| 8 | 300 | -8 | 0.288 | 0.885 | high | 0.262 | 85.3 | 1.6 |
-| 8 | 300 | -7 | 0.329 | 1.046 | high | 0.272 | 82.9 | 1.8 |
-| 8 | 300 | -6 | 0.376 | 1.231 | high | 0.281 | 80.6 | 2.0 |
-| 8 | 300 | -5 | 0.429 | 1.451 | high | 0.291 | 78.6 | 2.2 |
-| 8 | 1000 | -20 | 0.071 | 0.178 | high | 0.252 | 117.1 | 0.3 |
-| 8 | 1000 | -19 | 0.080 | 0.202 | high | 0.251 | 116.9 | 0.3 |
-| 8 | 1000 | -18 | 0.089 | 0.228 | high | 0.25 | 116.8 | 0.3 |
-| 8 | 1000 | -17 | 0.100 | 0.258 | high | 0.249 | 116.6 | 0.3 |
-| 8 | 1000 | -16 | 0.111 | 0.293 | high | 0.247 | 116.4 | 0.3 |
-| 8 | 1000 | -15 | 0.125 | 0.332 | high | 0.246 | 114.9 | 0.3 |
-| 8 | 1000 | -14 | 0.140 | 0.376 | high | 0.245 | 106.2 | 0.4 |
-| 8 | 1000 | -13 | 0.156 | 0.426 | high | 0.243 | 100.8 | 0.4 |
-| 8 | 1000 | -12 | 0.175 | 0.483 | high | 0.242 | 97.0 | 0.4 |
-| 8 | 1000 | -11 | 0.196 | 0.553 | high | 0.242 | 93.8 | 0.4 |
-| 8 | 1000 | -10 | 0.223 | 0.651 | high | 0.249 | 90.5 | 0.4 |
-| 8 | 1000 | -9 | 0.255 | 0.774 | high | 0.258 | 87.5 | 0.5 |
-| 8 | 1000 | -8 | 0.291 | 0.921 | high | 0.268 | 84.8 | 0.5 |
-| 8 | 1000 | -7 | 0.333 | 1.089 | high | 0.278 | 82.3 | 0.6 |
-| 8 | 1000 | -6 | 0.380 | 1.284 | high | 0.288 | 80.1 | 0.7 |
-| 8 | 1000 | -5 | 0.435 | 1.515 | high | 0.3 | 78.0 | 0.7 |
-| 12 | 300 | -20 | 0.058 | 0.199 | high | 0.169 | 175.4 | 1.3 |
-| 12 | 300 | -19 | 0.065 | 0.225 | high | 0.168 | 175.2 | 1.3 |
-| 12 | 300 | -18 | 0.073 | 0.255 | high | 0.167 | 174.9 | 1.4 |
-| 12 | 300 | -17 | 0.081 | 0.288 | high | 0.166 | 174.7 | 1.4 |
-| 12 | 300 | -16 | 0.091 | 0.326 | high | 0.166 | 174.4 | 1.4 |
-| 12 | 300 | -15 | 0.102 | 0.369 | high | 0.165 | 174.0 | 1.4 |
-| 12 | 300 | -14 | 0.114 | 0.417 | high | 0.164 | 173.7 | 1.5 |
-| 12 | 300 | -13 | 0.128 | 0.472 | high | 0.163 | 166.5 | 1.5 |
-| 12 | 300 | -12 | 0.143 | 0.534 | high | 0.162 | 155.0 | 1.5 |
-| 12 | 300 | -11 | 0.160 | 0.605 | high | 0.162 | 147.9 | 1.5 |
-| 12 | 300 | -10 | 0.179 | 0.684 | high | 0.161 | 142.5 | 1.6 |
-| 12 | 300 | -9 | 0.201 | 0.782 | high | 0.161 | 137.8 | 1.6 |
-| 12 | 300 | -8 | 0.229 | 0.918 | high | 0.165 | 133.1 | 1.8 |
-| 12 | 300 | -7 | 0.262 | 1.086 | high | 0.171 | 128.6 | 2.0 |
-| 12 | 300 | -6 | 0.299 | 1.285 | high | 0.178 | 124.7 | 2.2 |
-| 12 | 300 | -5 | 0.341 | 1.512 | high | 0.184 | 121.1 | 2.4 |
-| 12 | 1000 | -20 | 0.058 | 0.210 | high | 0.171 | 175.3 | 0.4 |
-| 12 | 1000 | -19 | 0.065 | 0.237 | high | 0.17 | 175.1 | 0.4 |
-| 12 | 1000 | -18 | 0.073 | 0.268 | high | 0.169 | 174.8 | 0.5 |
-| 12 | 1000 | -17 | 0.082 | 0.302 | high | 0.169 | 174.5 | 0.5 |
-| 12 | 1000 | -16 | 0.092 | 0.342 | high | 0.168 | 174.2 | 0.5 |
-| 12 | 1000 | -15 | 0.103 | 0.387 | high | 0.167 | 173.9 | 0.5 |
-| 12 | 1000 | -14 | 0.115 | 0.437 | high | 0.166 | 173.5 | 0.5 |
-| 12 | 1000 | -13 | 0.129 | 0.494 | high | 0.166 | 164.5 | 0.5 |
-| 12 | 1000 | -12 | 0.144 | 0.559 | high | 0.165 | 153.4 | 0.5 |
-| 12 | 1000 | -11 | 0.161 | 0.633 | high | 0.164 | 146.6 | 0.5 |
-| 12 | 1000 | -10 | 0.181 | 0.715 | high | 0.163 | 141.4 | 0.5 |
-| 12 | 1000 | -9 | 0.204 | 0.821 | high | 0.165 | 136.6 | 0.5 |
-| 12 | 1000 | -8 | 0.232 | 0.967 | high | 0.17 | 131.9 | 0.6 |
-| 12 | 1000 | -7 | 0.265 | 1.147 | high | 0.176 | 127.5 | 0.7 |
-| 12 | 1000 | -6 | 0.304 | 1.359 | high | 0.184 | 123.5 | 0.7 |
-| 12 | 1000 | -5 | 0.347 | 1.600 | high | 0.19 | 119.9 | 0.8 |
+| 4 | 300 | -20 | 0.083 | 0.056 | high | 0.34 | 58.9 | 0.1 |
+| 4 | 300 | -19 | 0.094 | 0.071 | high | 0.349 | 58.9 | 0.1 |
+| 4 | 300 | -18 | 0.107 | 0.091 | high | 0.36 | 58.8 | 0.2 |
+| 4 | 300 | -17 | 0.122 | 0.117 | high | 0.374 | 58.7 | 0.2 |
+| 4 | 300 | -16 | 0.140 | 0.150 | high | 0.392 | 57.9 | 0.3 |
+| 4 | 300 | -15 | 0.162 | 0.192 | high | 0.413 | 52.3 | 0.4 |
+| 4 | 300 | -14 | 0.187 | 0.244 | high | 0.437 | 49.4 | 0.5 |
+| 4 | 300 | -13 | 0.216 | 0.309 | high | 0.464 | 47.2 | 0.6 |
+| 4 | 300 | -12 | 0.250 | 0.387 | high | 0.494 | 45.3 | 0.8 |
+| 4 | 300 | -11 | 0.289 | 0.481 | high | 0.527 | 43.7 | 1.0 |
+| 4 | 300 | -10 | 0.335 | 0.594 | high | 0.562 | 42.3 | 1.2 |
+| 4 | 300 | -9 | 0.388 | 0.727 | high | 0.598 | 41.0 | 1.4 |
+| 4 | 300 | -8 | 0.449 | 0.883 | high | 0.636 | 39.8 | 1.6 |
+| 4 | 300 | -7 | 0.519 | 1.065 | high | 0.674 | 38.7 | 1.9 |
+| 4 | 300 | -6 | 0.599 | 1.277 | high | 0.714 | 37.7 | 2.2 |
+| 4 | 300 | -5 | 0.690 | 1.521 | high | 0.753 | 36.8 | 2.4 |
+| 4 | 1000 | -20 | 0.083 | 0.056 | high | 0.341 | 58.9 | 0.0 |
+| 4 | 1000 | -19 | 0.094 | 0.072 | high | 0.35 | 58.9 | 0.0 |
+| 4 | 1000 | -18 | 0.107 | 0.092 | high | 0.361 | 58.8 | 0.1 |
+| 4 | 1000 | -17 | 0.122 | 0.119 | high | 0.376 | 58.7 | 0.1 |
+| 4 | 1000 | -16 | 0.141 | 0.153 | high | 0.394 | 57.6 | 0.1 |
+| 4 | 1000 | -15 | 0.162 | 0.196 | high | 0.416 | 52.1 | 0.1 |
+| 4 | 1000 | -14 | 0.187 | 0.250 | high | 0.441 | 49.2 | 0.2 |
+| 4 | 1000 | -13 | 0.217 | 0.316 | high | 0.469 | 47.0 | 0.2 |
+| 4 | 1000 | -12 | 0.251 | 0.397 | high | 0.501 | 45.2 | 0.2 |
+| 4 | 1000 | -11 | 0.292 | 0.494 | high | 0.535 | 43.6 | 0.3 |
+| 4 | 1000 | -10 | 0.338 | 0.611 | high | 0.572 | 42.1 | 0.4 |
+| 4 | 1000 | -9 | 0.392 | 0.749 | high | 0.611 | 40.8 | 0.4 |
+| 4 | 1000 | -8 | 0.454 | 0.912 | high | 0.651 | 39.6 | 0.5 |
+| 4 | 1000 | -7 | 0.526 | 1.102 | high | 0.693 | 38.5 | 0.6 |
+| 4 | 1000 | -6 | 0.608 | 1.324 | high | 0.736 | 37.5 | 0.7 |
+| 4 | 1000 | -5 | 0.702 | 1.580 | high | 0.779 | 36.5 | 0.8 |
+| 8 | 300 | -20 | 0.057 | 0.055 | high | 0.165 | 117.9 | 0.1 |
+| 8 | 300 | -19 | 0.065 | 0.070 | high | 0.167 | 117.8 | 0.1 |
+| 8 | 300 | -18 | 0.073 | 0.088 | high | 0.17 | 117.7 | 0.2 |
+| 8 | 300 | -17 | 0.083 | 0.113 | high | 0.174 | 117.5 | 0.2 |
+| 8 | 300 | -16 | 0.095 | 0.146 | high | 0.18 | 117.3 | 0.3 |
+| 8 | 300 | -15 | 0.109 | 0.189 | high | 0.187 | 117.0 | 0.4 |
+| 8 | 300 | -14 | 0.125 | 0.247 | high | 0.197 | 116.7 | 0.5 |
+| 8 | 300 | -13 | 0.145 | 0.323 | high | 0.21 | 108.8 | 0.7 |
+| 8 | 300 | -12 | 0.169 | 0.424 | high | 0.227 | 99.7 | 0.9 |
+| 8 | 300 | -11 | 0.198 | 0.552 | high | 0.247 | 94.0 | 1.3 |
+| 8 | 300 | -10 | 0.233 | 0.716 | high | 0.272 | 89.4 | 1.7 |
+| 8 | 300 | -9 | 0.275 | 0.920 | high | 0.3 | 85.3 | 2.2 |
+| 8 | 300 | -8 | 0.324 | 1.171 | high | 0.331 | 81.7 | 2.9 |
+| 8 | 300 | -7 | 0.383 | 1.477 | high | 0.367 | 78.5 | 3.6 |
+| 8 | 300 | -6 | 0.452 | 1.847 | high | 0.407 | 75.5 | 4.5 |
+| 8 | 300 | -5 | 0.534 | 2.292 | high | 0.451 | 72.8 | 5.5 |
+| 8 | 1000 | -20 | 0.057 | 0.056 | high | 0.165 | 117.9 | 0.0 |
+| 8 | 1000 | -19 | 0.065 | 0.071 | high | 0.167 | 117.8 | 0.0 |
+| 8 | 1000 | -18 | 0.074 | 0.091 | high | 0.17 | 117.6 | 0.1 |
+| 8 | 1000 | -17 | 0.084 | 0.117 | high | 0.175 | 117.5 | 0.1 |
+| 8 | 1000 | -16 | 0.095 | 0.150 | high | 0.181 | 117.3 | 0.1 |
+| 8 | 1000 | -15 | 0.109 | 0.196 | high | 0.189 | 117.0 | 0.1 |
+| 8 | 1000 | -14 | 0.126 | 0.257 | high | 0.2 | 116.7 | 0.2 |
+| 8 | 1000 | -13 | 0.146 | 0.338 | high | 0.214 | 107.3 | 0.2 |
+| 8 | 1000 | -12 | 0.171 | 0.445 | high | 0.232 | 98.8 | 0.3 |
+| 8 | 1000 | -11 | 0.201 | 0.584 | high | 0.255 | 93.1 | 0.4 |
+| 8 | 1000 | -10 | 0.238 | 0.763 | high | 0.282 | 88.4 | 0.6 |
+| 8 | 1000 | -9 | 0.281 | 0.988 | high | 0.315 | 84.3 | 0.8 |
+| 8 | 1000 | -8 | 0.334 | 1.270 | high | 0.352 | 80.6 | 1.0 |
+| 8 | 1000 | -7 | 0.397 | 1.617 | high | 0.396 | 77.2 | 1.3 |
+| 8 | 1000 | -6 | 0.473 | 2.043 | high | 0.445 | 74.1 | 1.7 |
+| 8 | 1000 | -5 | 0.560 | 2.539 | high | 0.495 | 71.3 | 2.0 |
+| 12 | 300 | -20 | 0.047 | 0.055 | high | 0.109 | 176.9 | 0.1 |
+| 12 | 300 | -19 | 0.053 | 0.069 | high | 0.11 | 176.7 | 0.1 |
+| 12 | 300 | -18 | 0.059 | 0.087 | high | 0.111 | 176.5 | 0.2 |
+| 12 | 300 | -17 | 0.067 | 0.111 | high | 0.113 | 176.3 | 0.2 |
+| 12 | 300 | -16 | 0.076 | 0.142 | high | 0.116 | 176.0 | 0.3 |
+| 12 | 300 | -15 | 0.087 | 0.184 | high | 0.12 | 175.6 | 0.4 |
+| 12 | 300 | -14 | 0.100 | 0.240 | high | 0.125 | 175.1 | 0.5 |
+| 12 | 300 | -13 | 0.115 | 0.317 | high | 0.132 | 174.5 | 0.7 |
+| 12 | 300 | -12 | 0.134 | 0.423 | high | 0.142 | 167.5 | 0.9 |
+| 12 | 300 | -11 | 0.157 | 0.568 | high | 0.156 | 151.0 | 1.4 |
+| 12 | 300 | -10 | 0.187 | 0.761 | high | 0.174 | 140.6 | 1.9 |
+| 12 | 300 | -9 | 0.222 | 1.014 | high | 0.196 | 132.3 | 2.7 |
+| 12 | 300 | -8 | 0.266 | 1.339 | high | 0.224 | 125.2 | 3.8 |
+| 12 | 300 | -7 | 0.320 | 1.745 | high | 0.256 | 119.0 | 5.1 |
+| 12 | 300 | -6 | 0.384 | 2.243 | high | 0.293 | 113.5 | 6.7 |
+| 12 | 300 | -5 | 0.460 | 2.841 | high | 0.335 | 108.6 | 8.5 |
+| 12 | 1000 | -20 | 0.047 | 0.057 | high | 0.109 | 176.8 | 0.0 |
+| 12 | 1000 | -19 | 0.053 | 0.072 | high | 0.11 | 176.7 | 0.0 |
+| 12 | 1000 | -18 | 0.060 | 0.091 | high | 0.112 | 176.5 | 0.1 |
+| 12 | 1000 | -17 | 0.067 | 0.116 | high | 0.114 | 176.2 | 0.1 |
+| 12 | 1000 | -16 | 0.077 | 0.149 | high | 0.117 | 175.9 | 0.1 |
+| 12 | 1000 | -15 | 0.087 | 0.193 | high | 0.121 | 175.5 | 0.1 |
+| 12 | 1000 | -14 | 0.100 | 0.253 | high | 0.126 | 175.0 | 0.2 |
+| 12 | 1000 | -13 | 0.116 | 0.337 | high | 0.135 | 174.4 | 0.2 |
+| 12 | 1000 | -12 | 0.136 | 0.454 | high | 0.146 | 164.7 | 0.3 |
+| 12 | 1000 | -11 | 0.161 | 0.617 | high | 0.162 | 148.5 | 0.5 |
+| 12 | 1000 | -10 | 0.192 | 0.840 | high | 0.184 | 138.0 | 0.7 |
+| 12 | 1000 | -9 | 0.231 | 1.141 | high | 0.212 | 129.5 | 1.0 |
+| 12 | 1000 | -8 | 0.281 | 1.538 | high | 0.249 | 122.0 | 1.5 |
+| 12 | 1000 | -7 | 0.342 | 2.052 | high | 0.294 | 115.2 | 2.1 |
+| 12 | 1000 | -6 | 0.416 | 2.681 | high | 0.345 | 109.4 | 2.9 |
+| 12 | 1000 | -5 | 0.512 | 3.530 | high | 0.414 | 103.6 | 3.9 |
 
 ### The two sets, nfet_01v8_lvt, N = 8
 
@@ -421,32 +441,32 @@ Both devices at tt, W = 10 um in the fingers of the parameter file at the minimu
 | 300 | -18 | 9.0 | inside | 0.819 | 0.841 | 2.6 |
 | 300 | -17 | 16.4 | inside | 0.984 | 1.006 | 2.3 |
 | 300 | -16 | 23.5 | inside | 1.178 | 1.201 | 2.0 |
-| 300 | -15 | 30.5 | inside | 1.406 | 1.43 | 1.7 |
+| 300 | -15 | 30.5 | inside | 1.406 | 1.429 | 1.7 |
 | 300 | -14 | 37.2 | inside | 1.673 | 1.696 | 1.4 |
 | 300 | -13 | 44.2 | inside | 1.984 | 2.006 | 1.1 |
 | 300 | -12 | 53.1 | inside | 2.346 | 2.367 | 0.9 |
 | 300 | -11 | 65.8 | inside | 2.765 | 2.784 | 0.7 |
 | 300 | -10 | 80.9 | inside | 3.249 | 3.266 | 0.5 |
 | 300 | -9 | 99.0 | inside | 3.807 | 3.821 | 0.4 |
-| 300 | -8 | 120.0 | inside | 4.449 | 4.459 | 0.2 |
-| 300 | -7 | 143.6 | inside | 5.185 | 5.188 | 0.1 |
-| 300 | -6 | 166.8 | outside | 6.03 | 6.02 | 0.2 |
-| 300 | -5 | 194.2 | outside | 6.999 | 6.966 | 0.5 |
+| 300 | -8 | 120.0 | inside | 4.449 | 4.458 | 0.2 |
+| 300 | -7 | 143.6 | inside | 5.185 | 5.187 | 0.0 |
+| 300 | -6 | 166.8 | outside | 6.03 | 6.017 | 0.2 |
+| 300 | -5 | 194.2 | outside | 6.999 | 6.964 | 0.5 |
 | 1000 | -20 | -11.7 | inside | 1.523 | 1.558 | 2.3 |
 | 1000 | -19 | -4.7 | inside | 1.806 | 1.842 | 2.0 |
 | 1000 | -18 | 2.2 | inside | 2.135 | 2.173 | 1.8 |
 | 1000 | -17 | 9.0 | inside | 2.517 | 2.555 | 1.5 |
 | 1000 | -16 | 19.4 | inside | 2.959 | 2.998 | 1.3 |
 | 1000 | -15 | 31.4 | inside | 3.469 | 3.509 | 1.2 |
-| 1000 | -14 | 45.7 | inside | 4.056 | 4.096 | 1.0 |
-| 1000 | -13 | 60.8 | inside | 4.732 | 4.77 | 0.8 |
-| 1000 | -12 | 75.6 | inside | 5.509 | 5.541 | 0.6 |
-| 1000 | -11 | 90.0 | inside | 6.401 | 6.422 | 0.3 |
-| 1000 | -10 | 116.9 | inside | 7.42 | 7.423 | 0.0 |
-| 1000 | -9 | 176.7 | outside | 8.568 | 8.559 | 0.1 |
-| 1000 | -8 | 258.3 | outside | 9.848 | 9.84 | 0.1 |
-| 1000 | -7 | 251.8 | outside | 11.103 | 11.256 | 1.4 |
-| 1000 | -6 | 252.3 | outside | 12.716 | 12.871 | 1.2 |
-| 1000 | -5 | 241.9 | outside | 14.467 | 14.637 | 1.2 |
+| 1000 | -14 | 45.7 | inside | 4.056 | 4.095 | 1.0 |
+| 1000 | -13 | 60.8 | inside | 4.732 | 4.769 | 0.8 |
+| 1000 | -12 | 75.6 | inside | 5.509 | 5.54 | 0.6 |
+| 1000 | -11 | 90.0 | inside | 6.401 | 6.419 | 0.3 |
+| 1000 | -10 | 116.9 | inside | 7.42 | 7.421 | 0.0 |
+| 1000 | -9 | 176.7 | outside | 8.568 | 8.552 | 0.2 |
+| 1000 | -8 | 258.3 | outside | 9.848 | 9.822 | 0.3 |
+| 1000 | -7 | 251.8 | outside | 11.103 | 11.167 | 0.6 |
+| 1000 | -6 | 252.3 | outside | 12.716 | 12.709 | 0.1 |
+| 1000 | -5 | 241.9 | outside | 14.467 | 14.422 | 0.3 |
 
-Largest difference outside the band: 1.4% (1000 kOhm at -7 dBm).
+Largest difference outside the band: 0.6% (1000 kOhm at -7 dBm).
