@@ -15,6 +15,9 @@ namespace eval copump::engine {
     variable tolerance 1e-3
     # drift below this is numerical noise, so no jacobian is needed to call the point settled
     variable noise 1e-7
+    # a step leaves out singular directions of the jacobian below this share of the largest, because the
+    # internal seeds of nvt chains barely move the drift (3e-4 and less) while the lvt chain's smallest is 1e-2
+    variable floor 1e-3
     variable window {0.6 1.5}
     variable rise 1.2
     variable runs [dict create]
@@ -562,6 +565,44 @@ proc copump::engine::jacobian {handle point seeds drifts} {
     return $matrix
 }
 
+# correction of the seeds that brings the drifts nearest zero, with the least norm; returns the change,
+# the number of singular directions kept, the largest drift they leave and the singular values, largest first
+proc copump::engine::step {matrix drifts} {
+    variable floor
+    set count [llength $drifts]
+    if {$count == 1} {
+        # determineSVD reads a one by one matrix as a vector, so a single seed is solved here
+        set value [lindex $matrix 0 0]
+        set left [list [list [expr {$value < 0 ? -1.0 : 1.0}]]]
+        set values [list [expr {abs($value)}]]
+        set right {{1.0}}
+    } else {
+        lassign [math::linearalgebra::determineSVD $matrix] left values right
+    }
+    set largest [tcl::mathfunc::max {*}$values]
+    set change [lrepeat $count 0.0]
+    set unexplained $drifts
+    set rank 0
+    for {set k 0} {$k < [llength $values]} {incr k} {
+        set value [lindex $values $k]
+        if {$value <= $floor * $largest} {
+            continue
+        }
+        set projection 0.0
+        for {set i 0} {$i < $count} {incr i} {
+            set projection [expr {$projection + [lindex $left $i $k] * [lindex $drifts $i]}]
+        }
+        set scale [expr {-$projection / $value}]
+        for {set j 0} {$j < $count} {incr j} {
+            lset change $j [expr {[lindex $change $j] + $scale * [lindex $right $j $k]}]
+            lset unexplained $j [expr {[lindex $unexplained $j] - $projection * [lindex $left $j $k]}]
+        }
+        incr rank
+    }
+    set unexplained [tcl::mathfunc::max {*}[lmap value $unexplained {expr {abs($value)}}]]
+    return [dict create change $change rank $rank values [lsort -real -decreasing $values] unexplained $unexplained]
+}
+
 # seeds moved by the quasi-newton step until every node is settled; returns the figures of the last record
 proc copump::engine::settle {handle point seeds {limit ""}} {
     variable runs
@@ -571,6 +612,7 @@ proc copump::engine::settle {handle point seeds {limit ""}} {
     variable record_periods
     variable tolerance
     variable noise
+    variable floor
     if {$limit eq ""} {
         set limit $step_limit
     }
@@ -602,14 +644,17 @@ proc copump::engine::settle {handle point seeds {limit ""}} {
             set matrix [jacobian $handle [dict replace $point admittance $used] $seeds $drifts]
             incr refreshed
         }
-        if {[catch {math::linearalgebra::solveGauss $matrix [lmap value $drifts {expr {-$value}}]} change]} {
-            set reason "the jacobian is singular"
+        set solved [step $matrix $drifts]
+        if {[dict get $solved rank] == 0} {
+            set reason "the jacobian has no singular value above [format %g $floor] of its largest"
             break
         }
+        set change [dict get $solved change]
         set bound [expr {$tolerance * max(abs([lindex $seeds end]), 0.1)}]
         set correction [tcl::mathfunc::max {*}[lmap value $change {expr {abs($value)}}]]
-        note $handle [format "settle step %d: drift %.3g V, correction %.3g V, vo %.6g V" \
-            $steps $largest $correction [dict get $figures vo]]
+        note $handle [format "settle step %d: drift %.3g V, correction %.3g V, vo %.6g V, rank %d of %d, drift outside it %.3g V, singular values %s" \
+            $steps $largest $correction [dict get $figures vo] [dict get $solved rank] [llength $change] [dict get $solved unexplained] \
+            [join [lmap value [dict get $solved values] {format %.3g $value}]]]
         if {$correction <= $bound} {
             set settled 1
             break

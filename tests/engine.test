@@ -289,6 +289,47 @@ test engine-4.5 {a point the tool cannot answer is not settled and the next poin
         [string match "*point 1: the tool gives no answer*" $stderr]
 } -result {0 0 0 1 1}
 
+# the step's solve
+
+proc engine_test::rounded {values} {
+    return [lmap value $values {format %.9g [expr {$value + 0.0}]}]
+}
+
+test engine-6.1 {a rank-one jacobian with a drift in its range gives the minimum-norm correction} -body {
+    set solved [copump::engine::step {{1 2 3} {2 4 6} {3 6 9}} {1 2 3}]
+    list [dict get $solved rank] [engine_test::rounded [dict get $solved change]]
+} -result {1 {-0.0714285714 -0.142857143 -0.214285714}}
+
+test engine-6.2 {a full-rank jacobian gives the gauss solution} -body {
+    set matrix {{4 1 2} {1 3 0.5} {2 -1 5}}
+    set drifts {0.3 -0.2 0.1}
+    set gauss [math::linearalgebra::solveGauss $matrix [lmap value $drifts {expr {-$value}}]]
+    set solved [copump::engine::step $matrix $drifts]
+    list [dict get $solved rank] [expr {[tcl::mathfunc::max {*}[lmap a [dict get $solved change] b $gauss {expr {abs($a - $b)}}]] < 1e-14}]
+} -result {3 1}
+
+test engine-6.3 {singular values in either order give the same step, and a small one gets none} -body {
+    lmap matrix {{{2 0} {0 0.5}} {{0.5 0} {0 2}} {{1 0} {0 1e-5}} {{1e-5 0} {0 1}}} {
+        engine_test::rounded [dict get [copump::engine::step $matrix {1 1}] change]
+    }
+} -result {{-0.5 -2} {-2 -0.5} {-1 0} {0 -1}}
+
+test engine-6.4 {a jacobian without a singular value above the floor is refused and the point is not settled} -body {
+    # a capacitor on OUT, so that a seed of 1 V still drifts over the record
+    set netlist [file join $engine_test::scratch held_load.spice]
+    set out [open $netlist w]
+    puts $out [join {{.subckt held_load RF OUT VSS} {rshunt RF VSS 50k} {cout OUT VSS 10p} .ends} \n]
+    close $out
+    set handle [copump::engine::start -dir [file join $engine_test::scratch refused] -netlist $netlist \
+        -cell held_load -header [file join $engine_test::cases plain_header.spice]]
+    set point [dict create pav 1e-5 rl 1e6 l1 120e-9 c1 0.2e-12]
+    set rank [dict get [copump::engine::step {{0.0}} {1e-3}] rank]
+    dict set copump::engine::runs $handle jacobian {{0.0}}
+    set figures [copump::engine::settle $handle $point {1.0}]
+    copump::engine::stop $handle
+    list $rank [dict get $figures settled] [dict get $figures steps] [dict get $figures reason]
+} -result {0 0 0 {the jacobian has no singular value above 0.001 of its largest}}
+
 # inputs and failures
 
 test engine-5.1 {an ngspice error makes the run exit non-zero} -body {

@@ -30,7 +30,7 @@ One transient runs 55 RF periods with a maximum step of 1/50 period, and the las
 1. Every chain node and OUT is set by .ic (with uic) to a seed, first the tool's per-stage node levels.
 2. The match is started in its own steady state, so that no charge deficit of a start-up ramp has to be settled out of the slow modes. From the chain's admittance at RF (the tool's Rin and Cin for the first transient, then the admittance measured in the record before), the engine computes the source phase that puts the zero crossing of RF at t = 0, the coil current and the voltage on C1 at that instant. A first transient started from the tool's estimate is repeated from its measured admittance.
 3. The residual of each node is its drift over the record, the slope of its period means times the record length. This is its net charge over the record divided by its capacitance.
-4. The seeds of all nodes are moved together by a quasi-Newton step. The Jacobian of the drifts on the seeds is built at the first point that needs it, from one perturbation of each node (1% of its seed, 2 mV at least), and updated by Broyden's rule after every step. A step is limited to a quarter of the highest seed. The Jacobian is built again where a step has landed when that step did not halve the largest drift, and before the first step when the Jacobian of an earlier point asks for a correction of more than a tenth of Vo, at most four times in one settle.
+4. The seeds of all nodes are moved together by a quasi-Newton step. The Jacobian of the drifts on the seeds is built at the first point that needs it, from one perturbation of each node (1% of its seed, 2 mV at least), and updated by Broyden's rule after every step. The step is the least-squares correction of least norm: the Jacobian's singular directions below 1e-3 of its largest singular value are left out, so that a seed that does not move the drift gets no correction. The nodes of an nfet_03v3_nvt chain relax within a few periods through devices of about 1.3 kΩ, so the drifts follow the output's seed alone, and their Jacobians kept singular values down to 1.7e-6 of the largest, where the Gauss step asked for corrections of up to 1e4 V and no point settled. The smallest share seen on the nfet_01v8_lvt schematic chain was 0.011, ten times above the cut, and its seeds and figures came out unchanged to 12 digits. The drift that the kept directions cannot remove, 0.8 to 3.6 µV a record on the nvt points, is logged and does not count against settling. A step is limited to a quarter of the highest seed. The Jacobian is built again where a step has landed when that step did not halve the largest drift, and before the first step when the Jacobian of an earlier point asks for a correction of more than a tenth of Vo, at most four times in one settle.
 5. The point is settled when the correction that the Jacobian asks for is below 0.1% of Vo (of 0.1 V at least) on every node, or when every drift is below 0.1 µV, which holds for a load without slow nodes. At most 8 steps are taken.
 6. A point that ends with the load drawing more power than enters RF counts as not settled.
 
