@@ -12,6 +12,13 @@ namespace eval copump::agree {
         {name -params kind file help "parameter file for the tool, instead of characterising on the header"}
         {name -dir kind file help "run folder; default SIGNOFF_DIR"}
         {name -recheck kind choice choices {yes no} default yes help "recheck the first settled point"}
+        {name -device kind string help "kit device of the chain; default the design row's"}
+        {name -n kind integer min 2 max 24 help "devices in the chain, even; default the design row's"}
+        {name -w kind number unit m help "whole device width; default the design row's"}
+        {name -l kind number unit m help "channel length; default the design row's"}
+        {name -cell kind string default copump_n8 help "chain cell in the netlist"}
+        {name -netlist kind string help "chain netlist files, a list; default SIGNOFF_NETLIST"}
+        {name -parasitics kind choice choices {yes no} default yes help "give the netlist to the tool as its extracted capacitors"}
     }
 }
 
@@ -135,9 +142,30 @@ proc copump::agree::main {argv} {
     variable spec
     global env
     set options [copump::options::parse $spec $argv]
-    set netlist [environment SIGNOFF_NETLIST]
-    if {![file readable $netlist]} {
-        copump::fail "SIGNOFF_NETLIST $netlist cannot be read"
+    if {[dict exists $options netlist]} {
+        set netlist [dict get $options netlist]
+        if {[catch {llength $netlist}]} {
+            copump::options::usage "-netlist $netlist: not a list of files"
+        }
+        foreach file $netlist {
+            if {![file readable $file]} {
+                copump::fail "-netlist $file cannot be read"
+            }
+        }
+    } else {
+        set netlist [environment SIGNOFF_NETLIST]
+        if {![file readable $netlist]} {
+            copump::fail "SIGNOFF_NETLIST $netlist cannot be read"
+        }
+        set netlist [list $netlist]
+    }
+    # the tool's -parasitics reads one flat netlist, so a chain split over several files runs with -parasitics no
+    set parasitics {}
+    if {[dict get $options parasitics] eq "yes"} {
+        if {[llength $netlist] != 1} {
+            copump::options::usage "-parasitics yes: the tool takes one flat netlist, not [llength $netlist] files; give -parasitics no"
+        }
+        set parasitics [list -parasitics [lindex $netlist 0]]
     }
     set dir [expr {[dict exists $options dir] ? [dict get $options dir] : [environment SIGNOFF_DIR]}]
     file mkdir $dir
@@ -150,9 +178,22 @@ proc copump::agree::main {argv} {
         copump::options::value $entry $value
     }]
 
+    # chain of the design row unless given
     set design [copump::engine::design_row sens]
+    foreach key {device n w l} {
+        if {[dict exists $options $key]} {
+            dict set design $key [dict get $options $key]
+        }
+    }
+    set device [copump::device::lookup [dict get $design device]]
+    if {[dict get $design n] % 2 != 0} {
+        copump::options::usage "-n [dict get $design n]: must be even"
+    }
+    copump::options::range -w [dict get $design w] [copump::device::get $device wmin] [copump::device::get $device wmax] m
+    copump::options::range -l [dict get $design l] [copump::device::get $device lmin] [copump::device::get $device lmax] m
+
     set params [expr {[dict exists $options params] ? [dict get $options params] : [characterise $design $dir]}]
-    set handle [copump::engine::start -dir $dir -netlist [list $netlist] -cell copump_n8 \
+    set handle [copump::engine::start -dir $dir -netlist $netlist -cell [dict get $options cell] \
         -nodes [copump::engine::chain_nodes [dict get $design n]] -device [dict get $design device] -corner tt]
     set conditions [copump::engine::get $handle conditions]
     dict for {key value} $conditions {
@@ -160,7 +201,7 @@ proc copump::agree::main {argv} {
     }
     set chain [list -device [dict get $design device] -params $params -n [dict get $design n] \
         -w [dict get $design w] -l [dict get $design l] -q [dict get $conditions coil_q] \
-        -f [dict get $conditions f_rf] -rs [dict get $conditions rs_ohm] -parasitics $netlist]
+        -f [dict get $conditions f_rf] -rs [dict get $conditions rs_ohm] {*}$parasitics]
 
     # the matches need no simulation, so they are sized first, side by side
     set commands {}

@@ -114,6 +114,33 @@ test agree-2.2 {a header without the model library ends the bench with a message
     list $code [string match "agree: characterise on *plain_header.spice failed: *" $stderr]
 } -result {1 1}
 
+test agree-2.3 {an odd -n or one outside 2 to 24 ends the bench with a message} -body {
+    set environment [dict create SIGNOFF_NETLIST [file join $agree_test::cases flat_n8.spice] SIGNOFF_HEADER $agree_test::header]
+    lassign [agree_test::bench odd_n $environment -n 5] code stdout stderr
+    lassign [agree_test::bench long_n $environment -n 26] other stdout again
+    list $code $stderr $other $again
+} -result {1 {agree: -n 5: must be even} 1 {agree: -n 26: must be from 2 to 24}}
+
+test agree-2.4 {a -netlist file that is missing ends the bench with a message} -body {
+    set netlist [list [file join $agree_test::root cells copump_nvt_half.spice] [file join $agree_test::scratch missing_n4.spice]]
+    lassign [agree_test::bench missing_netlist [dict create SIGNOFF_NETLIST "" SIGNOFF_HEADER $agree_test::header] \
+        -netlist $netlist -parasitics no] code stdout stderr
+    list $code [string map [list $agree_test::scratch SCRATCH] $stderr]
+} -result {1 {agree: -netlist SCRATCH/missing_n4.spice cannot be read}}
+
+test agree-2.5 {a -parasitics other than yes or no ends the bench with a message} -body {
+    lassign [agree_test::bench bad_parasitics [dict create SIGNOFF_NETLIST [file join $agree_test::cases flat_n8.spice] \
+        SIGNOFF_HEADER $agree_test::header] -parasitics maybe] code stdout stderr
+    list $code $stderr
+} -result {1 {agree: -parasitics maybe: must be one of yes no}}
+
+test agree-2.6 {-parasitics yes on a netlist of several files ends the bench with a message} -body {
+    set cells [file join $agree_test::root cells]
+    lassign [agree_test::bench split_parasitics [dict create SIGNOFF_NETLIST "" SIGNOFF_HEADER $agree_test::header] \
+        -netlist [list [file join $cells copump_nvt_half.spice] [file join $cells copump_nvt_n4.spice]]] code stdout stderr
+    list $code $stderr
+} -result {1 {agree: -parasitics yes: the tool takes one flat netlist, not 2 files; give -parasitics no}}
+
 # a slow command first, so that the quick one behind it finishes first when workers run side by side
 test agree-1.5 {the tool's answers come back in the order of their commands, a refused one as its first line} -body {
     set point {-device nfet_01v8_lvt -corner tt -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6}
@@ -160,5 +187,21 @@ test agree-3.2 {at one point the tool's cin with parasitics meets the measured c
     list $code [dict get $row settled] [expr {abs($tool - $simulated) <= 0.1 * $simulated}] \
         [expr {abs($without - $simulated) > 0.1 * $simulated}]
 } -result {0 1 1 1}
+
+test agree-3.3 {an nvt schematic chain of four settles into 300 kohm at -10 dBm and the tool's Vo is within 15% of ngspice's} -body {
+    set cells [file join $agree_test::root cells]
+    lassign [agree_test::bench nvt_n4 [dict create SIGNOFF_NETLIST "" SIGNOFF_HEADER $agree_test::header] \
+        -params [file join $agree_test::root device params nfet_03v3_nvt_tt.tcl] -device nfet_03v3_nvt -n 4 \
+        -w 10e-6 -l 0.5e-6 -cell copump_nvt_n4 \
+        -netlist [list [file join $cells copump_nvt_half.spice] [file join $cells copump_nvt_n4.spice]] \
+        -parasitics no -recheck no -pav -10 -rl 3e5] code stdout stderr
+    set row [lindex [agree_test::points [file join $agree_test::scratch nvt_n4]] 0]
+    set simulated [dict get $row {Vo sim (V)}]
+    set tool [dict get $row {Vo tool (V)}]
+    # a point without an answer prints a dash, which counts as a failed comparison
+    set answered [expr {[string is double -strict $simulated] && [string is double -strict $tool]}]
+    list $code [dict get [agree_test::figures $stdout] settled_min] [dict get $row settled] \
+        [expr {$answered && $simulated > 0.02}] [expr {$answered && abs($tool - $simulated) <= 0.15 * $simulated}]
+} -result {0 1 1 1 1}
 
 cleanupTests
