@@ -204,7 +204,7 @@ The fourth case of the second review, and the findings of two later readings of 
 Review at the tool's landing
 ----------------------------
 
-The landed tool was measured against ideal-drive ngspice points, as a new user would try it, and against the kit device in a probe that put the kit's own I–V into the solver. The findings of this review that the device-law issue covers are kept here. The others belong to the native device's law, the repairs and the later benches, and are held by their pending rows.
+The landed tool was measured against ideal-drive ngspice points, as a new user would try it, and against the kit device in a probe that put the kit's own I–V into the solver. The findings of this review that the device-law and native-law issues cover are kept here. The others belong to the repairs and the later benches, and are held by their pending rows.
 
 .. list-table::
    :header-rows: 1
@@ -230,11 +230,21 @@ The landed tool was measured against ideal-drive ngspice points, as a new user w
      - serious
      - The rule was set again on the new laws, from the agree bench at tt, ss_cold and ff_hot and two points below the agree powers, and its band widened to ±4n'V_T. doc/model.md, Regime, gives the evidence and says that model_vo is judged on the agree points that informed the rule. The agree bench was run once at ss_cold and ff_hot outside CI.
      - `signoff sim signoff/rectifier.toml agree --corner ss_cold` and `--corner ff_hot` on the working tree of the landing, with the band of the landing (doc/agree.md, Corners outside CI). tests/solve.test (solve-3.2 to solve-3.9) holds the rule at the new band.
+   * - R18
+     - The native device's square law was applied in triode. With its threshold near -0.19 V a diode-connected nfet_03v3_nvt never saturates, and the law jumped from about -0.3 µA at -1 mV to +92 µA at +1 mV, so the tool returned Vo near N·Va at tens of millivolts of drive (N = 8, 300 kΩ, -20 dBm: 0.362 V against 37.4 mV in ngspice).
+     - serious
+     - A device whose threshold lies below zero at its source level takes the triode law i = β·(v²/2 − Vth·v) within 25 mV of v = 0, zero at v = 0 with slope β·|Vth|, triode in reverse up to |Vth| and saturated beyond, and beyond the window its level's forward law and reverse table, with the gap at the window's edge fading, so that the current is continuous through zero (doc/model.md, Native device). characterise sweeps the reverse branch of both devices at every source level from 1 mV on a log grid. No low-power answer is returned for such a device.
+     - tests/law.test: zero current at v = 0 and a slope of β·|Vth| of the file within 1%, with ngspice's small-signal conductance there within 15% (law-6.1, 0.9% off), the law against the kit device at ±20 mV, ±0.2 V and +1 V within 10% at 0 and 1 V of source (law-6.2), and continuity at v = 0, at the window's edges and across levels (law-6.4). tests/solve.test solve-9.1 gives Vo 55 mV at Va 57 mV for the chain of the finding with the low-power set withheld. The nvt schematic run of doc/agree.md (Native chains) put the tool's Vo within 0.2 to 1.9% of ngspice at N = 4 and 8 into 300 kΩ and 1 MΩ at -20 to -5 dBm behind the match, and tests/agree.test (agree-3.3) holds one point within 15%.
    * - R19
      - regime_swap was caught only through the boundary points, and closer laws could lose the catch.
      - serious
      - The fault was run on the new laws. It no longer takes model_vo past 15%, so it stays on the pending list as copump:fault:regime_swap and rectifier:faults:regime_swap with the figure it reached, and neither the model nor the bench was made worse to catch it.
      - signoff's faults check in the clean-clone run of .ci/run at commit 0bed261 measured model_vo at 10.15% under the fault (doc/agree.md, Fault).
+   * - R26
+     - The native threshold changes sign inside the chain (near 0.7 V of source level at ss_cold, 2.9 V at tt and 5.5 V at ff_hot), so a triode law for every native device gives negative forward current and a reverse current while off, and the constant-current threshold makes each device about 9 kΩ and Rin 2.7 times too high.
+     - serious
+     - The law is picked at each quadrature point from the sign of the constant-current threshold at the device's instantaneous source level, whose zero lies at 0.68, 2.77 and 5.47 V on the vth_vsb tables. The triode law's Vth and β are fitted at every diode level whose threshold lies below zero, on the sweep's points within 25 mV of v = 0 (-0.117 V and 6.77 mA/V² at 0 V at tt, 1.26 kΩ about v = 0). Every answer counts the devices whose source swings across the zero (law_changes) and names each device's law.
+     - tests/law.test law-6.3: nfet_03v3_nvt at ss_cold with the source at 2 V is off the native law, its forward current is positive at nine voltages from 1 µV to 2 V, and its reverse current at -20 mV and -0.2 V lies within 10% of the kit device's and under 1% of its forward current. law-6.5 holds the zero at three corners and the law on either side of it, and law-6.6 the search for it. tests/characterise.test (characterise-5.8.4) holds triode rows at exactly the levels below the zero at three corners. tests/solve.test (solve-9.2, solve-9.4) flags a law change in an ss_cold chain, and law-6.1 the fitted slope against ngspice.
 
 Found while building
 --------------------

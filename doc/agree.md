@@ -102,6 +102,73 @@ At every corner each point lies inside the regime band or above it, so the high-
 | p13 | 1000 | -7.5 | 74.72 | 240.1 | high | 1.7108 | 1.7579 | 7.7638 | 7.7951 | 0.40 | 7.9230 | 7.7638 | 14.21 | 14.83 | 172.0 | 166.2 | 2.861 | 8.610 |
 | p14 | 1000 | -5 | 73.24 | 250.2 | high | 2.2016 | 2.2162 | 10.8127 | 10.6142 | 1.87 | 10.8274 | 10.8127 | 12.90 | 12.56 | 171.3 | 164.6 | 3.709 | 11.625 |
 
+## Options
+
+Under signoff the bench takes its chain, device and parameters from the design row and signoff's variables. The options below run it on another chain, as the native chains below were run.
+
+| option | default | meaning |
+|---|---|---|
+| -pav | -20 to -5 dBm in 2.5 dB steps | available powers in dBm, a list |
+| -rl | 300 kΩ and 1 MΩ | loads in ohm, a list |
+| -params | characterise on $SIGNOFF_HEADER | parameter file for the tool |
+| -dir | $SIGNOFF_DIR | run folder |
+| -recheck | yes | settle the first settled point again from seeds 20% high |
+| -device, -n, -w, -l | the design row's | kit device, devices in the chain (even), whole width and channel length |
+| -cell | copump_n8 | chain cell in the netlist |
+| -netlist | $SIGNOFF_NETLIST | chain netlist files, a list |
+| -parasitics | yes | give the netlist to the tool as its extracted capacitors (-parasitics of `copump solve`) |
+
+## Native chains
+
+No nfet_03v3_nvt layout exists yet, so the native device is proved at schematic level. cells/copump_nvt_half.spice is the half stage of the drawn leaf with the kit's nfet_03v3_nvt (W = 10 um in four fingers, L = 0.5 um, each finger with the junction area and perimeter of the nvt parameter file, 0.725 pm² and 5.58 um) and a MIM coupling capacitor of 22.2 by 22.2 um, about 1 pF, written by hand, and cells/copump_nvt_n4.spice and copump_nvt_n8.spice tile it. The run is the agree bench at tt behind the tool's optimum lossy match at the locked Q 50, f 915 MHz and Rs 50 Ω, with C1 tuned by the engine, the tool on device/params/nfet_03v3_nvt_tt.tcl and no parasitic capacitors on either side:
+
+```
+tclsh bench/agree.tcl -params device/params/nfet_03v3_nvt_tt.tcl -device nfet_03v3_nvt -n 8 -w 10e-6 -l 0.5e-6 \
+    -cell copump_nvt_n8 -netlist "cells/copump_nvt_half.spice cells/copump_nvt_n8.spice" -parasitics no \
+    -pav "-20 -15 -10 -5" -rl "3e5 1e6"
+```
+
+with SIGNOFF_DIR set to a run folder and SIGNOFF_HEADER to a header of `.option seed=1`, the kit's tt models and `.temp 27`, and the same with -n 4. Both were run on 2026-12-24 on the working tree of the native-law landing, before its commit (N = 4 in 113 s, N = 8 in 310 s, beside other runs).
+
+| figure | N = 4 | N = 8 |
+|---|---|---|
+| vo_error_pct | 0.53% at -5 dBm into 1 MΩ | 1.88% at -20 dBm into 300 kΩ |
+| Vo error, signed | -0.45 to +0.53% | -0.79 to +1.79% |
+| va_error_pct | 9.83%, the tool low at every point | 11.8%, the tool low at every point |
+| rin_error_pct | 17.6%, the tool low at every point | 21.7%, the tool low at every point |
+| Cin, tool over ngspice | 0.30 to 0.52 | 0.26 to 0.59 |
+| settled_min | 1 | 1 |
+| recheck_vo_pct, recheck_rin_pct | 0.0062%, 0.00056% | 0.040%, 0.000014% |
+| drift_pct | 0.00008% | 0.041% |
+
+Every device is on the native law at every point, so every point takes the high-power set and the low-power set is withheld (the dash). No device passes its rating, its fitted body range or its reverse table. The tool's Vo lies within 1.9% of ngspice. At -20 dBm the chains give about 51 mV at both loads, from 63 mV (N = 8) and 88 mV (N = 4) of Va in ngspice, where the square law before this landing gave near N·Va. The tool's Rin lies 8 to 24% and its Cin 2 to 4 times below ngspice's. Its node amplitudes come from the coupling and device capacitances alone, and a native device of about 1.3 kΩ about v = 0 against the 174 Ω of a 1 pF coupler loads the node network, which the tool's network leaves out (doc/model.md, Limits of the model). The C1 that the engine tunes is 0.79 to 0.96 times the tool's. tests/agree.test (agree-3.3) holds the N = 4 chain into 300 kΩ at -10 dBm settled, with Vo above 20 mV and the tool within 15% of it.
+
+### N = 4
+
+| point | RL (kohm) | Pav (dBm) | L1 (nH) | C1 tuned (fF) | regime | Va tool (V) | Va sim (V) | Vo tool (V) | Vo sim (V) | Vo error (%) | Rin tool (kohm) | Rin sim (kohm) | Cin tool (fF) | Cin sim (fF) | largest Vds (V) | largest Vsb (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| p1 | 300 | -20 | 23.68 | 1265.4 | high | 0.0790 | 0.0876 | 0.0512 | 0.0511 | 0.21 | 0.34 | 0.41 | 59.0 | 198.8 | 0.095 | 0.120 |
+| p2 | 300 | -15 | 25.59 | 1176.6 | high | 0.1542 | 0.1672 | 0.1771 | 0.1779 | 0.43 | 0.41 | 0.47 | 53.6 | 154.2 | 0.204 | 0.292 |
+| p3 | 300 | -10 | 29.29 | 1029.2 | high | 0.3191 | 0.3376 | 0.5539 | 0.5562 | 0.42 | 0.55 | 0.62 | 42.8 | 102.6 | 0.464 | 0.740 |
+| p4 | 300 | -5 | 33.47 | 897.2 | high | 0.6561 | 0.6831 | 1.4295 | 1.4225 | 0.49 | 0.74 | 0.81 | 37.1 | 72.7 | 1.030 | 1.721 |
+| p5 | 1000 | -20 | 23.70 | 1264.6 | high | 0.0791 | 0.0877 | 0.0520 | 0.0518 | 0.23 | 0.34 | 0.41 | 59.0 | 198.4 | 0.095 | 0.121 |
+| p6 | 1000 | -15 | 25.66 | 1173.4 | high | 0.1547 | 0.1676 | 0.1806 | 0.1814 | 0.42 | 0.41 | 0.48 | 53.4 | 152.9 | 0.205 | 0.295 |
+| p7 | 1000 | -10 | 29.51 | 1021.2 | high | 0.3218 | 0.3401 | 0.5694 | 0.5714 | 0.35 | 0.56 | 0.63 | 42.6 | 100.5 | 0.471 | 0.753 |
+| p8 | 1000 | -5 | 33.94 | 884.3 | high | 0.6661 | 0.6926 | 1.4822 | 1.4744 | 0.53 | 0.76 | 0.83 | 36.9 | 70.3 | 1.054 | 1.768 |
+
+### N = 8
+
+| point | RL (kohm) | Pav (dBm) | L1 (nH) | C1 tuned (fF) | regime | Va tool (V) | Va sim (V) | Vo tool (V) | Vo sim (V) | Vo error (%) | Rin tool (kohm) | Rin sim (kohm) | Cin tool (fF) | Cin sim (fF) | largest Vds (V) | largest Vsb (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| p1 | 300 | -20 | 17.99 | 1834.8 | high | 0.0554 | 0.0628 | 0.0512 | 0.0503 | 1.88 | 0.16 | 0.21 | 117.9 | 451.3 | 0.065 | 0.102 |
+| p2 | 300 | -15 | 18.57 | 1752.6 | high | 0.1047 | 0.1166 | 0.1757 | 0.1751 | 0.30 | 0.18 | 0.23 | 117.1 | 383.4 | 0.132 | 0.262 |
+| p3 | 300 | -10 | 21.18 | 1493.0 | high | 0.2233 | 0.2400 | 0.6691 | 0.6744 | 0.80 | 0.26 | 0.31 | 90.5 | 235.1 | 0.321 | 0.814 |
+| p4 | 300 | -5 | 25.91 | 1177.7 | high | 0.5092 | 0.5329 | 2.1561 | 2.1513 | 0.22 | 0.44 | 0.48 | 73.6 | 133.8 | 0.813 | 2.378 |
+| p5 | 1000 | -20 | 17.99 | 1833.6 | high | 0.0554 | 0.0628 | 0.0525 | 0.0516 | 1.77 | 0.16 | 0.21 | 117.9 | 450.1 | 0.065 | 0.103 |
+| p6 | 1000 | -15 | 18.61 | 1747.3 | high | 0.1051 | 0.1170 | 0.1818 | 0.1811 | 0.37 | 0.19 | 0.23 | 117.1 | 379.5 | 0.134 | 0.268 |
+| p7 | 1000 | -10 | 21.47 | 1468.9 | high | 0.2273 | 0.2437 | 0.7116 | 0.7168 | 0.73 | 0.27 | 0.32 | 89.6 | 224.8 | 0.331 | 0.854 |
+| p8 | 1000 | -5 | 26.99 | 1123.2 | high | 0.5342 | 0.5577 | 2.3956 | 2.3897 | 0.25 | 0.48 | 0.53 | 72.0 | 122.2 | 0.874 | 2.605 |
+
 ## Attempts on model_vo
 
 | attempt | change | vo_error_pct | run |
@@ -115,7 +182,7 @@ In the first attempt all seven boundary points lay 6.8 to 30.3% below ngspice, a
 
 ## Fault
 
-The fault regime_swap (tests/faults/regime_swap.patch, a deliberate test bug) inverts the regime test of the solver, so that every point below the band takes the high-power set and every other point the low-power set. With both sets on one fit of the diode-connected device they lie within a few percent of each other at the agree points (doc/model.md, The two sets), and signoff's faults check of the same clean-clone run measured model_vo at 10.15% under the fault, at -20 dBm into 300 kΩ, where the low-power set lies 10% below ngspice. That is under the 15% bar, so the fault is no longer caught. It stays on the pending list as copump:fault:regime_swap and rectifier:faults:regime_swap with that figure, and neither the model nor the bench was made worse to catch it. Before the device-law landing the same fault was caught at 30.35%, through the boundary points where the low-power answer then lay up to 30% below ngspice.
+The fault regime_swap (tests/faults/regime_swap.patch, a deliberate test bug) inverts the regime test of the solver, so that every point below the band takes the high-power set and every other point the low-power set. With both sets on one fit of the diode-connected device they lie within a few percent of each other at the agree points (doc/model.md, The two sets), and signoff's faults check of the same clean-clone run measured model_vo at 10.15% under the fault, at -20 dBm into 300 kΩ, where the low-power set lies 10% below ngspice. That is under the 15% bar, so the fault is no longer caught. It stays on the pending list as copump:fault:regime_swap and rectifier:faults:regime_swap with that figure, and neither the model nor the bench was made worse to catch it. Before the device-law landing the same fault was caught at 30.35%, through the boundary points where the low-power answer then lay up to 30% below ngspice. The rival chain cannot catch it either: since the native-law landing a chain with a device whose threshold lies below zero takes the high-power set whatever its overdrive, because the weak-inversion law has no meaning there (doc/model.md, Regime), so the swapped test changes no answer of an nfet_03v3_nvt chain.
 
 ## Tests
 
