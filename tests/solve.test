@@ -385,4 +385,26 @@ test solve-9.4 {sweep marks a point whose law changes form} -body {
     list $code [regexp -line {^-10 .*law changes in 1 device$} $text] [regexp -line {^-20 .*law changes} $text]
 } -result {0 1 0}
 
+# scan
+
+test solve-10.1 {the scan's walks are shared by chains that differ only in drive or match} -body {
+    set chain [lvt_chain -15 1e6 n 2]
+    set copump::model::scan_key [list high [dict remove $chain pin network]]
+    # every walk of the grid marked failed, so a scan that uses them finds no start
+    set copump::model::scan_walks [dict create]
+    for {set index 0} {$index <= 48} {incr index} {
+        dict set copump::model::scan_walks $index {1 walk}
+    }
+    set matched [dict replace [lvt_chain -10 1e6 n 2] network [dict create omega 5.75e9 rs 50 l1 8e-8 r1 9.2 c1 cancel pav 1e-4]]
+    list [copump::model::scan_start [lvt_chain -10 1e6 n 2] high] [copump::model::scan_start $matched high]
+} -cleanup {
+    set copump::model::scan_key ""
+} -result {{} {}}
+
+test solve-10.2 {a chain that differs in anything else scans again} -body {
+    set start [copump::model::scan_start [lvt_chain -10 3e5 n 2] high]
+    list [llength $start] [expr {[dict get $copump::model::scan_walks 0] ne {1 walk}}] \
+        [expr {[lindex $copump::model::scan_key 1] eq [dict remove [lvt_chain -10 3e5 n 2] pin network]}]
+} -result {2 1 1}
+
 cleanupTests

@@ -128,7 +128,7 @@ tclsh bench/agree.tcl -params device/params/nfet_03v3_nvt_tt.tcl -device nfet_03
     -pav "-20 -15 -10 -5" -rl "3e5 1e6"
 ```
 
-with SIGNOFF_DIR set to a run folder and SIGNOFF_HEADER to a header of `.option seed=1`, the kit's tt models and `.temp 27`, and the same with -n 4. Both were run on 2026-12-24 on the working tree of the native-law landing, before its commit (N = 4 in 113 s, N = 8 in 310 s, beside other runs).
+with SIGNOFF_DIR set to a run folder and SIGNOFF_HEADER to a header of `.option seed=1`, the kit's tt models and `.temp 27`, and the same with -n 4. Both were run on 2026-12-24 with the tool of commit 7652bde (N = 4 in 168 s, N = 8 in 346 s, beside other runs), and once before on the working tree that preceded it, with the same point tables and figures.
 
 | figure | N = 4 | N = 8 |
 |---|---|---|
