@@ -41,7 +41,7 @@ bin/copump is a Tcl 8.6 script that loads the package in tool/ and dispatches it
 | `copump sweep` with the options of solve, one of -pav, -rl, -n, -w, -l or -f given as a list | solve at each value, in one table |
 | `copump match` with the options of solve, and -q Q for a lossy coil | L1 and C1 of the L-section: lossless, or the optimum and the matched answer with their powers |
 
-The committed parameter files device/params/DEVICE_CORNER.tcl hold nfet_01v8_lvt (W = 10 um, L = 0.15 um) and nfet_03v3_nvt (W = 10 um, L = 0.5 um), each in four fingers of 2.5 um as the leaf draws them, at the three locked corners. Both equation sets take the law of the diode-connected device, fitted on its own sweep (Vgs = Vds) at 20 source levels from -0.6 to 11 V, and the high-power set takes its body effect at each device's source level at each instant of the period. doc/characterisation.md gives the sweeps, the fitted parameters and their residuals. doc/model.md gives the equations of solve and match, their derivation from the paper, the regime rule and the model's figures for the paper's cases, and doc/trends.md the match trends of the paper's Tables I and II recomputed for SKY130. With -parasitics the tool reads the capacitors of an extracted netlist, solves the RF amplitude of every chain node from them, and adds their charge to Cin.
+The committed parameter files device/params/DEVICE_CORNER.tcl hold nfet_01v8_lvt (W = 10 um, L = 0.15 um) and nfet_03v3_nvt (W = 10 um, L = 0.5 um), each in four fingers of 2.5 um as the leaf draws them, at the three locked corners. Both equation sets take the law of the diode-connected device, fitted on its own sweep (Vgs = Vds) at 20 source levels from -0.6 to 11 V, and the high-power set takes its body effect at each device's source level at each instant of the period. A device whose threshold lies below zero at its source level, as nfet_03v3_nvt's does at low levels, takes the triode law about v = 0, continuous through it, and no low-power answer is returned for it (doc/model.md, Native device). doc/characterisation.md gives the sweeps, the fitted parameters and their residuals. doc/model.md gives the equations of solve and match, their derivation from the paper, the regime rule and the model's figures for the paper's cases, and doc/trends.md the match trends of the paper's Tables I and II recomputed for SKY130. With -parasitics the tool reads the capacitors of an extracted netlist, solves the RF amplitude of every chain node from them, and adds their charge to Cin.
 
 ## Benches
 
@@ -49,7 +49,7 @@ The benches stand on one operating-point engine, bench/engine.tcl. It runs one n
 
 `tclsh bench/point.tcl` runs the engine on the drawn chain behind a row of design/match.tcl and prints each point's figures as name = value lines; `tclsh bench/point.tcl --help` lists its options.
 
-The agree bench, bench/agree.tcl, is a command bench of signoff/rectifier.toml. At tt it runs the extracted copump_n8 at -20 to -5 dBm into 300 kΩ and 1 MΩ, each point behind the tool's optimum L1 with C1 tuned by the engine, and compares Vo, Va and Rin with `copump solve` behind the same section, with the extraction's capacitors (-parasitics) and parameters characterised on signoff's header. Its largest Vo error is the model_vo row, met at 2.18% at tt, and the same bench run once outside CI at ss_cold and ff_hot gives 2.49% and 2.73% (doc/agree.md). The fault regime_swap, which inverts the solver's regime test, reaches only 10.15% on that row, so it is not caught and stays on signoff/pending.
+The agree bench, bench/agree.tcl, is a command bench of signoff/rectifier.toml. At tt it runs the extracted copump_n8 at -20 to -5 dBm into 300 kΩ and 1 MΩ, each point behind the tool's optimum L1 with C1 tuned by the engine, and compares Vo, Va and Rin with `copump solve` behind the same section, with the extraction's capacitors (-parasitics) and parameters characterised on signoff's header. Its largest Vo error is the model_vo row, met at 2.18% at tt, and the same bench run once outside CI at ss_cold and ff_hot gives 2.49% and 2.72% (doc/agree.md). The same bench, given another chain, runs hand-written nfet_03v3_nvt schematic chains of N = 4 and 8, whose Vo the tool meets within 1.9% (doc/agree.md, Native chains). The fault regime_swap, which inverts the solver's regime test, reaches only 10.15% on that row, so it is not caught and stays on signoff/pending.
 
 ## Use
 
