@@ -1,30 +1,32 @@
 # Budget
 
-CI runs .ci/run on a clean clone. The times below come from that script, run on a clean clone of main (commit 0bed261) with an empty HOME on the 8-core development machine on 2026-12-24, with nothing else running. CI may get a 2-core machine, where the build's parallel characterisation and the signoff checks take longer.
+CI runs .ci/run on a clean clone. The times below come from that script, run on a clean clone of main with an empty HOME on the 8-core development machine, at the native-law landing (commit 3dbb44c, 2026-12-25) and at the device-law landing (commit 0bed261, 2026-12-24). In the first the nvt trend tables of doc/trends.md were computed beside it for its first 7 minutes, on one core; the second had the machine to itself. CI may get a 2-core machine, where the build's parallel characterisation, the tests and the signoff checks take longer.
 
-| step of .ci/run | time | budget |
-|---|---|---|
-| packages (apt-get, tool look-up) | 4 s | |
-| build of the chain layouts, netlists, six parameter files and the match | 65 s | 4 min |
-| make test (287 tcltest cases, and 68 pytest checks with one listed miss in 35 s) | 1,007 s | 3 min |
-| signoff run, whole | 971 s | |
-| all of .ci/run | 2,047 s | 51 min |
+| step of .ci/run | native-law landing | device-law landing | budget |
+|---|---|---|---|
+| packages (apt-get, tool look-up) | 3 s | 4 s | |
+| build of the chain layouts, netlists, six parameter files and the match | 80 s | 65 s | 4 min |
+| make test (316 tcltest cases, and 76 pytest checks with one listed miss, 68 s) | 1,525 s | 1,007 s (287 and 68 cases) | 3 min |
+| signoff run, whole | 1,258 s | 971 s | |
+| all of .ci/run | 2,866 s | 2,047 s | 51 min |
 
-make test is over its 3 minute budget, and more so than at the agree bench's landing (434 s). The tool's optimum lossy match still solves the rectifier at 32 trial coils, and with the law of the diode-connected device each solve costs about twice as much (Model tool, below), which the tests of the match, the engine and the agree bench pay at every `copump match` they run. The few-solve optimum match is the lever here.
+The whole run stays under the 60 minute limit, with 12 minutes to spare on this machine (8 minutes in the first run below), and a 2-core machine would not finish it. make test is eight times its 3 minute budget. Three tests run `copump match` on the leaky-reverse fixture (tests/cases/leaky_reverse_params.tcl: match-4.5, the engine's no_answer case and the agree bench's no_answer case), and each such match takes about 5 minutes. With every reverse current raised 1e8 times the high-power set cannot converge, and since the reverse branch follows the source level it walks much further before it fails than the table at VSS did: the failing solve at -20 dBm into 1 MΩ took 25.7 s against 6.1 s on the device-law landing's tool, both measured on 2026-12-24 on the same busy machine. The scan that follows a failed high-power set is now shared by the 32 trial coils of one match (doc/model.md, Solver), which brought that match from over 10 minutes to 298 s. The test time is the repair issue's to bring down by count.
 
-The signoff run's own step times, from the same run:
+The signoff run's own step times:
 
-| signoff check | time | budget |
-|---|---|---|
-| drc, copump_half and copump_n8 (KLayout deck and Magic's full rules) | 7 s | |
-| lvs | 1 s | |
-| pex | 1 s | |
-| drc, lvs and pex together | 9 s | 2 min |
-| spec (the agree bench at tt and the area) | 461 s | 6.5 min |
-| faults, gate_miswired, ring_removed and regime_swap (the agree bench again on the patched tool) | 509 s | |
-| lock and rebuilt (the chain netlist, six parameter files and the match) | under 1 s | |
+| signoff check | native-law landing | device-law landing | budget |
+|---|---|---|---|
+| drc, copump_half and copump_n8 (KLayout deck and Magic's full rules) | 8 s | 7 s | |
+| lvs | 1 s | 1 s | |
+| pex | 1 s | 1 s | |
+| drc, lvs and pex together | 10 s | 9 s | 2 min |
+| spec (the agree bench at tt and the area) | 632 s | 461 s | 6.5 min |
+| faults, gate_miswired, ring_removed and regime_swap (the agree bench again on the patched tool) | 626 s | 509 s | |
+| lock and rebuilt (the chain netlist, six parameter files and the match) | under 1 s | under 1 s | |
 
-A second clean-clone run, at commit e8aec69 (a worker count shared by the build and the agree bench, and documents), gave the same figures and was green in 2,176 s: build 52 s, make test 994 s, signoff 1,128 s with the spec check at 551 s and the faults at 576 s. Its agree run made the same 272 transients, so the 20% between the two runs is the machine's own spread. The agree bench is over its row of 6.5 minutes by 71 s in the first run and 161 s in the second (Agree bench, below). It was not cut by count: its 14 points are the specification's, and the 20 µs long run and the second-seed recheck are fixed by the plan, so no count in it can fall without dropping a point or a check. It stays open here.
+A first clean-clone run of the native-law landing, at commit 6c89db4, took 3,075 s: build 67 s, make test 1,435 s, the spec check 727 s and the faults 790 s. Its signoff ended FAIL on the rebuilt check, because the committed match was still of the device-law landing's laws (made again at commit ccce963); its agree run gave the same point table as the second run's. The agree bench is over its row of 6.5 minutes by 242 s in the second run and 337 s in the first, with the same 272 transients as at the device-law landing; the engine's share grew from 337 s to 428 s (Agree bench, below).
+
+At the device-law landing a second clean-clone run, at commit e8aec69 (a worker count shared by the build and the agree bench, and documents), gave the same figures and was green in 2,176 s: build 52 s, make test 994 s, signoff 1,128 s with the spec check at 551 s and the faults at 576 s. Its agree run made the same 272 transients, so the 20% between the two runs is the machine's own spread. The agree bench is over its row of 6.5 minutes by 71 s in the first run and 161 s in the second (Agree bench, below). It was not cut by count: its 14 points are the specification's, and the 20 µs long run and the second-seed recheck are fixed by the plan, so no count in it can fall without dropping a point or a check. It stays open here.
 
 ## Characterisation
 
@@ -60,6 +62,8 @@ The first two rows were run on 2026-12-24 with nothing else on the machine, and 
 
 A point costs two Newton solves, one for each set, of three to five iterations, and each iteration walks the chain three times. The high-power walk takes most of it: every device's step is a Newton search over two 20-point quadratures, and each forward point now evaluates the diode-connected law at two source levels and interpolates between them, about 13 µs a point against a few for the square law.
 
+At the native-law landing every reverse point of the quadrature evaluates the reverse table at two source levels, and every point first asks whether the device is native there. On 2026-12-25, with nothing else running, the same solve took 0.42 to 0.58 s against 0.26 to 0.45 s on the device-law landing's tool (three runs each, side by side), and the optimum lossy match at -15 dBm into 1 MΩ took 13.8 s against 8.2 s. The tables of doc/model.md took 137 s and those of doc/trends.md 435 s, both beside other runs. A rectifier whose high-power set cannot converge costs most: the leaky-reverse fixture's match took 298 s (make test, above).
+
 ## Operating-point engine
 
 One run of `tclsh bench/point.tcl` on 2026-12-24 on the development machine, with other runs sharing it: the schematic N = 8 chain at tt behind the sens match, one point at -14 dBm into 1 MΩ, with its recheck. The engine charges each ngspice transient to the step that asked for it, the recheck's own Jacobians to the recheck, and the Tcl reading and measuring of the records separately.
@@ -78,19 +82,19 @@ Tuning C1 at the same point (`tclsh bench/point.tcl -tune -recheck no`) took 3 p
 
 ## Agree bench
 
-From the same clean-clone run, the agree bench at tt, 14 points with C1 tuning, on the extracted copump_n8:
+From the clean-clone runs above, the agree bench at tt, 14 points with C1 tuning, on the extracted copump_n8:
 
-| item | plan's budget | measured |
-|---|---|---|
-| characterisation on the run's header | about 20 s | about 20 s, before the engine starts |
-| ngspice process start with signoff's header | about 6 s | 0.3 s |
-| the 14 optimum matches, sized side by side before the engine starts, one worker a core | | not timed apart (one match takes 8 to 10 s, and 8 run at once on 8 cores) |
-| points, about 3 settles each with the tuning of C1 | about 45 points | 14 points, 272 transients in the run |
-| Jacobians (the first, and those built again) | about 5 s | 84.4 s |
-| settling | | 49.9 s |
-| measurement | | 43.9 s |
-| recheck, with its own Jacobians and the 20 µs run | 45 to 65 s | 159.1 s |
-| the bench in signoff's spec check | 6.5 min | 461 s |
-| the fault regime_swap, the bench again on the patched tool | | 509 s with the other two faults |
+| item | plan's budget | native-law landing | device-law landing |
+|---|---|---|---|
+| characterisation on the run's header | about 20 s | about 20 s, before the engine starts | about 20 s |
+| ngspice process start with signoff's header | about 6 s | 0.4 s | 0.3 s |
+| the 14 optimum matches, sized side by side before the engine starts, one worker a core | | not timed apart (one match takes about 14 s, and 8 run at once on 8 cores) | not timed apart (8 to 10 s a match) |
+| points, about 3 settles each with the tuning of C1 | about 45 points | 14 points, 272 transients | 14 points, 272 transients |
+| Jacobians (the first, and those built again) | about 5 s | 112.8 s | 84.4 s |
+| settling | | 69.3 s | 49.9 s |
+| measurement | | 60.5 s | 43.9 s |
+| recheck, with its own Jacobians and the 20 µs run | 45 to 65 s | 184.9 s | 159.1 s |
+| the bench in signoff's spec check | 6.5 min | 632 s | 461 s |
+| the fault regime_swap, the bench again on the patched tool | | 626 s with the other two faults | 509 s with the other two faults |
 
-The Jacobian is built again at most points, because consecutive points lie at other powers or loads, and this costs more than the plan's one Jacobian a run. The engine's own share (Jacobians, settling, measurement and recheck, 337 s) is larger than at the agree bench's landing (246 s), with the engine unchanged and the same points. The matches, which took 3.5 s each one after another at that landing and take 8 to 10 s each now, are sized side by side, so the tool's share fell. The agree bench also ran once outside CI at ss_cold and ff_hot (`signoff sim`, doc/agree.md) in 492 s and 468 s on a busy machine.
+The engine's share grew by a quarter with the same transients and the same ngspice decks; its Tcl step now takes the truncated singular values of the Jacobian (doc/bench.md), whose cost was not measured apart. The measurement, whose code did not change, grew as much, and the first run of the same tool gave 132.9, 80.5, 71.8 and 233.9 s for the same four items, so most of the growth is the machine's own spread between runs. The Jacobian is built again at most points, because consecutive points lie at other powers or loads, and this costs more than the plan's one Jacobian a run. At the device-law landing the engine's own share (Jacobians, settling, measurement and recheck, 337 s) was larger than at the agree bench's landing (246 s), with the engine unchanged and the same points. The matches, which took 3.5 s each one after another at that landing and take 8 to 10 s each now, are sized side by side, so the tool's share fell. The agree bench also ran once outside CI at ss_cold and ff_hot (`signoff sim`, doc/agree.md) in 492 s and 468 s on a busy machine at the device-law landing, and in 726 s and 609 s at the native-law landing, the two side by side on clean clones of commit ccce963.

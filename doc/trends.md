@@ -4,20 +4,20 @@ These tables recompute the inductor and capacitor trends of "Systematic Co-Desig
 
 The paper's values are its model figures for a 130 nm process, lossless in Table I and lossy in Table II, quoted beside the rows with the same N, W or Q. They describe another process and device, and they are never pass marks. The paper's Vc column is left out, because the tool takes no Vc until threshold compensation has its own regime rule.
 
-The tables are printed by `tclsh doc/trends.tcl`, run on 2026-12-24 with the laws and the regime band of the device-law landing, in 161 s on a shared machine.
+The tables are printed by `tclsh doc/trends.tcl`, run on 2026-12-24 with the laws of the native-law landing (commit 7652bde's tool), in 435 s beside a clean-clone run of .ci/run. Against the device-law landing the nfet_01v8_lvt rows moved by at most 0.2% in L1 and 0.1% in Vo.
 
 ## Results
 
 For nfet_01v8_lvt the optimum coil shrinks as N grows, from 398 nH at N = 2 to 109 nH at N = 12, because Rin falls with N, and the optimum PCE at Q = 50 falls from 24.8% at N = 4 to 13.4% at N = 12. At Q = 50 the optimum lies 13 to 57% above the matched coil, most at small N, where the rectifier's resistance is high and the coil's parallel loss resistance matters most. Against Q the matched coil follows the paper's trend (73 to 202 nH for Q = 10 to 100, against the paper's 63 to 146 nH), while the optimum stays within 12% of the lossless coil. At Q = 10 the optimum coil is 2.8 times the matched one, and even so the chain reaches only 0.55 V.
 
-nfet_03v3_nvt at L = 0.5 um conducts strongly in reverse, so its coils are 24 to 95 nH with C1 of 0.3 to 1.4 pF where the tool answers, and the PCE stays below 3.4%. Its matched answer has no solution at N = 6 to 12 and at W = 20 um, where the low-power set of the matched solve does not converge, and the tool then gives none of the three answers of that row. These rows wait for the native device's own law. The Copump architecture (Circuit) has the rival sized by the tool, with L free, before it is drawn.
+nfet_03v3_nvt at L = 0.5 um takes the native law at every device (doc/model.md, Native device), about 1.3 kΩ a device about v = 0, so its Rin is a few hundred ohms, its coils are 16 to 102 nH with C1 of 0.3 to 3 pF, and the optimum Vo at -15 dBm is 0.17 to 0.19 V at W = 10 um for every N from 2 to 12, with a PCE of 0.1%. Every row now has all three answers. Vo falls with W, from 1.17 V and a PCE of 4.4% at W = 1 um to 0.09 V at 20 um. The tool's Vo for these chains lies within 2% of ngspice at N = 4 and 8 (doc/agree.md, Native chains), while its Rin lies 8 to 24% and its Cin 2 to 4 times below ngspice's, so the coils of these rows are the tool's and not yet a match that a bench has swept. Before this landing the square law's jump at v = 0 gave coils of 24 to 95 nH, PCE up to 3.4% and no answer at N = 6 to 12. The Copump architecture (Circuit) has the rival sized by the tool, with L free, before it is drawn.
 
 ### nfet_01v8_lvt against N, W = 10 um, L = 0.15 um, Q = 50
 
 | N | lossless L1 (nH) | lossless C1 (fF) | matched L1 (nH) | matched C1 (fF) | optimum L1 (nH) | optimum C1 (fF) | optimum Vo (V) | optimum PCE (%) | paper L1 (nH) | paper C1 (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 2 | 417.0 | 61 | 253.6 | 107 | 397.7 | 64 | 2.655 | 22.3 | 279 | 65 |
-| 4 | 230.5 | 107 | 176.6 | 146 | 229.6 | 107 | 2.802 | 24.8 | 166 | 122 |
+| 2 | 416.2 | 61 | 253.4 | 107 | 397.4 | 64 | 2.653 | 22.3 | 279 | 65 |
+| 4 | 230.4 | 107 | 176.6 | 146 | 229.6 | 107 | 2.802 | 24.8 | 166 | 122 |
 | 6 | 168.7 | 143 | 140.3 | 178 | 170.5 | 140 | 2.654 | 22.3 | |  |
 | 8 | 137.7 | 171 | 119.5 | 203 | 140.2 | 165 | 2.449 | 19.0 | 77 | 218 |
 | 10 | 119.0 | 192 | 105.8 | 222 | 121.6 | 186 | 2.245 | 15.9 | |  |
@@ -27,47 +27,48 @@ nfet_03v3_nvt at L = 0.5 um conducts strongly in reverse, so its coils are 24 to
 
 | W (um) | lossless L1 (nH) | lossless C1 (fF) | matched L1 (nH) | matched C1 (fF) | optimum L1 (nH) | optimum C1 (fF) | optimum Vo (V) | optimum PCE (%) | paper L1 (nH) | paper C1 (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 290.1 | 102 | 220.9 | 134 | 311.1 | 95 | 2.791 | 24.6 | 243 | 119 |
-| 2.5 | 274.0 | 104 | 209.3 | 138 | 288.4 | 99 | 2.852 | 25.7 | |  |
-| 5 | 256.3 | 106 | 196.2 | 141 | 263.9 | 102 | 2.855 | 25.8 | |  |
-| 10 | 230.5 | 107 | 176.6 | 146 | 229.6 | 107 | 2.802 | 24.8 | 166 | 122 |
-| 20 | 195.1 | 109 | 149.2 | 154 | 185.5 | 114 | 2.665 | 22.5 | 124 | 124 |
+| 1 | 289.9 | 102 | 220.8 | 134 | 311.0 | 95 | 2.790 | 24.6 | 243 | 119 |
+| 2.5 | 273.8 | 104 | 209.3 | 138 | 288.4 | 99 | 2.851 | 25.7 | |  |
+| 5 | 256.2 | 106 | 196.2 | 141 | 263.9 | 102 | 2.854 | 25.8 | |  |
+| 10 | 230.4 | 107 | 176.6 | 146 | 229.6 | 107 | 2.802 | 24.8 | 166 | 122 |
+| 20 | 194.9 | 109 | 149.2 | 154 | 185.4 | 115 | 2.665 | 22.5 | 124 | 124 |
 
 ### nfet_01v8_lvt against Q, N = 4, W = 10 um, L = 0.15 um
 
 | Q | lossless L1 (nH) | lossless C1 (fF) | matched L1 (nH) | matched C1 (fF) | optimum L1 (nH) | optimum C1 (fF) | optimum Vo (V) | optimum PCE (%) | paper L1 (nH) | paper C1 (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 10 | 230.5 | 107 | 73.4 | 381 | 204.6 | 119 | 0.547 | 0.9 | 63 | 330 |
-| 20 | 230.5 | 107 | 120.9 | 223 | 224.3 | 109 | 1.521 | 7.3 | 95 | 217 |
-| 50 | 230.5 | 107 | 176.6 | 146 | 229.6 | 107 | 2.802 | 24.8 | 130 | 150 |
-| 100 | 230.5 | 107 | 202.0 | 125 | 230.7 | 107 | 3.487 | 38.4 | 146 | 128 |
+| 10 | 230.4 | 107 | 73.4 | 381 | 204.6 | 119 | 0.547 | 0.9 | 63 | 330 |
+| 20 | 230.4 | 107 | 120.9 | 223 | 224.2 | 109 | 1.521 | 7.3 | 95 | 217 |
+| 50 | 230.4 | 107 | 176.6 | 146 | 229.6 | 107 | 2.802 | 24.8 | 130 | 150 |
+| 100 | 230.4 | 107 | 201.9 | 125 | 230.6 | 107 | 3.484 | 38.4 | 146 | 128 |
 
 ### nfet_03v3_nvt against N, W = 10 um, L = 0.5 um, Q = 50
 
 | N | lossless L1 (nH) | lossless C1 (fF) | matched L1 (nH) | matched C1 (fF) | optimum L1 (nH) | optimum C1 (fF) | optimum Vo (V) | optimum PCE (%) | paper L1 (nH) | paper C1 (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 2 | 38.8 | 796 | 37.0 | 840 | 38.8 | 805 | 0.197 | 0.1 | 279 | 65 |
-| 4 | 27.1 | 1192 | 26.4 | 1232 | 27.4 | 1197 | 0.244 | 0.2 | 166 | 122 |
-| 6 | copump match: matched answer: low-power set not converged (no convergence in 50 iterations), residual 0.244 | | | | | | | | | |
-| 8 | copump match: matched answer: low-power set not converged (no convergence in 50 iterations), residual 1.42 | | | | | | | | | |
-| 10 | copump match: matched answer: low-power set not converged (no convergence in 50 iterations), residual 1.89 | | | | | | | | | |
-| 12 | copump match: matched answer: low-power set not converged (no convergence in 50 iterations), residual 2.34 | | | | | | | | | |
+| 2 | 37.2 | 837 | 35.4 | 883 | 37.1 | 848 | 0.168 | 0.1 | 279 | 65 |
+| 4 | 25.6 | 1286 | 24.8 | 1338 | 25.7 | 1304 | 0.185 | 0.1 | 166 | 122 |
+| 6 | 20.8 | 1692 | 20.4 | 1749 | 21.0 | 1716 | 0.188 | 0.1 | |  |
+| 8 | 18.3 | 2088 | 18.1 | 2151 | 18.6 | 2120 | 0.188 | 0.1 | 77 | 218 |
+| 10 | 16.9 | 2493 | 16.7 | 2562 | 17.2 | 2537 | 0.188 | 0.1 | |  |
+| 12 | 16.0 | 2925 | 15.9 | 3002 | 16.5 | 2986 | 0.187 | 0.1 | |  |
 
 ### nfet_03v3_nvt against W, N = 4, L = 0.5 um, Q = 50
 
 | W (um) | lossless L1 (nH) | lossless C1 (fF) | matched L1 (nH) | matched C1 (fF) | optimum L1 (nH) | optimum C1 (fF) | optimum Vo (V) | optimum PCE (%) | paper L1 (nH) | paper C1 (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 95.0 | 317 | 84.2 | 359 | 93.9 | 322 | 1.036 | 3.4 | 243 | 119 |
-| 2.5 | 57.5 | 528 | 53.4 | 571 | 57.1 | 535 | 0.608 | 1.2 | |  |
-| 5 | 38.9 | 794 | 37.1 | 838 | 38.9 | 803 | 0.380 | 0.5 | |  |
-| 10 | 27.1 | 1192 | 26.4 | 1232 | 27.4 | 1197 | 0.244 | 0.2 | 166 | 122 |
-| 20 | copump match: matched answer: low-power set not converged (no convergence in 50 iterations), residual 1.55 | | | | | | | | | |
+| 1 | 101.6 | 296 | 88.6 | 341 | 99.5 | 304 | 1.173 | 4.4 | 243 | 119 |
+| 2.5 | 59.4 | 509 | 54.7 | 557 | 58.6 | 520 | 0.645 | 1.3 | |  |
+| 5 | 38.7 | 799 | 36.7 | 848 | 38.5 | 813 | 0.362 | 0.4 | |  |
+| 10 | 25.6 | 1286 | 24.8 | 1338 | 25.7 | 1304 | 0.185 | 0.1 | 166 | 122 |
+| 20 | 18.1 | 2153 | 17.9 | 2213 | 18.4 | 2184 | 0.089 | 0.0 | 124 | 124 |
 
 ### nfet_03v3_nvt against Q, N = 4, W = 10 um, L = 0.5 um
 
 | Q | lossless L1 (nH) | lossless C1 (fF) | matched L1 (nH) | matched C1 (fF) | optimum L1 (nH) | optimum C1 (fF) | optimum Vo (V) | optimum PCE (%) | paper L1 (nH) | paper C1 (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 10 | 27.1 | 1192 | 23.8 | 1405 | 28.4 | 1220 | 0.217 | 0.1 | 63 | 330 |
-| 20 | 27.1 | 1192 | 25.4 | 1294 | 27.8 | 1205 | 0.233 | 0.2 | 95 | 217 |
-| 50 | 27.1 | 1192 | 26.4 | 1232 | 27.4 | 1197 | 0.244 | 0.2 | 130 | 150 |
-| 100 | 27.1 | 1192 | 26.8 | 1211 | 27.2 | 1194 | 0.248 | 0.2 | 146 | 128 |
+| 10 | 25.6 | 1286 | 22.1 | 1557 | 26.2 | 1371 | 0.150 | 0.1 | 63 | 330 |
+| 20 | 25.6 | 1286 | 23.7 | 1419 | 25.8 | 1329 | 0.170 | 0.1 | 95 | 217 |
+| 50 | 25.6 | 1286 | 24.8 | 1338 | 25.7 | 1304 | 0.185 | 0.1 | 130 | 150 |
+| 100 | 25.6 | 1286 | 25.2 | 1312 | 25.6 | 1295 | 0.190 | 0.1 | 146 | 128 |
+
