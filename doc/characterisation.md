@@ -242,7 +242,7 @@ In reverse the gate and drain lie below the source terminal, so the lower node i
 | 5 | 1 | 3.72e-11 | 1.27e-14 | 4.25e-09 | 4.03e-06 | 2.27e-08 | 4.58e-05 |
 | 5 | 5.01 | 2.43e-08 | 5.77e-12 | 1.37e-05 | 0.000751 | 0.000371 | 0.000914 |
 
-At 0 V of source the gate and drain lie below VSS, so the body of the reversed device is forward biased and its threshold falls with the reverse voltage. The nfet_01v8_lvt current therefore lies near the weak-inversion law below 0.1 V and 13 to 295 times above it at 0.5 V. At nfet_01v8_lvt ss_cold it stays at the 1e-15 A floor at 2 V of source. The nfet_03v3_nvt conducts 0.2 to 1.3 uA at 1 mV of reverse at 0 V of source, because its threshold lies below zero there, and up to 0.9 mA at 5 V, so a diode-connected native device blocks poorly. From 2 to 5 V of source its reverse current at 1 V falls by 4.6 times at ff_hot, 23 times at tt and 400 times at ss_cold, as the threshold rises through zero.
+At 0 V of source the gate and drain lie below VSS, so the body of the reversed device is forward biased and its threshold falls with the reverse voltage. The nfet_01v8_lvt current therefore lies near the weak-inversion law below 0.1 V and 13 to 295 times above it at 0.5 V. At nfet_01v8_lvt ss_cold it lies under the deck's abstol and is held at the 1e-15 A floor at 278 of the 675 points of the table, from 1 mV up to 0.16 to 2.5 V of reverse voltage at source levels of 0.25 to 4 V (and up to 2 to 16 mV at -0.2 and 0 V), so the law there carries that floor and not a measured current. The nfet_03v3_nvt conducts 0.2 to 1.3 uA at 1 mV of reverse at 0 V of source, because its threshold lies below zero there, and up to 0.9 mA at 5 V, so a diode-connected native device blocks poorly. From 2 to 5 V of source its reverse current at 1 V falls by 4.6 times at ff_hot, 23 times at tt and 400 times at ss_cold, as the threshold rises through zero.
 
 ## Native device
 
