@@ -98,9 +98,7 @@ proc copump::match::matched {chain q rs omega pav start iterations} {
     if {[dict get $low converged]} {
         set overdrives [copump::model::overdrives $chain [dict get $low va] [dict get $low levels]]
         lassign [copump::model::regime $overdrives $band] regime boundary worst
-        set natives [lmap device [copump::model::devices $chain [dict get $low va] [dict get $low levels]] {
-            expr {[dict get $device native] ? [dict get $device k] : [continue]}
-        }]
+        set natives [copump::model::natives $chain [dict get $low va] [dict get $low levels]]
         set start [list [dict get $low va] [dict get $low vo] [dict get $low l1]]
     }
     if {[llength $natives] || ![dict get $low converged]} {

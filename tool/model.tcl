@@ -536,6 +536,13 @@ proc copump::model::overdrives {chain va levels} {
     return $result
 }
 
+# the devices whose threshold lies below zero at their DC source level
+proc copump::model::natives {chain va levels} {
+    return [lmap device [devices $chain $va $levels] {
+        expr {[dict get $device native] ? [dict get $device k] : [continue]}
+    }]
+}
+
 # the device with the largest peak overdrive decides; returns {regime boundary worst index}
 # inside the band the high-power set answers, as it lay nearer to ngspice at every boundary point
 # of the extracted chain (doc/model.md, Regime)
@@ -657,9 +664,7 @@ proc copump::model::solve {chain {iterations 50} {first ""}} {
     lassign [regime $overdrives [dict get $result band]] regime boundary worst index
 
     # no weak-inversion answer for a device whose threshold lies below zero at its source level
-    set natives [lmap device [devices $chain $va $levels] {
-        expr {[dict get $device native] ? [dict get $device k] : [continue]}
-    }]
+    set natives [natives $chain $va $levels]
     if {[llength $natives]} {
         set regime high
         set boundary 0

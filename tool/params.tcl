@@ -163,16 +163,9 @@ proc copump::params::check_diode {path rows pattern} {
     if {[catch {llength $rows} count] || $count < 2} {
         copump::fail "parameter file $path: diode block holds fewer than two rows"
     }
+    check_rows $path "diode block" $rows $width $pattern
     set previous ""
     foreach row $rows {
-        if {[catch {llength $row} length] || $length != $width} {
-            copump::fail "parameter file $path: diode block row '$row' is not $width numbers"
-        }
-        foreach value $row {
-            if {![regexp $pattern $value]} {
-                copump::fail "parameter file $path: diode block row '$row' holds '$value', not a finite number"
-            }
-        }
         lassign $row vs vt0 n is theta lambda
         if {!($n > 0) || !($is > 0) || $theta < 0} {
             copump::fail "parameter file $path: diode block row '$row' needs n and is above zero and theta not below"
