@@ -4,9 +4,13 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC) layout/batch.tcl </dev/null
 CHAINS = copump_n8
 LAYOUTS = layout/copump_half.mag $(CHAINS:%=build/mag/%.mag)
 
-.PHONY: all layouts params build-params match build-match leaf check-ring magic test signoff cold-start clean
+.PHONY: all packages layouts params build-params match build-match leaf check-ring magic test signoff cold-start clean
 
-all: layouts build-params build-match
+all: packages layouts build-params build-match
+	tclsh design/print_match.tcl build/match.tcl
+
+packages:
+	@sh bin/packages
 
 layouts: $(CHAINS:%=build/mag/%.mag)
 
@@ -37,9 +41,14 @@ magic:
 check-ring: layouts
 	RING_LAYOUTS="$(LAYOUTS)" MAGIC_SCRIPT=layout/check_ring.tcl $(MAGIC)
 
-test: layouts
-	tclsh tests/all.tcl
-	$(PYTHON) -m pytest -q tests/python
+# pytest runs beside the tcltest files, which take one worker a core
+test: packages layouts
+	mkdir -p build/tests
+	$(PYTHON) -m pytest -q tests/python > build/tests/pytest.txt 2>&1 & python=$$!; \
+	tclsh tests/all.tcl; tcl=$$?; \
+	wait $$python; pytest=$$?; \
+	cat build/tests/pytest.txt; \
+	test $$tcl -eq 0 && test $$pytest -eq 0
 
 # run once outside CI, about 15 minutes
 cold-start:

@@ -30,33 +30,24 @@ The tiler layout/tile.tcl places N leaves in two rows that abut on their lower a
 
 The guard ring is checked by layout/check_ring.tcl, because neither the kit's DRC nor its LVS needs one. doc/design_review.rst holds the design review and the test or run that covers each finding, and doc/budget.md the run times.
 
-## Model tool
-
-bin/copump is a Tcl 8.6 script that loads the package in tool/ and dispatches its subcommands. Every option takes a plain decimal number with an optional exponent, in SI units, and hex, octal, nan and inf are refused with a message that names the option. Each command prints a table, or JSON with -json, and `copump SUBCOMMAND --help` lists its options.
-
-| command | does |
-|---|---|
-| `copump characterise -device NAME -process P -temp C [-header FILE] [-w W -l L] [-fingers N] [-e E] -out FILE` | runs one ngspice deck on a single device and fits the device parameters of the model into a Tcl dict file |
-| `copump solve -device NAME -corner C -pav DBM -rl OHM -n N -w M -l M [-params FILE] [-f HZ] [-l1 H -c1 F [-q Q]] [-parasitics FILE] [-form stage\|single] [-high derived\|printed] [-json]` | Va, Vo, regime, Rin, Cin and the level of every chain node for an available power and load, with a lossless match or behind a given L-section |
-| `copump sweep` with the options of solve, one of -pav, -rl, -n, -w, -l or -f given as a list | solve at each value, in one table |
-| `copump match` with the options of solve, and -q Q for a lossy coil | L1 and C1 of the L-section: lossless, or the optimum and the matched answer with their powers |
-
-The committed parameter files device/params/DEVICE_CORNER.tcl hold nfet_01v8_lvt (W = 10 um, L = 0.15 um) and nfet_03v3_nvt (W = 10 um, L = 0.5 um), each in four fingers of 2.5 um as the leaf draws them, at the three locked corners. Both equation sets take the law of the diode-connected device, fitted on its own sweep (Vgs = Vds) at 20 source levels from -0.6 to 11 V, and the high-power set takes its body effect at each device's source level at each instant of the period. A device whose threshold lies below zero at its source level, as nfet_03v3_nvt's does at low levels, takes the triode law about v = 0, continuous through it, and no low-power answer is returned for it (doc/model.md, Native device). doc/characterisation.md gives the sweeps, the fitted parameters and their residuals. doc/model.md gives the equations of solve and match, their derivation from the paper, the regime rule and the model's figures for the paper's cases, and doc/trends.md the match trends of the paper's Tables I and II recomputed for SKY130. With -parasitics the tool reads the capacitors of an extracted netlist, solves the RF amplitude of every chain node from them, and adds their charge to Cin.
-
-## Benches
-
-The benches stand on one operating-point engine, bench/engine.tcl. It runs one ngspice process in pipe mode for a whole bench run, places the bench's ideal L-section with its loss resistor ωL1/Q in front of the chain, seeds every chain node from the tool's node levels, settles the periodic steady state by a quasi-Newton step on all node drifts, and measures power, Va, Rin, Cin, the reflection and the device voltages over whole RF periods. It also tunes C1 at a fixed L1 and rechecks a settled point from a second seed and over a 20 µs transient. Q, f and Rs come from the locked limits. doc/bench.md is its reference, with its hand check, a settled chain point and the cold starts.
-
-`tclsh bench/point.tcl` runs the engine on the drawn chain behind a row of design/match.tcl and prints each point's figures as name = value lines; `tclsh bench/point.tcl --help` lists its options.
-
-The agree bench, bench/agree.tcl, is a command bench of signoff/rectifier.toml. At tt it runs the extracted copump_n8 at -20 to -5 dBm into 300 kΩ and 1 MΩ, each point behind the tool's optimum L1 with C1 tuned by the engine, and compares Vo, Va and Rin with `copump solve` behind the same section, with the extraction's capacitors (-parasitics) and parameters characterised on signoff's header. Its largest Vo error is the model_vo row, met at 2.18% at tt, and the same bench run once outside CI at ss_cold and ff_hot gives 2.49% and 2.72% (doc/agree.md). The same bench, given another chain, runs hand-written nfet_03v3_nvt schematic chains of N = 4 and 8, whose Vo the tool meets within 1.9% (doc/agree.md, Native chains). The fault regime_swap, which inverts the solver's regime test, reaches only 10.15% on that row, so it is not caught and stays on signoff/pending.
-
 ## Use
 
+```
+make
+make test
+```
+
+`make` installs any missing Debian packages, builds the default design (the chain layouts, GDS and netlists, the parameter files in build/params and the match in build/match.tcl) and prints the tool's answer at tt for the specification's sensitivity and efficiency points, behind the optimum L-section: Pav, RL, L1, C1, Vo and PCE. `make test` runs the tcltest suites (tests/all.tcl, every file in a child of its own, one a core) and, beside them, the independent Python checks of the model (tests/python, pytest).
+
+The Debian packages that `make` installs when they are missing are tcl (tclsh 8.6), tcllib (json and math::linearalgebra), python3-numpy, python3-mpmath and python3-pytest. bin/packages checks them with dpkg-query and installs the missing ones in one apt-get call, as root or through sudo, and prints one line naming them. When none is missing it prints nothing and does not run apt-get. Magic 8.3, Netgen, KLayout, ngspice, the SKY130 kit under $PDK_ROOT and the sign-off command `signoff` come with the machine and are never installed by `make`. If one is missing, `make` stops with a one-line message that names it, for example
+
+```
+packages: magic is not on PATH. It comes with the machine, and make does not install it
+packages: no sky130A under PDK_ROOT (/opt/pdk). The SKY130 kit comes with the machine, and PDK_ROOT must point at a folder holding sky130A
+```
+
 | command | does |
 |---|---|
-| `make` | builds the default design: the chain layouts, GDS and netlists, the parameter files in build/params and the match in build/match.tcl |
-| `make test` | runs the tests: the tcltest suites (tests/all.tcl) and the independent Python checks of the model (tests/python, pytest) |
 | `make params` | writes the committed parameter files in device/params again |
 | `make match` | writes design/match.tcl again: the optimum and matched L-sections of the drawn chain at tt for the sensitivity and efficiency rows, with Q, f and Rs from the locked limits |
 | `make check-ring` | runs the guard-ring check on the leaf and every chain |
@@ -65,4 +56,27 @@ The agree bench, bench/agree.tcl, is a command bench of signoff/rectifier.toml. 
 | `make signoff` | runs `signoff run signoff/rectifier.toml` |
 | `make cold-start` | starts the schematic chain from 0 V at tt, ss_cold and ff_hot and compares it with the engine's settled point, once outside CI (about 15 minutes) |
 
-The project needs Magic 8.3, Netgen, KLayout, ngspice, tclsh 8.6 with tcllib (json and math::linearalgebra), Python 3 with numpy, mpmath and pytest for the checks, the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`. The cells, corners and specification rows are judged by `signoff run signoff/rectifier.toml`, and only a run whose last line is SIGNOFF PASS is signed off. signoff compares the chain netlist, the parameter files and the match that `make` built with the committed ones. Rows not yet met are listed in signoff/pending, and .ci/run prints them.
+The cells, corners and specification rows are judged by `signoff run signoff/rectifier.toml`, and only a run whose last line is SIGNOFF PASS is signed off. signoff compares the chain netlist, the parameter files and the match that `make` built with the committed ones. Rows not yet met are listed in signoff/pending, and .ci/run prints them.
+
+## Model tool
+
+bin/copump is a Tcl 8.6 script that loads the package in tool/ and dispatches its subcommands. Every option takes a plain decimal number with an optional exponent, in SI units, and hex, octal, nan and inf are refused with a message that names the option. Each command prints a table, or JSON with -json, and `copump SUBCOMMAND --help` lists its options. The tables of solve, sweep and match give engineering units (kohm, fF, nH, uW) with the unit in the column head or beside the value, and the JSON stays in SI units.
+
+| command | does |
+|---|---|
+| `copump characterise -device NAME -process P -temp C [-header FILE] [-w W -l L] [-fingers N] [-e E] -out FILE` | runs one ngspice deck on a single device and fits the device parameters of the model into a Tcl dict file |
+| `copump solve -device NAME -corner C -pav DBM -rl OHM -n N -w M -l M [-params FILE] [-f HZ] [-l1 H -c1 F [-q Q]] [-parasitics FILE] [-form stage\|single] [-high derived\|printed] [-json]` | Va, Vo, regime, Rin, Cin and the level of every chain node for an available power and load, with a lossless match or behind a given L-section |
+| `copump sweep` with the options of solve, one of -pav, -rl, -n, -w, -l or -f given as a list | solve at each value, in one table |
+| `copump match` with the options of solve, and -q Q for a lossy coil | L1 and C1 of the L-section: lossless, or the optimum and the matched answer with their powers |
+
+The committed parameter files device/params/DEVICE_CORNER.tcl hold nfet_01v8_lvt (W = 10 um, L = 0.15 um) and nfet_03v3_nvt (W = 10 um, L = 0.5 um), each in four fingers of 2.5 um as the leaf draws them, at the three locked corners. Both equation sets take the law of the diode-connected device, fitted on its own sweep (Vgs = Vds) at 20 source levels from -0.6 to 11 V, and the high-power set takes its body effect at each device's source level at each instant of the period. A device whose threshold lies below zero at its source level, as nfet_03v3_nvt's does at low levels, takes the triode law about v = 0, continuous through it, and no low-power answer is returned for it (doc/model.md, Native device). doc/characterisation.md gives the sweeps, the fitted parameters and their residuals. doc/model.md gives the equations of solve and match, their derivation from the paper, the regime rule and the model's figures for the paper's cases, and doc/trends.md the match trends of the paper's Tables I and II recomputed for SKY130. With -parasitics the tool reads the capacitors of an extracted netlist, solves the RF amplitude of every chain node from them, and adds their charge to Cin. Solve, sweep and match print the largest peak |Vds|, |Vgs| or |Vgd| of each answer with its device and a flag against the device's rating, and the largest |Vgb| and |Vsb| apart, because the body of every device is VSS (doc/model.md, Device voltages).
+
+## Benches
+
+The benches stand on one operating-point engine, bench/engine.tcl. It runs one ngspice process in pipe mode for a whole bench run, places the bench's ideal L-section with its loss resistor ωL1/Q in front of the chain, seeds every chain node from the tool's node levels, settles the periodic steady state by a quasi-Newton step on all node drifts, and measures power, Va, Rin, Cin, the reflection and the device voltages over whole RF periods. It also tunes C1 at a fixed L1 and rechecks a settled point from a second seed and over a 20 µs transient. Q, f and Rs come from the locked limits. doc/bench.md is its reference, with its hand check, a settled chain point and the cold starts.
+
+`tclsh bench/point.tcl` runs the engine on the drawn chain behind a row of design/match.tcl and prints each point's figures as name = value lines, each in SI units with its unit after it; `tclsh bench/point.tcl --help` lists its options. The schematic leaf cells/copump_half.spice gives every finger the diffusion areas and perimeters of its drawn strips, which are the figures Magic extracts, so the schematic chain meets the tool's Cin within 1% at the sens and pce rows. A bench flags a point over rating when a device's |Vgs|, |Vgd| or |Vds| passes its rating, as the tool does, and prints |Vgb| and |Vsb| apart.
+
+The tool's Cin is a model figure, so a board's C1 is tuned on the built chain, and `tclsh bench/point.tcl -tune` does the same on the bench. It keeps the row's L1, settles the point from the start C1 (the row's, or -c1) and replaces C1 by the series value that cancels the reactance measured at RF, for at most four passes, until C1 moves by less than 0.1%. A tuned C1 outside 0.6 to 1.5 times its start, or a shunt at RF that is not inductive, leaves the point not settled.
+
+The agree bench, bench/agree.tcl, is a command bench of signoff/rectifier.toml. At tt it runs the extracted copump_n8 at -20 to -5 dBm into 300 kΩ and 1 MΩ, each point behind the tool's optimum L1 with C1 tuned by the engine, and compares Vo, Va and Rin with `copump solve` behind the same section, with the extraction's capacitors (-parasitics) and parameters characterised on signoff's header. Its largest Vo error is the model_vo row, met at 2.18% at tt, and the same bench run once outside CI at ss_cold and ff_hot gives 2.49% and 2.72% (doc/agree.md). The same bench, given another chain, runs hand-written nfet_03v3_nvt schematic chains of N = 4 and 8, whose Vo the tool meets within 1.9% (doc/agree.md, Native chains). The fault regime_swap, which inverts the solver's regime test, reaches only 10.15% on that row, so it is not caught and stays on signoff/pending.
