@@ -19,6 +19,7 @@ proc finish {channel} {
 }
 
 lassign $argv folder limits
+file mkdir $folder
 set started [dict create]
 set status [catch {
     set runs {}

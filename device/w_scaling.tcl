@@ -15,6 +15,7 @@ puts "| device | W (um) | fingers | finger (um) | is0 (A) | vth (V) | n | cov (a
 puts "|---|---|---|---|---|---|---|---|---|---|---|"
 flush stdout
 
+file mkdir build/w_scaling
 foreach {device length sizes} $cases {
     if {$device ni $wanted} {
         continue

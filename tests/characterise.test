@@ -81,6 +81,7 @@ proc characterise_test::refusal {name args} {
     set folder [file join $scratch refused $name]
     set out [file join $scratch refused $name.tcl]
     file delete -force $folder $out
+    file mkdir [file dirname $out]
     lassign [run_copump characterise {*}$args -dir $folder -out $out] status output
     return [list $status $output [file exists $folder] [file exists $out]]
 }
@@ -353,6 +354,38 @@ test characterise-4.15 {numbers in other forms are refused before any run} -body
         [characterise_test::refusal octal -device nfet_01v8_lvt -process tt -temp 27 -l 010]
 } -result {{2 {copump characterise: -w 0x10: not a plain decimal number} 0 0} {2 {copump characterise: -temp nan: not a plain decimal number} 0 0} {2 {copump characterise: -l 010: not a plain decimal number} 0 0}}
 
+# status, message, whether the run folder or anything at the path was made, and the seconds taken
+proc characterise_test::bad_out {name out} {
+    variable scratch
+    set folder [file join $scratch refused $name]
+    file delete -force $folder
+    set start [clock milliseconds]
+    lassign [run_copump characterise -device nfet_01v8_lvt -process tt -temp 27 -dir $folder -out $out] status output
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    return [list $status $output [expr {[file exists $folder] || [file exists $out]}] [expr {$seconds < 2}]]
+}
+
+test characterise-4.16 {an output path in a folder that does not exist is refused before any run, and no folder is made} -body {
+    set missing [file join $characterise_test::scratch refused no_folder]
+    file delete -force $missing
+    set out [file join $missing sub params.tcl]
+    lassign [characterise_test::bad_out no_folder $out] status message made quick
+    list $status [expr {$message eq "copump characterise: -out $out: no folder [file dirname $out]"}] $made \
+        [file exists $missing] $quick
+} -result {2 1 0 0 1}
+
+test characterise-4.17 {an output path under a regular file, or a folder as output, is refused before any run} -body {
+    set plain [characterise_test::write [file join $characterise_test::scratch refused plain.txt] "plain\n"]
+    set out [file join $plain params.tcl]
+    set folder [file join $characterise_test::scratch refused out_folder]
+    file mkdir $folder
+    lassign [characterise_test::bad_out under_file $out] status message made quick
+    lassign [characterise_test::bad_out folder_out $folder] folder_status folder_message
+    list $status [expr {$message eq "copump characterise: -out $out: $plain is not a folder"}] $made $quick \
+        [file isfile $plain] $folder_status [expr {$folder_message eq "copump characterise: -out $folder: is a folder, not a file"}] \
+        [glob -nocomplain -directory $folder *]
+} -result {2 1 0 1 1 2 1 {}}
+
 # sweep tables
 
 test characterise-5.1 {a sweep table that cannot be read fails naming its file} -body {
@@ -578,6 +611,7 @@ test characterise-6.1 {a committed parameter file prints as json with every key}
 test characterise-6.2 {a kit run with -json prints what it writes} -body {
     package require json
     set out [file join $characterise_test::scratch json lvt.tcl]
+    file mkdir [file dirname $out]
     lassign [run_copump characterise -device nfet_01v8_lvt -process tt -temp 27 -fingers 4 \
         -dir [file join $characterise_test::scratch json run] -out $out -json] status text
     set parsed [json::json2dict $text]

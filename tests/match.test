@@ -21,8 +21,37 @@ proc relative {a b} {
     return [expr {abs($a - $b) / abs($b)}]
 }
 
+# the lossy matches run side by side, each in its own child, and their tests read them back
+set scratch [file join $root build tests match]
+file delete -force $scratch
+file mkdir $scratch
+proc match_start {name args} {
+    global copump_command scratch
+    child_start $name [file join $scratch $name.stderr] [info nameofexecutable] $copump_command match {*}$args -json
+}
+
+proc match_result {name} {
+    lassign [child_finish $name] code output errors
+    if {$code != 0} {
+        error "copump match failed: $errors"
+    }
+    return [json::json2dict $output]
+}
+
+match_start lossy {*}$point -pav -15 -q 50
+foreach q {10 100} {
+    foreach dbm {-20 -14 -5} {
+        match_start lossy_${q}_$dbm {*}$point -pav $dbm -q $q
+    }
+}
+match_start printed {*}$point -pav -15 -q 50 -form single -printed
+match_start derived {*}$point -pav -15 -q 50 -form single
+# five iterations still settle the low-power set, and the failing high-power set costs less
+match_start leaky -device nfet_01v8_lvt -params [file join $root tests cases leaky_reverse_params.tcl] \
+    -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6 -pav -20 -q 50 -iterations 5
+
 # the lossy answer at -15 dBm into 1 MOhm with Q = 50, shared by several tests
-set lossy [match_json {*}$point -pav -15 -q 50]
+set lossy [match_result lossy]
 
 # lossless
 test match-1.1 {the lossless match follows (22) to (24)} -body {
@@ -76,7 +105,7 @@ foreach q {10 100} {
     foreach dbm {-20 -14 -5} {
         incr count
         test match-3.$count "the lossy solve converges for both answers at $dbm dBm with Q = $q" -body {
-            set answer [match_json {*}$point -pav $dbm -q $q]
+            set answer [match_result lossy_${q}_$dbm]
             list [expr {[dict get $answer l1] > 0}] [expr {[dict get $answer matched l1] > 0}] \
                 [expr {[dict get $answer p_rect] >= [dict get $answer matched p_rect]}]
         } -result {1 1 1}
@@ -103,8 +132,8 @@ test match-4.2 {a detuned c1 reflects more and delivers less} -body {
 } -result {1 1}
 
 test match-4.3 {the printed (27) and (28) give a comparison matched answer} -body {
-    set printed [match_json {*}$point -pav -15 -q 50 -form single -printed]
-    set derived [match_json {*}$point -pav -15 -q 50 -form single]
+    set printed [match_result printed]
+    set derived [match_result derived]
     expr {[dict get $printed matched l1] != [dict get $derived matched l1]}
 } -result 1
 
@@ -159,8 +188,7 @@ test match-5.12 {a garbled condition from signoff fails} -body {
 } -result {1 {} {copump match: SIGNOFF_RS_OHM '050' is not a plain decimal number}}
 
 test match-4.5 {inside the band a matched high-power set that does not converge leaves the low-power answer} -body {
-    set answer [match_json -device nfet_01v8_lvt -params [file join $root tests cases leaky_reverse_params.tcl] \
-        -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6 -pav -20 -q 50]
+    set answer [match_result leaky]
     list [dict get $answer matched regime] [dict get $answer matched boundary]
 } -result {low 1}
 
@@ -176,5 +204,40 @@ test match-6.2 {the sensitivity bar is read from the spec rows} -body {
     list [copump::limits::spec [file join $root signoff rectifier.limits.toml] sensitivity max] \
         [catch {copump::limits::spec [file join $root signoff rectifier.limits.toml] nokit max}]
 } -result {-14.0 1}
+
+# device voltages
+test match-7.1 {a lossless answer over the rating is printed with its flag and one warning, and exits 0} -body {
+    lassign [run_copump_apart match {*}$point -pav 0] code text errors
+    list $code [regexp -line {^over 1.8 V rating +yes$} $text] [regexp -line {^rated at +reverse Vds, device 1$} $text] \
+        [regexp -line {^rated peak +V +[0-9.]+$} $text] [regexp -line {^Vgb peak +V } $text] [regexp -line {^Vsb peak +V } $text] \
+        [string match {copump match: lossless answer: reverse Vds of device 1 peaks at * V, over the 1.8 V rating of nfet_01v8_lvt} $errors]
+} -result {0 1 1 1 1 1 1}
+
+test match-7.2 {every answer inside the rating carries its voltages unflagged} -body {
+    set answer $lossy
+    list [dict get $answer rating] [dict get $answer over_rating] [dict get $answer matched over_rating] \
+        [dict get $answer lossless over_rating] \
+        [expr {max([dict get $answer rated_max], [dict get $answer matched rated_max], [dict get $answer lossless rated_max]) < 1.8}] \
+        [expr {[dict get $answer vsb_peak] > [dict get $answer rated_max]}] [dict get $answer matched rated_sense]
+} -result {1.8 0 0 0 1 1 reverse}
+
+test match-7.3 {the json of an answer over the rating flags it and prints no warning} -body {
+    lassign [run_copump_apart match {*}$point -pav 0 -json] code output errors
+    set answer [json::json2dict $output]
+    list $code $errors [dict get $answer over_rating] [dict get $answer lossless over_rating] \
+        [dict get $answer lossless rated_pair] [expr {[dict get $answer rated_max] > [dict get $answer rating]}]
+} -result {0 {} 1 1 Vds 1}
+
+test match-7.4 {the warning names the answer furthest over the rating, in either order, and none inside it} -body {
+    proc answer {peak} {
+        dict create rated_max $peak over_rating [expr {$peak > 1.8}] rated_sense reverse rated_pair Vds rated_device 1
+    }
+    lmap peaks {{2.0 2.5 1.0} {2.5 2.0 1.0} {1.0 1.2 1.7}} {
+        lassign $peaks lossless matched optimum
+        set value [dict merge [answer $optimum] [dict create device nfet_01v8_lvt rating 1.8 q 50 \
+            lossless [answer $lossless] matched [answer $matched]]]
+        lindex [copump::match::rating_warning $value] 0
+    }
+} -result {matched lossless {}}
 
 cleanupTests

@@ -120,7 +120,7 @@ test solve-3.8 {below the band the same high-power failure is reported and the a
 
 test solve-3.9 {inside the band a high-power set that does not converge leaves the low-power answer} -body {
     set answer [solve_json -device nfet_01v8_lvt -params [file join $cases leaky_reverse_params.tcl] \
-        -pav -20 -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6]
+        -pav -20 -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6 -iterations 5]
     list [dict get $answer regime] [dict get $answer boundary] [dict get $answer high converged] \
         [expr {[relative [dict get $answer vo] [dict get $answer low vo]] < 1e-9}]
 } -result {low 1 0 1}
@@ -208,16 +208,27 @@ test solve-5.7 {the printed set with the stage form is refused} -body {
     run_copump_apart solve {*}$point -pav -10 -high printed
 } -result {2 {} {copump solve: -high printed: the printed set has one threshold, so it needs -form single}}
 
-test solve-5.8 {a source above the fitted body-effect range is counted} -body {
+test solve-5.8 {a source that swings outside the fitted body-effect range is counted} -body {
     list [dict get [solve_json {*}$point -pav -15] vsb_outside] [dict get [solve_json {*}$point -pav -5] vsb_outside] \
         [dict get [solve_json {*}$point -pav -5] vsb_max]
-} -result {0 3 11}
+} -result {0 5 11}
 
 test solve-5.9 {a peak reverse voltage beyond the reverse grid's top, its first point past 5 V, is counted} -body {
     list [dict get [solve_json {*}$point -pav -5] reverse_outside] \
         [expr {[dict get [solve_json {*}[lreplace $point 5 5 3e6] -pav 0] reverse_outside] > 0}] \
         [dict get [solve_json {*}$point -pav -5] reverse_max]
 } -result {0 1 5.01187}
+
+test solve-5.10 {the table prints powers in uW, Rin in kohm and Cin in fF, and the json stays in SI units} -body {
+    set answer [solve_json {*}$point -pav -15]
+    lassign [run_copump_apart solve {*}$point -pav -15] code text
+    regexp -line {^Pin +([^ ]+) +uW } $text -> pin
+    regexp -line {^Rin +([^ ]+) +kohm } $text -> rin
+    regexp -line {^Cin +([^ ]+) +fF } $text -> cin
+    list $code [expr {[relative [expr {$pin * 1e-6}] [dict get $answer pin]] < 1e-4}] \
+        [expr {[relative [expr {$rin * 1e3}] [dict get $answer rin]] < 1e-4}] \
+        [expr {[relative [expr {$cin * 1e-15}] [dict get $answer cin]] < 1e-4}]
+} -result {0 1 1 1}
 
 # input capacitance
 test solve-6.1 {low-power cin is (18) summed at the odd node levels} -body {
@@ -355,6 +366,27 @@ test solve-8.4 {a sweep point without an answer is listed, the others printed, a
     list $code [llength [dict get $result points]] [lmap entry [dict get $result failed] {dict get $entry value}] $errors
 } -result {1 1 -5.0 {copump sweep: 1 of 2 points have no answer}}
 
+test solve-8.5 {sweep refuses a coil Q without -l1 and -c1, as solve does} -body {
+    run_copump_apart sweep {*}$point -pav {-20 -15} -q 50
+} -result {2 {} {copump sweep: -q: a coil Q needs -l1 and -c1 here; copump match sizes the coil}}
+
+test solve-8.6 {the boundary footnote is printed only under a starred row} -body {
+    set low_point [lreplace $point 5 5 3e5]
+    lassign [run_copump_apart sweep {*}$low_point -pav {-40 -39}] code unstarred
+    lassign [run_copump_apart sweep {*}$low_point -pav {-40 -20}] code starred
+    list [regexp {\*} $unstarred] [regexp -line {^ *-20 .* high\* } $starred] \
+        [regexp -line {^\* boundary: .*holds the high-power answer, or the low-power answer \(low\*\) where the high-power set did not converge$} $starred]
+} -result {0 1 1}
+
+test solve-8.7 {the swept value and the table are printed in engineering units} -body {
+    lassign [run_copump_apart sweep {*}[lreplace $point 5 5 {3e5 1e6}] -pav -40] code text
+    set answer [solve_json {*}[lreplace $point 5 5 3e5] -pav -40]
+    set line [lindex [split $text \n] 2]
+    list $code [lindex $text 0] [lrange [lindex [split $text \n] 0] 6 7] [lindex $line 0] \
+        [expr {[relative [expr {[lindex $line 6] * 1e3}] [dict get $answer rin]] < 1e-3}] \
+        [expr {[relative [expr {[lindex $line 7] * 1e-15}] [dict get $answer cin]] < 1e-3}]
+} -result {0 rl_kohm {Rin_kohm Cin_fF} 300 1 1}
+
 # native device
 
 set nvt_point {-device nfet_03v3_nvt -n 8 -w 10e-6 -l 0.5e-6}
@@ -382,7 +414,7 @@ test solve-9.3 {an lvt chain has no device on the triode law and no law change} 
 
 test solve-9.4 {sweep marks a point whose law changes form} -body {
     lassign [run_copump sweep {*}$nvt_point -corner ss_cold -rl 1e6 -pav {-20 -10}] code text
-    list $code [regexp -line {^-10 .*law changes in 1 device$} $text] [regexp -line {^-20 .*law changes} $text]
+    list $code [regexp -line {^ *-10 .*law changes in 1 device$} $text] [regexp -line {^ *-20 .*law changes} $text]
 } -result {0 1 0}
 
 # scan
@@ -406,5 +438,116 @@ test solve-10.2 {a chain that differs in anything else scans again} -body {
     list [llength $start] [expr {[dict get $copump::model::scan_walks 0] ne {1 walk}}] \
         [expr {[lindex $copump::model::scan_key 1] eq [dict remove [lvt_chain -10 3e5 n 2] pin network]}]
 } -result {2 1 1}
+
+# device voltages
+
+proc rated {chain va levels} {
+    set voltages [copump::model::voltages $chain $va $levels]
+    list [dict get $voltages over_rating] [format %.4f [dict get $voltages rated_max]] [dict get $voltages rated_device] \
+        [dict get $voltages rated_pair] [dict get $voltages rated_sense]
+}
+
+test solve-11.1 {a device voltage just past the 1.8 V rating is flagged and one just below it is not} -body {
+    set chain [lvt_chain -20 1e6 n 2]
+    list [rated $chain 1.0 {0.8001 1.5}] [rated $chain 1.0 {0.7999 1.5}]
+} -result {{1 1.8001 1 Vds reverse} {0 1.7999 1 Vds reverse}}
+
+test solve-11.2 {the largest voltage is found whichever device carries it} -body {
+    set chain [lvt_chain -20 1e6 n 2]
+    list [rated $chain 1.0 {0.5 1.5}] [rated $chain 1.0 {1.0 1.5}]
+} -result {{1 2.0000 2 Vds reverse} {1 2.0000 1 Vds reverse}}
+
+test solve-11.3 {forward and reverse drain voltages are told apart, and Vgd of the diode connection is zero} -body {
+    set chain [lvt_chain -20 1e6 n 2]
+    set voltages [copump::model::voltages $chain 1.0 {0.1 -1.0}]
+    list [rated $chain 1.0 {0.1 -1.0}] [rated $chain 1.0 {0.1 1.2}] \
+        [lmap value [dict get $voltages vds_forward] {format %.4f $value}] \
+        [lmap value [dict get $voltages vds_reverse] {format %.4f $value}] \
+        [lmap value [dict get $voltages vgs_peaks] {format %.4f $value}] [dict get $voltages vgd_peaks]
+} -result {{1 2.1000 2 Vds forward} {1 2.1000 2 Vds reverse} {0.9000 2.1000} {1.1000 0.0000} {1.1000 2.1000} {0.0 0.0}}
+
+test solve-11.4 {Vgb and Vsb past the rating are printed apart and do not flag it} -body {
+    set voltages [copump::model::voltages [lvt_chain -20 1e6 n 4] 0.5 {0.6 1.2 1.8 2.4}]
+    list [dict get $voltages over_rating] [format %.4f [dict get $voltages rated_max]] \
+        [format %.4f [dict get $voltages vgb_peak]] [dict get $voltages vgb_device] \
+        [format %.4f [dict get $voltages vsb_peak]] [dict get $voltages vsb_device] [dict get $voltages over_breakdown]
+} -result {0 1.1000 2.3000 4 2.4000 4 0}
+
+test solve-11.5 {the terminals swing by the node amplitudes and the device's own swing ratio} -body {
+    set voltages [copump::model::voltages [lvt_chain -20 1e6 n 2 amplitudes {0.5} ratios {0.5 0.5}] 2.0 {1.0 1.5}]
+    lmap key {vds_reverse vgb_peaks vsb_peaks vsb_troughs} {
+        lmap value [dict get $voltages $key] {format %.4f $value}
+    }
+} -result {{2.0000 1.5000} {0.0000 2.0000} {2.0000 1.5000} {0.0000 1.5000}}
+
+test solve-11.6 {a source swinging just past either end of the fitted range is counted} -body {
+    set chain [lvt_chain -20 1e6 n 2]
+    lmap levels {{0.39 0.8} {0.41 0.8} {10.01 10.5} {9.99 10.5}} {
+        dict get [copump::model::voltages $chain 1.0 $levels] vsb_outside
+    }
+} -result {1 0 1 0}
+
+test solve-11.7 {a wrong count of levels, a garbled level or a negative va fails} -body {
+    set chain [lvt_chain -20 1e6 n 2]
+    list [catch {copump::model::voltages $chain 1.0 {0.5}} message] $message \
+        [catch {copump::model::voltages $chain 1.0 {0.5 x}}] [catch {copump::model::voltages $chain -1.0 {0.5 1.0}}] \
+        [catch {copump::model::voltages $chain 1.0 {0.5 1.0 1.5}}]
+} -result {1 {voltages: 1 levels for 2 devices} 1 1 1}
+
+test solve-11.8 {an answer over the rating is printed with its flag and one warning, and exits 0} -body {
+    lassign [run_copump_apart solve {*}$point -pav 10] code text errors
+    list $code [regexp -line {^over rating +yes +against the 1.8 V rating of nfet_01v8_lvt$} $text] \
+        [regexp -line {^rated peak +[0-9.]+ +V +largest \|Vds\|, \|Vgs\| or \|Vgd\|, the reverse Vds of device 1$} $text] \
+        [regexp -line {^Vgb peak } $text] [regexp -line {^Vsb peak } $text] \
+        [regexp -line {^node +level_V +step_V +peak_overdrive_V +vds_forward_V +vds_reverse_V +vgb_V +vsb_V +law$} $text] \
+        [llength [split $errors \n]] \
+        [string match {copump solve: reverse Vds of device 1 peaks at * V, over the 1.8 V rating of nfet_01v8_lvt} $errors]
+} -result {0 1 1 1 1 1 1 1}
+
+test solve-11.9 {an answer just inside the rating is not flagged and gives no warning} -body {
+    set answer [solve_json {*}$point -pav -15]
+    lassign [run_copump_apart solve {*}$point -pav -15] code text errors
+    list $code [regexp -line {^over rating +no } $text] $errors [dict get $answer over_rating] \
+        [expr {[dict get $answer rated_max] > 1.7 && [dict get $answer rated_max] < 1.8}]
+} -result {0 1 {} 0 1}
+
+test solve-11.10 {sweep flags the rows over the rating and warns once} -body {
+    lassign [run_copump_apart sweep {*}$point -pav {-15 -10}] code text errors
+    list $code [regexp -line {^ *-15 .* no +0 +0$} $text] [regexp -line {^ *-10 .* yes +[0-9]+ +[0-9]+$} $text] \
+        [string match {copump sweep: 1 of 2 points over rating, the highest at -pav -10: reverse Vds of device * peaks at * V, over the 1.8 V rating of nfet_01v8_lvt} $errors]
+} -result {0 1 1 1}
+
+test solve-11.11 {the json carries the device voltages, and with -json no warning is printed} -body {
+    lassign [run_copump_apart solve {*}$point -pav 10 -json] code output errors
+    set answer [json::json2dict $output]
+    list $code $errors [dict get $answer rating] [dict get $answer over_rating] [dict get $answer rated_device] \
+        [dict get $answer rated_pair] [dict get $answer rated_sense] [dict get $answer breakdown] \
+        [dict get $answer over_breakdown] [dict get $answer vsb_min] \
+        [lmap key {vds_forward vds_reverse vgs_peaks vgd_peaks vgb_peaks vsb_peaks vsb_troughs} {llength [dict get $answer $key]}] \
+        [expr {[dict get $answer rated_max] == [lindex [dict get $answer vds_reverse] 0]}]
+} -result {0 {} 1.8 1 1 Vds reverse 11.9 1 -0.6 {8 8 8 8 8 8 8} 1}
+
+test solve-11.12 {the largest Vgb and Vsb are found whichever device carries them} -body {
+    set chain [lvt_chain -20 1e6 n 4]
+    lmap levels {{0.6 1.2 1.8 2.4} {2.4 1.8 1.2 0.6}} {
+        set voltages [copump::model::voltages $chain 0.5 $levels]
+        list [format %.4f [dict get $voltages vgb_peak]] [dict get $voltages vgb_device] \
+            [format %.4f [dict get $voltages vsb_peak]] [dict get $voltages vsb_device]
+    }
+} -result {{2.3000 4 2.4000 4} {2.9000 2 2.9000 1}}
+
+test solve-11.13 {a source just past the junction breakdown is flagged and one just below it is not} -body {
+    set chain [lvt_chain -20 1e6 n 2]
+    lmap levels {{11.8 11.9001} {11.8 11.8999}} {
+        dict get [copump::model::voltages $chain 0.0 $levels] over_breakdown
+    }
+} -result {1 0}
+
+test solve-11.14 {the sweep's warning names the point furthest over the rating, in either order} -body {
+    lmap powers {{-10 0} {0 -10}} {
+        lassign [run_copump_apart sweep {*}$point -pav $powers] code text errors
+        list $code [string match {copump sweep: 2 of 2 points over rating, the highest at -pav 0: *} $errors]
+    }
+} -result {{0 1} {0 1}}
 
 cleanupTests

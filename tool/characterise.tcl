@@ -108,6 +108,23 @@ proc copump::characterise::options_checked {options} {
     return $options
 }
 
+# the parameter file's folder must already be there, so that a mistyped path fails before ngspice runs
+proc copump::characterise::out_checked {out} {
+    set folder [file dirname $out]
+    if {[file isdirectory $out]} {
+        error "-out $out: is a folder, not a file" {} {COPUMP USAGE}
+    }
+    if {![file exists $folder]} {
+        error "-out $out: no folder $folder" {} {COPUMP USAGE}
+    }
+    if {![file isdirectory $folder]} {
+        error "-out $out: $folder is not a folder" {} {COPUMP USAGE}
+    }
+    if {![file writable $folder] || ([file exists $out] && ![file writable $out])} {
+        error "-out $out: not writable" {} {COPUMP USAGE}
+    }
+}
+
 # models and temperature lines; a header that sets its own temperature must agree with -temp
 proc copump::characterise::model_lines {options} {
     set temp [dict get $options temp]
@@ -660,6 +677,7 @@ proc copump::characterise::run {options} {
     global env
     set options [options_checked $options]
     set out [dict get $options out]
+    out_checked $out
     if {[dict exists $options dir]} {
         set folder [dict get $options dir]
     } elseif {[info exists env(SIGNOFF_DIR)]} {

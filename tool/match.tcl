@@ -7,6 +7,11 @@ namespace eval copump::match {
         {name -q kind number help "coil Q, above zero; without it the match is lossless"} \
         {name -printed kind flag help "the matched answer from (27) and (28) as printed, for comparison"} \
         {name -json kind flag help "print JSON"}]
+    # the device voltages of each answer in json
+    variable voltage_types {
+        rated_max number rated_device number rated_pair string rated_sense string over_rating number
+        vgb_peak number vgb_device number vsb_peak number vsb_device number over_breakdown number
+    }
 }
 
 # (22) to (24): the shunt L1 and series C1 that present rs
@@ -78,7 +83,7 @@ proc copump::match::figures {chain set va levels power l1 c1 q rs omega pav} {
     set vo [lindex $levels end]
     set pout [expr {$vo * $vo / [dict get $chain rl]}]
     return [dict merge $network [dict create l1 $l1 r1 $r1 va $va vo $vo levels $levels \
-        pout $pout pce [expr {$pout / $pav}]]]
+        pout $pout pce [expr {$pout / $pav}] voltages [copump::model::voltages $chain $va $levels]]]
 }
 
 # the matched answer: low set first, whose peak overdrive decides as in solve; a chain with a device
@@ -223,7 +228,8 @@ proc copump::match::answer {point options} {
     set result [dict create lossless [dict merge $lossless [dict create va [dict get $plain va] \
         vo [dict get $plain vo] rin [dict get $plain rin] cin [dict get $plain cin] levels [dict get $plain levels] \
         regime [dict get $plain regime] boundary [dict get $plain boundary] p_rect $pav p_coil 0.0 p_reflected 0.0 \
-        reflection 0.0 pout [dict get $plain pout] pce [expr {[dict get $plain pout] / $pav}]]]]
+        reflection 0.0 pout [dict get $plain pout] pce [expr {[dict get $plain pout] / $pav}] \
+        voltages [dict get $plain voltages]]]]
     if {![dict exists $options q]} {
         return $result
     }
@@ -245,18 +251,23 @@ proc copump::match::answer {point options} {
 }
 
 proc copump::match::answer_type {} {
-    return {object {
-        l1 number c1 number r1 number va number vo number rin number cin number regime string boundary number
-        p_rect number p_coil number p_reflected number reflection number pout number pce number nodes numbers
-    }}
+    variable voltage_types
+    return [list object [list \
+        l1 number c1 number r1 number va number vo number rin number cin number regime string boundary number \
+        p_rect number p_coil number p_reflected number reflection number pout number pce number nodes numbers \
+        {*}$voltage_types]]
 }
 
 proc copump::match::answer_value {answer} {
+    variable voltage_types
     set value [dict create]
     foreach key {l1 c1 r1 va vo rin cin regime boundary p_rect p_coil p_reflected reflection pout pce} {
         dict set value $key [dict get $answer $key]
     }
     dict set value nodes [dict get $answer levels]
+    foreach {key kind} $voltage_types {
+        dict set value $key [dict get $answer voltages $key]
+    }
     return $value
 }
 
@@ -264,8 +275,10 @@ proc copump::match::record {point options result} {
     set chain [dict get $point chain]
     set value [dict create device [dict get $point device] params [dict get $point path] \
         n [dict get $chain n] w [dict get $chain w] l [dict get $chain l] rl [dict get $chain rl] \
-        pav_dbm [dict get $point pav] pav [dict get $point pin] f [dict get $point f] rs [dict get $point rs]]
-    set type {device string params string n number w number l number rl number pav_dbm number pav number f number rs number}
+        pav_dbm [dict get $point pav] pav [dict get $point pin] f [dict get $point f] rs [dict get $point rs] \
+        rating [dict get $chain rating] breakdown [dict get $chain breakdown]]
+    set type {device string params string n number w number l number rl number pav_dbm number pav number f number rs number
+        rating number breakdown number}
     set top [dict get $result lossless]
     if {[dict exists $result optimum]} {
         dict set value q [dict get $options q]
@@ -309,7 +322,43 @@ proc copump::match::report {value} {
         lappend row "[dict get $answer regime][expr {[dict get $answer boundary] ? " (boundary)" : ""}]"
     }
     lappend rows $row
+
+    # device voltages
+    set rated [list "rated peak" V]
+    set at [list "rated at" {}]
+    set over [list "over [format %g [dict get $value rating]] V rating" {}]
+    set vgb [list "Vgb peak" V]
+    set vsb [list "Vsb peak" V]
+    set breakdown [list "over [format %g [dict get $value breakdown]] V breakdown" {}]
+    foreach {name answer} $answers {
+        lappend rated [format %.4g [dict get $answer rated_max]]
+        lappend at "[dict get $answer rated_sense] [dict get $answer rated_pair], device [dict get $answer rated_device]"
+        lappend over [copump::solve::flag [dict get $answer over_rating]]
+        lappend vgb [format %.4g [dict get $answer vgb_peak]]
+        lappend vsb [format %.4g [dict get $answer vsb_peak]]
+        lappend breakdown [copump::solve::flag [dict get $answer over_breakdown]]
+    }
+    lappend rows $rated $at $over $vgb $vsb $breakdown
     return "$title\n\n[copump::report::table [list quantity unit {*}[dict keys $answers]] $rows]"
+}
+
+# the answer furthest over the rating, as one line, or nothing
+proc copump::match::rating_warning {value} {
+    set answers [list lossless [dict get $value lossless]]
+    if {[dict exists $value q]} {
+        lappend answers matched [dict get $value matched] optimum $value
+    }
+    set worst ""
+    foreach {name answer} $answers {
+        if {[dict get $answer over_rating] && ($worst eq "" || [dict get $answer rated_max] > [dict get [lindex $worst 1] rated_max])} {
+            set worst [list $name $answer]
+        }
+    }
+    if {$worst eq ""} {
+        return ""
+    }
+    lassign $worst name answer
+    return "$name answer: [copump::solve::rating_warning [dict merge $answer [dict create rating [dict get $value rating]]] [dict get $value device]]"
 }
 
 proc copump::match::run {options} {
@@ -320,6 +369,10 @@ proc copump::match::run {options} {
         puts [copump::report::json $value $type]
     } else {
         puts [report $value]
+        set warning [rating_warning $value]
+        if {$warning ne ""} {
+            copump::complain match $warning
+        }
     }
 }
 

@@ -75,6 +75,12 @@ proc copump::model::chain {params settings} {
         dict set chain $key [dict get $params $key]
     }
     dict set chain vth_sat [dict get $params vth_sat_rated]
+
+    # limits of the device voltages
+    dict set chain vsb_min [tcl::mathfunc::min {*}[lmap row [dict get $params diode] {lindex $row 0}]]
+    foreach key {rating breakdown} {
+        dict set chain $key [copump::device::get [dict get $params device] $key]
+    }
     return $chain
 }
 
@@ -131,6 +137,97 @@ proc copump::model::devices {chain va levels} {
         set below $level
     }
     return $devices
+}
+
+# peaks of x above y and of y above x over the period, for two terminals given as level and amplitude,
+# all amplitudes in phase
+proc copump::model::peaks {x y} {
+    lassign $x x_level x_amplitude
+    lassign $y y_level y_amplitude
+    set swing [expr {abs($x_amplitude - $y_amplitude)}]
+    return [list [expr {max($x_level - $y_level + $swing, 0.0)}] [expr {max($y_level - $x_level + $swing, 0.0)}]]
+}
+
+# peak voltages of every device over the period, against its rating and the fitted ranges
+# the terminals take the solver's own swings: the source moves by g_k a and the gate and drain by
+# (1 + g_k) a, so the drain swings by exactly a against the source
+proc copump::model::voltages {chain va levels} {
+    set n [dict get $chain n]
+    if {[llength $levels] != $n} {
+        error "voltages: [llength $levels] levels for $n devices"
+    }
+    if {![string is double -strict $va] || !($va >= 0 && $va < 1e300)} {
+        error "voltages: va '$va' is not a finite number at or above zero"
+    }
+    foreach level $levels {
+        if {![string is double -strict $level] || !(abs($level) < 1e300)} {
+            error "voltages: level '$level' is not a finite number"
+        }
+    }
+    set body {0.0 0.0}
+    set lists {vds_forward vds_reverse vgs_peaks vgd_peaks vgb_peaks vsb_peaks vsb_troughs}
+    set result [dict create]
+    foreach key $lists {
+        dict set result $key {}
+    }
+    set rated ""
+    set vgb_peak ""
+    set vsb_peak ""
+    set outside 0
+    set reverse_outside 0
+    set below 0.0
+    set k 0
+    foreach level $levels ratio [dict get $chain ratios] gain [dict get $chain source_gains] {
+        incr k
+        set swing [expr {$ratio * $va}]
+        set lower [list $below [expr {(1 + $gain) * $swing}]]
+        set upper [list $level [expr {$gain * $swing}]]
+        set gate $lower
+        set drain $lower
+        set source $upper
+
+        lassign [peaks $drain $source] vds_forward vds_reverse
+        lassign [peaks $gate $source] vgs_forward vgs_reverse
+        lassign [peaks $gate $drain] vgd_forward vgd_reverse
+        set vgb [tcl::mathfunc::max {*}[peaks $gate $body]]
+        set vsb [tcl::mathfunc::max {*}[peaks $source $body]]
+        set reach [expr {abs($gain * $swing)}]
+        set top [expr {$level + $reach}]
+        set trough [expr {$level - $reach}]
+        foreach key $lists value [list $vds_forward $vds_reverse [expr {max($vgs_forward, $vgs_reverse)}] \
+                [expr {max($vgd_forward, $vgd_reverse)}] $vgb $vsb $trough] {
+            dict lappend result $key $value
+        }
+
+        # the first of equal peaks is kept
+        foreach {pair sense value} [list Vds forward $vds_forward Vds reverse $vds_reverse \
+                Vgs forward $vgs_forward Vgs reverse $vgs_reverse Vgd forward $vgd_forward Vgd reverse $vgd_reverse] {
+            if {$rated eq "" || $value > [lindex $rated 0]} {
+                set rated [list $value $k $pair $sense]
+            }
+        }
+        if {$vgb_peak eq "" || $vgb > [lindex $vgb_peak 0]} {
+            set vgb_peak [list $vgb $k]
+        }
+        if {$vsb_peak eq "" || $vsb > [lindex $vsb_peak 0]} {
+            set vsb_peak [list $vsb $k]
+        }
+        if {$top > [dict get $chain vsb_max] || $trough < [dict get $chain vsb_min]} {
+            incr outside
+        }
+        if {$vds_reverse > [dict get $chain law reverse_top]} {
+            incr reverse_outside
+        }
+        set below $level
+    }
+    lassign $rated rated_max rated_device rated_pair rated_sense
+    return [dict merge $result [dict create \
+        rating [dict get $chain rating] rated_max $rated_max rated_device $rated_device \
+        rated_pair $rated_pair rated_sense $rated_sense over_rating [expr {$rated_max > [dict get $chain rating]}] \
+        vgb_peak [lindex $vgb_peak 0] vgb_device [lindex $vgb_peak 1] \
+        vsb_peak [lindex $vsb_peak 0] vsb_device [lindex $vsb_peak 1] \
+        breakdown [dict get $chain breakdown] over_breakdown [expr {[lindex $vsb_peak 0] > [dict get $chain breakdown]}] \
+        vsb_min [dict get $chain vsb_min] vsb_outside $outside reverse_outside $reverse_outside]]
 }
 
 # one step of the low-power set at the level below, for a trial step
@@ -701,19 +798,8 @@ proc copump::model::solve {chain {iterations 50} {first ""}} {
     set levels [dict get $chosen levels]
     set vo [lindex $levels end]
     set pin [dict get $chosen power]
-    set outside 0
-    set reverse_outside 0
-    set laws {}
-    foreach device [devices $chain $va $levels] {
-        set level [dict get $device source]
-        if {$level < 0 || $level > [dict get $chain vsb_max]} {
-            incr outside
-        }
-        if {[dict get $device step] + [dict get $device swing] > [dict get $chain law reverse_top]} {
-            incr reverse_outside
-        }
-        lappend laws [dict get $device law]
-    }
+    set laws [lmap device [devices $chain $va $levels] {dict get $device law}]
+    set voltages [voltages $chain $va $levels]
     dict set result answer 1
     dict set result set [dict get $chosen set]
     dict set result pin $pin
@@ -723,8 +809,9 @@ proc copump::model::solve {chain {iterations 50} {first ""}} {
     dict set result rin [expr {$va * $va / (2 * $pin)}]
     dict set result cin [capacitance $chain $va $levels $regime]
     dict set result pout [expr {$vo * $vo / [dict get $chain rl]}]
-    dict set result vsb_outside $outside
-    dict set result reverse_outside $reverse_outside
+    dict set result vsb_outside [dict get $voltages vsb_outside]
+    dict set result reverse_outside [dict get $voltages reverse_outside]
+    dict set result voltages $voltages
     dict set result laws $laws
     dict set result native [llength [lsearch -all -exact $laws triode]]
     dict set result law_changes [llength [lsearch -all -exact $laws both]]

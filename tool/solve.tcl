@@ -7,6 +7,16 @@ namespace eval copump::solve {
         {name -high kind choice choices {derived printed} default derived help "high-power set rederived from (11), or (12) and (13) as printed"} \
         {name -json kind flag help "print JSON"}]
     variable swept {pav rl n w l f}
+    # the device voltages of an answer in json
+    variable voltage_types {
+        rating number rated_max number rated_device number rated_pair string rated_sense string
+        over_rating number vgb_peak number vgb_device number vsb_peak number vsb_device number
+        vsb_min number breakdown number over_breakdown number
+        vds_forward numbers vds_reverse numbers vgs_peaks numbers vgd_peaks numbers vgb_peaks numbers
+        vsb_peaks numbers vsb_troughs numbers
+    }
+    # engineering units of the table, as match prints them
+    variable swept_units {pav {dBm 1} rl {kohm 1e-3} n {{} 1} w {um 1e6} l {um 1e6} f {MHz 1e-6}}
 }
 
 proc copump::solve::usage {message} {
@@ -172,6 +182,7 @@ proc copump::solve::set_type {summary} {
 }
 
 proc copump::solve::record {point result} {
+    variable voltage_types
     set chain [dict get $point chain]
     set low [set_summary [dict get $result low] [dict get $result natives]]
     set high [set_summary [dict get $result high]]
@@ -188,13 +199,16 @@ proc copump::solve::record {point result} {
         reverse_outside [dict get $result reverse_outside] reverse_max [dict get $chain law reverse_top] \
         native [dict get $result native] law_changes [dict get $result law_changes] laws [dict get $result laws] \
         low $low high $high]
+    foreach {key kind} $voltage_types {
+        dict set value $key [dict get $result voltages $key]
+    }
     set type [list object [list device string params string form string high_form string \
         n number w number l number rl number pav_dbm number pin number f number rs number \
         va number vo number rin number cin number q_in number pout number pce number \
         regime string boundary number overdrive number band number nodes numbers overdrives numbers \
         vsb_outside number vsb_max number reverse_outside number reverse_max number \
         native number law_changes number laws strings \
-        low [set_type $low] high [set_type $high]]]
+        low [set_type $low] high [set_type $high] {*}$voltage_types]]
     if {[dict get $point network] ne ""} {
         dict set value parasitics [dict get $point network]
         lset type 1 [list {*}[lindex $type 1] parasitics {object {
@@ -223,6 +237,20 @@ proc copump::solve::set_text {summary} {
     return "not converged: [dict get $summary reason]"
 }
 
+# where the largest rated voltage lies, such as "reverse Vds of device 8"
+proc copump::solve::rated_at {value} {
+    return "[dict get $value rated_sense] [dict get $value rated_pair] of device [dict get $value rated_device]"
+}
+
+proc copump::solve::flag {over} {
+    return [expr {$over ? "yes" : "no"}]
+}
+
+proc copump::solve::rating_warning {value device} {
+    return [format "%s peaks at %.4g V, over the %g V rating of %s" [rated_at $value] \
+        [dict get $value rated_max] [dict get $value rating] $device]
+}
+
 proc copump::solve::report {value} {
     set n [dict get $value n]
     set title [format "%s from %s, N %d, W %g m, L %g m, RL %g ohm, %g dBm at %g Hz, %s form, high-power set %s" \
@@ -236,9 +264,9 @@ proc copump::solve::report {value} {
     set rows [list \
         [list Va [format %.5g [dict get $value va]] V "input amplitude"] \
         [list Vo [format %.5g [dict get $value vo]] V "output voltage"] \
-        [list Pin [format %.5g [dict get $value pin]] W "power into the rectifier"] \
-        [list Rin [format %.5g [dict get $value rin]] ohm "Va^2/(2 Pin)"] \
-        [list Cin [format %.5g [dict get $value cin]] F "input capacitance, (18) or (19)"] \
+        [list Pin [format %.5g [expr {1e6 * [dict get $value pin]}]] uW "power into the rectifier"] \
+        [list Rin [format %.5g [expr {1e-3 * [dict get $value rin]}]] kohm "Va^2/(2 Pin)"] \
+        [list Cin [format %.5g [expr {1e15 * [dict get $value cin]}]] fF "input capacitance, (18) or (19)"] \
         [list Qin [format %.4g [dict get $value q_in]] {} "2 pi f Rin Cin"] \
         [list PCE [format %.4g [expr {100 * [dict get $value pce]}]] % "Vo^2/RL over available power"] \
         [list regime $regime {} "from the low-power set's peak overdrive; high wherever a device is on the native law"] \
@@ -246,34 +274,43 @@ proc copump::solve::report {value} {
         [list band [format %.4g [dict get $value band]] V "boundary band either side of zero"] \
         [list "low-power set" [set_text [dict get $value low]] {} {}] \
         [list "high-power set" [set_text [dict get $value high]] {} {}] \
-        [list "Vsb outside fit" [dict get $value vsb_outside] {} "devices whose source is above [format %g [dict get $value vsb_max]] V"] \
+        [list "rated peak" [format %.5g [dict get $value rated_max]] V "largest |Vds|, |Vgs| or |Vgd|, the [rated_at $value]"] \
+        [list "over rating" [flag [dict get $value over_rating]] {} "against the [format %g [dict get $value rating]] V rating of [dict get $value device]"] \
+        [list "Vgb peak" [format %.5g [dict get $value vgb_peak]] V "largest |Vgb|, device [dict get $value vgb_device], not rated because the body is VSS"] \
+        [list "Vsb peak" [format %.5g [dict get $value vsb_peak]] V "largest |Vsb|, device [dict get $value vsb_device], not rated because the body is VSS"] \
+        [list "over breakdown" [flag [dict get $value over_breakdown]] {} "Vsb peak against the [format %g [dict get $value breakdown]] V source junction breakdown"] \
+        [list "Vsb outside fit" [dict get $value vsb_outside] {} "devices whose source swings above [format %g [dict get $value vsb_max]] V or below [format %g [dict get $value vsb_min]] V over the period"] \
         [list "reverse outside table" [dict get $value reverse_outside] {} "devices whose peak reverse voltage is above [format %g [dict get $value reverse_max]] V"] \
         [list "triode law" [dict get $value native] {} "devices whose threshold lies below zero at their source level"] \
         [list "law changes" [dict get $value law_changes] {} "devices whose source swings across the level where that threshold crosses zero"]]
     if {[dict exists $value parasitics]} {
         set network [dict get $value parasitics]
-        lappend rows [list "Cin network" [format %.5g [dict get $network cin]] F "charge per volt that RF gives the capacitors of [dict get $network file]"]
+        lappend rows [list "Cin network" [format %.5g [expr {1e15 * [dict get $network cin]}]] fF "charge per volt that RF gives the capacitors of [dict get $network file]"]
     }
     if {[dict exists $value section]} {
         set section [dict get $value section]
         lappend rows \
-            [list L1 [format %.5g [dict get $section l1]] H "shunt coil, series loss R1 [format %.4g [dict get $section r1]] ohm"] \
-            [list C1 [format %.5g [dict get $section c1]] F "series capacitor"] \
-            [list "P coil" [format %.5g [dict get $section p_coil]] W "lost in R1"] \
-            [list "P reflected" [format %.5g [dict get $section p_reflected]] W "reflection [format %.4g [dict get $section reflection]] in magnitude"]
+            [list L1 [format %.5g [expr {1e9 * [dict get $section l1]}]] nH "shunt coil"] \
+            [list R1 [format %.5g [dict get $section r1]] ohm "series loss of the coil"] \
+            [list C1 [format %.5g [expr {1e15 * [dict get $section c1]}]] fF "series capacitor"] \
+            [list "P coil" [format %.5g [expr {1e6 * [dict get $section p_coil]}]] uW "lost in R1"] \
+            [list "P reflected" [format %.5g [expr {1e6 * [dict get $section p_reflected]}]] uW "reflection [format %.4g [dict get $section reflection]] in magnitude"]
     }
     set nodes {}
     set below 0.0
     set k 0
-    set headings {node level_V step_V peak_overdrive_V law}
+    set headings {node level_V step_V peak_overdrive_V vds_forward_V vds_reverse_V vgb_V vsb_V law}
     if {[dict exists $value parasitics]} {
         lappend headings rf_amplitude device_swing
         set amplitudes [list {*}[dict get $value parasitics amplitudes] 0.0]
         set ratios [dict get $value parasitics ratios]
     }
-    foreach level [dict get $value nodes] overdrive [dict get $value overdrives] law [dict get $value laws] {
+    foreach level [dict get $value nodes] overdrive [dict get $value overdrives] law [dict get $value laws] \
+            forward [dict get $value vds_forward] reverse [dict get $value vds_reverse] \
+            vgb [dict get $value vgb_peaks] vsb [dict get $value vsb_peaks] {
         set name [expr {$k + 1 == $n ? "OUT" : "n[expr {$k + 1}]"}]
-        set row [list $name [format %.4f $level] [format %.4f [expr {$level - $below}]] [format %.4f $overdrive] $law]
+        set row [list $name [format %.4f $level] [format %.4f [expr {$level - $below}]] [format %.4f $overdrive] \
+            [format %.4f $forward] [format %.4f $reverse] [format %.4f $vgb] [format %.4f $vsb] $law]
         if {[dict exists $value parasitics]} {
             lappend row [format %.4f [lindex $amplitudes $k]] [format %.4f [lindex $ratios $k]]
         }
@@ -286,10 +323,14 @@ proc copump::solve::report {value} {
         [copump::report::table $headings $nodes]] \n]
 }
 
-proc copump::solve::run {options} {
+proc copump::solve::coil_check {options} {
     if {[dict exists $options q] && ![dict exists $options l1]} {
         usage "-q: a coil Q needs -l1 and -c1 here; copump match sizes the coil"
     }
+}
+
+proc copump::solve::run {options} {
+    coil_check $options
     set point [setup $options]
     set result [answer $point [dict get $options iterations]]
     lassign [record $point $result] value type
@@ -297,6 +338,11 @@ proc copump::solve::run {options} {
         puts [copump::report::json $value $type]
     } else {
         puts [report $value]
+
+        # the benches read the json with stderr merged, so there the over_rating key alone carries the flag
+        if {[dict get $value over_rating]} {
+            copump::complain solve [rating_warning $value [dict get $value device]]
+        }
     }
 }
 
@@ -324,6 +370,8 @@ proc copump::solve::law_note {changes} {
 proc copump::solve::run_sweep {options} {
     variable spec
     variable swept
+    variable swept_units
+    coil_check $options
     set entries [dict create]
     foreach entry $spec {
         dict set entries [string range [dict get $entry name] 1 end] $entry
@@ -359,29 +407,41 @@ proc copump::solve::run_sweep {options} {
         lappend points [list $value [setup $single]]
     }
 
+    lassign [dict get $swept_units $name] unit scale
     set answered {}
     set failed {}
     set rows {}
+    set starred 0
+    set over ""
     foreach pair $points {
         lassign $pair value point
+        set shown [format %g [expr {$value * $scale}]]
         if {[catch {answer $point [dict get $options iterations]} result details]} {
             if {[lrange [dict get $details -errorcode] 0 1] ne {COPUMP FAIL}} {
                 return -options $details $result
             }
             lappend failed [dict create value $value reason $result]
-            lappend rows [list [format %g $value] - - - - - - - - "$result"]
+            lappend rows [list $shown - - - - - - - - - - - - "$result"]
             continue
         }
         lassign [record $point $result] record type
         lappend answered [list $record $type]
         set low [dict get $record low]
         set high [dict get $record high]
-        lappend rows [list [format %g $value] [format %.4g [dict get $record va]] [format %.4g [dict get $record vo]] \
+        if {[dict get $record boundary]} {
+            incr starred
+        }
+        if {[dict get $record over_rating] && ($over eq "" || [dict get $record rated_max] > [dict get [lindex $over 1] rated_max])} {
+            set over [list $value $record]
+        }
+        lappend rows [list $shown [format %.4g [dict get $record va]] [format %.4g [dict get $record vo]] \
             [expr {[dict exists $low vo] ? [format %.4g [dict get $low vo]] : "-"}] \
             [expr {[dict get $high converged] ? [format %.4g [dict get $high vo]] : "-"}] \
             "[dict get $record regime][expr {[dict get $record boundary] ? "*" : ""}]" \
-            [format %.4g [dict get $record rin]] [format %.4g [dict get $record cin]] \
+            [format %.4g [expr {1e-3 * [dict get $record rin]}]] [format %.4g [expr {1e15 * [dict get $record cin]}]] \
             [format %.4g [expr {100 * [dict get $record pce]}]] \
+            [format %.4g [dict get $record rated_max]] [flag [dict get $record over_rating]] \
+            [dict get $record vsb_outside] [dict get $record reverse_outside] \
             [law_note [dict get $record law_changes]]]
     }
     if {[dict get $options json]} {
@@ -395,8 +455,18 @@ proc copump::solve::run_sweep {options} {
         puts [json::write object swept [json::write string $name] points [json::write array {*}$items] \
             failed [copump::report::write $failed {list {object {value number reason string}}} .failed]]
     } else {
-        puts [copump::report::table [list $name Va_V Vo_V low_Vo_V high_Vo_V regime Rin_ohm Cin_F PCE_% note] $rows]
-        puts "* boundary: the low-power answer, within the band of the regime rule"
+        set heading [expr {$unit eq "" ? $name : "${name}_$unit"}]
+        puts [copump::report::table [list $heading Va_V Vo_V low_Vo_V high_Vo_V regime Rin_kohm Cin_fF PCE_% \
+            rated_V over_rating vsb_outside reverse_outside note] $rows]
+        if {$starred} {
+            puts "* boundary: inside the band of the regime rule, where the row holds the high-power answer, or the low-power answer (low*) where the high-power set did not converge"
+        }
+        if {$over ne ""} {
+            lassign $over value record
+            set count [llength [lsearch -all -exact [lmap pair $answered {dict get [lindex $pair 0] over_rating}] 1]]
+            copump::complain sweep "$count of [llength $points] points over rating, the highest at -$name [format %g $value]:\
+                [rating_warning $record [dict get $record device]]"
+        }
     }
     if {[llength $failed]} {
         copump::fail "[llength $failed] of [llength $points] points have no answer"

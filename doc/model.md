@@ -26,7 +26,9 @@
 | -iterations | 50 | 1 to 1000 | Newton iterations for each set |
 | -json | off | | print JSON instead of tables |
 
-Exactly one of -corner and -params is given. Every number is matched against a plain decimal pattern before it is read, so nan, 010 and 0x10 are refused, and every refusal names the option and exits 2 before any work. A missing or garbled parameter file, a file of the other device, and a length other than the file's fail the same way, because the parameters are per square only at the length they were fitted at. The frequency comes from SIGNOFF_F_RF under signoff and otherwise from the f_rf parameter of the corners in signoff/rectifier.limits.toml. A point without an answer exits 1 with the reason and prints nothing on stdout. `copump sweep` takes the options of solve with one of -pav, -rl, -n, -w, -l or -f given as a list, checks every value first, prints every point, lists the points without an answer and then exits 1 if there are any.
+Exactly one of -corner and -params is given. Every number is matched against a plain decimal pattern before it is read, so nan, 010 and 0x10 are refused, and every refusal names the option and exits 2 before any work. A missing or garbled parameter file, a file of the other device, and a length other than the file's fail the same way, because the parameters are per square only at the length they were fitted at. The frequency comes from SIGNOFF_F_RF under signoff and otherwise from the f_rf parameter of the corners in signoff/rectifier.limits.toml. A point without an answer exits 1 with the reason and prints nothing on stdout. `copump sweep` takes the options of solve with one of -pav, -rl, -n, -w, -l or -f given as a list, checks every value first, prints every point, lists the points without an answer and then exits 1 if there are any. Sweep refuses -q without -l1 and -c1, as solve does. It stars a row inside the boundary band and explains the star in a footnote, which is left out when no row is starred.
+
+The tables of solve, sweep and match print in the same engineering units, with the unit in the column heading or the unit column: powers in µW (uW) and the drive in dBm, Rin in kΩ (kohm), Cin and C1 in fF, L1 in nH, R1 in Ω, node levels and device voltages in V. The swept value of sweep is printed in dBm, kΩ, µm or MHz. The JSON keeps SI units.
 
 | JSON key | unit | meaning |
 |---|---|---|
@@ -37,12 +39,17 @@ Exactly one of -corner and -params is given. Every number is matched against a p
 | regime, boundary | | low or high, and 1 inside the boundary band |
 | overdrive, band, overdrives | V | largest peak overdrive of the low-power answer, the band 2n'VT, and every device's |
 | nodes | V | DC level of n1 to n(N-1) and OUT |
-| vsb_outside, vsb_max | 1, V | devices whose source lies above the fitted range of the body-effect table, and its top |
+| vsb_outside, vsb_max, vsb_min | 1, V, V | devices whose source swings above the top of the body-effect table or below the law's lowest source level over the period, and those two limits |
 | reverse_outside, reverse_max | 1, V | devices whose peak reverse voltage lies beyond the reverse table, and its top |
 | native, law_changes | 1 | devices on the native law at their DC source level, and devices whose source swings across the level where their threshold crosses zero |
 | laws | | each device's law over the period: triode, diode or both |
 | low, high | | each set's converged flag, iterations and residual, with va and vo when it converged or the reason when not; the low set carries withheld instead when a device's threshold lies below zero |
 | parasitics | | with -parasitics: the file, the RF amplitude of n1 to n(N-1) per volt at RF, each device's swing over Va, and the network's part of cin in F |
+| rating, rated_max, over_rating | V, V, 1 | the device's rating, the largest peak of \|Vds\|, \|Vgs\| and \|Vgd\| over the devices, and 1 when it is above the rating |
+| rated_device, rated_pair, rated_sense | | the device (1 to N), the pair (Vds, Vgs or Vgd) and forward or reverse for rated_max |
+| vgb_peak, vgb_device, vsb_peak, vsb_device | V, , V, | the largest peak \|Vgb\| and \|Vsb\| and their devices, not rated |
+| breakdown, over_breakdown | V, 1 | the source junction's breakdown, and 1 when vsb_peak is above it |
+| vds_forward, vds_reverse, vgs_peaks, vgd_peaks, vgb_peaks, vsb_peaks, vsb_troughs | V | per device: peak forward and reverse Vds, peak \|Vgs\|, \|Vgd\|, \|Vgb\| and \|Vsb\|, and the lowest Vsb |
 
 ## Device law and constants
 
@@ -129,6 +136,18 @@ The rule was set on the laws of the device-law landing, from runs of the agree b
 
 With the first band of ±2n'VT the two ss_cold points at -20 dBm lay just below it and took the low-power answer, 20 to 25% below ngspice, where the high-power set was within 4.2%. At -25 dBm at tt the chain behind the match is nearly off (Vo of 6 and 21 mV), and the high-power set lies 65 to 85% above ngspice. The band was therefore widened to ±4n'VT, which puts its lower edge between these two groups. Those two tt points did not settle, so they weigh less than the settled ones. Every other point lies inside both bands or above them, where both rules return the high-power answer. model_vo is judged on the agree points at tt that informed the rule, so it is no independent validation of it, and the ss_cold points that moved the band are the ones the row does not gate.
 
+## Device voltages
+
+Device k has its gate and drain on node k-1 and its source on node k, and the body of every device is the substrate at VSS. Node j sits at its level V_j with an RF amplitude A_j·Va, all in phase, so the peak of |x − y| between two nodes over the period is
+
+    |V_x − V_y| + |A_x − A_y|·Va.
+
+The amplitudes are those of the solver. The source of device k moves by g_k·r_k·Va and its gate and drain by (1 + g_k)·r_k·Va, so the drain swings by r_k·Va against the source, as in both sets. With ideal couplers A_j is 1 at the odd nodes and 0 at the even ones, VSS and OUT. The peak forward Vds (drain above source) is therefore r_k·Va − s_k and the peak reverse Vds is s_k + r_k·Va. Vgs of the diode connection follows Vds, and Vgd is zero, because gate and drain share a node.
+
+The rating of the device table (1.8 V for nfet_01v8_lvt and 3.3 V for nfet_03v3_nvt) applies to |Vds|, |Vgs| and |Vgd|, the voltages across the gate oxide and the channel. The largest of them over the devices is printed with its device and its sense, and flagged when it is above the rating. An answer over the rating is still printed and exits 0, because a sweep runs through powers where some points pass it. The table shows the flag, and one line on stderr names the device, the voltage and the rating. With -json only the over_rating key carries the flag, because the benches read the JSON with stderr merged.
+
+The upper devices' |Vgb| and |Vsb| pass the rating as soon as Vo does, so they are printed apart and not rated. The peak |Vsb| is held against the breakdown of the source junction (11.9 V and 12.69 V), and the source's swing against the fitted range of the law. Vsb outside fit counts the devices whose source rises above vsb_max (11 V) or falls below the law's lowest source level (-0.6 V) at any instant of the period. At -10 dBm into 1 MΩ (N = 8, tt) the largest is the peak reverse Vds of device 1, 2.82 V against the 1.8 V rating of nfet_01v8_lvt, and the source of device 1 falls to 0.61 V below VSS, just past the lowest level, so the point counts one device outside the fit.
+
 ## Input capacitance
 
 Each node carries the source junction of the device below it and the drain junction of the device above it, both at the node's DC level, and each device's gate overlap joins its two nodes. With ideal couplers the odd nodes follow RF (amplitude a_k = 1), the even nodes stay at VSS (a_k = 0) and every device swings by Va (r_k = 1). Cin is therefore
@@ -184,6 +203,8 @@ For the optimum the shunt at RF has the admittance Y = 1/Rin + jωCin + 1/(R1 + 
 | p_rect, p_coil, p_reflected | W | power into the rectifier, lost in R1, and reflected to the source |
 | pout, pce | W, 1 | Vo²/RL and Pout over Pav |
 | pav, pav_dbm, f, rs, q | | the conditions used |
+| rated_max, rated_device, rated_pair, rated_sense, over_rating, vgb_peak, vgb_device, vsb_peak, vsb_device, over_breakdown | V | the answer's device voltages, as in solve |
+| rating, breakdown | V | the device's rating and the breakdown of its source junction |
 | lossless, matched | | the same keys for the lossless answer, and for the matched answer when -q is given |
 
 At -15 dBm into 1 MΩ (nfet_01v8_lvt, tt, N = 8, W = 10 um, Q = 50, `bin/copump match -device nfet_01v8_lvt -corner tt -pav -15 -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6 -q 50`, run on 2026-12-24) the three answers are as follows.
@@ -208,17 +229,20 @@ tests/python solves both sets again in Python with its own parameter reader, its
 
 tests/python/test_match.py checks the match with complex arithmetic of its own at -15 dBm into 1 MΩ with Q = 50, -20 dBm into 1 MΩ with Q = 10 and -5 dBm into 300 kΩ with Q = 100. The lossless C1 in series with L1 ∥ Rin ∥ Cin presents Rs within 0.1% in real and imaginary part, and the matched answer with its loss resistor within 0.5%, with the coil's power and the rectifier's adding up to Pav within 0.5%. With the optimum's Rin and Cin held fixed, a brute-force search over L1 (4,001 points over 0.5 to 2 times the tool's L1, then 60 golden-section steps) finds the most power within 1% of the tool's L1, and that power is at least the matched answer's. Planted errors are caught by the same checks: L1 doubled, the sign of the susceptance of Cin flipped, the loss resistor placed in parallel with L1, and the matched L1 offered as the optimum.
 
+tests/python/test_voltages.py takes the peak reverse Vds of device 4 at -10 dBm into 1 MΩ by hand from the node levels and Va that the table prints, and meets the table within its rounding. From the JSON levels with ideal amplitudes it recomputes every device's peak Vds, |Vgb| and |Vsb| and the largest rated voltage within 1e-12.
+
 ## Limits of the model
 
 | item | effect |
 |---|---|
 | λ_sub is left out of the low-power set, as in (6) | the weak-inversion limit of the law carries the diode connection's λ only as the slope factor n', so the low-power set keeps the paper's form |
 | the low-power set takes the body effect at the DC source level | below the band it misses the forward-biased body of the odd devices, which the high-power set takes at each instant |
-| the law is held at its end rows outside -0.6 to 11 V of source level | a device beyond them takes the end row's law, and the point counts the devices above the top (vsb_outside) |
+| the law is held at its end rows outside -0.6 to 11 V of source level | a device beyond them takes the end row's law, and the point counts the devices whose source swings past either end within the period (vsb_outside) |
 | the law's fit is poorer at 6 V and more of source level for nfet_01v8_lvt | the kit's short device departs from the EKV form there (doc/characterisation.md, Diode-connected law) |
 | the reverse branch stops 25 mV below the lowest level at its gate, and at 5 V | past either end the last segment is extrapolated, and the point says how many devices lie past 5 V |
 | the native law's slope steps at ±25 mV, and its current steps where a device's source crosses the threshold's zero | the current is continuous at the window's edges, and the law changes are counted per point (law_changes) |
 | the extracted network leaves out the devices' own capacitance | the node amplitudes are solved from the wiring and MIM capacitors only, and the devices' junction and gate capacitance, about 1% of a coupler at each node, is then taken at those amplitudes |
+| the junction geometry is the characterisation's, two junctions of W·E with E = 0.29 µm and a perimeter of 2(W + 4E) at every node | the drawn leaf has 4.025 µm² and 28.22 µm of diffusion at a node against the tool's 5.80 µm² and 44.64 µm, so the tool's junction term at the four odd nodes of N = 8 is 7.6 fF (sens row) to 8.1 fF (pce row) above what the drawn figures give in the same formula. The schematic chain with the drawn junctions still meets the tool's Cin within 1% at both rows, so some other term of about the same size is missing from the model, and it was not found |
 | node amplitudes come from capacitance alone | a native device is about 1.3 kΩ about v = 0, which loads a 1 pF coupler (174 Ω at 915 MHz), so an nvt chain's nodes swing less than the network says; the nvt schematic run of doc/agree.md (Native chains) puts the tool's Cin 2 to 4 times below ngspice's, its Rin 8 to 24% and its Va 4 to 12% low, while Vo lies within 1.9% |
 | Vc = 0 | threshold compensation is not modelled |
 
