@@ -19,6 +19,8 @@ namespace eval copump::agree {
         {name -cell kind string default copump_n8 help "chain cell in the netlist"}
         {name -netlist kind string help "chain netlist files, a list; default SIGNOFF_NETLIST"}
         {name -parasitics kind choice choices {yes no} default yes help "give the netlist to the tool as its extracted capacitors"}
+        {name -record-periods kind integer min 10 max 1000 help "RF periods measured in each transient; default 50"}
+        {name -iterations kind integer min 1 max 1000 help "newton iterations of each of the tool's sets; default the tool's"}
     }
 }
 
@@ -115,18 +117,19 @@ proc copump::agree::format_value {value format} {
 
 proc copump::agree::table {rows} {
     set lines [list \
-        "| point | RL (kohm) | Pav (dBm) | L1 (nH) | C1 start (fF) | C1 tuned (fF) | settled | regime | Va tool (V) | Va sim (V) | Vo tool (V) | Vo sim (V) | Vo error (%) | Vo low set (V) | Vo high set (V) | Rin tool (kohm) | Rin sim (kohm) | Cin tool (fF) | Cin sim (fF) | largest Vds (V) | largest Vgb (V) | largest Vsb (V) | over rating | Vsb outside fit | reverse outside table | note |" \
-        "|[string repeat ---| 26]"]
+        "| point | RL (kohm) | Pav (dBm) | L1 (nH) | C1 start (fF) | C1 tuned (fF) | settled | regime | Va tool (V) | Va sim (V) | Vo tool (V) | Vo sim (V) | Vo error (%) | Vo low set (V) | Vo high set (V) | Rin tool (kohm) | Rin sim (kohm) | Cin tool (fF) | Cin sim (fF) | largest Vds (V) | reverse Vds tool (V) | reverse Vds sim (V) | largest Vgb (V) | largest Vsb (V) | over rating tool | over rating sim | Vsb outside fit | reverse outside table | note |" \
+        "|[string repeat ---| 29]"]
     foreach row $rows {
         dict with row {
-            lappend lines [format "| %s | %g | %g | %s | %s | %s | %s | %s | %s | %s | %s | %s | %.2f | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" \
+            lappend lines [format "| %s | %g | %g | %s | %s | %s | %s | %s | %s | %s | %s | %s | %.2f | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" \
                 $name [expr {$rl / 1e3}] $pav [format_value $l1 %.2f] [format_value $c1_start %.1f] \
                 [format_value $c1 %.1f] $settled $regime [format_value $va_tool %.4f] [format_value $va_sim %.4f] \
                 [format_value $vo_tool %.4f] [format_value $vo_sim %.4f] $vo_error_pct \
                 [format_value $vo_low %.4f] [format_value $vo_high %.4f] \
                 [format_value $rin_tool %.2f] [format_value $rin_sim %.2f] [format_value $cin_tool %.1f] \
-                [format_value $cin_sim %.1f] [format_value $vds %.3f] [format_value $vgb %.3f] [format_value $vsb %.3f] \
-                $over $outside $reverse $note]
+                [format_value $cin_sim %.1f] [format_value $vds %.3f] [format_value $reverse_tool %.3f] \
+                [format_value $reverse_sim %.3f] [format_value $vgb %.3f] [format_value $vsb %.3f] \
+                $over_tool $over $outside $reverse $note]
         }
     }
     return [join $lines \n]
@@ -199,9 +202,15 @@ proc copump::agree::main {argv} {
     dict for {key value} $conditions {
         puts [format "%s = %g" $key $value]
     }
+    if {[dict exists $options record-periods]} {
+        set copump::engine::record_periods [dict get $options record-periods]
+    }
     set chain [list -device [dict get $design device] -params $params -n [dict get $design n] \
         -w [dict get $design w] -l [dict get $design l] -q [dict get $conditions coil_q] \
         -f [dict get $conditions f_rf] -rs [dict get $conditions rs_ohm] {*}$parasitics]
+    if {[dict exists $options iterations]} {
+        lappend chain -iterations [dict get $options iterations]
+    }
 
     # the matches need no simulation, so they are sized first, side by side
     set commands {}
@@ -219,7 +228,7 @@ proc copump::agree::main {argv} {
             set name p[expr {[llength $rows] + 1}]
             set row [dict create name $name rl $rl pav $pav l1 "" c1_start "" c1 "" settled 0 regime - \
                 va_tool "" va_sim "" vo_tool "" vo_sim "" vo_low "" vo_high "" rin_tool "" rin_sim "" cin_tool "" cin_sim "" \
-                vds "" vgb "" vsb "" over - outside - reverse - note ""]
+                vds "" reverse_tool "" reverse_sim "" vgb "" vsb "" over_tool - over - outside - reverse - note ""]
             lassign [lindex $matches [llength $rows]] answered match
             if {!$answered} {
                 dict set row note "no match from the tool: $match"
@@ -234,7 +243,7 @@ proc copump::agree::main {argv} {
                 set c1 [dict get $figures c1]
                 dict set row c1 [expr {$c1 * 1e15}]
                 dict set row settled [dict get $figures settled]
-                foreach {key figure scale} {va_sim va 1 vo_sim vo 1 rin_sim rin 1e-3 cin_sim cin 1e15 vds vds_max 1 vgb vgb_max 1 vsb vsb_max 1} {
+                foreach {key figure scale} {va_sim va 1 vo_sim vo 1 rin_sim rin 1e-3 cin_sim cin 1e15 vds vds_max 1 reverse_sim vds_reverse_max 1 vgb vgb_max 1 vsb vsb_max 1} {
                     dict set row $key [expr {[dict get $figures $figure] * $scale}]
                 }
                 dict set row over [dict get $figures over_rating]
@@ -258,6 +267,8 @@ proc copump::agree::main {argv} {
                             dict set row vo_$set [dict get $solved $set vo]
                         }
                     }
+                    dict set row reverse_tool [tcl::mathfunc::max {*}[dict get $solved vds_reverse]]
+                    dict set row over_tool [dict get $solved over_rating]
                     dict set row outside [dict get $solved vsb_outside]
                     dict set row reverse [dict get $solved reverse_outside]
                 }

@@ -23,6 +23,10 @@ namespace eval copump::engine {
     variable runs [dict create]
     variable count 0
     variable marker @@done
+    variable units {
+        f_rf Hz rs_ohm ohm vo V va V rin ohm cin F p_rf W p_drawn W p_coil W p_load W c1 F c1_start F
+        vds_max V vds_forward_max V vds_reverse_max V vgs_max V vgd_max V vgb_max V vsb_max V vtop_peak V vout_peak V
+    }
 }
 lappend auto_path [file join $copump::engine::root tool]
 package require copump
@@ -496,7 +500,8 @@ proc copump::engine::measure {columns settings} {
         reflection [expr {hypot($gr, $gi)}] balance [expr {$p_load <= $p_rf}]]
 
     # device k joins node k-1 (gate and drain) to node k (source), with its body on VSS
-    set vds 0.0
+    set forward 0.0
+    set reverse 0.0
     set vgb 0.0
     set vsb 0.0
     if {[llength $nodes]} {
@@ -509,14 +514,19 @@ proc copump::engine::measure {columns settings} {
                 set lower [dict get $columns [lindex $chain $k-1]]
             }
             foreach low $lower high $upper {
-                set vds [expr {max($vds, abs($low - $high))}]
+                set forward [expr {max($forward, $low - $high)}]
+                set reverse [expr {max($reverse, $high - $low)}]
                 set vgb [expr {max($vgb, abs($low))}]
                 set vsb [expr {max($vsb, abs($high))}]
             }
         }
     }
-    dict set figures vds_max $vds
-    dict set figures vgs_max $vds
+    dict set figures vds_forward_max $forward
+    dict set figures vds_reverse_max $reverse
+    dict set figures vds_max [expr {max($forward, $reverse)}]
+    dict set figures vgs_max [expr {max($forward, $reverse)}]
+    # gate and drain are one node
+    dict set figures vgd_max 0.0
     dict set figures vgb_max $vgb
     dict set figures vsb_max $vsb
     dict set figures vtop_peak [expr {[llength $nodes] ? [tcl::mathfunc::max {*}[dict get $columns [lindex $names end-1]]] : 0.0}]
@@ -833,27 +843,31 @@ proc copump::engine::cold {handle point duration} {
     return $figures
 }
 
-# name = value lines of a point's figures
+# name = value lines of a point's figures, each in SI units with its unit after it
 proc copump::engine::lines {figures {prefix ""}} {
+    variable units
     set lines {}
-    foreach key {settled steps vo va rin cin p_rf p_drawn p_coil p_load reflection c1 c1_start c1_ratio passes
-            vds_max vgs_max vgb_max vsb_max vtop_peak vout_peak over_rating over_breakdown} {
+    foreach key {coil_q f_rf rs_ohm settled steps vo va rin cin p_rf p_drawn p_coil p_load reflection c1 c1_start
+            c1_ratio passes vds_max vds_forward_max vds_reverse_max vgs_max vgd_max vgb_max vsb_max vtop_peak vout_peak
+            over_rating over_breakdown} {
         if {[dict exists $figures $key]} {
             set value [dict get $figures $key]
             if {[string is double -strict $value]} {
                 set value [format %.6g $value]
             }
-            lappend lines [format "%s%s = %s" $prefix $key $value]
+            set unit [expr {[dict exists $units $key] ? " [dict get $units $key]" : ""}]
+            lappend lines [format "%s%s = %s%s" $prefix $key $value $unit]
         }
     }
     return $lines
 }
 
-# flags of a point against the device's rating and its junction breakdown
+# flags of a point against the device's rating and its junction breakdown; the rating holds the
+# voltages across oxide and channel, because |Vgb| of an upper device drops mostly across its depletion layer
 proc copump::engine::rating {handle figures} {
     set device [get $handle device]
     set rating [copump::device::get $device rating]
-    set worst [expr {max([dict get $figures vds_max], [dict get $figures vgs_max], [dict get $figures vgb_max])}]
+    set worst [expr {max([dict get $figures vds_max], [dict get $figures vgs_max], [dict get $figures vgd_max])}]
     dict set figures over_rating [expr {$worst > $rating}]
     dict set figures over_breakdown [expr {[dict get $figures vsb_max] > [copump::device::get $device breakdown]}]
     return $figures

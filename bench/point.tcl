@@ -20,14 +20,16 @@ set spec {
     {name -recheck kind choice choices {yes no} default yes help "recheck the first settled point"}
     {name -recheck-steps kind integer default 8 min 1 max 8 help "quasi-newton steps of the recheck's second seed"}
     {name -long-periods kind integer min 1 max 100000 help "RF periods of the long check; default 20 us"}
+    {name -record-periods kind integer min 10 max 1000 help "RF periods measured in each transient; default 50"}
+    {name -iterations kind integer min 1 max 1000 help "newton iterations of each of the tool's sets; default the tool's"}
 }
 
 # the tool's answer behind the same l-section, or the reason it has none
-proc tool_answer {root design source pav rl l1 c1 conditions} {
+proc tool_answer {root design source pav rl l1 c1 conditions extra} {
     set command [list [info nameofexecutable] [file join $root bin copump] solve -device [dict get $design device] \
         {*}$source -pav $pav -rl $rl -n [dict get $design n] -w [dict get $design w] \
         -l [dict get $design l] -l1 $l1 -c1 $c1 -q [dict get $conditions coil_q] \
-        -f [dict get $conditions f_rf] -rs [dict get $conditions rs_ohm] -json]
+        -f [dict get $conditions f_rf] -rs [dict get $conditions rs_ohm] {*}$extra -json]
     if {[catch {exec {*}$command 2>@1} output]} {
         return [list 0 [lindex [split [string trim $output] \n] 0]]
     }
@@ -61,8 +63,13 @@ proc main {root spec argv} {
         -nodes [copump::engine::chain_nodes [dict get $design n]] -device [dict get $design device] \
         -corner $corner -seed [dict get $options seed] -limits $limits]
     set conditions [copump::engine::get $handle conditions]
-    dict for {key value} $conditions {
-        puts [format "%s = %g" $key $value]
+    puts [join [copump::engine::lines $conditions] \n]
+    if {[dict exists $options record-periods]} {
+        set copump::engine::record_periods [dict get $options record-periods]
+    }
+    set extra {}
+    if {[dict exists $options iterations]} {
+        set extra [list -iterations [dict get $options iterations]]
     }
 
     # a mismatch sample seeds from the typical corner, because its one point is held by the settled row
@@ -82,15 +89,15 @@ proc main {root spec argv} {
     foreach pav $powers {
         incr index
         set prefix p${index}_
-        puts [format "%spav_dbm = %g" $prefix $pav]
-        lassign [tool_answer $root $design $source $pav $rl $l1 $c1 $conditions] answered tool
+        puts [format "%spav_dbm = %g dBm" $prefix $pav]
+        lassign [tool_answer $root $design $source $pav $rl $l1 $c1 $conditions $extra] answered tool
         if {!$answered} {
             puts "${prefix}settled = 0"
             puts stderr "point $index: the tool gives no answer: $tool"
             set settled_min 0
             continue
         }
-        puts [format "%stool_vo = %.6g" $prefix [dict get $tool vo]]
+        puts [format "%stool_vo = %.6g V" $prefix [dict get $tool vo]]
         set point [dict create pav [expr {1e-3 * 10 ** ($pav / 10.0)}] rl $rl l1 $l1 c1 $c1 \
             rin [dict get $tool rin] cin [dict get $tool cin]]
         if {[dict get $options tune]} {
@@ -122,7 +129,7 @@ proc main {root spec argv} {
             lassign $checked point figures
             set result [copump::engine::recheck $handle $point $figures [dict get $options recheck-steps]]
             foreach key {recheck_vo_pct recheck_rin_pct drift_pct} {
-                puts [format "%s = %.4g" $key [dict get $result $key]]
+                puts [format "%s = %.4g %%" $key [dict get $result $key]]
             }
         }
     }

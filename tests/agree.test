@@ -18,8 +18,8 @@ set out [open $agree_test::header w]
 puts $out [join [list ".option seed=1" [copump::spice::kit_models tt] ".temp 27"] \n]
 close $out
 
-# runs bench/agree.tcl in a child with signoff's variables; returns {exit status, stdout, stderr}
-proc agree_test::bench {name environment args} {
+# bench/agree.tcl in a child with signoff's variables, read back as {exit status, stdout, stderr}
+proc agree_test::start {name environment args} {
     variable root
     variable scratch
     global env
@@ -38,8 +38,7 @@ proc agree_test::bench {name environment args} {
             set env($key) $value
         }
     }
-    set errors [file join $scratch $name.stderr]
-    set status [catch {exec [info nameofexecutable] [file join $root bench agree.tcl] {*}$args < /dev/null 2> $errors} output options]
+    child_start $name [file join $scratch $name.stderr] [info nameofexecutable] [file join $root bench agree.tcl] {*}$args
     foreach key [dict keys $values] {
         if {[dict exists $saved $key]} {
             set env($key) [dict get $saved $key]
@@ -47,12 +46,26 @@ proc agree_test::bench {name environment args} {
             unset -nocomplain env($key)
         }
     }
-    set in [open $errors]
-    set stderr [string trim [read $in]]
-    close $in
-    lassign [child_result agree $status $output $options] code stdout
-    return [list $code $stdout $stderr]
 }
+
+proc agree_test::bench {name environment args} {
+    start $name $environment {*}$args
+    return [child_finish $name]
+}
+
+# the chain points run side by side, one ngspice process and run folder each
+agree_test::start no_answer [dict create SIGNOFF_NETLIST [file join $agree_test::cases flat_n8.spice] \
+        SIGNOFF_HEADER $agree_test::header] -params [file join $agree_test::cases leaky_reverse_params.tcl] \
+        -pav {-5 -20} -rl 1e6 -recheck no -iterations 5 -record-periods 20
+agree_test::start cin [dict create SIGNOFF_NETLIST [file join $agree_test::cases flat_n8.spice] SIGNOFF_HEADER $agree_test::header] \
+        -params [file join $agree_test::root device params nfet_01v8_lvt_tt.tcl] -pav -14 -rl 1e6 -recheck no \
+        -record-periods 20
+agree_test::start nvt_n4 [dict create SIGNOFF_NETLIST "" SIGNOFF_HEADER $agree_test::header] \
+        -params [file join $agree_test::root device params nfet_03v3_nvt_tt.tcl] -device nfet_03v3_nvt -n 4 \
+        -w 10e-6 -l 0.5e-6 -cell copump_nvt_n4 \
+        -netlist [list [file join $agree_test::root cells copump_nvt_half.spice] \
+            [file join $agree_test::root cells copump_nvt_n4.spice]] \
+        -parasitics no -recheck no -pav -10 -rl 3e5 -record-periods 20
 
 proc agree_test::figures {text} {
     set values [dict create]
@@ -153,9 +166,7 @@ test agree-1.5 {the tool's answers come back in the order of their commands, a r
 # points
 
 test agree-3.1 {a point the tool cannot answer counts as 100% and the bench prints its figures} -body {
-    lassign [agree_test::bench no_answer [dict create SIGNOFF_NETLIST [file join $agree_test::cases flat_n8.spice] \
-        SIGNOFF_HEADER $agree_test::header] -params [file join $agree_test::cases leaky_reverse_params.tcl] \
-        -pav {-5 -20} -rl 1e6 -recheck no] code stdout stderr
+    lassign [child_finish no_answer] code stdout stderr
     set figures [agree_test::figures $stdout]
     set rows [agree_test::points [file join $agree_test::scratch no_answer]]
     list $code [dict get $figures p1_vo_error_pct] [dict get $figures p1_settled] [dict get $figures vo_error_pct] \
@@ -165,8 +176,7 @@ test agree-3.1 {a point the tool cannot answer counts as 100% and the bench prin
 
 test agree-3.2 {at one point the tool's cin with parasitics meets the measured cin within 10%, and without the RF net's capacitors it does not} -body {
     set netlist [file join $agree_test::cases flat_n8.spice]
-    lassign [agree_test::bench cin [dict create SIGNOFF_NETLIST $netlist SIGNOFF_HEADER $agree_test::header] \
-        -params [file join $agree_test::root device params nfet_01v8_lvt_tt.tcl] -pav -14 -rl 1e6 -recheck no] code stdout stderr
+    lassign [child_finish cin] code stdout stderr
     set row [lindex [agree_test::points [file join $agree_test::scratch cin]] 0]
     set simulated [dict get $row {Cin sim (fF)}]
     set tool [dict get $row {Cin tool (fF)}]
@@ -188,13 +198,17 @@ test agree-3.2 {at one point the tool's cin with parasitics meets the measured c
         [expr {abs($without - $simulated) > 0.1 * $simulated}]
 } -result {0 1 1 1}
 
+test agree-3.4 {at the same point the tool's peak reverse vds meets the bench's within 10%, and both are inside the rating} -body {
+    set row [lindex [agree_test::points [file join $agree_test::scratch cin]] 0]
+    set tool [dict get $row {reverse Vds tool (V)}]
+    set simulated [dict get $row {reverse Vds sim (V)}]
+    list [dict get $row settled] [expr {abs($tool - $simulated) <= 0.1 * $simulated}] \
+        [dict get $row {over rating tool}] [dict get $row {over rating sim}]
+} -result {1 1 0 0}
+
 test agree-3.3 {an nvt schematic chain of four settles into 300 kohm at -10 dBm and the tool's Vo is within 15% of ngspice's} -body {
     set cells [file join $agree_test::root cells]
-    lassign [agree_test::bench nvt_n4 [dict create SIGNOFF_NETLIST "" SIGNOFF_HEADER $agree_test::header] \
-        -params [file join $agree_test::root device params nfet_03v3_nvt_tt.tcl] -device nfet_03v3_nvt -n 4 \
-        -w 10e-6 -l 0.5e-6 -cell copump_nvt_n4 \
-        -netlist [list [file join $cells copump_nvt_half.spice] [file join $cells copump_nvt_n4.spice]] \
-        -parasitics no -recheck no -pav -10 -rl 3e5] code stdout stderr
+    lassign [child_finish nvt_n4] code stdout stderr
     set row [lindex [agree_test::points [file join $agree_test::scratch nvt_n4]] 0]
     set simulated [dict get $row {Vo sim (V)}]
     set tool [dict get $row {Vo tool (V)}]

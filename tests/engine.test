@@ -23,28 +23,40 @@ proc engine_test::hand {c1} {
 file delete -force $engine_test::scratch
 file mkdir $engine_test::scratch
 
-# runs bench/point.tcl in a child; returns {exit status, stdout, stderr}
-proc engine_test::point {name args} {
+# bench/point.tcl in a child, started here and read back by its test as {exit status, stdout, stderr}
+proc engine_test::start {name args} {
     variable point_script
     variable scratch
-    set errors [file join $scratch $name.stderr]
-    set status [catch {exec [info nameofexecutable] $point_script -dir [file join $scratch $name] {*}$args \
-        < /dev/null 2> $errors} output options]
-    set in [open $errors]
-    set stderr [string trim [read $in]]
-    close $in
-    lassign [child_result point $status $output $options] code stdout
-    return [list $code $stdout $stderr]
+    child_start $name [file join $scratch $name.stderr] [info nameofexecutable] $point_script \
+        -dir [file join $scratch $name] {*}$args
 }
 
-# name = value lines as a dict; a line with an equals sign that does not parse is an error
+proc engine_test::point {name} {
+    return [child_finish $name]
+}
+
+proc engine_test::run {name args} {
+    start $name {*}$args
+    return [point $name]
+}
+
+# the points run side by side, one ngspice process and run folder each
+engine_test::start settle -record-periods 20 -long-periods 2000
+engine_test::start recheck_one -recheck-steps 1 -long-periods 200 -record-periods 20
+engine_test::start one_step -steps 1 -pav {-14 -16} -record-periods 20
+engine_test::start tune -tune -recheck no -record-periods 20
+engine_test::start no_answer -params [file join $engine_test::cases leaky_reverse_params.tcl] \
+        -pav {-5 -14} -recheck no -iterations 5 -record-periods 20
+
+# name = value lines, each with an optional unit, as a dict; a line with an equals sign that does not
+# parse is an error
 proc engine_test::figures {text} {
     set values [dict create]
     foreach line [split $text \n] {
         if {[string first = $line] < 0} {
             continue
         }
-        if {![regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]} {
+        if {![regexp {^([a-z0-9_]+) = (\S+)(?: (?:V|W|F|Hz|ohm|dBm|%))?$} $line -> name value]} {
             error "unparsed line '$line'"
         }
         dict set values $name $value
@@ -125,10 +137,11 @@ test engine-1.4 {the largest device voltage is found whichever stage carries it}
             v(xdut.n1) "$level + $swing * sin(\$phase)" v(out) $out \
             v(rf) {sin($phase)} v(drive) {sin($phase)} i(vdrive) {sin($phase)}]]
         set figures [copump::engine::measure $columns $settings]
-        list [format %.2f [dict get $figures vds_max]] [format %.2f [dict get $figures vgb_max]] \
-            [format %.2f [dict get $figures vsb_max]]
+        lmap key {vds_max vds_forward_max vds_reverse_max vgd_max vgb_max vsb_max} {
+            format %.2f [dict get $figures $key]
+        }
     }
-} -result {{1.50 1.50 1.50} {1.40 0.50 1.50}}
+} -result {{1.50 0.30 1.50 0.00 1.50 1.50} {1.40 0.00 1.40 0.00 0.50 1.50}}
 
 test engine-1.5 {drift is the change of the period means over the record, with its sign} -body {
     set columns [engine_test::record {} {v(out) {2.0 + 1e6 * $t + 0.1 * sin($phase)} v(rf) {sin($phase)} v(drive) {sin($phase)} i(vdrive) {sin($phase)}}]
@@ -158,13 +171,15 @@ test engine-1.8 {the rating flags are set just past each limit and not just belo
         -netlist [file join $engine_test::cases rc_load.spice] -cell rc_load \
         -header [file join $engine_test::cases plain_header.spice]]
     set flags {}
-    foreach {vds vgb vsb} {1.79 1.0 11.8 1.0 1.81 11.8 1.81 1.0 11.8 1.0 1.0 12.0} {
-        set figures [copump::engine::rating $handle [dict create vds_max $vds vgs_max $vds vgb_max $vgb vsb_max $vsb]]
+    # vgb past the rating flags nothing, because the rating holds oxide and channel only
+    foreach {vds vgd vgb vsb} {1.79 0.0 1.0 11.8 1.0 0.0 1.81 11.8 1.81 0.0 1.0 11.8 1.0 1.81 1.0 11.8 1.0 0.0 1.0 12.0} {
+        set figures [copump::engine::rating $handle [dict create vds_max $vds vgs_max $vds vgd_max $vgd \
+            vgb_max $vgb vsb_max $vsb]]
         lappend flags [dict get $figures over_rating][dict get $figures over_breakdown]
     }
     copump::engine::stop $handle
     set flags
-} -result {00 10 10 01}
+} -result {00 00 10 10 01}
 
 # hand check: a resistor and capacitor behind the l-section
 
@@ -252,7 +267,7 @@ test engine-3.1 {with the seed option two resets give one chip and another seed 
 
 # chain points through bench/point.tcl
 
-test engine-4.1 {a settled chain point agrees with its second seed and its 20 us run} -body {
+test engine-4.1 {a settled chain point agrees with its second seed and its long run} -body {
     lassign [engine_test::point settle] code stdout stderr
     set figures [engine_test::figures $stdout]
     list $code [dict get $figures p1_settled] [dict get $figures coil_q] \
@@ -261,29 +276,29 @@ test engine-4.1 {a settled chain point agrees with its second seed and its 20 us
 } -result {0 1 50 1 1 1}
 
 test engine-4.2 {a recheck whose second seed has one step disagrees, prints its figure and exits 0} -body {
-    lassign [engine_test::point recheck_one -recheck-steps 1 -long-periods 200] code stdout stderr
+    lassign [engine_test::point recheck_one] code stdout stderr
     set figures [engine_test::figures $stdout]
     list $code [dict get $figures p1_settled] [expr {[dict get $figures recheck_vo_pct] > 0.5}] \
         [dict exists $figures drift_pct]
 } -result {0 1 1 1}
 
 test engine-4.3 {points limited to one quasi-newton step print settled = 0 and the run goes on} -body {
-    lassign [engine_test::point one_step -steps 1 -pav {-14 -16}] code stdout stderr
+    lassign [engine_test::point one_step] code stdout stderr
     set figures [engine_test::figures $stdout]
     list $code [dict get $figures p1_settled] [dict get $figures p2_settled] [dict exists $figures p2_vo] \
         [dict get $figures settled_min] [string match "*no recheck: no point of this run settled*" $stdout]
 } -result {0 0 0 1 0 1}
 
 test engine-4.4 {c1 tuned on the chain from the design's c1 settles within 4 passes} -body {
-    lassign [engine_test::point tune -tune -recheck no] code stdout stderr
+    lassign [engine_test::point tune] code stdout stderr
     set figures [engine_test::figures $stdout]
     list $code [dict get $figures p1_settled] [expr {[dict get $figures p1_passes] <= 4}] \
-        [expr {[dict get $figures p1_c1_ratio] >= 0.6 && [dict get $figures p1_c1_ratio] <= 1.5}]
-} -result {0 1 1 1}
+        [expr {[dict get $figures p1_c1_ratio] >= 0.6 && [dict get $figures p1_c1_ratio] <= 1.5}] \
+        [regexp -line {^p1_cin = \S+ F$} $stdout] [regexp -line {^p1_vds_reverse_max = \S+ V$} $stdout]
+} -result {0 1 1 1 1 1}
 
 test engine-4.5 {a point the tool cannot answer is not settled and the next point still runs} -body {
-    lassign [engine_test::point no_answer -params [file join $engine_test::cases leaky_reverse_params.tcl] \
-        -pav {-5 -14} -recheck no] code stdout stderr
+    lassign [engine_test::point no_answer] code stdout stderr
     set figures [engine_test::figures $stdout]
     list $code [dict get $figures p1_settled] [dict exists $figures p1_vo] [dict exists $figures p2_vo] \
         [string match "*point 1: the tool gives no answer*" $stderr]
@@ -333,24 +348,24 @@ test engine-6.4 {a jacobian without a singular value above the floor is refused 
 # inputs and failures
 
 test engine-5.1 {an ngspice error makes the run exit non-zero} -body {
-    lassign [engine_test::point nokit -netlist [list [file join $engine_test::cases half_nokit.spice] \
+    lassign [engine_test::run nokit -netlist [list [file join $engine_test::cases half_nokit.spice] \
         [file join $engine_test::root cells copump_n8.spice]]] code stdout stderr
     list $code [string match "point: ngspice: *" $stderr]
 } -result {1 1}
 
 test engine-5.2 {a missing netlist fails} -body {
-    lassign [engine_test::point missing -netlist [file join $engine_test::scratch none.spice]] code stdout stderr
+    lassign [engine_test::run missing -netlist [file join $engine_test::scratch none.spice]] code stdout stderr
     list $code [string map [list $engine_test::scratch/ {}] $stderr]
 } -result {1 {point: netlist none.spice cannot be read}}
 
 test engine-5.3 {a netlist without n3 fails naming it} -body {
-    lassign [engine_test::point without_n3 -netlist [list [file join $engine_test::root cells copump_half.spice] \
+    lassign [engine_test::run without_n3 -netlist [list [file join $engine_test::root cells copump_half.spice] \
         [file join $engine_test::cases chain_without_n3.spice]]] code stdout stderr
     list $code $stderr
 } -result {1 {point: cell copump_n8 has no node n3}}
 
 test engine-5.4 {limits without the coil q fail naming it} -body {
-    lassign [engine_test::point no_q -limits [file join $engine_test::cases limits_no_q.toml]] code stdout stderr
+    lassign [engine_test::run no_q -limits [file join $engine_test::cases limits_no_q.toml]] code stdout stderr
     list $code [string match "*corner tt has no coil_q*" $stderr]
 } -result {1 1}
 
@@ -358,7 +373,7 @@ test engine-5.5 {a garbled line of ngspice output fails} -setup {
     set saved $env(PATH)
     set env(PATH) [file join $engine_test::cases garbled_ngspice]:$saved
 } -body {
-    lassign [engine_test::point garbled -recheck no] code stdout stderr
+    lassign [engine_test::run garbled -recheck no] code stdout stderr
     list $code [regsub {: \S*record.txt} $stderr {: record.txt}]
 } -cleanup {
     set env(PATH) $saved
@@ -368,7 +383,7 @@ test engine-5.6 {without ngspice the run fails} -setup {
     set saved $env(PATH)
     set env(PATH) [file join $engine_test::scratch empty]
 } -body {
-    lassign [engine_test::point no_ngspice] code stdout stderr
+    lassign [engine_test::run no_ngspice] code stdout stderr
     list $code [string match "point: ngspice did not start*" $stderr]
 } -cleanup {
     set env(PATH) $saved
