@@ -50,7 +50,7 @@ test: packages layouts
 	cat build/tests/pytest.txt; \
 	test $$tcl -eq 0 && test $$pytest -eq 0
 
-# run once outside CI, about 15 minutes
+# run once outside CI, 15 to 21 minutes
 cold-start:
 	tclsh bench/cold_start.tcl
 

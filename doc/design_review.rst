@@ -199,7 +199,7 @@ The fourth case of the second review, and the findings of two later readings of 
      - The body-effect fit stopped at a source voltage of 3 V, while the top device reaches about 11 V.
      - minor
      - Fit out to 11 V and keep the fitted range in the parameter file.
-     - Every parameter file holds Vth at 17 source voltages from 0 to 11 V and vsb_max = 11 (doc/characterisation.md, Body effect). The solver counts the devices whose source lies outside that range (vsb_outside), and the agree bench's point table gives the count at every point. At -5 dBm into 1 MΩ the bench measures a largest |Vsb| of 11.7 V, while the tool's top level, 10.8 V, lies inside the fitted range (doc/agree.md).
+     - Every parameter file holds Vth at 17 source voltages from 0 to 11 V and vsb_max = 11 (doc/characterisation.md, Body effect). The solver counts the devices whose source swings outside that range, or below the law's lowest source level of -0.6 V, at any instant of the period (vsb_outside, since the repairs issue; before it the source's level alone was counted), and the agree bench's point table gives the count at every point. At -5 dBm into 1 MΩ the bench measures a largest |Vsb| of 11.7 V, while the tool's top level, 10.8 V, lies inside the fitted range (doc/agree.md).
 
 Review at the tool's landing
 ----------------------------
@@ -240,6 +240,21 @@ The landed tool was measured against ideal-drive ngspice points, as a new user w
      - serious
      - The fault was run on the new laws. It no longer takes model_vo past 15%, so it stays on the pending list as copump:fault:regime_swap and rectifier:faults:regime_swap with the figure it reached, and neither the model nor the bench was made worse to catch it.
      - signoff's faults check in the clean-clone run of .ci/run at commit 0bed261 measured model_vo at 10.15% under the fault (doc/agree.md, Fault).
+   * - R20
+     - Device voltage was unchecked in the tool and over-counted in the benches. `copump solve -pav 10` returned Vo = 42 V on a 1.8 V device with exit status 0, while the benches flagged 9 of 14 agree points over rating by their gate-to-body voltage, which the grounded body of every upper device must exceed.
+     - serious
+     - The rating holds |Vgs|, |Vgd| and |Vds| in tool and benches alike. solve, sweep and match compute every device's peak forward and reverse voltages from the node levels and swings of their own answer, print the largest with an over-rating flag and a warning, and print |Vgb| and |Vsb| apart, with Vsb held against the fitted range. The engine's over_rating counts vds_max, vgs_max and vgd_max, and prints vgb_max apart.
+     - tests/solve.test: the device voltages on constructed levels, 1.8001 V flagged and 1.7999 V not, the largest found on either device in both orders, forward and reverse, |Vgb| and |Vsb| past 1.8 V flagging nothing, the fitted range just past each end and garbled inputs refused (solve-11.1 to 11.7, 11.12, 11.13), an over-rating solve at 10 dBm flagged with one warning and exit 0 (solve-11.8), a point just inside not flagged (solve-11.9), sweep rows (solve-11.10, 11.14). tests/match.test match-7.1 to 7.4. tests/engine.test engine-1.4 and engine-1.8 hold the bench's forward and reverse peaks and its rating without Vgb. tests/python/test_voltages.py checks one peak reverse Vds by hand. tests/agree.test agree-3.4 holds the tool's peak reverse Vds within 10% of the bench's at -14 dBm into 1 MΩ on the flat test chain (1.425 against 1.414 V in the test's run).
+   * - R21
+     - The schematic leaf had no junctions. Without AD, AS, PD and PS a schematic chain's Cin was 36.9 fF against the tool's 48.7 fF, and behind the tool's C1 the bench saw a reflection of 0.49 and Vo 2.36 V against the tool's 3.04 V.
+     - serious
+     - Every finger of cells/copump_half.spice carries the areas and perimeters of its drawn strips, which match Magic's extraction of copump_n8.
+     - tests/junction.test: the schematic chain with the drawn junctions meets the tool's Cin within 5% at the sens row, and the same leaf without them misses it by more than 5% (junction-1.1, 1.2). `tclsh bench/point.tcl` and its -tune run at the sens row (doc/bench.md, Chain point): Cin 49.7 against 50.2 fF, reflection 0.15, Vo 2.899 against 2.936 V. The drawn figures equal those of Magic's extraction of copump_n8 in all eight leaves.
+   * - R22
+     - make test ran 579 s against its 3 minute budget, and 1,422 s at the native-law landing.
+     - minor
+     - The engine and agree tests take shorter records (20 periods) and long runs (2,000 periods), the tests of the leaky-reverse fixture cut the tool to five Newton iterations a set, and no case was dropped. tests/all.tcl runs every file in a child of its own, one a core, pytest runs beside them, and the long chain points and matches of a file start side by side. The 20 µs long run stays in signoff's agree run.
+     - The make test step of the clean-clone .ci/run at the repairs issue's landing (doc/budget.md).
    * - R26
      - The native threshold changes sign inside the chain (near 0.7 V of source level at ss_cold, 2.9 V at tt and 5.5 V at ff_hot), so a triode law for every native device gives negative forward current and a reverse current while off, and the constant-current threshold makes each device about 9 kΩ and Rin 2.7 times too high.
      - serious

@@ -54,7 +54,7 @@ packages: no sky130A under PDK_ROOT (/opt/pdk). The SKY130 kit comes with the ma
 | `make leaf` | draws layout/copump_half.mag again from layout/draw_half.tcl |
 | `make magic SCRIPT=FILE` | runs one Magic Tcl script in batch, failing on any Tcl error |
 | `make signoff` | runs `signoff run signoff/rectifier.toml` |
-| `make cold-start` | starts the schematic chain from 0 V at tt, ss_cold and ff_hot and compares it with the engine's settled point, once outside CI (about 15 minutes) |
+| `make cold-start` | starts the schematic chain from 0 V at tt, ss_cold and ff_hot and compares it with the engine's settled point, once outside CI (15 to 21 minutes) |
 
 The cells, corners and specification rows are judged by `signoff run signoff/rectifier.toml`, and only a run whose last line is SIGNOFF PASS is signed off. signoff compares the chain netlist, the parameter files and the match that `make` built with the committed ones. Rows not yet met are listed in signoff/pending, and .ci/run prints them.
 

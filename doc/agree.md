@@ -41,7 +41,7 @@ The tool's laws are those of the native-law landing (doc/model.md, Device law an
 | recheck_vo_pct, recheck_rin_pct | 0.127%, 0.037% | 0.022%, 0.0093% | 0.106%, 0.043% | agree_recheck_vo and agree_recheck_rin: met |
 | drift_pct | 0.029% | 0.19% | 0.020% | agree_drift: met |
 
-The signed errors are taken from the rounded point tables, and the largest errors from the bench's own figures, so the two can differ in the second decimal. Against the device-law landing the tool's figures moved by at most 0.3% of Vo and 0.7% of Rin at tt and ss_cold, and by 1.5% of Vo and 3.6% of Rin at ff_hot, all at -5 dBm into 1 MΩ, where the reverse voltage is largest and the reverse branch now follows the source level; ngspice's moved by under 0.05%. The tool's Vo lies within 2.8% of ngspice at every point of the three corners, against 3.0 to 11.1% above it at tt before the device-law landing, and its Rin lies up to 6.8% below ngspice, and 0.3% above it at the two ss_cold points at -20 dBm, against 9 to 17% below before. Its Cin, with the extracted network, lies within -1.9 to +4.1% of the measured Cin, and the C1 that the engine tunes lies within 0.97 to 1.03 times the tool's own C1. The largest errors stand at the lowest powers, where the chain's devices conduct in weak and moderate inversion, and the Rin error grows with power at 300 kΩ. At 9 or 10 of the 14 points of each corner the gate of the top device rises more than 1.8 V above the body (over rating), and at -5 dBm into 1 MΩ the largest source-to-body voltage that the bench measures reaches 11.6 to 11.7 V, while the tool's top level stays inside the 11 V of the fit. No device's peak reverse voltage passes the 5.01 V of the characterised reverse branch.
+The signed errors are taken from the rounded point tables, and the largest errors from the bench's own figures, so the two can differ in the second decimal. Against the device-law landing the tool's figures moved by at most 0.3% of Vo and 0.7% of Rin at tt and ss_cold, and by 1.5% of Vo and 3.6% of Rin at ff_hot, all at -5 dBm into 1 MΩ, where the reverse voltage is largest and the reverse branch now follows the source level; ngspice's moved by under 0.05%. The tool's Vo lies within 2.8% of ngspice at every point of the three corners, against 3.0 to 11.1% above it at tt before the device-law landing, and its Rin lies up to 6.8% below ngspice, and 0.3% above it at the two ss_cold points at -20 dBm, against 9 to 17% below before. Its Cin, with the extracted network, lies within -1.9 to +4.1% of the measured Cin, and the C1 that the engine tunes lies within 0.97 to 1.03 times the tool's own C1. The largest errors stand at the lowest powers, where the chain's devices conduct in weak and moderate inversion, and the Rin error grows with power at 300 kΩ. At 5 of the 14 points of each corner (-7.5 and -5 dBm into 300 kΩ, -10 to -5 dBm into 1 MΩ) the largest reverse |Vds| passes the 1.8 V rating, up to 3.71 to 3.78 V at -5 dBm into 1 MΩ, which puts those points over rating. That count is read from the largest Vds column of the tables below, under the rating of |Vgs|, |Vgd| and |Vds| (doc/bench.md, Measurement); the runs themselves flagged 9 or 10 points a corner, because they also counted the gate's voltage above the body. At -5 dBm into 1 MΩ the largest source-to-body voltage that the bench measures reaches 11.6 to 11.7 V, while the tool's top level stays inside the 11 V of the fit. No device's peak reverse voltage passes the 5.01 V of the characterised reverse branch.
 
 At every corner each point lies inside the regime band or above it, so the high-power set answers everywhere (marked * inside the band). At ss_cold the two points at -20 dBm lie 2.2 and 2.4 n'VT below zero peak overdrive. With the first band of ±2n'VT they took the low-power answer, 24.7 and 19.5% below ngspice, and inside the band of ±4n'VT they take the high-power answer, 2.5 and 1.0% below it (doc/model.md, Regime). The columns of the two sets show the low-power set up to 10% low at tt and up to 24.5% low at ss_cold at the lowest powers, and within 3% of ngspice at ff_hot.
 
@@ -101,6 +101,29 @@ At every corner each point lies inside the regime band or above it, so the high-
 | p12 | 1000 | -10 | 76.72 | 226.9 | high* | 1.3457 | 1.3790 | 5.3644 | 5.3604 | 0.08 | 5.4239 | 5.3644 | 16.24 | 17.06 | 172.9 | 168.7 | 2.157 | 6.082 |
 | p13 | 1000 | -7.5 | 74.61 | 240.7 | high | 1.7081 | 1.7577 | 7.7440 | 7.7943 | 0.65 | 7.9224 | 7.7440 | 14.14 | 14.83 | 172.0 | 166.2 | 2.861 | 8.609 |
 | p14 | 1000 | -5 | 72.45 | 254.7 | high | 2.1752 | 2.2155 | 10.6523 | 10.6104 | 0.39 | 10.8195 | 10.6523 | 12.44 | 12.56 | 171.4 | 164.6 | 3.708 | 11.621 |
+
+### Device voltages
+
+Since the repairs issue the point table also holds the tool's largest reverse |Vds| beside the bench's, and both over-rating flags under the one rating of |Vgs|, |Vgd| and |Vds|. Command: `signoff sim signoff/rectifier.toml agree --corner tt`, run on 2026-12-25 on a clone of the repairs issue's working tree (9 min 23 s, beside other runs). Its model_vo, Vo, Va and Rin figures equal those of the tt table above.
+
+| point | RL (kohm) | Pav (dBm) | reverse Vds tool (V) | reverse Vds sim (V) | difference (%) | over rating tool | over rating sim |
+|---|---|---|---|---|---|---|---|
+| p1 | 300 | -20 | 0.636 | 0.641 | -0.78 | 0 | 0 |
+| p2 | 300 | -17.5 | 0.773 | 0.775 | -0.26 | 0 | 0 |
+| p3 | 300 | -15 | 0.954 | 0.951 | +0.32 | 0 | 0 |
+| p4 | 300 | -12.5 | 1.189 | 1.185 | +0.34 | 0 | 0 |
+| p5 | 300 | -10 | 1.502 | 1.496 | +0.40 | 0 | 0 |
+| p6 | 300 | -7.5 | 1.917 | 1.908 | +0.47 | 1 | 1 |
+| p7 | 300 | -5 | 2.472 | 2.459 | +0.53 | 1 | 1 |
+| p8 | 1000 | -20 | 0.737 | 0.738 | -0.14 | 0 | 0 |
+| p9 | 1000 | -17.5 | 0.969 | 0.965 | +0.41 | 0 | 0 |
+| p10 | 1000 | -15 | 1.273 | 1.264 | +0.71 | 0 | 0 |
+| p11 | 1000 | -12.5 | 1.666 | 1.657 | +0.54 | 0 | 0 |
+| p12 | 1000 | -10 | 2.178 | 2.175 | +0.14 | 1 | 1 |
+| p13 | 1000 | -7.5 | 2.856 | 2.866 | -0.35 | 1 | 1 |
+| p14 | 1000 | -5 | 3.772 | 3.764 | +0.21 | 1 | 1 |
+
+The tool's peak reverse |Vds| lies within 0.8% of the bench's at every point, and the two flags agree everywhere. The tool now counts a device outside the fit when its source swings past -0.6 or 11 V within the period, so p6, p7 and p13 count one device and p14 two, where the source level alone counted none. tests/agree.test (agree-3.4) holds the two reverse figures within 10% at -14 dBm into 1 MΩ on the flat test chain.
 
 ## Options
 

@@ -56,13 +56,15 @@ Every figure is taken over whole periods of the record. Powers are means of v·i
 | p_load | W | mean power into RL |
 | reflection | | magnitude of the reflection at the source, from the fundamental impedance past Rs |
 | c1, c1_start, c1_ratio, passes | F, F, | tuned C1, its start, their ratio and the passes of the loop |
-| vds_max, vgs_max, vgb_max | V | largest magnitude of any device over the record |
+| vds_forward_max, vds_reverse_max | V | largest drain-to-source and source-to-drain voltage of any device over the record |
+| vds_max, vgs_max, vgd_max | V | largest magnitude of any device over the record; gate and drain share a node, so vgd_max is 0 |
+| vgb_max | V | largest gate-to-body voltage of any device, printed and not rated |
 | vsb_max | V | largest source voltage of any device, its source-body junction |
 | vtop_peak, vout_peak | V | peaks of node N-1 and of OUT |
-| over_rating | | 1 when vds_max, vgs_max or vgb_max exceeds the device's rating (1.8 V for nfet_01v8_lvt, 3.3 V for nfet_03v3_nvt) |
+| over_rating | | 1 when vds_max, vgs_max or vgd_max exceeds the device's rating (1.8 V for nfet_01v8_lvt, 3.3 V for nfet_03v3_nvt) |
 | over_breakdown | | 1 when vsb_max exceeds the model's junction breakdown (11.9 V and 12.69 V) |
 
-Device k is taken to join node k-1 (gate and drain) to node k (source), with its body on VSS, as the chain is drawn. The device voltages are read from the node voltages on the record's grid of 50 samples a period, so a peak can be read up to 0.2% low. The mean power into RF plus the coil's loss equals the power drawn from the source, because C1 is lossless (at the point below, 17.80 + 12.54 = 30.34 µW).
+Device k is taken to join node k-1 (gate and drain) to node k (source), with its body on VSS, as the chain is drawn. The rating holds the voltages across the gate oxide and the channel, as the tool's does. The gate of an upper device stands far above the grounded body, but while its channel is formed or its surface depleted most of that voltage drops across the depletion layer, so vgb_max is printed apart and flags nothing. The device voltages are read from the node voltages on the record's grid of 50 samples a period, so a peak can be read up to 0.2% low. The mean power into RF plus the coil's loss equals the power drawn from the source, because C1 is lossless (at the point below, 17.80 + 12.54 = 30.34 µW).
 
 ## C1 tuning
 
@@ -99,44 +101,40 @@ At the cancelling C1, which is how every bench point is set, every figure lies w
 
 ### Chain point
 
-The N = 8 schematic chain (cells/copump_n8.spice) of nfet_01v8_lvt at tt behind the sens match (L1 = 134.3 nH, C1 = 177.4 fF), at -14 dBm into 1 MΩ. Command: `tclsh bench/point.tcl`, run on 2026-12-24 (2 min 17 s).
+The N = 8 schematic chain (cells/copump_half.spice with the drawn junctions, cells/copump_n8.spice) of nfet_01v8_lvt at tt behind the sens match (L1 = 136.07 nH, C1 = 172.95 fF), at -14 dBm into 1 MΩ. Command: `tclsh bench/point.tcl`, run on 2026-12-25 on a clone of the repairs issue's working tree, beside other runs (3 min 32 s, of which 167 s was the recheck). The tool's column is `copump solve` behind the same section.
 
-| figure | value |
-|---|---|
-| settled | 1 |
-| steps | 4 |
-| Vo | 2.35969 V |
-| Va | 0.985712 V |
-| Rin | 27296.3 Ω |
-| Cin | 3.68546e-14 F |
-| power into RF | 1.77978e-05 W |
-| power drawn from the source | 3.03424e-05 W |
-| power in the coil loss | 1.25443e-05 W |
-| power into RL | 5.56812e-06 W |
-| reflection | 0.485972 |
-| largest Vds and Vgs | 1.39993 V |
-| largest Vgb | 3.09379 V |
-| largest Vsb | 3.09379 V |
-| over_rating | 1, from the gate of the top device at 3.09 V above the body |
-| recheck_vo_pct | 0.009023 % |
-| recheck_rin_pct | 0.01837 % |
-| drift_pct | 0.02509 % |
+| figure | ngspice | tool |
+|---|---|---|
+| settled, steps | 1, 2 | |
+| Vo | 2.89887 V | 2.9361 V |
+| Va | 1.08026 V | 1.0585 V |
+| Rin | 24.364 kΩ | 22.99 kΩ |
+| Cin | 49.706 fF | 50.152 fF |
+| power into RF | 23.948 µW | 24.37 µW |
+| power drawn from the source | 38.817 µW | |
+| power in the coil loss | 14.874 µW | 14.318 µW |
+| power into RL | 8.403 µW | |
+| reflection | 0.150 | 0.168 |
+| largest forward Vds | 0.7535 V | 0.7536 V |
+| largest reverse Vds, the rated figure | 1.5637 V | 1.5705 V (device 1) |
+| largest Vgb, Vsb | 3.6529 V | 3.6897 V |
+| over_rating | 0 | no |
+| recheck_vo_pct, recheck_rin_pct | 0.01323 %, 0.01322 % | |
+| drift_pct | 0.0276 % | |
 
-The tool's answer behind the same section is Vo = 3.038 V at Va = 1.037 V. The schematic chain in ngspice settles at Vo = 2.360 V with Va = 0.986 V and reflects 0.49 of the source's amplitude. Its measured Cin (36.9 fF) lies well below the tool's (48.7 fF), because the schematic leaf gives its devices no source and drain areas or perimeters, which the kit's subcircuit then takes as zero, so ngspice has no junction capacitance there, and the section, sized on the tool's Cin, is detuned. On the extracted chain, whose devices carry their areas, the two agree within 2.3% (doc/agree.md). Tuned at the same L1 (`tclsh bench/point.tcl -tune -recheck no`), C1 moves to 190.1 fF, 1.072 times the design's, in 3 passes, and Vo rises to 2.938 V with a reflection of 0.07.
-
-The settle of this point took 4 steps. Its first step, on the Jacobian built at the tool's seeds, and its third did not halve the drift, so the Jacobian was built again where each landed. The second seed, every settled seed 20% high, settled in 3 steps.
+The schematic chain meets the tool's Cin within 0.9% and its Vo within 1.3%, and the section sized on the tool's figures reflects 0.15 of the source's amplitude. The peak reverse Vds lies within 0.5% of the tool's. Tuned at the same L1 (`tclsh bench/point.tcl -tune -recheck no`), C1 moves to 173.34 fF, 1.002 times the design's, in 2 passes, and Vo stays at 2.899 V. Before the leaf carried its junctions (the same two commands, run the same day on the leaf of the native-law landing) the schematic chain's Cin was 37.2 fF, 26% under the tool's, the section reflected 0.54 and Vo was 2.22 V, and tuning moved C1 by 1.083 times. On the extracted chain the two Cin agree within 2% (doc/agree.md).
 
 ### Cold start
 
-Command: `make cold-start`, run on 2026-12-24 (Q 50, f 915 MHz, Rs 50 Ω, -14 dBm into 1 MΩ, L1 = 134.3 nH, C1 = 177.4 fF).
+Command: `make cold-start`, run on 2026-12-25 on a clone of the repairs issue's working tree, with the drawn junctions on the schematic leaf (Q 50, f 915 MHz, Rs 50 Ω, -14 dBm into 1 MΩ, L1 = 136.07 nH, C1 = 172.95 fF).
 
 | corner | settled Vo (V) | steps | Vo after 50 µs from 0 V (V) | difference | drift of OUT over the last 50 periods |
 |---|---|---|---|---|---|
-| tt | 2.35969 | 4 | 2.36030 | 0.026% | +5.7 nV |
-| ss_cold | 2.08018 | 8 | 2.08091 | 0.035% | -3.7 nV |
-| ff_hot | 2.66477 | 5 | 2.66497 | 0.008% | -12.7 nV |
+| tt | 2.89887 | 2 | 2.89942 | 0.019% | +1.84 µV |
+| ss_cold | 2.54432 | 2 | 2.54491 | 0.023% | +4.96 µV |
+| ff_hot | 3.18424 | 2 | 3.18505 | 0.025% | +0.79 µV |
 
-Every corner reached the settled Vo within 0.04%, and the settled Vo lies 0.008 to 0.035% below the Vo that the chain reaches from 0 V, which the 20 µs run of the recheck also shows (drift_pct 0.025% at tt). At ss_cold the settle used all 8 of its steps. Each cold start took 250 to 260 s, and each settled point 16 to 20 s with its Jacobians, while other runs shared the machine. The whole run took 13 minutes 50 seconds.
+Every corner reached the settled Vo within 0.03%, and the settled Vo lies 0.019 to 0.025% below the Vo that the chain reaches from 0 V, which the 20 µs run of the recheck also shows (drift_pct 0.028% at tt, Chain point). Each cold start took 379 to 403 s and each settled point 8 to 23 s, while other runs shared the machine, and the whole run took 20 minutes 33 seconds. On the leaf without junctions (the run of 2026-12-24) the chain settled at 2.360, 2.080 and 2.665 V, detuned by its missing Cin, and reached them from 0 V within 0.04%.
 
 ## Listed misses
 
@@ -155,7 +153,7 @@ Every corner reached the settled Vo within 0.04%, and the settled Vo lies 0.008 
 | `copump::engine::cold HANDLE POINT DURATION` | one transient from 0 V with the source switched on at t = 0 |
 | `copump::engine::operating HANDLE EXPRESSIONS` | reset, op and the printed value of each expression, such as a device's threshold |
 | `copump::engine::rating HANDLE FIGURES` | adds over_rating and over_breakdown |
-| `copump::engine::lines FIGURES ?PREFIX?` | the figures as name = value lines |
+| `copump::engine::lines FIGURES ?PREFIX?` | the figures as name = value lines, each in SI units with its unit after it |
 | `copump::engine::stop HANDLE` | ends ngspice |
 
 bench/point.tcl takes the chain, match, load and drive of a row of design/match.tcl and prints each point's figures with the prefix p1_, p2_ and so on, the conditions, settled_min and the recheck figures. The time split goes to the standard error.
@@ -173,3 +171,5 @@ bench/point.tcl takes the chain, match, load and drive of a row of design/match.
 | -dir D | SIGNOFF_DIR or build/point | run folder |
 | -seed N, -limits FILE | 1, signoff/rectifier.limits.toml | outside signoff |
 | -steps N, -recheck yes\|no, -recheck-steps N, -long-periods N | 8, yes, 8, 20 µs | limits of the settle and the recheck |
+| -record-periods N | 50 | RF periods measured in each transient |
+| -iterations N | the tool's | Newton iterations of each of the tool's sets |
