@@ -45,6 +45,7 @@ engine_test::start settle -record-periods 20 -long-periods 2000
 engine_test::start recheck_one -recheck-steps 1 -long-periods 200 -record-periods 20
 engine_test::start one_step -steps 1 -pav {-14 -16} -record-periods 20
 engine_test::start tune -tune -recheck no -record-periods 20
+engine_test::start over -pav -5 -recheck no -record-periods 20
 engine_test::start no_answer -params [file join $engine_test::cases leaky_reverse_params.tcl] \
         -pav {-5 -14} -recheck no -iterations 5 -record-periods 20
 
@@ -294,8 +295,16 @@ test engine-4.4 {c1 tuned on the chain from the design's c1 settles within 4 pas
     set figures [engine_test::figures $stdout]
     list $code [dict get $figures p1_settled] [expr {[dict get $figures p1_passes] <= 4}] \
         [expr {[dict get $figures p1_c1_ratio] >= 0.6 && [dict get $figures p1_c1_ratio] <= 1.5}] \
-        [regexp -line {^p1_cin = \S+ F$} $stdout] [regexp -line {^p1_vds_reverse_max = \S+ V$} $stdout]
-} -result {0 1 1 1 1 1}
+        [regexp -line {^p1_cin = \S+ F$} $stdout] [regexp -line {^p1_vds_reverse_max = \S+ V$} $stdout] \
+        [dict get $figures p1_over_rating] [expr {[dict get $figures p1_vds_max] < 1.8}]
+} -result {0 1 1 1 1 1 0 1}
+
+test engine-4.6 {a point whose reverse vds passes the rating is flagged over rating in the point table} -body {
+    lassign [engine_test::point over] code stdout stderr
+    set figures [engine_test::figures $stdout]
+    list $code [dict get $figures p1_settled] [expr {[dict get $figures p1_vds_reverse_max] > 1.8}] \
+        [dict get $figures p1_over_rating]
+} -result {0 1 1 1}
 
 test engine-4.5 {a point the tool cannot answer is not settled and the next point still runs} -body {
     lassign [engine_test::point no_answer] code stdout stderr
