@@ -244,7 +244,7 @@ The landed tool was measured against ideal-drive ngspice points, as a new user w
      - Device voltage was unchecked in the tool and over-counted in the benches. `copump solve -pav 10` returned Vo = 42 V on a 1.8 V device with exit status 0, while the benches flagged 9 of 14 agree points over rating by their gate-to-body voltage, which the grounded body of every upper device must exceed.
      - serious
      - The rating holds |Vgs|, |Vgd| and |Vds| in tool and benches alike. solve, sweep and match compute every device's peak forward and reverse voltages from the node levels and swings of their own answer, print the largest with an over-rating flag and a warning, and print |Vgb| and |Vsb| apart, with Vsb held against the fitted range. The engine's over_rating counts vds_max, vgs_max and vgd_max, and prints vgb_max apart.
-     - tests/solve.test: the device voltages on constructed levels, 1.8001 V flagged and 1.7999 V not, the largest found on either device in both orders, forward and reverse, |Vgb| and |Vsb| past 1.8 V flagging nothing, the fitted range just past each end and garbled inputs refused (solve-11.1 to 11.7, 11.12, 11.13), an over-rating solve at 10 dBm flagged with one warning and exit 0 (solve-11.8), a point just inside not flagged (solve-11.9), sweep rows (solve-11.10, 11.14). tests/match.test match-7.1 to 7.4. tests/engine.test engine-1.4 and engine-1.8 hold the bench's forward and reverse peaks and its rating without Vgb. tests/python/test_voltages.py checks one peak reverse Vds by hand. tests/agree.test agree-3.4 holds the tool's peak reverse Vds within 10% of the bench's at -14 dBm into 1 MΩ on the flat test chain (1.425 against 1.414 V in the test's run).
+     - tests/solve.test: the device voltages on constructed levels, 1.8001 V flagged and 1.7999 V not, the largest found on either device in both orders, forward and reverse, |Vgb| and |Vsb| past 1.8 V flagging nothing, the fitted range just past each end and garbled inputs refused (solve-11.1 to 11.7, 11.12, 11.13), an over-rating solve at 10 dBm flagged with one warning and exit 0 (solve-11.8), a point just inside not flagged (solve-11.9), sweep rows (solve-11.10, 11.14). tests/match.test match-7.1 to 7.4. tests/engine.test engine-1.4 and engine-1.8 hold the bench's forward and reverse peaks and its rating without Vgb, engine-4.6 flags the sens row's chain at -5 dBm over rating in the point table, and engine-4.4 leaves it unflagged at -14 dBm. tests/python/test_voltages.py checks one peak reverse Vds by hand. tests/agree.test agree-3.4 holds the tool's peak reverse Vds within 10% of the bench's at -14 dBm into 1 MΩ on the flat test chain (1.425 against 1.414 V in the test's run).
    * - R21
      - The schematic leaf had no junctions. Without AD, AS, PD and PS a schematic chain's Cin was 36.9 fF against the tool's 48.7 fF, and behind the tool's C1 the bench saw a reflection of 0.49 and Vo 2.36 V against the tool's 3.04 V.
      - serious

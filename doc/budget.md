@@ -1,28 +1,42 @@
 # Budget
 
-CI runs .ci/run on a clean clone. The times below come from that script, run on a clean clone of main with an empty HOME on the 8-core development machine, at the native-law landing (commit 3dbb44c, 2026-12-25) and at the device-law landing (commit 0bed261, 2026-12-24). In the first the nvt trend tables of doc/trends.md were computed beside it for its first 7 minutes, on one core; the second had the machine to itself. CI may get a 2-core machine, where the build's parallel characterisation, the tests and the signoff checks take longer.
+CI runs .ci/run on a clean clone. The times below come from that script, run on a clean clone of main with an empty HOME on the 8-core development machine, at the repairs issue's landing (commit fac8cd9, 2026-12-25), at the native-law landing (commit 3dbb44c, 2026-12-25) and at the device-law landing (commit 0bed261, 2026-12-24). In the first, a run of tests/engine.test and its edits shared the machine for about a minute of make test; in the second the nvt trend tables of doc/trends.md were computed beside it for its first 7 minutes, on one core; the third had the machine to itself. CI may get a 2-core machine, where the build's parallel characterisation, the tests and the signoff checks take longer.
 
-| step of .ci/run | native-law landing | device-law landing | budget |
-|---|---|---|---|
-| packages (apt-get, tool look-up) | 3 s | 4 s | |
-| build of the chain layouts, netlists, six parameter files and the match | 80 s | 65 s | 4 min |
-| make test (316 tcltest cases, and 76 pytest checks with one listed miss, 68 s) | 1,525 s | 1,007 s (287 and 68 cases) | 3 min |
-| signoff run, whole | 1,258 s | 971 s | |
-| all of .ci/run | 2,866 s | 2,047 s | 51 min |
+| step of .ci/run | repairs landing | native-law landing | device-law landing | budget |
+|---|---|---|---|---|
+| packages (apt-get, tool look-up) | 3 s | 3 s | 4 s | |
+| build of the chain layouts, netlists, six parameter files and the match | 78 s | 80 s | 65 s | 4 min |
+| make test (tcltest and pytest side by side) | 133 s (354 tcltest cases, and 78 pytest checks with one listed miss, 100 s) | 1,525 s (316 and 76 cases, one after the other) | 1,007 s (287 and 68 cases) | 3 min |
+| signoff run, whole | 1,143 s | 1,258 s | 971 s | |
+| all of .ci/run | 1,357 s | 2,866 s | 2,047 s | 51 min |
 
-The whole run stays under the 60 minute limit, with 12 minutes to spare on this machine (8 minutes in the first run below), and a 2-core machine would not finish it. make test is eight times its 3 minute budget. Three tests run `copump match` on the leaky-reverse fixture (tests/cases/leaky_reverse_params.tcl: match-4.5, the engine's no_answer case and the agree bench's no_answer case), and each such match takes about 5 minutes. With every reverse current raised 1e8 times the high-power set cannot converge, and since the reverse branch follows the source level it walks much further before it fails than the table at VSS did: the failing solve at -20 dBm into 1 MΩ took 25.7 s against 6.1 s on the device-law landing's tool, both measured on 2026-12-24 on the same busy machine. The scan that follows a failed high-power set is now shared by the 32 trial coils of one match (doc/model.md, Solver), which brought that match from over 10 minutes to 298 s. The test time is the repair issue's to bring down by count.
+## make test
+
+make test runs pytest in the background and tests/all.tcl beside it. tests/all.tcl starts every tcltest file in a child tclsh of its own, at most one a core (`nproc`), the long files first, prints each file whole as it ends with the seconds since the start, and sums the counts from each child's last line; a child without its counts fails the run. The files that run ngspice or many matches start their long children side by side at the top of the file (the six chain points of tests/engine.test, the three of tests/agree.test, the two of tests/junction.test and the ten matches of tests/match.test), one run folder and one ngspice thread each, and each test then reads its own child's result. The counts were cut and no case was dropped:
+
+| case | before | now |
+|---|---|---|
+| engine-4.1, the settled chain point and its recheck | records of 50 periods, long run of 20 µs (18,300 periods) | records of 20 periods, long run of 2,000 periods |
+| engine-4.2 to 4.6 and agree-3.1 to 3.3 | records of 50 periods | records of 20 periods |
+| the leaky-reverse fixture in agree-3.1, engine-4.5, match-4.5 and solve-3.9 | the tool's 50 Newton iterations a set | 5 iterations, the fewest at which the matched low-power set still converges (4 fails it) |
+
+The 20 µs long run is made in signoff's agree run. The clean-clone run above gave these end times, in seconds after the start of tests/all.tcl: agree.test 133, characterise.test 102, solve.test 98, engine.test 76, match.test 75, law.test 61 and the other files under 60. On commit a8cda89, the native-law landing's last, tests/agree.test took 379 s and tests/engine.test 369 s, each file in a child of its own with all thirteen side by side on 2026-12-25. In a second such run, with each test timed, agree-3.1 took 384 s on its leaky-reverse match at -20 dBm and engine-4.1 211 s on its 20 µs run. The leaky-reverse match still costs 40 s at five iterations, because the scan that follows its failed high-power set does not depend on the count.
+
+The whole run stays under the 60 minute limit, and make test is inside its 3 minute budget on this machine. At the native-law landing it took 1,525 s, eight times the budget, because three tests ran the leaky-reverse fixture's match for about 5 minutes each and the engine's chain points ran a 20 µs long run one after another.
 
 The signoff run's own step times:
 
-| signoff check | native-law landing | device-law landing | budget |
-|---|---|---|---|
-| drc, copump_half and copump_n8 (KLayout deck and Magic's full rules) | 8 s | 7 s | |
-| lvs | 1 s | 1 s | |
-| pex | 1 s | 1 s | |
-| drc, lvs and pex together | 10 s | 9 s | 2 min |
-| spec (the agree bench at tt and the area) | 632 s | 461 s | 6.5 min |
-| faults, gate_miswired, ring_removed and regime_swap (the agree bench again on the patched tool) | 626 s | 509 s | |
-| lock and rebuilt (the chain netlist, six parameter files and the match) | under 1 s | under 1 s | |
+| signoff check | repairs landing | native-law landing | device-law landing | budget |
+|---|---|---|---|---|
+| drc, copump_half and copump_n8 (KLayout deck and Magic's full rules) | 8 s | 8 s | 7 s | |
+| lvs | 2 s | 1 s | 1 s | |
+| pex | 2 s | 1 s | 1 s | |
+| drc, lvs and pex together | 12 s | 10 s | 9 s | 2 min |
+| spec (the agree bench at tt and the area) | 578 s | 632 s | 461 s | 6.5 min |
+| faults, gate_miswired, ring_removed and regime_swap (the agree bench again on the patched tool) | 564 s | 626 s | 509 s | |
+| lock and rebuilt (the chain netlist, six parameter files and the match) | under 1 s | under 1 s | under 1 s | |
+
+At the repairs landing the agree bench fits its row of 6.5 minutes, at 578 s with the same 272 transients and the same model_vo of 2.18%: Jacobians 88.1 s, settling 52.6 s, measurement 52.8 s and the recheck 185.7 s. Under regime_swap it made 301 transients and reached 10.15% again. The laws and the bench did not change at this landing, so the 54 s against the native-law landing is the machine's spread, and the bench may pass its row again on another run.
 
 A first clean-clone run of the native-law landing, at commit 6c89db4, took 3,075 s: build 67 s, make test 1,435 s, the spec check 727 s and the faults 790 s. Its signoff ended FAIL on the rebuilt check, because the committed match was still of the device-law landing's laws (made again at commit ccce963); its agree run gave the same point table as the second run's. The agree bench is over its row of 6.5 minutes by 242 s in the second run and 337 s in the first, with the same 272 transients as at the device-law landing; the engine's share grew from 337 s to 428 s (Agree bench, below).
 
