@@ -98,6 +98,8 @@ proc main {root spec argv} {
             continue
         }
         puts [format "%stool_vo = %.6g V" $prefix [dict get $tool vo]]
+        puts [format "%stool_cin = %.6g F" $prefix [dict get $tool cin]]
+        puts [format "%stool_rated_max = %.6g V" $prefix [dict get $tool rated_max]]
         set point [dict create pav [expr {1e-3 * 10 ** ($pav / 10.0)}] rl $rl l1 $l1 c1 $c1 \
             rin [dict get $tool rin] cin [dict get $tool cin]]
         if {[dict get $options tune]} {

@@ -24,9 +24,9 @@ set long {agree.test engine.test match.test junction.test solve.test characteris
 set files [lsort [glob -tails -directory $testdir *.test]]
 set order [concat [lmap name $long {expr {$name in $files ? $name : [continue]}}] \
     [lmap name $files {expr {$name in $long ? [continue] : $name}}]]
-if {[catch {exec nproc} workers] || ![string is integer -strict $workers] || $workers < 1} {
-    set workers 1
-}
+lappend auto_path [file join [file dirname $testdir] tool]
+package require copump
+set workers [copump::workers]
 
 set running [dict create]
 set texts [dict create]

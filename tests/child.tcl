@@ -35,3 +35,19 @@ proc child_finish {name} {
     lassign [child_result $name $status $output $options] code stdout
     return [list $code $stdout $stderr]
 }
+
+# name = value lines of bench/point.tcl, each with an optional unit, as a dict; a line with an
+# equals sign that does not parse is an error
+proc point_figures {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[string first = $line] < 0} {
+            continue
+        }
+        if {![regexp {^([a-z0-9_]+) = (\S+)(?: (?:V|W|F|Hz|ohm|dBm|%))?$} $line -> name value]} {
+            error "unparsed line '$line'"
+        }
+        dict set values $name $value
+    }
+    return $values
+}

@@ -49,22 +49,6 @@ engine_test::start over -pav -5 -recheck no -record-periods 20
 engine_test::start no_answer -params [file join $engine_test::cases leaky_reverse_params.tcl] \
         -pav {-5 -14} -recheck no -iterations 5 -record-periods 20
 
-# name = value lines, each with an optional unit, as a dict; a line with an equals sign that does not
-# parse is an error
-proc engine_test::figures {text} {
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {[string first = $line] < 0} {
-            continue
-        }
-        if {![regexp {^([a-z0-9_]+) = (\S+)(?: (?:V|W|F|Hz|ohm|dBm|%))?$} $line -> name value]} {
-            error "unparsed line '$line'"
-        }
-        dict set values $name $value
-    }
-    return $values
-}
-
 proc engine_test::relative {a b} {
     return [expr {abs($a - $b) / abs($b)}]
 }
@@ -270,7 +254,7 @@ test engine-3.1 {with the seed option two resets give one chip and another seed 
 
 test engine-4.1 {a settled chain point agrees with its second seed and its long run} -body {
     lassign [engine_test::point settle] code stdout stderr
-    set figures [engine_test::figures $stdout]
+    set figures [point_figures $stdout]
     list $code [dict get $figures p1_settled] [dict get $figures coil_q] \
         [expr {[dict get $figures recheck_vo_pct] < 0.5}] [expr {[dict get $figures recheck_rin_pct] < 2}] \
         [expr {[dict get $figures drift_pct] < 0.5}]
@@ -278,21 +262,21 @@ test engine-4.1 {a settled chain point agrees with its second seed and its long 
 
 test engine-4.2 {a recheck whose second seed has one step disagrees, prints its figure and exits 0} -body {
     lassign [engine_test::point recheck_one] code stdout stderr
-    set figures [engine_test::figures $stdout]
+    set figures [point_figures $stdout]
     list $code [dict get $figures p1_settled] [expr {[dict get $figures recheck_vo_pct] > 0.5}] \
         [dict exists $figures drift_pct]
 } -result {0 1 1 1}
 
 test engine-4.3 {points limited to one quasi-newton step print settled = 0 and the run goes on} -body {
     lassign [engine_test::point one_step] code stdout stderr
-    set figures [engine_test::figures $stdout]
+    set figures [point_figures $stdout]
     list $code [dict get $figures p1_settled] [dict get $figures p2_settled] [dict exists $figures p2_vo] \
         [dict get $figures settled_min] [string match "*no recheck: no point of this run settled*" $stdout]
 } -result {0 0 0 1 0 1}
 
 test engine-4.4 {c1 tuned on the chain from the design's c1 settles within 4 passes} -body {
     lassign [engine_test::point tune] code stdout stderr
-    set figures [engine_test::figures $stdout]
+    set figures [point_figures $stdout]
     list $code [dict get $figures p1_settled] [expr {[dict get $figures p1_passes] <= 4}] \
         [expr {[dict get $figures p1_c1_ratio] >= 0.6 && [dict get $figures p1_c1_ratio] <= 1.5}] \
         [regexp -line {^p1_cin = \S+ F$} $stdout] [regexp -line {^p1_vds_reverse_max = \S+ V$} $stdout] \
@@ -301,14 +285,14 @@ test engine-4.4 {c1 tuned on the chain from the design's c1 settles within 4 pas
 
 test engine-4.6 {a point whose reverse vds passes the rating is flagged over rating in the point table} -body {
     lassign [engine_test::point over] code stdout stderr
-    set figures [engine_test::figures $stdout]
+    set figures [point_figures $stdout]
     list $code [dict get $figures p1_settled] [expr {[dict get $figures p1_vds_reverse_max] > 1.8}] \
-        [dict get $figures p1_over_rating]
-} -result {0 1 1 1}
+        [dict get $figures p1_over_rating] [expr {[dict get $figures p1_tool_rated_max] > 1.8}]
+} -result {0 1 1 1 1}
 
 test engine-4.5 {a point the tool cannot answer is not settled and the next point still runs} -body {
     lassign [engine_test::point no_answer] code stdout stderr
-    set figures [engine_test::figures $stdout]
+    set figures [point_figures $stdout]
     list $code [dict get $figures p1_settled] [dict exists $figures p1_vo] [dict exists $figures p2_vo] \
         [string match "*point 1: the tool gives no answer*" $stderr]
 } -result {0 0 0 1 1}
