@@ -1,12 +1,13 @@
 PYTHON = /usr/bin/python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC) layout/batch.tcl </dev/null
-CHAINS = copump_n8
+CHAINS = copump_n4 copump_n8 copump_n12
+NVT_CHAINS = copump_nvt_n4 copump_nvt_n8 copump_nvt_n12
 LAYOUTS = layout/copump_half.mag $(CHAINS:%=build/mag/%.mag)
 
-.PHONY: all packages layouts params build-params match build-match leaf check-ring magic test signoff cold-start clean
+.PHONY: all packages layouts netlists cells params build-params match build-match leaf check-ring magic test signoff cold-start study clean
 
-all: packages layouts build-params build-match
+all: packages layouts netlists build-params build-match
 	tclsh design/print_match.tcl build/match.tcl
 
 packages:
@@ -14,10 +15,20 @@ packages:
 
 layouts: $(CHAINS:%=build/mag/%.mag)
 
-build/mag/copump_n%.mag: layout/tile.tcl layout/copump_half.mag
+build/mag/copump_n%.mag: layout/tile.tcl layout/chain.tcl layout/copump_half.mag
 	rm -f $@ build/gds/copump_n$*.gds build/cells/copump_n$*.spice
 	TILE_N=$* MAGIC_SCRIPT=layout/tile.tcl $(MAGIC)
 	test -s $@ && test -s build/gds/copump_n$*.gds && test -s build/cells/copump_n$*.spice
+
+# chains with no layout, from the same netlist writer as the tiler's
+netlists: $(NVT_CHAINS:%=build/cells/%.spice)
+
+build/cells/copump_nvt_n%.spice: layout/chain.tcl cells/copump_nvt_half.spice
+	tclsh layout/chain.tcl copump_nvt_half $* build/cells
+
+# the committed chain netlists, from the built ones
+cells: layouts netlists
+	cp $(CHAINS:%=build/cells/%.spice) $(NVT_CHAINS:%=build/cells/%.spice) cells/
 
 build-params:
 	tclsh device/build_params.tcl build/params signoff/rectifier.limits.toml
@@ -53,6 +64,13 @@ test: packages layouts
 # run once outside CI, 15 to 21 minutes
 cold-start:
 	tclsh bench/cold_start.tcl
+
+# run outside CI; the lvt chains are the netlists that signoff's pex writes
+study: packages layouts netlists
+	signoff run signoff/rectifier.toml --only pex
+	tclsh study/paper_cases.tcl -dir build/study -extracted build/signoff/rectifier/netlists
+	gnuplot -e "data='build/study/plot'; chain='lvt'; title='nfet_01v8_lvt'; out='doc/study_lvt.png'" study/vo.gp
+	gnuplot -e "data='build/study/plot'; chain='nvt'; title='nfet_03v3_nvt'; out='doc/study_nvt.png'" study/vo.gp
 
 signoff: layouts
 	signoff run signoff/rectifier.toml

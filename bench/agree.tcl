@@ -21,6 +21,7 @@ namespace eval copump::agree {
         {name -parasitics kind choice choices {yes no} default yes help "give the netlist to the tool as its extracted capacitors"}
         {name -record-periods kind integer min 10 max 1000 help "RF periods measured in each transient; default 50"}
         {name -iterations kind integer min 1 max 1000 help "newton iterations of each of the tool's sets; default the tool's"}
+        {name -settle-steps kind integer min 1 max 100 help "seed corrections of each point before it counts as not settled; default 8"}
     }
 }
 
@@ -204,6 +205,9 @@ proc copump::agree::main {argv} {
     }
     if {[dict exists $options record-periods]} {
         set copump::engine::record_periods [dict get $options record-periods]
+    }
+    if {[dict exists $options settle-steps]} {
+        set copump::engine::step_limit [dict get $options settle-steps]
     }
     set chain [list -device [dict get $design device] -params $params -n [dict get $design n] \
         -w [dict get $design w] -l [dict get $design l] -q [dict get $conditions coil_q] \

@@ -154,6 +154,13 @@ test agree-2.6 {-parasitics yes on a netlist of several files ends the bench wit
     list $code $stderr
 } -result {1 {agree: -parasitics yes: the tool takes one flat netlist, not 2 files; give -parasitics no}}
 
+test agree-2.7 {a -settle-steps of 0 or past 100 ends the bench with a message} -body {
+    set environment [dict create SIGNOFF_NETLIST [file join $agree_test::cases flat_n8.spice] SIGNOFF_HEADER $agree_test::header]
+    lassign [agree_test::bench no_steps $environment -settle-steps 0] code stdout stderr
+    lassign [agree_test::bench many_steps $environment -settle-steps 101] other stdout again
+    list $code $stderr $other $again
+} -match glob -result {1 {agree: -settle-steps 0:*} 1 {agree: -settle-steps 101:*}}
+
 # a slow command first, so that the quick one behind it finishes first when workers run side by side
 test agree-1.5 {the tool's answers come back in the order of their commands, a refused one as its first line} -body {
     set point {-device nfet_01v8_lvt -corner tt -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6}

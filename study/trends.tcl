@@ -1,4 +1,4 @@
-# prints the tables of doc/trends.md: tclsh doc/trends.tcl
+# prints the tables of doc/trends.md: tclsh study/trends.tcl
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tool]
 package require copump

@@ -1,4 +1,4 @@
-# prints the model tables of doc/model.md: tclsh doc/model_cases.tcl
+# prints the model tables of doc/model.md: tclsh study/model_cases.tcl
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tool]
 package require copump

@@ -1,0 +1,136 @@
+package require tcltest 2
+namespace import tcltest::*
+
+namespace eval study_test {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $root tests cases study]
+    variable scratch [file join $root build tests study]
+}
+source [file join $study_test::root study paper_cases.tcl]
+file delete -force $study_test::scratch
+file mkdir $study_test::scratch
+
+# a point of the study whose folder is one of tests/cases/study
+proc study_test::point {folder {pav -20} {rl 1e6}} {
+    variable cases
+    return [dict create name $folder case {device nfet_01v8_lvt short lvt n 4} rl $rl pav $pav \
+        dir [file join $cases $folder]]
+}
+
+proc study_test::row {name vo_error} {
+    return [dict create name $name vo_error_pct $vo_error]
+}
+
+proc study_test::script {args} {
+    variable root
+    set status [catch {exec tclsh [file join $root study paper_cases.tcl] {*}$args 2>@1} output]
+    return [list $status [string trim [regsub {\n?child process exited abnormally$} $output ""]]]
+}
+
+test study-1.1 {the larger of two unequal errors is picked, larger last} -body {
+    copump::study::largest [list [study_test::row a 3.0] [study_test::row b 7.5]] vo_error_pct
+} -result {7.5 b}
+
+test study-1.2 {the larger of two unequal errors is picked, larger first} -body {
+    copump::study::largest [list [study_test::row b 7.5] [study_test::row a 3.0]] vo_error_pct
+} -result {7.5 b}
+
+test study-1.3 {a failed point has no figures and is left out of the largest} -body {
+    copump::study::largest [list [dict create name c failed 1 miss "no record"] [study_test::row a 3.0]] vo_error_pct
+} -result {3.0 a}
+
+test study-2.1 {a settled point is read and compared} -body {
+    set row [copump::study::compare [study_test::point good] [copump::study::record [study_test::point good]]]
+    list [format %.3f [dict get $row vo_error_pct]] [format %.3f [dict get $row rin_error_pct]] \
+        [format %.2f [dict get $row pce_sim]] [dict get $row miss]
+} -result {2.190 4.685 5.88 {}}
+
+test study-2.2 {a point the tool did not answer is a 100% error and a miss} -body {
+    set row [copump::study::compare [study_test::point no_answer] [copump::study::record [study_test::point no_answer]]]
+    list [dict get $row vo_error_pct] [dict get $row rin_error_pct] [dict get $row vo_sim] [dict get $row miss]
+} -result {100.0 100.0 0.7671 {no answer from the tool, not settled, last figures, Vo error 100.0%}}
+
+test study-2.3 {a point that did not settle is a miss with its last figures} -body {
+    set row [copump::study::compare [study_test::point unsettled] [copump::study::record [study_test::point unsettled]]]
+    list [format %.3f [dict get $row vo_error_pct]] [dict get $row vo_sim] [dict get $row note] [dict get $row miss]
+} -result {2.190 0.7671 {not settled in 8 steps} {not settled, last figures}}
+
+test study-2.4 {a Vo error just past 15% is a miss} -body {
+    set figures [copump::study::record [study_test::point good]]
+    dict set figures vo_sim 1.0
+    dict set figures vo_tool 1.1501
+    dict get [copump::study::compare [study_test::point good] $figures] miss
+} -result {Vo error 15.0%}
+
+test study-2.5 {a Vo error just under 15% is not a miss} -body {
+    set figures [copump::study::record [study_test::point good]]
+    dict set figures vo_sim 1.0
+    dict set figures vo_tool 0.8501
+    dict get [copump::study::compare [study_test::point good] $figures] miss
+} -result {}
+
+test study-3.1 {a garbled figure fails the point with a message} -body {
+    copump::study::record [study_test::point garbled]
+} -returnCodes error -match glob -result {*garbled/points.md: Vo sim (V) '0.76x1' is not a number}
+
+test study-3.2 {a missing record fails the point with a message} -body {
+    copump::study::record [study_test::point absent]
+} -returnCodes error -match glob -result {no record */absent/points.md}
+
+test study-3.3 {a row cut short fails the point with a message} -body {
+    copump::study::record [study_test::point short_row]
+} -returnCodes error -match glob -result {*short_row/points.md has 29 columns in its head and 19 in its point}
+
+test study-3.4 {the record of another point fails the point} -body {
+    copump::study::record [study_test::point other_point]
+} -returnCodes error -match glob -result {*other_point/points.md holds -5 dBm into 1000 kohm, not the point's}
+
+test study-3.5 {the study goes on past failed points, naming each} -body {
+    set rows [copump::study::gather [list [study_test::point garbled] [study_test::point absent] [study_test::point good]]]
+    list [llength $rows] [lmap row $rows {dict exists $row failed}] [dict get [lindex $rows 2] miss] \
+        [string match "no record: *is not a number" [dict get [lindex $rows 0] miss]]
+} -errorOutput "study: point garbled failed: *is not a number\nstudy: point absent failed: no record *\n" \
+    -match glob -result {3 {1 1 0} {} 1}
+
+test study-4.1 {a missing chain netlist ends the study with a message} -body {
+    file mkdir [file join $study_test::scratch empty]
+    study_test::script -extracted [file join $study_test::scratch empty] -dir [file join $study_test::scratch run]
+} -match glob -result {1 {study: no chain netlist */empty/copump_n4.spice; *}}
+
+test study-4.2 {nothing is run or written when a netlist is missing} -body {
+    file exists [file join $study_test::scratch run]
+} -result 0
+
+test study-4.3 {a worker count that is not a number is refused} -body {
+    study_test::script -workers 0x8 -dir [file join $study_test::scratch run]
+} -match glob -result {1 *-workers*0x8*}
+
+test study-5.1 {the summary names a miss and the largest errors with their points} -body {
+    set good [copump::study::compare [study_test::point good] [copump::study::record [study_test::point good]]]
+    set unsettled [copump::study::compare [study_test::point unsettled -5] [dict replace \
+        [copump::study::record [study_test::point unsettled]] pav -5 vo_tool 0.5]]
+    dict set good case device nfet_01v8_lvt
+    lindex [split [copump::study::summary_table [list lvt_n4 [list $good $unsettled]] "run x"] \n] 2
+} -result {| nfet_01v8_lvt | 4 | 34.82 at -5 dBm into 1 Mohm | 1.42 at -20 dBm into 1 Mohm | 4.69 at -20 dBm into 1 Mohm | 1.24 at -20 dBm into 1 Mohm | -5 dBm into 1 Mohm (not settled, last figures, Vo error 34.8%) | run x |}
+
+test study-6.1 {the plot script draws a png from the study's data files} -body {
+    set data [file join $study_test::scratch plot]
+    file mkdir $data
+    foreach n {4 8 12} {
+        foreach load {300k 1000k} {
+            set out [open [file join $data lvt_n${n}_$load.dat] w]
+            puts $out "# pav_dbm vo_tool_v vo_sim_v\n-20 0.5 0.49\n-10 2.0 2.1\n-5 5.0 4.9"
+            close $out
+        }
+    }
+    set png [file join $study_test::scratch vo.png]
+    exec gnuplot -e "data='$data'; chain='lvt'; title='nfet_01v8_lvt'; out='$png'" \
+        [file join $study_test::root study vo.gp] 2>@1
+    set in [open $png rb]
+    set magic [read $in 4]
+    close $in
+    list [string range $magic 1 3] [expr {[file size $png] > 1000}]
+} -result {PNG 1}
+
+file delete -force $study_test::scratch
+cleanupTests

@@ -82,7 +82,7 @@ One settled point of a corner run is checked twice more. It is settled again fro
 
 ### Hand check
 
-The rectifier is replaced by 50 kΩ ∥ 40 fF (tests/cases/rc_load.spice) behind L1 = 120 nH at -20 dBm, and the engine's figures are compared with the closed form of the same section (tests/section.tcl). Command: `tclsh doc/hand_check.tcl`, run on 2026-12-24 (Q 50, f 915 MHz, Rs 50 Ω).
+The rectifier is replaced by 50 kΩ ∥ 40 fF (tests/cases/rc_load.spice) behind L1 = 120 nH at -20 dBm, and the engine's figures are compared with the closed form of the same section (tests/section.tcl). Command: `tclsh study/hand_check.tcl`, run on 2026-12-24 (Q 50, f 915 MHz, Rs 50 Ω).
 
 | C1 (fF) | figure | engine | closed form | difference |
 |---|---|---|---|---|

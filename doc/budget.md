@@ -63,7 +63,7 @@ The first two rows were run on 2026-12-24 with nothing else on the machine, and 
 | run | time | at the solver's landing |
 |---|---|---|
 | one solve at -15 dBm, whole command with JSON (three runs) | 0.23 to 0.27 s | 0.11 to 0.16 s |
-| the tables of doc/model.md, 224 solves (`tclsh doc/model_cases.tcl`, busy machine) | 107 s | 26 s |
+| the tables of doc/model.md, 224 solves (`tclsh study/model_cases.tcl`, busy machine) | 107 s | 26 s |
 
 `copump match -q` solves the lossless and the matched answers once each and the rectifier at every one of the 32 trial coils of the optimum's search, each trial started from the one before.
 
@@ -72,7 +72,7 @@ The first two rows were run on 2026-12-24 with nothing else on the machine, and 
 | one optimum lossy match, -15 dBm into 1 MΩ, Q = 50 (two runs) | 7.7 to 9.6 s | 3.5 to 3.7 s |
 | the same at -20 dBm with Q = 10 | 7.9 s | 4.7 s |
 | `make build-match`, the sensitivity and efficiency points | 19.8 s | 10 s |
-| the tables of doc/trends.md (`tclsh doc/trends.tcl`, 30 lossy matches, busy machine) | 161 s | 83 s |
+| the tables of doc/trends.md (`tclsh study/trends.tcl`, 30 lossy matches, busy machine) | 161 s | 83 s |
 
 A point costs two Newton solves, one for each set, of three to five iterations, and each iteration walks the chain three times. The high-power walk takes most of it: every device's step is a Newton search over two 20-point quadratures, and each forward point now evaluates the diode-connected law at two source levels and interpolates between them, about 13 µs a point against a few for the square law.
 

@@ -4,7 +4,7 @@ These tables recompute the inductor and capacitor trends of "Systematic Co-Desig
 
 The paper's values are its model figures for a 130 nm process, lossless in Table I and lossy in Table II, quoted beside the rows with the same N, W or Q. They describe another process and device, and they are never pass marks. The paper's Vc column is left out, because the tool takes no Vc until threshold compensation has its own regime rule.
 
-The tables are printed by `tclsh doc/trends.tcl`, run on 2026-12-24 with the laws of the native-law landing (commit 7652bde's tool), in 435 s beside a clean-clone run of .ci/run. Against the device-law landing the nfet_01v8_lvt rows moved by at most 0.2% in L1 and 0.1% in Vo.
+The tables are printed by `tclsh study/trends.tcl`, run on 2026-12-24 with the laws of the native-law landing (commit 7652bde's tool), in 435 s beside a clean-clone run of .ci/run. Against the device-law landing the nfet_01v8_lvt rows moved by at most 0.2% in L1 and 0.1% in Vo.
 
 ## Results
 
