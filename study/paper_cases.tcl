@@ -347,7 +347,10 @@ proc copump::study::main {argv} {
     set dir [dict get $options dir]
     set cases [cases [dict get $options extracted]]
     set points [points $cases $dir]
-    if {![dict exists $options report]} {
+    if {[dict get $options report] && ![file isdirectory $dir]} {
+        copump::fail "no run folder $dir to report on; run the study first"
+    }
+    if {![dict get $options report]} {
         set workers [expr {[dict exists $options workers] ? [dict get $options workers] : [copump::workers]}]
         puts "study: [llength $points] points, $workers at once, in $dir"
         set begin [clock milliseconds]

@@ -105,6 +105,15 @@ test study-4.3 {a worker count that is not a number is refused} -body {
     study_test::script -workers 0x8 -dir [file join $study_test::scratch run]
 } -match glob -result {1 *-workers*0x8*}
 
+test study-4.4 {a report on a run folder that does not exist fails with a message} -body {
+    set extracted [file join $study_test::scratch extracted]
+    file mkdir $extracted
+    foreach n {4 8 12} {
+        close [open [file join $extracted copump_n$n.spice] w]
+    }
+    study_test::script -report -extracted $extracted -dir [file join $study_test::scratch none]
+} -match glob -result {1 {study: no run folder */none to report on; run the study first}}
+
 test study-5.1 {the summary names a miss and the largest errors with their points} -body {
     set good [copump::study::compare [study_test::point good] [copump::study::record [study_test::point good]]]
     set unsettled [copump::study::compare [study_test::point unsettled -5] [dict replace \
