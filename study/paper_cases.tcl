@@ -109,7 +109,7 @@ proc copump::study::run_points {points workers} {
             set point [lindex $points $next]
             file delete -force [dict get $point dir]
             file mkdir [dict get $point dir]
-            set channel [open |[list {*}[command $point] 2>@1 < /dev/null] r]
+            set channel [open |[list {*}[command $point] < /dev/null 2>@1] r]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list copump::study::collect $channel $point $started]
             dict set running $channel $point

@@ -114,6 +114,28 @@ test study-4.4 {a report on a run folder that does not exist fails with a messag
     study_test::script -report -extracted $extracted -dir [file join $study_test::scratch none]
 } -match glob -result {1 {study: no run folder */none to report on; run the study first}}
 
+test study-4.5 {every point runs in its own folder, and a worker that fails leaves its point without a record} -body {
+    set points {}
+    foreach name {a b c} {
+        lappend points [dict create name $name dir [file join $study_test::scratch pool $name]]
+    }
+    # each worker copies the good record into its folder; point b exits with an error first
+    rename copump::study::command study_test::command
+    proc copump::study::command {point} {
+        set script [string map [list @dir [dict get $point dir] @good [file join $study_test::cases good points.md]] {
+            if {[file tail {@dir}] eq "b"} { puts "b broke"; exit 1 }
+            file copy {@good} [file join {@dir} points.md]
+            puts "[file tail {@dir}] ran"
+        }]
+        return [list sh -c "echo '$script' | [info nameofexecutable]"]
+    }
+    set status [catch {copump::study::run_points $points 2} message]
+    rename copump::study::command {}
+    rename study_test::command copump::study::command
+    list $status [lmap point $points {file exists [file join [dict get $point dir] points.md]}] \
+        [lmap point $points {string trim [read [set in [open [file join [dict get $point dir] bench.txt]]]][close $in]}]
+} -match glob -output {*} -result {0 {1 0 1} {{a ran} {b broke} {c ran}}}
+
 test study-5.1 {the summary names a miss and the largest errors with their points} -body {
     set good [copump::study::compare [study_test::point good] [copump::study::record [study_test::point good]]]
     set unsettled [copump::study::compare [study_test::point unsettled -5] [dict replace \
