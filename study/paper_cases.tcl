@@ -22,10 +22,10 @@ namespace eval copump::study {
         "RL (kohm)" rl_kohm "Pav (dBm)" pav_dbm "L1 (nH)" l1 "C1 tuned (fF)" c1 settled settled regime regime
         "Va tool (V)" va_tool "Va sim (V)" va_sim "Vo tool (V)" vo_tool "Vo sim (V)" vo_sim
         "Rin tool (kohm)" rin_tool "Rin sim (kohm)" rin_sim "Cin tool (fF)" cin_tool "Cin sim (fF)" cin_sim
-        "largest Vds (V)" vds "largest Vgb (V)" vgb "largest Vsb (V)" vsb "over rating tool" over_tool
-        "over rating sim" over_sim note note
+        "largest Vds (V)" vds "largest Vsb (V)" vsb "over rating tool" over_tool "over rating sim" over_sim
+        "Vsb outside fit" vsb_outside "reverse outside table" reverse_outside note note
     }
-    variable words {regime note}
+    variable words {regime over_tool vsb_outside reverse_outside note}
     variable spec {
         {name -dir kind file default build/study help "run folder of the study, a folder a point"}
         {name -extracted kind file default build/signoff/rectifier/netlists help "folder of the extracted lvt chains that signoff's pex wrote"}
@@ -265,9 +265,22 @@ proc copump::study::point_label {row} {
         [expr {[dict get $row rl] >= 1e6 ? "[format %g [expr {[dict get $row rl] / 1e6}]] Mohm" : "[format %g [expr {[dict get $row rl] / 1e3}]] kohm"}]]
 }
 
+# devices of the tool's answer whose source level lies outside the fitted body range, and whose
+# reverse voltage passes the characterised reverse table
+proc copump::study::outside {row} {
+    set parts {}
+    foreach {key words} {vsb_outside "Vsb" reverse_outside "reverse"} {
+        set count [dict get $row $key]
+        if {[string is integer -strict $count] && $count > 0} {
+            lappend parts "$count $words"
+        }
+    }
+    return [join $parts ", "]
+}
+
 proc copump::study::case_table {rows} {
     set lines [list \
-        "| RL (kohm) | Pav (dBm) | L1 (nH) | C1 (fF) | regime | settled | Va tool (V) | Va sim (V) | Vo tool (V) | Vo sim (V) | Vo error (%) | Rin tool (kohm) | Rin sim (kohm) | Cin tool (fF) | Cin sim (fF) | PCE tool (%) | PCE sim (%) | largest Vds (V) | largest Vgb (V) | largest Vsb (V) | over rating | miss |" \
+        "| RL (kohm) | Pav (dBm) | L1 (nH) | C1 (fF) | regime | settled | Va tool (V) | Va sim (V) | Vo tool (V) | Vo sim (V) | Vo error (%) | Rin tool (kohm) | Rin sim (kohm) | Cin tool (fF) | Cin sim (fF) | PCE tool (%) | PCE sim (%) | largest Vds (V) | largest Vsb (V) | over rating | outside the fit | miss |" \
         "|[string repeat ---| 22]"]
     foreach row $rows {
         if {[dict exists $row failed]} {
@@ -280,8 +293,8 @@ proc copump::study::case_table {rows} {
             [dict get $row regime] [dict get $row settled] [value $row va_tool %.4f] [value $row va_sim %.4f] \
             [value $row vo_tool %.4f] [value $row vo_sim %.4f] [dict get $row vo_error_pct] \
             [value $row rin_tool %.2f] [value $row rin_sim %.2f] [value $row cin_tool %.1f] [value $row cin_sim %.1f] \
-            [value $row pce_tool %.2f] [value $row pce_sim %.2f] [value $row vds %.3f] [value $row vgb %.3f] \
-            [value $row vsb %.3f] [dict get $row over_sim] [expr {[dict get $row miss] eq "" ? "" : [dict get $row miss]}]]
+            [value $row pce_tool %.2f] [value $row pce_sim %.2f] [value $row vds %.3f] [value $row vsb %.3f] \
+            [value $row over_sim %d] [outside $row] [dict get $row miss]]
     }
     return [join $lines \n]
 }
@@ -360,6 +373,9 @@ proc copump::study::main {argv} {
 
     set rows [gather $points]
     set groups [dict create]
+    foreach case $cases {
+        dict set groups [case_name $case] {}
+    }
     foreach row $rows {
         dict lappend groups [case_name [dict get $row case]] $row
     }

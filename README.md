@@ -21,12 +21,14 @@ The leaf copump_half holds one sky130_fd_pr__nfet_01v8_lvt (W = 10 um in four fi
 | far | met3 | capacitor bottom plate, joined to RF or VSS by the tiler |
 | VSS | met1, bottom edge | guard ring and body |
 
-The tiler layout/tile.tcl places N leaves in two rows that abut on their lower and upper ports, the second row turned 180 degrees so that the rows share one VSS rail. It joins odd far plates to an RF rail on met3 and even ones over it to a VSS rail on met4, places Cs (four 25 um cap_mim_m3_1 units, about 5 pF) beside the rows, and labels RF, OUT, VSS and every chain node n1 to n(N-1) on metal in the top cell, so that a bench can reach every node under a layout fault. It writes build/mag, build/gds and the chain netlist build/cells, and prints its bounding box. cells/copump_n8.spice is the committed copy of that netlist for N = 8, the 4-stage core.
+The tiler layout/tile.tcl places N leaves in two rows that abut on their lower and upper ports, the second row turned 180 degrees so that the rows share one VSS rail. It joins odd far plates to an RF rail on met3 and even ones over it to a VSS rail on met4, places Cs (four 25 um cap_mim_m3_1 units, about 5 pF) beside the rows, and labels RF, OUT, VSS and every chain node n1 to n(N-1) on metal in the top cell, so that a bench can reach every node under a layout fault. It writes build/mag, build/gds and the chain netlist build/cells, and prints its bounding box. The netlist is typed out by layout/chain.tcl, which the tiler sources. `make` builds the chains of N = 4, 8 and 12, and cells/copump_n4.spice, copump_n8.spice and copump_n12.spice are the committed copies of their netlists; copump_n8, the 4-stage core, is the chain that the benches run. The same script types out the nfet_03v3_nvt chains copump_nvt_n4, n8 and n12 from the hand-written leaf schematic cells/copump_nvt_half.spice (W = 10 um in four fingers, L = 0.5 um), which has no layout yet.
 
 | cell | area | wiring capacitance | run |
 |---|---|---|---|
 | copump_half | 801.6 um² | 62.2 fF | signoff run, 2026-12-23 |
+| copump_n4 | 9,129 um² (120.12 x 76.00 um) | 478.7 fF | `signoff run --only drawn` and `make study`, 2026-12-25 |
 | copump_n8 | 12,929 um² (170.12 x 76.00 um) | 721.2 fF | signoff run, 2026-12-23 |
+| copump_n12 | 16,729 um² (220.12 x 76.00 um) | 963.6 fF | `signoff run --only drawn` and `make study`, 2026-12-25 |
 
 The guard ring is checked by layout/check_ring.tcl, because neither the kit's DRC nor its LVS needs one. doc/design_review.rst holds the design review and the test or run that covers each finding, and doc/budget.md the run times.
 
@@ -54,6 +56,8 @@ packages: no sky130A under PDK_ROOT (/opt/pdk). The SKY130 kit comes with the ma
 | `make leaf` | draws layout/copump_half.mag again from layout/draw_half.tcl |
 | `make magic SCRIPT=FILE` | runs one Magic Tcl script in batch, failing on any Tcl error |
 | `make signoff` | runs `signoff run signoff/rectifier.toml` |
+| `make cells` | copies the built chain netlists over the committed ones in cells/ |
+| `make study` | runs the paper's cases through the tool and ngspice and draws doc/study_lvt.png and doc/study_nvt.png, once outside CI (doc/study.md) |
 | `make cold-start` | starts the schematic chain from 0 V at tt, ss_cold and ff_hot and compares it with the engine's settled point, once outside CI (15 to 21 minutes) |
 
 The cells, corners and specification rows are judged by `signoff run signoff/rectifier.toml`, and only a run whose last line is SIGNOFF PASS is signed off. signoff compares the chain netlist, the parameter files and the match that `make` built with the committed ones. Rows not yet met are listed in signoff/pending, and .ci/run prints them.
@@ -79,4 +83,4 @@ The benches stand on one operating-point engine, bench/engine.tcl. It runs one n
 
 The tool's Cin is a model figure, so a board's C1 is tuned on the built chain, and `tclsh bench/point.tcl -tune` does the same on the bench. It keeps the row's L1, settles the point from the start C1 (the row's, or -c1) and replaces C1 by the series value that cancels the reactance measured at RF, for at most four passes, until C1 moves by less than 0.1%. A tuned C1 outside 0.6 to 1.5 times its start, or a shunt at RF that is not inductive, leaves the point not settled.
 
-The agree bench, bench/agree.tcl, is a command bench of signoff/rectifier.toml. At tt it runs the extracted copump_n8 at -20 to -5 dBm into 300 kΩ and 1 MΩ, each point behind the tool's optimum L1 with C1 tuned by the engine, and compares Vo, Va and Rin with `copump solve` behind the same section, with the extraction's capacitors (-parasitics) and parameters characterised on signoff's header. It also sets the tool's peak reverse |Vds| beside the bench's, within 0.8% at every point at tt (doc/agree.md, Device voltages). Its largest Vo error is the model_vo row, met at 2.18% at tt, and the same bench run once outside CI at ss_cold and ff_hot gives 2.49% and 2.72% (doc/agree.md). The same bench, given another chain, runs hand-written nfet_03v3_nvt schematic chains of N = 4 and 8, whose Vo the tool meets within 1.9% (doc/agree.md, Native chains). The fault regime_swap, which inverts the solver's regime test, reaches only 10.15% on that row, so it is not caught and stays on signoff/pending.
+The agree bench, bench/agree.tcl, is a command bench of signoff/rectifier.toml. At tt it runs the extracted copump_n8 at -20 to -5 dBm into 300 kΩ and 1 MΩ, each point behind the tool's optimum L1 with C1 tuned by the engine, and compares Vo, Va and Rin with `copump solve` behind the same section, with the extraction's capacitors (-parasitics) and parameters characterised on signoff's header. It also sets the tool's peak reverse |Vds| beside the bench's, within 0.8% at every point at tt (doc/agree.md, Device voltages). Its largest Vo error is the model_vo row, met at 2.18% at tt, and the same bench run once outside CI at ss_cold and ff_hot gives 2.49% and 2.72% (doc/agree.md). The same bench, given another chain, runs nfet_03v3_nvt schematic chains of N = 4 and 8, whose Vo the tool meets within 1.9% (doc/agree.md, Native chains). The fault regime_swap, which inverts the solver's regime test, reaches only 10.15% on that row, so it is not caught and stays on signoff/pending.

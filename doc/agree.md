@@ -143,7 +143,7 @@ Under signoff the bench takes its chain, device and parameters from the design r
 
 ## Native chains
 
-No nfet_03v3_nvt layout exists yet, so the native device is proved at schematic level. cells/copump_nvt_half.spice is the half stage of the drawn leaf with the kit's nfet_03v3_nvt (W = 10 um in four fingers, L = 0.5 um, each finger with the junction area and perimeter of the nvt parameter file, 0.725 um² and 5.58 um) and a MIM coupling capacitor of 22.2 by 22.2 um, about 1 pF, written by hand, and cells/copump_nvt_n4.spice and copump_nvt_n8.spice tile it. The run is the agree bench at tt behind the tool's optimum lossy match at the locked Q 50, f 915 MHz and Rs 50 Ω, with C1 tuned by the engine, the tool on device/params/nfet_03v3_nvt_tt.tcl and no parasitic capacitors on either side:
+No nfet_03v3_nvt layout exists yet, so the native device is proved at schematic level. cells/copump_nvt_half.spice is the half stage of the drawn leaf with the kit's nfet_03v3_nvt (W = 10 um in four fingers, L = 0.5 um, each finger with the junction area and perimeter of the nvt parameter file, 0.725 um² and 5.58 um) and a MIM coupling capacitor of 22.2 by 22.2 um, about 1 pF, written by hand, and cells/copump_nvt_n4.spice and copump_nvt_n8.spice tile it. The chains were written by hand for these runs and are now typed out by layout/chain.tcl, the tiler's netlist writer, with the same element lines. The run is the agree bench at tt behind the tool's optimum lossy match at the locked Q 50, f 915 MHz and Rs 50 Ω, with C1 tuned by the engine, the tool on device/params/nfet_03v3_nvt_tt.tcl and no parasitic capacitors on either side:
 
 ```
 tclsh bench/agree.tcl -params device/params/nfet_03v3_nvt_tt.tcl -device nfet_03v3_nvt -n 8 -w 10e-6 -l 0.5e-6 \
