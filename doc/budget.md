@@ -42,6 +42,10 @@ A first clean-clone run of the native-law landing, at commit 6c89db4, took 3,075
 
 At the device-law landing a second clean-clone run, at commit e8aec69 (a worker count shared by the build and the agree bench, and documents), gave the same figures and was green in 2,176 s: build 52 s, make test 994 s, signoff 1,128 s with the spec check at 551 s and the faults at 576 s. Its agree run made the same 272 transients, so the 20% between the two runs is the machine's own spread. The agree bench is over its row of 6.5 minutes by 71 s in the first run and 161 s in the second (Agree bench, below). It was not cut by count: its 14 points are the specification's, and the 20 µs long run and the second-seed recheck are fixed by the plan, so no count in it can fall without dropping a point or a check. It stays open here.
 
+## Study
+
+`make study` runs outside CI (doc/study.md). On a clean clone of commit 8b70921 on 2026-12-25, after `make`, with nothing else on the 8-core machine, it took 366 s: signoff's pex about 2 s, the 84 points 363 s with 8 at once, and the tables and plots under a second. Each point is an agree bench run of its own, so it pays its own ngspice start (3.3 to 5.6 s in the engine's time lines), its own optimum lossy match and at least one Jacobian. A first run of the same points, at commit bbb5fc9 the same day, took 397 s for the points and gave the same tables.
+
 ## Characterisation
 
 One `copump characterise` run is one ngspice process. Loading the kit's models takes 4.4 to 4.7 s of it (three runs of a deck that holds only the models and one device), and the sweeps and fits take the rest. The diode-connected sweep (20 source levels, 361 points each for nfet_01v8_lvt and 661 for nfet_03v3_nvt) and its fit are new at the device-law landing.
