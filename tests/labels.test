@@ -35,7 +35,7 @@ test labels-1 {every built chain is labelled} -body {
         lappend result [file tail $path] [check_labels $path]
     }
     set result
-} -match glob -result {copump_n8.mag {}*}
+} -result {copump_n12.mag {} copump_n4.mag {} copump_n8.mag {}}
 
 test labels-2 {a chain with a node label removed fails} -body {
     check_labels [variant no_n3 {^flabel metal2 .* n3$\n} ""]
