@@ -1,14 +1,14 @@
 # Budget
 
-CI runs .ci/run on a clean clone. The times below come from that script, run on a clean clone of main with an empty HOME on the 8-core development machine, at the repairs issue's landing (commit fac8cd9, 2026-12-25), at the native-law landing (commit 3dbb44c, 2026-12-25) and at the device-law landing (commit 0bed261, 2026-12-24). In the first, a run of tests/engine.test and its edits shared the machine for about a minute of make test; in the second the nvt trend tables of doc/trends.md were computed beside it for its first 7 minutes, on one core; the third had the machine to itself. CI may get a 2-core machine, where the build's parallel characterisation, the tests and the signoff checks take longer.
+CI runs .ci/run on a clean clone. The times below come from that script, run on a clean clone of main with an empty HOME on the 8-core development machine, at the paper's cases landing (commit 091bbb7, 2026-12-25, with nothing else running), at the repairs issue's landing (commit fac8cd9, 2026-12-25), at the native-law landing (commit 3dbb44c, 2026-12-25) and at the device-law landing (commit 0bed261, 2026-12-24). At the repairs landing a run of tests/engine.test and its edits shared the machine for about a minute of make test; at the native-law landing the nvt trend tables of doc/trends.md were computed beside it for its first 7 minutes, on one core; the device-law landing's run had the machine to itself. CI may get a 2-core machine, where the build's parallel characterisation, the tests and the signoff checks take longer.
 
-| step of .ci/run | repairs landing | native-law landing | device-law landing | budget |
-|---|---|---|---|---|
-| packages (apt-get, tool look-up) | 3 s | 3 s | 4 s | |
-| build of the chain layouts, netlists, six parameter files and the match | 78 s | 80 s | 65 s | 4 min |
-| make test (tcltest and pytest side by side) | 133 s (354 tcltest cases, and 78 pytest checks with one listed miss, 100 s) | 1,525 s (316 and 76 cases, one after the other) | 1,007 s (287 and 68 cases) | 3 min |
-| signoff run, whole | 1,143 s | 1,258 s | 971 s | |
-| all of .ci/run | 1,357 s | 2,866 s | 2,047 s | 51 min |
+| step of .ci/run | paper's cases landing | repairs landing | native-law landing | device-law landing | budget |
+|---|---|---|---|---|---|
+| packages (apt-get, tool look-up) | 2 s | 3 s | 3 s | 4 s | |
+| build of the chain layouts, netlists, six parameter files and the match | 57 s (three lvt chains and three nvt netlists) | 78 s | 80 s | 65 s | 4 min |
+| make test (tcltest and pytest side by side) | 113 s (391 tcltest cases, and 78 pytest checks with one listed miss) | 133 s (354 tcltest cases, and 78 pytest checks with one listed miss, 100 s) | 1,525 s (316 and 76 cases, one after the other) | 1,007 s (287 and 68 cases) | 3 min |
+| signoff run, whole | 955 s | 1,143 s | 1,258 s | 971 s | |
+| all of .ci/run | 1,127 s | 1,357 s | 2,866 s | 2,047 s | 51 min |
 
 ## make test
 
@@ -20,21 +20,23 @@ make test runs pytest in the background and tests/all.tcl beside it. tests/all.t
 | engine-4.2 to 4.6 and agree-3.1 to 3.3 | records of 50 periods | records of 20 periods |
 | the leaky-reverse fixture in agree-3.1, engine-4.5, match-4.5 and solve-3.9 | the tool's 50 Newton iterations a set | 5 iterations, the fewest at which the matched low-power set still converges (4 fails it) |
 
-The 20 µs long run is made in signoff's agree run. The clean-clone run above gave these end times, in seconds after the start of tests/all.tcl: agree.test 133, characterise.test 102, solve.test 98, engine.test 76, match.test 75, law.test 61 and the other files under 60. On commit a8cda89, the native-law landing's last, tests/agree.test took 379 s and tests/engine.test 369 s, each file in a child of its own with all thirteen side by side on 2026-12-25. In a second such run, with each test timed, agree-3.1 took 384 s on its leaky-reverse match at -20 dBm and engine-4.1 211 s on its 20 µs run. The leaky-reverse match still costs 40 s at five iterations, because the scan that follows its failed high-power set does not depend on the count.
+The 20 µs long run is made in signoff's agree run. The clean-clone run at the paper's cases landing gave these end times, in seconds after the start of tests/all.tcl: agree.test 111, characterise.test 84, solve.test 80, engine.test 61, match.test 59 and the other files under 55, with the new chain.test and study.test at 43 and 45. At the repairs landing they were agree.test 133, characterise.test 102, solve.test 98, engine.test 76, match.test 75 and law.test 61. On commit a8cda89, the native-law landing's last, tests/agree.test took 379 s and tests/engine.test 369 s, each file in a child of its own with all thirteen side by side on 2026-12-25. In a second such run, with each test timed, agree-3.1 took 384 s on its leaky-reverse match at -20 dBm and engine-4.1 211 s on its 20 µs run. The leaky-reverse match still costs 40 s at five iterations, because the scan that follows its failed high-power set does not depend on the count.
 
 The whole run stays under the 60 minute limit, and make test is inside its 3 minute budget on this machine. At the native-law landing it took 1,525 s, eight times the budget, because three tests ran the leaky-reverse fixture's match for about 5 minutes each and the engine's chain points ran a 20 µs long run one after another.
 
 The signoff run's own step times:
 
-| signoff check | repairs landing | native-law landing | device-law landing | budget |
-|---|---|---|---|---|
-| drc, copump_half and copump_n8 (KLayout deck and Magic's full rules) | 8 s | 8 s | 7 s | |
-| lvs | 2 s | 1 s | 1 s | |
-| pex | 2 s | 1 s | 1 s | |
-| drc, lvs and pex together | 12 s | 10 s | 9 s | 2 min |
-| spec (the agree bench at tt and the area) | 578 s | 632 s | 461 s | 6.5 min |
-| faults, gate_miswired, ring_removed and regime_swap (the agree bench again on the patched tool) | 564 s | 626 s | 509 s | |
-| lock and rebuilt (the chain netlist, six parameter files and the match) | under 1 s | under 1 s | under 1 s | |
+| signoff check | paper's cases landing | repairs landing | native-law landing | device-law landing | budget |
+|---|---|---|---|---|---|
+| drc of the leaf and the chains (KLayout deck and Magic's full rules), copump_n4 and copump_n12 since the paper's cases landing | 11 s | 8 s | 8 s | 7 s | |
+| lvs | 2 s | 2 s | 1 s | 1 s | |
+| pex | 2 s | 2 s | 1 s | 1 s | |
+| drc, lvs and pex together | 15 s | 12 s | 10 s | 9 s | 2 min |
+| spec (the agree bench at tt and the area) | 473 s | 578 s | 632 s | 461 s | 6.5 min |
+| faults, gate_miswired, ring_removed and regime_swap (the agree bench again on the patched tool) | 481 s | 564 s | 626 s | 509 s | |
+| lock and rebuilt (the chain netlists, six parameter files and the match) | under 1 s | under 1 s | under 1 s | under 1 s | |
+
+At the paper's cases landing the agree bench took 473 s, inside its row of 6.5 minutes, with the same 272 transients and model_vo of 2.18%, and regime_swap reached 10.15% again in 301 transients. The chains of N = 4 and 12 added 3 s to drc and nothing measurable to lvs and pex.
 
 At the repairs landing the agree bench fits its row of 6.5 minutes, at 578 s with the same 272 transients and the same model_vo of 2.18%: Jacobians 88.1 s, settling 52.6 s, measurement 52.8 s and the recheck 185.7 s. Under regime_swap it made 301 transients and reached 10.15% again. The laws and the bench did not change at this landing, so the 54 s against the native-law landing is the machine's spread, and the bench may pass its row again on another run.
 

@@ -252,7 +252,7 @@ Over -20 to -5 dBm for N = 8 (nfet_01v8_lvt, tt, lossless match) the peak overdr
 
 ## Paper's cases
 
-Both devices at tt, W = 10 um in the fingers of the parameter file at the minimum length, stage form, lossless match so that Pin is the available power. These are model figures only. They are not pass marks, and the proof against ngspice is the agree bench. The tables are printed by `tclsh study/model_cases.tcl`, run on 2026-12-24 on the working tree of the native-law landing, before its commit, in 137 s beside other runs. Against the device-law landing the nfet_01v8_lvt rows moved by less than 0.5% in Vo at 81 of 96 points. They moved by 0.5 to 6.5% at N = 4 from -13 dBm into 1 MΩ and from -7 dBm into 300 kΩ, and by 0.5 to 1.5% at N = 8 and 12 into 1 MΩ from -7 dBm, at reverse voltages of 2.8 V and more, where the reverse branch, now taken at each device's source level at each instant rather than at VSS, returns a different charge; the low-power set did not move. Every nfet_03v3_nvt row is on the native law and takes the high-power set, with the low-power set withheld. Its Vo lies within 2% of ngspice at the points of the nvt schematic run (doc/agree.md, Native chains), which backs these rows at N = 4 and 8, while its Rin and Cin lie below ngspice's (Limits of the model).
+Both devices at tt, W = 10 um in the fingers of the parameter file at the minimum length, stage form, lossless match so that Pin is the available power. These are model figures only. They are not pass marks, and the proof against ngspice is the agree bench and the study of the paper's cases (doc/study.md). The tables are printed by `tclsh study/model_cases.tcl`, run on 2026-12-24 on the working tree of the native-law landing, before its commit, in 137 s beside other runs. Against the device-law landing the nfet_01v8_lvt rows moved by less than 0.5% in Vo at 81 of 96 points. They moved by 0.5 to 6.5% at N = 4 from -13 dBm into 1 MΩ and from -7 dBm into 300 kΩ, and by 0.5 to 1.5% at N = 8 and 12 into 1 MΩ from -7 dBm, at reverse voltages of 2.8 V and more, where the reverse branch, now taken at each device's source level at each instant rather than at VSS, returns a different charge; the low-power set did not move. Every nfet_03v3_nvt row is on the native law and takes the high-power set, with the low-power set withheld. Its Vo lies within 2% of ngspice at the points of the nvt schematic run (doc/agree.md, Native chains), which backs these rows at N = 4 and 8, while its Rin and Cin lie below ngspice's (Limits of the model).
 
 ### nfet_01v8_lvt, tt, L = 0.15 um
 
