@@ -35,11 +35,11 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     }
     lassign $argv leaf stages folder
     # no expr on the raw text, which would read 0x8 as 8
-    if {![regexp {^[0-9]+$} $stages] || [scan $stages %d] % 2 || [scan $stages %d] < 2 || [scan $stages %d] > 24} {
+    if {![regexp {^[0-9]+$} $stages] || [set count [scan $stages %d]] % 2 || $count < 2 || $count > 24} {
         puts stderr "chain: N must be even, 2 to 24, not '$stages'"
         exit 1
     }
-    set stages [scan $stages %d]
+    set stages $count
     set leaf_file [file join [file dirname [file dirname [file normalize [info script]]]] cells $leaf.spice]
     if {![regexp {half$} $leaf] || ![file readable $leaf_file]} {
         puts stderr "chain: no leaf schematic cells/$leaf.spice"

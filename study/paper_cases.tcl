@@ -253,11 +253,8 @@ proc copump::study::largest {rows key} {
     return [copump::agree::worst $measured $key]
 }
 
-proc copump::study::value {row key format {scale 1}} {
-    if {![dict exists $row $key] || [dict get $row $key] eq ""} {
-        return -
-    }
-    return [format $format [expr {[dict get $row $key] * $scale}]]
+proc copump::study::value {row key format} {
+    return [copump::agree::format_value [expr {[dict exists $row $key] ? [dict get $row $key] : ""}] $format]
 }
 
 proc copump::study::point_label {row} {
