@@ -5,7 +5,7 @@ CHAINS = copump_n4 copump_n8 copump_n12
 NVT_CHAINS = copump_nvt_n4 copump_nvt_n8 copump_nvt_n12
 LAYOUTS = layout/copump_half.mag $(CHAINS:%=build/mag/%.mag)
 
-.PHONY: all packages layouts netlists cells params build-params match build-match leaf check-ring magic test signoff cold-start study clean
+.PHONY: all packages layouts netlists cells params build-params match build-match leaf check-ring magic test signoff cold-start study clean q-sweep
 
 all: packages layouts netlists build-params build-match
 	tclsh design/print_match.tcl build/match.tcl
@@ -71,6 +71,11 @@ study: packages layouts netlists
 	tclsh study/paper_cases.tcl -dir build/study -extracted build/signoff/rectifier/netlists
 	gnuplot -e "data='build/study/plot'; chain='lvt'; title='nfet_01v8_lvt'; out='doc/study_lvt.png'" study/vo.gp
 	gnuplot -e "data='build/study/plot'; chain='nvt'; title='nfet_03v3_nvt'; out='doc/study_nvt.png'" study/vo.gp
+
+# run outside CI, about 5 minutes on 8 cores
+q-sweep: packages layouts
+	signoff run signoff/rectifier.toml --only pex
+	tclsh study/q_sweep.tcl -dir build/q_sweep
 
 signoff: layouts
 	signoff run signoff/rectifier.toml

@@ -160,7 +160,7 @@ proc copump::engine::start {args} {
     variable count
     global env
     set settings [dict create dir "" netlist {} cell copump_n8 nodes {} device nfet_01v8_lvt corner tt \
-        header "" seed 1 mismatch 0 limits ""]
+        header "" seed 1 mismatch 0 limits "" q ""]
     foreach {key value} $args {
         set name [string range $key 1 end]
         if {![string match -* $key] || ![dict exists $settings $name]} {
@@ -179,6 +179,13 @@ proc copump::engine::start {args} {
     }
     set device [copump::device::lookup [dict get $settings device]]
     set conditions [conditions [dict get $settings corner] [dict get $settings limits]]
+    # a study's coil q instead of the limits'
+    if {[dict get $settings q] ne ""} {
+        if {![string is double -strict [dict get $settings q]] || !([dict get $settings q] > 0)} {
+            copump::fail "coil q '[dict get $settings q]': must be a number above zero"
+        }
+        dict set conditions coil_q [dict get $settings q]
+    }
 
     set netlist [lmap file [dict get $settings netlist] {file normalize $file}]
     if {[llength $netlist] == 0} {

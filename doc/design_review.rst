@@ -255,7 +255,11 @@ The landed tool was measured against ideal-drive ngspice points, as a new user w
      - minor
      - The engine and agree tests take shorter records (20 periods) and long runs (2,000 periods), the tests of the leaky-reverse fixture cut the tool to five Newton iterations a set, and no case was dropped. tests/all.tcl runs every file in a child of its own, one a core, pytest runs beside them, and the long chain points and matches of a file start side by side. The 20 µs long run stays in signoff's agree run.
      - The make test step of the clean-clone .ci/run at the repairs issue's landing (doc/budget.md).
-   * - R26
+   * - R23
+     - The CI budget did not close: at 9.3 s a tuned point, 15 s a recheck and 100 s a long run, the benches, the faults and make test came to about 62 minutes against the 60 minute limit.
+     - serious
+     - One long run a CI run, in the agree bench at tt; each budget row built from the per-run costs; make test under 3 minutes (R22); the match bench's trial coils run side by side in worker processes, at most the core count, with figures that do not depend on their number. The sens, pce and fault rows are built with their benches.
+     - The match bench's budget run: MATCHRUN
      - The native threshold changes sign inside the chain (near 0.7 V of source level at ss_cold, 2.9 V at tt and 5.5 V at ff_hot), so a triode law for every native device gives negative forward current and a reverse current while off, and the constant-current threshold makes each device about 9 kΩ and Rin 2.7 times too high.
      - serious
      - The law is picked at each quadrature point from the sign of the constant-current threshold at the device's instantaneous source level, whose zero lies at 0.68, 2.77 and 5.47 V on the vth_vsb tables. The triode law's Vth and β are fitted at every diode level whose threshold lies below zero, on the sweep's points within 25 mV of v = 0 (-0.117 V and 6.77 mA/V² at 0 V at tt, 1.26 kΩ about v = 0). Every answer counts the devices whose source swings across the zero (law_changes) and names each device's law.
@@ -303,3 +307,13 @@ Found while building
      - minor
      - A width drawn in the leaf's 2.5 um fingers scales exactly with the finger count, so the committed files serve it. A wide single instance stays out of the tool's use until its sweep converges.
      - `tclsh device/w_scaling.tcl` (doc/characterisation.md, Width scaling). Not solved.
+   * - B7
+     - The operating-point engine took the coil Q from the locked limits alone, so the match bench given -q for the Q sweep sized the tool's section at that Q and ran every trial coil's loss resistor at Q = 50. The first Q sweep put the swept optimum near 85 nH at every Q.
+     - serious
+     - The engine takes a study's coil Q beside the limits' conditions, the match bench passes its -q to it, and the bench fails a worker whose engine ran at another Q.
+     - tests/python/test_swept.py (test_swept_l1_at_another_q): on the fixed 18 kΩ ∥ 180 fF load at Q = 20 the swept L1 equals the closed form within 1%, where the Q = 50 coil lies 10% away.
+   * - B8
+     - The match bench ended with a Tcl error when its first pass failed, because the points table took two passes for granted, and a worker's reason was cut to its first word.
+     - minor
+     - The table holds the passes made, and a reason is read whole.
+     - tests/swept.test swept-3.1.1, swept-3.2.1 and swept-4.6 (a first pass whose vertex falls outside, on the fixed load).

@@ -44,6 +44,7 @@ foreach q {10 100} {
         match_start lossy_${q}_$dbm {*}$point -pav $dbm -q $q
     }
 }
+match_start trials {*}$point -pav -15 -q 50 -optimum trials
 match_start printed {*}$point -pav -15 -q 50 -form single -printed
 match_start derived {*}$point -pav -15 -q 50 -form single
 # five iterations still settle the low-power set, and the failing high-power set costs less
@@ -99,6 +100,41 @@ test match-2.2 {the optimum lies above the matched coil and puts more power into
         [expr {[relative [expr {[dict get $answer p_rect] + [dict get $answer p_coil] + [dict get $answer p_reflected]}] [dict get $answer pav]] < 1e-9}] \
         [expr {abs([dict get $answer matched p_reflected]) < 1e-6 * [dict get $answer pav]}]
 } -result {1 1 1 1 1}
+
+test match-2.3 {the iterated optimum equals the search over trial coils} -body {
+    set trials [match_result trials]
+    list [expr {[relative [dict get $lossy l1] [dict get $trials l1]] < 5e-3}] \
+        [expr {[relative [dict get $lossy c1] [dict get $trials c1]] < 5e-3}] \
+        [expr {[relative [dict get $lossy matched l1] [dict get $trials matched l1]] < 1e-9}]
+} -result {1 1 1}
+
+test match-2.4 {the best coil of a fixed rin and cin is the peak of the delivered share} -body {
+    set omega [expr {2 * acos(-1) * 915e6}]
+    set best [copump::match::best_coil 18e3 180e-15 50.0 50.0 $omega]
+    set peak [copump::match::share 18e3 180e-15 50.0 50.0 $omega $best]
+    list [expr {$peak > [copump::match::share 18e3 180e-15 50.0 50.0 $omega [expr {$best * 1.001}]]}] \
+        [expr {$peak > [copump::match::share 18e3 180e-15 50.0 50.0 $omega [expr {$best * 0.999}]]}] \
+        [copump::match::share 18e3 180e-15 50.0 50.0 $omega 1e-6]
+} -result {1 1 0.0}
+
+test match-2.5 {a best coil needs a positive rin and cin} -body {
+    list [catch {copump::match::best_coil 18e3 0.0 50.0 50.0 5.7e9} message] $message
+} -result {1 {optimum answer: Rin 18e3 ohm and Cin 0.0 F must both be above zero}}
+
+test match-2.6 {an optimum that still moves after its count of solves fails, and one more solve settles it} -setup {
+    set saved $copump::match::passes
+} -body {
+    set arguments [list match {*}$point -pav -15 -q 50 -json]
+    set copump::match::passes 1
+    set one [list [catch {copump::match::run [copump::options::parse $copump::match::spec [lrange $arguments 1 end]]} message] \
+        [string match "optimum answer: L1 still moved by *% after 1 solves" $message]]
+    set copump::match::passes 2
+    set two [catch {copump::match::answer [copump::match::setup [copump::options::parse $copump::match::spec [lrange $arguments 1 end]]] \
+        [copump::options::parse $copump::match::spec [lrange $arguments 1 end]]}]
+    list {*}$one $two
+} -cleanup {
+    set copump::match::passes $saved
+} -result {1 1 0}
 
 set count 0
 foreach q {10 100} {

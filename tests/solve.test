@@ -135,6 +135,28 @@ test solve-4.2 {newton reports a system without a root as not converged} -body {
     dict get [copump::newton::solve no_root {1.0}] converged
 } -result 0
 
+test solve-4.2.1 {broyden updates reach the root of differences in fewer residuals} -body {
+    proc circle {x} {
+        incr ::residuals
+        lassign $x a b
+        list [expr {$a * $a + $b * $b - 4.0}] [expr {exp($a) + $b - 1.0}]
+    }
+    set counts {}
+    set roots {}
+    foreach update {differences broyden} {
+        set ::residuals 0
+        set result [copump::newton::solve circle {1.0 -1.0} -update $update]
+        lappend roots [lmap value [dict get $result x] {format %.6f $value}]
+        lappend counts $::residuals
+    }
+    list [lindex $roots 0] [expr {[lindex $roots 0] eq [lindex $roots 1]}] [expr {[lindex $counts 1] < [lindex $counts 0]}]
+} -result {{1.004169 -1.729637} 1 1}
+
+test solve-4.2.2 {a jacobian given with broyden that does not descend is taken again by differences} -body {
+    set result [copump::newton::solve circle {1.0 -1.0} -update broyden -jacobian {{-1.0 0.0} {0.0 -1.0}}]
+    list [dict get $result converged] [lmap value [dict get $result x] {format %.6f $value}]
+} -result {1 {1.004169 -1.729637}}
+
 test solve-4.3 {newton counts a start outside the domain as not converged} -body {
     proc walled {x} {copump::newton::outside "wall"}
     dict get [copump::newton::solve walled {1.0}] reason
@@ -549,5 +571,20 @@ test solve-11.14 {the sweep's warning names the point furthest over the rating, 
         list $code [string match {copump sweep: 2 of 2 points over rating, the highest at -pav 0: *} $errors]
     }
 } -result {{0 1} {0 1}}
+
+test solve-12.1 {-cancel gives the series c1 that cancels the reactance behind the coil} -body {
+    set answer [solve_json {*}$point -pav -15 -l1 140e-9 -cancel -q 50]
+    set section [dict get $answer section]
+    set fixed [solve_json {*}$point -pav -15 -l1 140e-9 -c1 [dict get $section c1] -q 50]
+    set detuned [solve_json {*}$point -pav -15 -l1 140e-9 -c1 [expr {1.05 * [dict get $section c1]}] -q 50]
+    list [expr {[relative [dict get $fixed vo] [dict get $answer vo]] < 1e-6}] \
+        [expr {[dict get $fixed section reflection] < [dict get $detuned section reflection]}]
+} -result {1 1}
+
+test solve-12.2 {-cancel needs -l1 and refuses -c1} -body {
+    lassign [run_copump solve {*}$point -pav -15 -cancel] one text_one
+    lassign [run_copump solve {*}$point -pav -15 -l1 140e-9 -c1 1e-13 -cancel] two text_two
+    list $one $text_one $two $text_two
+} -result {2 {copump solve: -cancel: give -l1 and no -c1} 2 {copump solve: -cancel: give -l1 and no -c1}}
 
 cleanupTests

@@ -7,6 +7,8 @@ namespace eval study_test {
     variable scratch [file join $root build tests study]
 }
 source [file join $study_test::root study paper_cases.tcl]
+source [file join $study_test::root study optimum.tcl]
+source [file join $study_test::root study q_sweep.tcl]
 file delete -force $study_test::scratch
 file mkdir $study_test::scratch
 
@@ -162,6 +164,61 @@ test study-6.1 {the plot script draws a png from the study's data files} -body {
     close $in
     list [string range $magic 1 3] [expr {[file size $png] > 1000}]
 } -result {PNG 1}
+
+proc study_test::optimum_row {n l1_pct} {
+    return [dict create device nfet_01v8_lvt n $n w 10 q 50 l1_pct $l1_pct]
+}
+
+test study-7.1 {the larger of two unequal differences is picked by size, in both orders} -body {
+    list [copump::optimum::largest [list [study_test::optimum_row 2 3.0] [study_test::optimum_row 4 -7.5]] l1_pct] \
+        [copump::optimum::largest [list [study_test::optimum_row 4 -7.5] [study_test::optimum_row 2 3.0]] l1_pct]
+} -result {{7.5 {nfet_01v8_lvt, N 4, W 10 um, Q 50}} {7.5 {nfet_01v8_lvt, N 4, W 10 um, Q 50}}}
+
+test study-7.2 {the differences come from the two commands' JSON} -body {
+    set row [copump::optimum::compare [study_test::optimum_row 4 {}] \
+        [copump::optimum::answer 0 250000 150000 {{"l1": 2.02e-7, "c1": 0.99e-13}}] \
+        [copump::optimum::answer 0 9000000 8800000 {{"l1": 2.0e-7, "c1": 1.0e-13}}]]
+    list [format %.3f [dict get $row l1_pct]] [format %.3f [dict get $row c1_pct]] [copump::optimum::failures [list $row]]
+} -result {1.000 -1.000 0}
+
+test study-7.3 {a failed command's row holds its first error line and counts as a failure} -body {
+    set row [copump::optimum::compare [study_test::optimum_row 4 {}] \
+        [copump::optimum::answer 1 300000 0 "copump match: no answer\nmore"] \
+        [copump::optimum::answer 0 9000000 8800000 {{"l1": 2.0e-7, "c1": 1.0e-13}}]]
+    list [copump::optimum::failures [list $row]] [copump::optimum::largest [list $row] l1_pct] \
+        [copump::optimum::line $row 0]
+} -result {1 {} {| nfet_01v8_lvt | 4 | 10 | 50 | iterated: copump match: no answer |  |  |  |  |  | 0.000 | 8.800 | 0.300 | 9.000 |}}
+
+
+proc study_test::q_run {name text} {
+    variable scratch
+    set path [file join $scratch $name]
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+    return $path
+}
+
+test study-8.1 {a q sweep run is read by figure, with the first pass's centre as a note} -body {
+    set values [copump::q_sweep::read_run [study_test::q_run q10.txt \
+        "center = 8.9e-08 H\nswept_l1 = 9.1e-08 H\nl_error_pct = 25.9 %\nsettled_min = 1\n"]]
+    list [dict get $values swept_l1] [dict get $values l_error_pct] [dict get $values note]
+} -result {9.1e-08 25.9 {the first pass is centred on 89.0 nH, the vertex of a run whose vertex fell outside its trial coils}}
+
+test study-8.2 {a q sweep run that did not end, a garbled figure and a missing run fail} -body {
+    list [catch {copump::q_sweep::read_run [study_test::q_run a.txt "swept_l1 = 9.1e-08 H\n"]} one] [file tail $one] \
+        [catch {copump::q_sweep::read_run [study_test::q_run b.txt "swept_l1 = x H\nsettled_min = 1\n"]} two] \
+        [file tail $two] \
+        [catch {copump::q_sweep::read_run [file join $study_test::scratch none.txt]} three]
+} -result {1 {a.txt has no settled_min, so the run did not end} 1 {b.txt: swept_l1 'x' is not a number} 1}
+
+test study-8.3 {a first vertex outside the trial coils gives the next run's centre, and one inside none} -body {
+    list [copump::q_sweep::outside [study_test::q_run c.txt \
+            "no l_error_pct or c_ratio: pass a: the vertex at 8.91522e-08 lies outside the points, 5.4e-08 to 8.1e-08\n"]] \
+        [copump::q_sweep::outside [study_test::q_run d.txt \
+            "no l_error_pct or c_ratio: pass b: the vertex at 8.91522e-08 lies outside the points, 5.4e-08 to 8.1e-08\n"]] \
+        [copump::q_sweep::outside [study_test::q_run e.txt "swept_l1 = 9.1e-08 H\n"]]
+} -result {{-center 8.91522e-08} {} {}}
 
 file delete -force $study_test::scratch
 cleanupTests

@@ -3,9 +3,12 @@ namespace eval copump::match {
     # golden-section steps over ln L1, and the bracket around the matched L1
     variable steps 30
     variable bracket {0.5 4.0}
+    # rectifier solves of the iterated optimum before it counts as not converged
+    variable passes 12
     variable spec [list {*}$copump::chain_options \
         {name -q kind number help "coil Q, above zero; without it the match is lossless"} \
         {name -printed kind flag help "the matched answer from (27) and (28) as printed, for comparison"} \
+        {name -optimum kind choice choices {iterated trials} default iterated help "optimum by the best coil for the rectifier's own Rin and Cin, or by 32 trial coils"} \
         {name -json kind flag help "print JSON"}]
     # the device voltages of each answer in json
     variable voltage_types {
@@ -61,11 +64,14 @@ proc copump::match::residual {chain set q rs omega pav x} {
 
 proc copump::match::matched_set {chain set q rs omega pav start iterations} {
     set command [list copump::match::residual $chain $set $q $rs $omega $pav]
-    set result [copump::newton::solve $command [lmap value $start {expr {log($value)}}] -iterations $iterations]
+    set update [expr {$set eq "high" ? "broyden" : "differences"}]
+    set copump::model::recent {}
+    set result [copump::newton::solve $command [lmap value $start {expr {log($value)}}] -iterations $iterations \
+        -update $update]
     dict set result set $set
     if {[dict get $result converged]} {
         lassign [lmap value [dict get $result x] {expr {exp($value)}}] va vo l1
-        lassign [copump::model::march $chain $set $va $vo] levels power
+        lassign [copump::model::answer_march $chain $set $va $vo] levels power
         dict set result va $va
         dict set result vo $vo
         dict set result l1 $l1
@@ -90,8 +96,13 @@ proc copump::match::figures {chain set va levels power l1 c1 q rs omega pav} {
 # whose threshold lies below zero takes the high-power set
 proc copump::match::matched {chain q rs omega pav start iterations} {
     lassign [dict get $chain sets] low_set high_set
-    set low [matched_set $chain $low_set $q $rs $omega $pav $start $iterations]
     set native_chain [copump::law::native [dict get $chain law] 0.0]
+    if {$native_chain} {
+        # its answer is never the low-power set's, whose failed search would cost hundreds of walks
+        set low [dict create converged 0 reason "not solved for a chain whose first device is native" residual inf]
+    } else {
+        set low [matched_set $chain $low_set $q $rs $omega $pav $start $iterations]
+    }
     if {![dict get $low converged] && !$native_chain} {
         copump::fail "matched answer: low-power set not converged ([dict get $low reason]), residual [format %.3g [dict get $low residual]]"
     }
@@ -147,7 +158,89 @@ proc copump::match::behind {chain l1 q rs omega pav iterations first} {
     return [copump::model::solve $trial $iterations $first]
 }
 
-# the optimum: the l1 that puts the most power into the rectifier, by golden section over ln l1
+# power into a fixed rin and cin behind a coil l1 with its series loss and c1 cancelling the
+# reactance seen from the source, over the available power; zero where the shunt is not inductive
+proc copump::match::share {rin cin q rs omega l1} {
+    set x [expr {1.0 / ($omega * $l1)}]
+    set g [expr {1.0 / $rin + $q / ($q * $q + 1.0) * $x}]
+    set b [expr {$omega * $cin - $q * $q / ($q * $q + 1.0) * $x}]
+    if {$b >= 0} {
+        return 0.0
+    }
+    set d [expr {$g * $g + $b * $b}]
+    return [expr {4.0 * $rs * $d / $rin / ($rs * $d + $g) ** 2}]
+}
+
+# the coil that puts the most power into a fixed rin and cin, by golden section over ln l1 in a
+# bracket wide enough for any q; the power has one peak in it
+proc copump::match::best_coil {rin cin q rs omega} {
+    if {!($rin > 0 && $cin > 0)} {
+        copump::fail "optimum answer: Rin $rin ohm and Cin $cin F must both be above zero"
+    }
+    set ratio [expr {(sqrt(5.0) - 1) / 2}]
+    # the coil that resonates cin sets the scale
+    set center [expr {log(1.0 / ($omega * $omega * $cin))}]
+    set low [expr {$center - 8.0}]
+    set high [expr {$center + 3.0}]
+    set a [expr {$high - $ratio * ($high - $low)}]
+    set b [expr {$low + $ratio * ($high - $low)}]
+    set fa [share $rin $cin $q $rs $omega [expr {exp($a)}]]
+    set fb [share $rin $cin $q $rs $omega [expr {exp($b)}]]
+    while {$high - $low > 1e-9} {
+        if {$fa >= $fb} {
+            set high $b
+            set b $a
+            set fb $fa
+            set a [expr {$high - $ratio * ($high - $low)}]
+            set fa [share $rin $cin $q $rs $omega [expr {exp($a)}]]
+        } else {
+            set low $a
+            set a $b
+            set fa $fb
+            set b [expr {$low + $ratio * ($high - $low)}]
+            set fb [share $rin $cin $q $rs $omega [expr {exp($b)}]]
+        }
+    }
+    return [expr {exp(($low + $high) / 2.0)}]
+}
+
+# the optimum in a few solves: for a fixed rin and cin the best coil has no rectifier in it, and the
+# rectifier's state enters the delivered power only through them, so the coil that is best for the
+# rin and cin it produces is the one that puts the most power into the rectifier
+proc copump::match::iterated {chain q rs omega pav start iterations first} {
+    variable passes
+    set l1 $start
+    set warm $first
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        set result [behind $chain $l1 $q $rs $omega $pav $iterations $warm]
+        if {![dict get $result answer]} {
+            copump::fail [format "optimum answer: no answer behind L1 %.4g H: %s" $l1 [dict get $result reason]]
+        }
+        set warm [list [dict get $result va] [dict get $result vo]]
+        if {[dict get $result low converged]} {
+            set warm [list [dict get $result low va] [dict get $result low vo]]
+        }
+        if {[dict exists $result high converged] && [dict get $result high converged]} {
+            lappend warm [dict get $result high va] [dict get $result high vo] [dict get $result high jacobian]
+        }
+        set next [best_coil [dict get $result rin] [dict get $result cin] $q $rs $omega]
+        set moved [expr {abs($next / $l1 - 1)}]
+        set solved $l1
+        set l1 $next
+        if {$moved < 1e-3} {
+            break
+        }
+    }
+    if {$moved >= 1e-3} {
+        copump::fail [format "optimum answer: L1 still moved by %.3g%% after %d solves" [expr {100 * $moved}] $passes]
+    }
+    set figures [figures $chain [dict get $result set] [dict get $result va] [dict get $result levels] \
+        [dict get $result pin] $solved cancel $q $rs $omega $pav]
+    return [dict merge $figures [dict create regime [dict get $result regime] boundary [dict get $result boundary] \
+        overdrive [dict get $result overdrive] solves $pass]]
+}
+
+# the optimum by trial coils: golden section over ln l1, the rectifier solved at each
 proc copump::match::optimum {chain q rs omega pav center iterations first} {
     variable steps
     variable bracket
@@ -245,8 +338,18 @@ proc copump::match::answer {point options} {
     }
     dict set result matched [matched $matched_chain $q $rs $omega $pav $start $iterations]
     set matched_l1 [dict get $result matched l1]
-    dict set result optimum [optimum $chain $q $rs $omega $pav $matched_l1 $iterations \
-        [list [dict get $result matched va] [dict get $result matched vo]]]
+    set first [list [dict get $result matched va] [dict get $result matched vo]]
+    if {[dict get $options optimum] eq "iterated" && [dict get $result matched regime] eq "high"} {
+        # the matched answer's state starts the high-power set of the first solve too
+        lappend first {*}$first
+    }
+    if {[dict get $options optimum] eq "trials"} {
+        dict set result optimum [optimum $chain $q $rs $omega $pav $matched_l1 $iterations $first]
+    } else {
+        # the matched answer's own rin and cin give the first coil
+        set start [best_coil [dict get $result matched rin] [dict get $result matched cin] $q $rs $omega]
+        dict set result optimum [iterated $chain $q $rs $omega $pav $start $iterations $first]
+    }
     return $result
 }
 

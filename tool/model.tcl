@@ -1,6 +1,10 @@
 namespace eval copump::model {
     variable pi [expr {acos(-1.0)}]
     variable quadrature {}
+    # steps of the last high-power march, the first guesses of the next
+    variable warm_steps {}
+    # the last march, so that a converged set need not walk its answer again
+    variable recent {}
     # regime band, in units of n'VT either side of zero peak overdrive; set on the agree runs of
     # doc/model.md, Regime, where the low-power set lay 20 to 25% low at 2.2 to 2.4 n'VT below zero
     variable band_width 4.0
@@ -282,10 +286,31 @@ proc copump::model::high_balance {chain swing below load step gain} {
         [expr {$forward_power + $reverse_power}]]
 }
 
-# high-power step of one device: newton on the balance, kept inside a bracket that bisection shrinks
-proc copump::model::high_step {chain swing below load guess gain} {
+# high-power step of one device: newton on the balance, kept inside a bracket that bisection shrinks.
+# a warm guess from the last march is tried first without the check at the bracket's foot, which
+# costs a quadrature; the balance falls with the step, so a root found this way is the only one
+proc copump::model::high_step {chain swing below load guess gain {warm ""}} {
     set low [expr {-0.999 * $swing}]
     set high $swing
+    if {$warm ne "" && $warm > $low && $warm < $high} {
+        set step $warm
+        for {set pass 0} {$pass < 6} {incr pass} {
+            if {[catch {high_balance $chain $swing $below $load $step $gain} balance]} {
+                break
+            }
+            lassign $balance value slope power
+            if {abs($value) < 1e-12} {
+                return [list $step $power]
+            }
+            if {!($slope < 0)} {
+                break
+            }
+            set step [expr {$step - $value / $slope}]
+            if {$step <= $low || $step >= $high} {
+                break
+            }
+        }
+    }
     if {[catch {high_balance $chain $swing $below $load $low $gain} balance] || [lindex $balance 0] <= 0} {
         copump::newton::outside "device cannot carry the load"
     }
@@ -317,9 +342,11 @@ proc copump::model::high_step {chain swing below load guess gain} {
 
 # walks up the chain for a trial va and vo; returns the node levels and the power drawn
 proc copump::model::march {chain set va vo} {
+    variable warm_steps
     if {$set eq "printed"} {
         return [march_printed $chain $va $vo]
     }
+    set steps {}
     set load [expr {$vo / [dict get $chain rl]}]
     set below 0.0
     set power 0.0
@@ -335,14 +362,31 @@ proc copump::model::march {chain set va vo} {
             lassign [low_step $chain $swing $below $load] step alpha nvt
             set power [expr {$power + $load + $alpha * $swing * [copump::bessel::ratio [expr {$swing / $nvt}]]}]
         } else {
-            lassign [high_step $chain $swing $below $load $guess $gain] step device_power
+            set warm [lindex $warm_steps [llength $steps]]
+            lassign [high_step $chain $swing $below $load $guess $gain $warm] step device_power
             set guess $step
             set power [expr {$power + $device_power}]
         }
+        lappend steps $step
         set below [expr {$below + $step}]
         lappend levels $below
     }
+    if {$set eq "high"} {
+        set warm_steps $steps
+    }
+    variable recent [list $set $va $vo $levels $power]
     return [list $levels $power]
+}
+
+# the march of a set's answer, taken from the last walk where that was the answer's own; a
+# solve clears it first, so a walk of another chain is never taken
+proc copump::model::answer_march {chain set va vo} {
+    variable recent
+    lassign $recent last_set last_va last_vo levels power
+    if {$last_set eq $set && $last_va == $va && $last_vo == $vo} {
+        return [list $levels $power]
+    }
+    return [march $chain $set $va $vo]
 }
 
 # residuals in ln va and ln vo: the top level against vo, and the power against pin
@@ -608,15 +652,18 @@ proc copump::model::scan_start {chain set} {
 }
 
 # one set from a start; the result names the set and whether it converged
-proc copump::model::solve_set {chain set va vo iterations} {
+proc copump::model::solve_set {chain set va vo iterations {jacobian ""}} {
     set command [list copump::model::residual $chain $set]
-    set result [copump::newton::solve $command [list [expr {log($va)}] [expr {log($vo)}]] -iterations $iterations]
+    set update [expr {$set eq "high" ? "broyden" : "differences"}]
+    variable recent {}
+    set result [copump::newton::solve $command [list [expr {log($va)}] [expr {log($vo)}]] -iterations $iterations \
+        -update $update -jacobian $jacobian]
     dict set result set $set
     if {[dict get $result converged]} {
         lassign [dict get $result x] ln_va ln_vo
         set va [expr {exp($ln_va)}]
         set vo [expr {exp($ln_vo)}]
-        lassign [march $chain $set $va $vo] levels power
+        lassign [answer_march $chain $set $va $vo] levels power
         dict set result va $va
         dict set result vo $vo
         dict set result levels $levels
@@ -709,7 +756,8 @@ proc copump::model::retry {chain set failed iterations} {
     return [expr {[dict get $result converged] ? $result : $failed}]
 }
 
-# the whole solve: low set, then the high set from it, then the regime rule
+# the whole solve: low set, then the high set from it, then the regime rule; a first guess holds
+# va and vo of the low-power set, and may hold those of the high-power set and its jacobian after them
 proc copump::model::solve {chain {iterations 50} {first ""}} {
     variable band_width
     lassign [dict get $chain sets] low_set high_set
@@ -739,8 +787,11 @@ proc copump::model::solve {chain {iterations 50} {first ""}} {
     if {[dict get $low converged]} {
         set starts [linsert $starts 0 [list [dict get $low va] [lindex [dict get $low levels] end]]]
     }
+    if {[llength $first] >= 4} {
+        set starts [linsert $starts 0 [lrange $first 2 3]]
+    }
     foreach pair $starts {
-        set high [solve_set $chain $high_set {*}$pair $iterations]
+        set high [solve_set $chain $high_set {*}$pair $iterations [lindex $first 4]]
         if {[dict get $high converged]} {
             break
         }

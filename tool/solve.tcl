@@ -3,6 +3,7 @@ namespace eval copump::solve {
     variable spec [list {*}$copump::chain_options \
         {name -l1 kind number unit H help "shunt coil of a given L-section in front of the chain"} \
         {name -c1 kind number unit F help "series capacitor of that L-section"} \
+        {name -cancel kind flag help "with -l1 and no -c1, the series capacitor that cancels the reactance seen from the source"} \
         {name -q kind number help "coil Q of that L-section, above zero; without it the coil is lossless"} \
         {name -high kind choice choices {derived printed} default derived help "high-power set rederived from (11), or (12) and (13) as printed"} \
         {name -json kind flag help "print JSON"}]
@@ -96,7 +97,13 @@ proc copump::solve::setup {options} {
         }
     }
     set section [expr {[dict exists $options l1] + [dict exists $options c1]}]
-    if {$section == 1} {
+    set cancel [expr {[dict exists $options cancel] && [dict get $options cancel]}]
+    if {$cancel} {
+        if {![dict exists $options l1] || [dict exists $options c1]} {
+            usage "-cancel: give -l1 and no -c1"
+        }
+        set section 2
+    } elseif {$section == 1} {
         usage "-l1 and -c1: give both or neither"
     }
     set pin [expr {1e-3 * 10 ** ([dict get $options pav] / 10.0)}]
@@ -119,7 +126,8 @@ proc copump::solve::setup {options} {
         set omega [expr {2 * acos(-1.0) * $f}]
         set l1 [dict get $options l1]
         set r1 [expr {[dict exists $options q] ? $omega * $l1 / [dict get $options q] : 0.0}]
-        dict set chain network [dict create omega $omega rs $rs l1 $l1 r1 $r1 c1 [dict get $options c1] pav $pin]
+        set c1 [expr {$cancel ? "cancel" : [dict get $options c1]}]
+        dict set chain network [dict create omega $omega rs $rs l1 $l1 r1 $r1 c1 $c1 pav $pin]
     }
     return [dict create device [copump::device::short $device] path $shown params $params \
         chain $chain f $f pav [dict get $options pav] pin $pin rs $rs network $network]

@@ -58,6 +58,7 @@ packages: no sky130A under PDK_ROOT (/opt/pdk). The SKY130 kit comes with the ma
 | `make signoff` | runs `signoff run signoff/rectifier.toml` |
 | `make cells` | copies the built chain netlists over the committed ones in cells/ |
 | `make study` | runs the paper's cases through the tool and ngspice and draws doc/study_lvt.png and doc/study_nvt.png, once outside CI (doc/study.md) |
+| `make q-sweep` | runs the match bench on the extracted copump_n8 at tt at Q = 10, 20, 50 and 100, once outside CI, for doc/trends.md (SKY130 Table II) |
 | `make cold-start` | starts the schematic chain from 0 V at tt, ss_cold and ff_hot and compares it with the engine's settled point, once outside CI (15 to 21 minutes) |
 
 The cells, corners and specification rows are judged by `signoff run signoff/rectifier.toml`, and only a run whose last line is SIGNOFF PASS is signed off. signoff compares the chain netlist, the parameter files and the match that `make` built with the committed ones. Rows not yet met are listed in signoff/pending, and .ci/run prints them.
@@ -69,9 +70,9 @@ bin/copump is a Tcl 8.6 script that loads the package in tool/ and dispatches it
 | command | does |
 |---|---|
 | `copump characterise -device NAME -process P -temp C [-header FILE] [-w W -l L] [-fingers N] [-e E] -out FILE` | runs one ngspice deck on a single device and fits the device parameters of the model into a Tcl dict file |
-| `copump solve -device NAME -corner C -pav DBM -rl OHM -n N -w M -l M [-params FILE] [-f HZ] [-l1 H -c1 F [-q Q]] [-parasitics FILE] [-form stage\|single] [-high derived\|printed] [-json]` | Va, Vo, regime, Rin, Cin and the level of every chain node for an available power and load, with a lossless match or behind a given L-section |
+| `copump solve -device NAME -corner C -pav DBM -rl OHM -n N -w M -l M [-params FILE] [-f HZ] [-l1 H -c1 F [-q Q]] [-l1 H -cancel [-q Q]] [-parasitics FILE] [-form stage\|single] [-high derived\|printed] [-json]` | Va, Vo, regime, Rin, Cin and the level of every chain node for an available power and load, with a lossless match or behind a given L-section |
 | `copump sweep` with the options of solve, one of -pav, -rl, -n, -w, -l or -f given as a list | solve at each value, in one table |
-| `copump match` with the options of solve, and -q Q for a lossy coil | L1 and C1 of the L-section: lossless, or the optimum and the matched answer with their powers |
+| `copump match` with the options of solve, and -q Q for a lossy coil [-optimum iterated\|trials] | L1 and C1 of the L-section: lossless, or the optimum and the matched answer with their powers; the optimum is iterated about a few solves of the rectifier, or found over 32 trial coils with -optimum trials |
 
 The committed parameter files device/params/DEVICE_CORNER.tcl hold nfet_01v8_lvt (W = 10 um, L = 0.15 um) and nfet_03v3_nvt (W = 10 um, L = 0.5 um), each in four fingers of 2.5 um as the leaf draws them, at the three locked corners. Both equation sets take the law of the diode-connected device, fitted on its own sweep (Vgs = Vds) at 20 source levels from -0.6 to 11 V, and the high-power set takes its body effect at each device's source level at each instant of the period. A device whose threshold lies below zero at its source level, as nfet_03v3_nvt's does at low levels, takes the triode law about v = 0, continuous through it, and no low-power answer is returned for it (doc/model.md, Native device). doc/characterisation.md gives the sweeps, the fitted parameters and their residuals. doc/model.md gives the equations of solve and match, their derivation from the paper, the regime rule and the model's figures for the paper's cases, and doc/trends.md the match trends of the paper's Tables I and II recomputed for SKY130. With -parasitics the tool reads the capacitors of an extracted netlist, solves the RF amplitude of every chain node from them, and adds their charge to Cin. Solve, sweep and match print the largest peak |Vds|, |Vgs| or |Vgd| of each answer with its device and a flag against the device's rating, and the largest |Vgb| and |Vsb| apart, because the body of every device is VSS (doc/model.md, Device voltages).
 

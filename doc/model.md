@@ -114,7 +114,7 @@ The same balance, taken with the square law, the parabolic approximation of the 
 
 ## Solver
 
-Both sets are solved in the unknowns ln Va and ln Vo. For a trial pair the chain is walked from ground: each device's step follows from its charge line given I_L and the level below it (a fixed point in the low-power set, which contracts by the slope of the law against the source level, and a Newton search kept inside a shrinking bracket in the high-power set), and the power is summed on the way. The two residuals are the top level against Vo, in units of N·n'VT with n' of the level at 0 V, and ln Pin of the walk against ln Pin. Damped Newton iteration with a forward-difference Jacobian (step 1e-6) solves them to a residual norm below 1e-9. A step that does not lower the norm is halved, at most 20 times, and a trial point at which a device has no forward window, or where the arithmetic overflows, counts as a step that failed to lower it. The count is 50 iterations by default. A set that ends over its count, stalls or ends above its tolerance is reported as not converged with its last residual and is never returned.
+Both sets are solved in the unknowns ln Va and ln Vo. For a trial pair the chain is walked from ground: each device's step follows from its charge line given I_L and the level below it (a fixed point in the low-power set, which contracts by the slope of the law against the source level, and a Newton search kept inside a shrinking bracket in the high-power set), and the power is summed on the way. The two residuals are the top level against Vo, in units of N·n'VT with n' of the level at 0 V, and ln Pin of the walk against ln Pin. Damped Newton iteration with a forward-difference Jacobian (step 1e-6) solves them to a residual norm below 1e-9. In the high-power set, and in the high-power set of the matched answer, the Jacobian is taken by differences at the first iteration and after a step that does not descend within two halvings, and is otherwise updated by Broyden's rule, because each of its walks costs two quadratures a device and a search. Each device's step in a high-power walk starts from its step in the walk before, without the check at the bracket's foot, and falls back to the bracketed search when that Newton search does not settle within six tries. A step that does not lower the norm is halved, at most 20 times, and a trial point at which a device has no forward window, or where the arithmetic overflows, counts as a step that failed to lower it. The count is 50 iterations by default. A set that ends over its count, stalls or ends above its tolerance is reported as not converged with its last residual and is never returned.
 
 The low-power set starts from the closed form above. The high-power set starts from the low-power answer and, if that fails, from the closed form. If both fail, the solver scans Va over a log grid (1 mV to 10 V, twelve points a decade), finds Vo at each by 24 halvings of ln Vo between 1 µV and 1 kV on the walk, skipping a Va whose walk already fails at 1 µV, and starts again from the first rise of the power through Pin. The walks of the scan depend on neither the drive nor the match, so they are kept for the last chain, and the trial coils of one `copump match` share them. The scan was needed for nfet_03v3_nvt, whose low-power power line in the stage form folds back with rising Va at N = 4 into 1 MΩ.
 
@@ -192,9 +192,11 @@ Cin is 172.3 fF with the network against 46.5 fF without it. The network gives 1
 
 The matched answer is solved by the same damped Newton iteration in ln Va, ln Vo and ln L1, from the lossless answer with L1 = L_lossless·Q²/(1 + Q²). A trial point where (R'in ∥ R_P)/Rs − 1, the square of the match Q, is zero or below is a rejected step and is never evaluated further. The power balance of this answer is written as (Prect + Va²/(2R_P))/Pav − 1 and not as a ratio of logarithms, because at Q = 10 and -20 dBm nearly all of Pav goes into the coil (9.999 of 10 uW), where the logarithm of the small remainder loses its digits. The regime rule of solve picks the set. -printed solves the matched answer from (27) and (28) as printed instead, with the exponent 2/3 of (28), for comparison only.
 
-For the optimum the shunt at RF has the admittance Y = 1/Rin + jωCin + 1/(R1 + jωL1) = G + jB. C1 = 1/(ω·Im(1/Y)) cancels the reactance, which needs B < 0, and the source then sees Re(1/Y) = G/(G² + B²). The network takes Pav·4Rs·Re/(Rs + Re)² from the source, and the rectifier receives the share (1/Rin)/G of it. The rectifier is solved at every trial L1 for the power it then receives, and a golden-section search of 30 steps over ln L1, from 0.5 to 4 times the matched L1, finds the most power. An answer at either end of that span fails the command. A larger L1 raises the coil's parallel resistance QωL1, so the optimum lies above the matched L1 and its input is not exactly Rs.
+For the optimum the shunt at RF has the admittance Y = 1/Rin + jωCin + 1/(R1 + jωL1) = G + jB. C1 = 1/(ω·Im(1/Y)) cancels the reactance, which needs B < 0, and the source then sees Re(1/Y) = G/(G² + B²). The network takes Pav·4Rs·Re/(Rs + Re)² from the source, and the rectifier receives the share (1/Rin)/G of it. For a fixed Rin and Cin this share is a function of L1 alone, and its peak is found without the rectifier by a golden-section search over ln L1 (a span of e^11 about the coil that resonates Cin, to 1e-9 in ln L1). The rectifier's state enters the delivered power only through its Rin and Cin, so the L1 that is best for the Rin and Cin it produces is the one that puts the most power into the rectifier: where the power P satisfies P = F(L1, Rin(P), Cin(P)), dP/dL1 = ∂F/∂L1 / (1 − ∂F/∂P), which is zero exactly where ∂F/∂L1 is. The tool therefore starts from the best coil for the matched answer's Rin and Cin, solves the rectifier behind it with C1 cancelling the reactance, takes the best coil for the new Rin and Cin, and stops when L1 moves by less than 0.1%. The answer is the last coil at which the rectifier was solved, and each solve starts from the one before (both sets' Va and Vo and the high-power set's Jacobian). At most 12 solves are made, and an answer that still moves after them fails the command. Two solves were enough at every point of doc/trends.md, and one at some nfet_03v3_nvt points. A larger L1 raises the coil's parallel resistance QωL1, so the optimum lies above the matched L1 and its input is not exactly Rs.
 
-`copump solve` with -l1, -c1 and optionally -q places the rectifier behind a given L-section with the same network and a fixed C1, so that a match set at one corner or power can be predicted at another. It adds the section's powers and the magnitude of the reflection coefficient at the source to its answer.
+`-optimum trials` keeps the earlier search for comparison: the rectifier solved at every trial L1 of a golden-section search of 30 steps over ln L1, from 0.5 to 4 times the matched L1, an answer at either end of that span failing the command. At the 26 points of doc/trends.md the two answers agree within 0.06% in L1 and 0.055% in C1 (`tclsh study/optimum.tcl`, doc/budget.md, Model tool).
+
+`copump solve` with -l1, -c1 and optionally -q places the rectifier behind a given L-section with the same network and a fixed C1, so that a match set at one corner or power can be predicted at another. With -l1 and -cancel in place of -c1, C1 is set to cancel the reactance seen from the source at that coil, as at each solve of the optimum, and the match bench takes the start of its C1 tuning from it. Both add the section's powers, its C1 and the magnitude of the reflection coefficient at the source to the answer.
 
 | JSON key of match | unit | meaning |
 |---|---|---|
@@ -221,7 +223,7 @@ At -15 dBm into 1 MΩ (nfet_01v8_lvt, tt, N = 8, W = 10 um, Q = 50, `bin/copump 
 | power reflected (uW) | 0 | 0 | 0.96 |
 | PCE (%) | 38.9 | 17.9 | 19.0 |
 
-The optimum coil is 17% larger than the matched one and delivers 0.18 dB more power, although it reflects 3.0% of Pav. All three answers lie inside the boundary band and are the high-power set's. The answers were recomputed with the laws of the device-law landing, and the command took 9.6 s on a shared machine.
+The optimum coil is 17% larger than the matched one and delivers 0.18 dB more power, although it reflects 3.0% of Pav. All three answers lie inside the boundary band and are the high-power set's. The answers were recomputed with the laws of the device-law landing, and the command took 9.6 s on a shared machine with the search over trial coils. With the iterated optimum the same command gives the same table, and in `tclsh study/optimum.tcl -workers 1` on 2026-12-25 it took 0.32 s in one tclsh process, of which 0.11 s was the optimum (doc/budget.md, Model tool).
 
 ## Independent checks
 

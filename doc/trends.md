@@ -72,3 +72,29 @@ nfet_03v3_nvt at L = 0.5 um takes the native law at every device (doc/model.md, 
 | 50 | 25.6 | 1286 | 24.8 | 1338 | 25.7 | 1304 | 0.185 | 0.1 | 130 | 150 |
 | 100 | 25.6 | 1286 | 25.2 | 1312 | 25.6 | 1295 | 0.190 | 0.1 | 146 | 128 |
 
+
+## SKY130 Table II: the swept optimum against Q
+
+The paper's Table II gives the matching network against the coil's Q at -15 dBm. This version runs the match bench (doc/match.md) on the extracted copump_n8 at tt, -15 dBm at 915 MHz from 50 Ω into 1 MΩ, at Q = 10, 20, 50 and 100, with the tool's optimum and matched answers beside it (`copump match -q`, with the extraction's capacitors). `make q-sweep` ran it on 2026-12-25 on the working tree of the match bench's landing, with 32 settling steps a point, because near turn-on at Q = 10 a settle took up to 15 steps against 2 at the other Q. The table below is its table.md, written by study/q_sweep.tcl. The whole sweep took 231 s on 8 cores.
+
+| Q | first vertex (nH) | swept L1 (nH) | swept C1 (fF) | swept Vo (V) | tool L1 (nH) | tool C1 (fF) | tool Vo (V) | L1 error (%) | C1 ratio | matched L1 (nH) | matched C1 (fF) | matched L1 error (%) | fit residual | settled | paper L1 (nH) | paper C1 (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 10 | 67.0 | - | - | - | 67.5 | 262 | 0.095 | - | - | 44.7 | 488 | - | - | 0 | 63 | 330 |
+| 20 | 77.9 | 77.9 | 204 | 0.710 | 78.0 | 206 | 0.765 | 0.22 | 1.011 | 61.6 | 308 | 20.9 | 0.013 | 1 | 95 | 217 |
+| 50 | 85.5 | 85.5 | 176 | 1.920 | 84.6 | 181 | 1.966 | 1.01 | 1.027 | 76.6 | 218 | 10.4 | 0.016 | 1 | 130 | 150 |
+| 100 | 87.8 | 87.9 | 168 | 2.599 | 86.6 | 174 | 2.631 | 1.46 | 1.030 | 82.3 | 192 | 6.4 | 0.021 | 1 | 146 | 128 |
+
+Q = 10: no l_error_pct or c_ratio: pass b: the point at 66.97 nH did not settle (not settled in 32 steps)
+
+The first vertex is the vertex of the first pass, whose seven trial coils lie over ±20% of the tool's optimum. At Q = 10 the chain is all but off: the first pass settled at all seven coils, with Vo of 41 to 53 mV and at most 0.32 µW into the rectifier of 31.6 µW available, and its vertex lay at 67.0 nH, 0.7% below the tool's 67.5 nH. The second pass did not settle at 66.97 nH, within 32 steps and again within 100 (Vo 27 to 39 mV, against 52 mV at 67.5 nH in the first pass), so Q = 10 has no swept optimum and no figures. The paper's 130 nm values are quoted for comparison only.
+
+Against the model-only trends of the Q table above (N = 4, without extracted capacitance), the bench at N = 8 shows the same directions at all four Q:
+
+| trend of the model-only table | bench, copump_n8 extracted, tt |
+|---|---|
+| the optimum coil lies above the matched one, by less as Q rises (2.79, 1.85, 1.30 and 1.14 times at Q = 10, 20, 50 and 100) | first vertex or swept L1 over the matched L1: 1.50, 1.26, 1.12 and 1.07 times |
+| the optimum coil moves far less with Q than the matched one (204.6 to 230.6 nH against 73.4 to 201.9 nH) | swept 67.0 to 87.9 nH against matched 44.7 to 82.3 nH |
+| C1 falls as Q rises | swept C1 204, 176 and 168 fF at Q = 20, 50 and 100 |
+| Vo rises steeply with Q, and at Q = 10 the chain barely turns on (0.547 V at N = 4) | 0.05, 0.710, 1.920 and 2.599 V at the swept coils |
+
+The tool's optimum lies within 1.5% of the swept L1 at Q = 20, 50 and 100, and its C1 within 1.1 to 3.0% above the swept C1. Its Vo lies 7.7%, 2.4% and 1.2% above the bench's at those Q, and at Q = 10 it puts 0.095 V where the bench measures 0.053 V at the same coil: near turn-on the tool is high by tens of millivolts. The matched answer, which presents 50 Ω, lies 6 to 21% below the swept coil, more as Q falls.
