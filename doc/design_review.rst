@@ -259,7 +259,7 @@ The landed tool was measured against ideal-drive ngspice points, as a new user w
      - The CI budget did not close: at 9.3 s a tuned point, 15 s a recheck and 100 s a long run, the benches, the faults and make test came to about 62 minutes against the 60 minute limit.
      - serious
      - One long run a CI run, in the agree bench at tt; each budget row built from the per-run costs; make test under 3 minutes (R22); the match bench's trial coils run side by side in worker processes, at most the core count, with figures that do not depend on their number. The sens, pce and fault rows are built with their benches.
-     - The match bench's budget run: MATCHRUN
+     - The match bench's budget run: signoff's spec check in the clean-clone run of .ci/run at commit 2c59620 on 2026-12-25, where the match bench took 145 to 209 s a corner, the three corners side by side with the agree bench, and the spec check 290 s against the 6.5 and 7.5 minute rows of agree and match; the whole run took 682 s (doc/budget.md). The sens, pce and fault rows stay open with their pending rows.
      - The native threshold changes sign inside the chain (near 0.7 V of source level at ss_cold, 2.9 V at tt and 5.5 V at ff_hot), so a triode law for every native device gives negative forward current and a reverse current while off, and the constant-current threshold makes each device about 9 kΩ and Rin 2.7 times too high.
      - serious
      - The law is picked at each quadrature point from the sign of the constant-current threshold at the device's instantaneous source level, whose zero lies at 0.68, 2.77 and 5.47 V on the vth_vsb tables. The triode law's Vth and β are fitted at every diode level whose threshold lies below zero, on the sweep's points within 25 mV of v = 0 (-0.117 V and 6.77 mA/V² at 0 V at tt, 1.26 kΩ about v = 0). Every answer counts the devices whose source swings across the zero (law_changes) and names each device's law.

@@ -1,14 +1,14 @@
 # Budget
 
-CI runs .ci/run on a clean clone. The times below come from that script, run on a clean clone of main with an empty HOME on the 8-core development machine, at the paper's cases landing (commit 091bbb7, 2026-12-25, with nothing else running), at the repairs issue's landing (commit fac8cd9, 2026-12-25), at the native-law landing (commit 3dbb44c, 2026-12-25) and at the device-law landing (commit 0bed261, 2026-12-24). At the repairs landing a run of tests/engine.test and its edits shared the machine for about a minute of make test; at the native-law landing the nvt trend tables of doc/trends.md were computed beside it for its first 7 minutes, on one core; the device-law landing's run had the machine to itself. CI may get a 2-core machine, where the build's parallel characterisation, the tests and the signoff checks take longer.
+CI runs .ci/run on a clean clone. The times below come from that script, run on a clean clone of main with an empty HOME on the 8-core development machine, at the match bench landing (commit 2c59620, 2026-12-25, with single-thread profiling runs of the tool beside it for a few minutes), at the paper's cases landing (commit 091bbb7, 2026-12-25, with nothing else running), at the repairs issue's landing (commit fac8cd9, 2026-12-25), at the native-law landing (commit 3dbb44c, 2026-12-25) and at the device-law landing (commit 0bed261, 2026-12-24). At the repairs landing a run of tests/engine.test and its edits shared the machine for about a minute of make test; at the native-law landing the nvt trend tables of doc/trends.md were computed beside it for its first 7 minutes, on one core; the device-law landing's run had the machine to itself. CI may get a 2-core machine, where the build's parallel characterisation, the tests and the signoff checks take longer.
 
-| step of .ci/run | paper's cases landing | repairs landing | native-law landing | device-law landing | budget |
-|---|---|---|---|---|---|
-| packages (apt-get, tool look-up) | 2 s | 3 s | 3 s | 4 s | |
-| build of the chain layouts, netlists, six parameter files and the match | 57 s (three lvt chains and three nvt netlists) | 78 s | 80 s | 65 s | 4 min |
-| make test (tcltest and pytest side by side) | 113 s (391 tcltest cases, and 78 pytest checks with one listed miss) | 133 s (354 tcltest cases, and 78 pytest checks with one listed miss, 100 s) | 1,525 s (316 and 76 cases, one after the other) | 1,007 s (287 and 68 cases) | 3 min |
-| signoff run, whole | 955 s | 1,143 s | 1,258 s | 971 s | |
-| all of .ci/run | 1,127 s | 1,357 s | 2,866 s | 2,047 s | 51 min |
+| step of .ci/run | match bench landing | paper's cases landing | repairs landing | native-law landing | device-law landing | budget |
+|---|---|---|---|---|---|---|
+| packages (apt-get, tool look-up) | 2 s | 2 s | 3 s | 3 s | 4 s | |
+| build of the chain layouts, netlists, six parameter files and the match | 33 s | 57 s (three lvt chains and three nvt netlists) | 78 s | 80 s | 65 s | 4 min |
+| make test (tcltest and pytest side by side) | 58 s (425 tcltest cases, and 85 pytest checks with one listed miss) | 113 s (391 tcltest cases, and 78 pytest checks with one listed miss) | 133 s (354 tcltest cases, and 78 pytest checks with one listed miss, 100 s) | 1,525 s (316 and 76 cases, one after the other) | 1,007 s (287 and 68 cases) | 3 min |
+| signoff run, whole | 589 s | 955 s | 1,143 s | 1,258 s | 971 s | |
+| all of .ci/run | 682 s | 1,127 s | 1,357 s | 2,866 s | 2,047 s | 51 min |
 
 ## make test
 
@@ -26,15 +26,17 @@ The whole run stays under the 60 minute limit, and make test is inside its 3 min
 
 The signoff run's own step times:
 
-| signoff check | paper's cases landing | repairs landing | native-law landing | device-law landing | budget |
-|---|---|---|---|---|---|
-| drc of the leaf and the chains (KLayout deck and Magic's full rules), copump_n4 and copump_n12 since the paper's cases landing | 11 s | 8 s | 8 s | 7 s | |
-| lvs | 2 s | 2 s | 1 s | 1 s | |
-| pex | 2 s | 2 s | 1 s | 1 s | |
-| drc, lvs and pex together | 15 s | 12 s | 10 s | 9 s | 2 min |
-| spec (the agree bench at tt and the area) | 473 s | 578 s | 632 s | 461 s | 6.5 min |
-| faults, gate_miswired, ring_removed and regime_swap (the agree bench again on the patched tool) | 481 s | 564 s | 626 s | 509 s | |
-| lock and rebuilt (the chain netlists, six parameter files and the match) | under 1 s | under 1 s | under 1 s | under 1 s | |
+| signoff check | match bench landing | paper's cases landing | repairs landing | native-law landing | device-law landing | budget |
+|---|---|---|---|---|---|---|
+| drc of the leaf and the chains (KLayout deck and Magic's full rules), copump_n4 and copump_n12 since the paper's cases landing | 13 s | 11 s | 8 s | 8 s | 7 s | |
+| lvs | 1 s | 2 s | 2 s | 1 s | 1 s | |
+| pex | 1 s | 2 s | 2 s | 1 s | 1 s | |
+| drc, lvs and pex together | 15 s | 15 s | 12 s | 10 s | 9 s | 2 min |
+| spec (the agree bench at tt and the area; since the match bench landing also the match bench at three corners, all four runs side by side) | 290 s | 473 s | 578 s | 632 s | 461 s | 6.5 min |
+| faults, gate_miswired, ring_removed and regime_swap (the agree bench again on the patched tool) | 298 s | 481 s | 564 s | 626 s | 509 s | |
+| lock and rebuilt (the chain netlists, six parameter files and the match) | under 1 s | under 1 s | under 1 s | under 1 s | under 1 s | |
+
+At the match bench landing signoff started the agree bench at tt and the match bench at its three corners at once, and the spec check took 290 s, the time of the agree bench, which ended last (the match corners ended after 145 to 209 s). The agree bench made the same 272 transients and model_vo of 2.18% again, and its 14 optimum matches now take a few solves each, so the bench fits its 6.5 minute row with 100 s to spare. regime_swap reached 10.15% again in 301 transients. make test took 58 s with the new swept.test (20 cases, its fixed-load bench runs ending 28 s after the start) and test_swept.py.
 
 At the paper's cases landing the agree bench took 473 s, inside its row of 6.5 minutes, with the same 272 transients and model_vo of 2.18%, and regime_swap reached 10.15% again in 301 transients. The chains of N = 4 and 12 added 3 s to drc and nothing measurable to lvs and pex.
 
@@ -80,9 +82,55 @@ The first two rows were run on 2026-12-24 with nothing else on the machine, and 
 | `make build-match`, the sensitivity and efficiency points | 19.8 s | 10 s |
 | the tables of doc/trends.md (`tclsh study/trends.tcl`, 30 lossy matches, busy machine) | 161 s | 83 s |
 
+Since the match bench landing `copump match -q` finds the optimum in a few solves (doc/model.md, Match): for the Rin and Cin of a solve the coil that puts the most power into them is found by a golden-section search without the rectifier, the rectifier is solved again behind that coil, and this repeats until the coil moves by less than 0.1%, two or three solves in all. The lossless and matched answers are solved once each as before. `-optimum trials` keeps the 32 trial coils. `tclsh study/optimum.tcl -workers 1 -out build/optimum_serial.md` runs both at every point of the Q, N and W tables of doc/trends.md, one command after another in one tclsh process each, after the package has loaded, and times the optimum alone and the whole command with its JSON. Its run on the tool of commit 2c59620, on 2026-12-25 with nothing else running, took 98 s and printed this table (generated, columns of the iterated and trials answers' L1 and C1 left out):
+
+| device | N | W (um) | Q | L1 difference (%) | C1 difference (%) | iterated optimum (s) | trials optimum (s) | iterated command (s) | trials command (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | 2 | 10 | 50 | 0.0002 | -0.0002 | 0.050 | 0.712 | 0.123 | 0.765 |
+| nfet_01v8_lvt | 4 | 10 | 50 | 0.0004 | -0.0005 | 0.079 | 1.192 | 0.177 | 1.274 |
+| nfet_01v8_lvt | 6 | 10 | 50 | 0.0004 | -0.0006 | 0.105 | 1.770 | 0.263 | 1.898 |
+| nfet_01v8_lvt | 8 | 10 | 50 | 0.0005 | -0.0006 | 0.107 | 2.438 | 0.322 | 2.590 |
+| nfet_01v8_lvt | 10 | 10 | 50 | 0.0005 | -0.0007 | 0.145 | 3.144 | 0.408 | 3.422 |
+| nfet_01v8_lvt | 12 | 10 | 50 | 0.0006 | -0.0008 | 0.178 | 3.737 | 0.501 | 3.975 |
+| nfet_01v8_lvt | 4 | 1 | 50 | 0.0023 | -0.0023 | 0.099 | 1.218 | 0.260 | 1.307 |
+| nfet_01v8_lvt | 4 | 2.5 | 50 | 0.0015 | -0.0016 | 0.099 | 1.579 | 0.275 | 1.702 |
+| nfet_01v8_lvt | 4 | 5 | 50 | 0.0011 | -0.0012 | 0.061 | 1.330 | 0.160 | 1.434 |
+| nfet_01v8_lvt | 4 | 20 | 50 | 0.0001 | -0.0001 | 0.061 | 1.156 | 0.168 | 1.248 |
+| nfet_01v8_lvt | 4 | 10 | 10 | 0.0027 | -0.0033 | 0.105 | 1.533 | 0.217 | 1.636 |
+| nfet_01v8_lvt | 4 | 10 | 20 | 0.0039 | -0.0048 | 0.086 | 1.266 | 0.227 | 1.363 |
+| nfet_01v8_lvt | 4 | 10 | 100 | 0.0000 | -0.0000 | 0.079 | 1.142 | 0.230 | 1.259 |
+| nfet_03v3_nvt | 2 | 10 | 50 | -0.0183 | 0.0165 | 0.028 | 1.154 | 0.151 | 1.216 |
+| nfet_03v3_nvt | 4 | 10 | 50 | -0.0102 | 0.0079 | 0.057 | 3.510 | 0.315 | 3.645 |
+| nfet_03v3_nvt | 6 | 10 | 50 | -0.0050 | 0.0032 | 0.072 | 4.055 | 0.401 | 4.277 |
+| nfet_03v3_nvt | 8 | 10 | 50 | -0.0029 | 0.0014 | 0.078 | 5.065 | 0.409 | 5.295 |
+| nfet_03v3_nvt | 10 | 10 | 50 | -0.0017 | 0.0005 | 0.120 | 5.660 | 0.616 | 5.970 |
+| nfet_03v3_nvt | 12 | 10 | 50 | -0.0007 | 0.0001 | 0.096 | 9.274 | 0.624 | 9.646 |
+| nfet_03v3_nvt | 4 | 1 | 50 | -0.0000 | 0.0000 | 0.061 | 4.616 | 0.260 | 4.839 |
+| nfet_03v3_nvt | 4 | 2.5 | 50 | -0.0563 | 0.0546 | 0.059 | 3.959 | 0.268 | 4.195 |
+| nfet_03v3_nvt | 4 | 5 | 50 | -0.0253 | 0.0231 | 0.032 | 2.847 | 0.259 | 2.981 |
+| nfet_03v3_nvt | 4 | 20 | 50 | -0.0020 | 0.0009 | 0.052 | 2.706 | 0.280 | 2.834 |
+| nfet_03v3_nvt | 4 | 10 | 10 | -0.0000 | 0.0000 | 0.072 | 2.587 | 0.331 | 2.760 |
+| nfet_03v3_nvt | 4 | 10 | 20 | -0.0603 | 0.0451 | 0.062 | 2.742 | 0.321 | 2.892 |
+| nfet_03v3_nvt | 4 | 10 | 100 | -0.0026 | 0.0020 | 0.050 | 3.590 | 0.301 | 3.733 |
+
+The iterated optimum equals the 32-trial search within 0.061% in L1 and 0.055% in C1 at every point, against the 0.5% asked. The optimum alone takes 0.028 to 0.178 s, 2.09 s for all 26 points against 73.98 s by trials. The whole command takes 0.123 to 0.624 s, 7.87 s against 78.15 s, and is over 0.3 s at 11 of the 26 points: nfet_01v8_lvt at N = 8 (0.322 s), 10 and 12 (0.501 s), and nfet_03v3_nvt at N = 4 to 12 and at three of its other points. The rest of the command is the lossless and matched answers, whose high-power sets walk the chain 6 and 9 times: at N = 12 in nfet_01v8_lvt one high-power walk takes 8 to 30 ms, about 36 balances of a device step of 40 law evaluations each, and the command walks 26 times. A first run of the same script, before a converged set stopped walking its answer a second time, gave 0.16 to 0.57 s for the whole command and 3.84 s for the optimum alone in all. The 0.3 s is met by the optimum, which `copump choose` calls twice a candidate, and not by the whole command at the larger chains.
+
 A point costs two Newton solves, one for each set, of three to five iterations, and each iteration walks the chain three times. The high-power walk takes most of it: every device's step is a Newton search over two 20-point quadratures, and each forward point now evaluates the diode-connected law at two source levels and interpolates between them, about 13 µs a point against a few for the square law.
 
 At the native-law landing every reverse point of the quadrature evaluates the reverse table at two source levels, and every point first asks whether the device is native there. On 2026-12-25, with nothing else running, the same solve took 0.42 to 0.58 s against 0.26 to 0.45 s on the device-law landing's tool (three runs each, side by side), and the optimum lossy match at -15 dBm into 1 MΩ took 13.8 s against 8.2 s. The tables of doc/model.md took 137 s and those of doc/trends.md 435 s, both beside other runs. A rectifier whose high-power set cannot converge costs most: the leaky-reverse fixture's match took 298 s (make test, above).
+
+## Match bench
+
+The match bench runs under signoff at the three corners (doc/match.md). Inside signoff each run saw one core, so a corner's 15 trial coils and its point at the vertex ran one after another, and signoff ran the three corners and the agree bench side by side. From the clean-clone run at commit 2c59620:
+
+| corner | wall time | trial coils and vertex point, in the bench's time line |
+|---|---|---|
+| tt | 197.8 s | 16 points, 197.2 s |
+| ss_cold | 209.1 s | 16 points, 208.6 s |
+| ff_hot | 145.3 s | 16 points, 144.8 s |
+| the three corners | 209 s side by side, 552 s one after another | |
+
+The row of 7.5 minutes for the three corners holds with 4 minutes to spare as signoff runs them, and one after another they would take 552 s, 9.2 minutes, over it. Outside signoff the bench takes a worker a trial coil, at most the core count: at tt with 8 workers it took 63 s of wall and 303 s in the workers. No count was cut. The doubled check (doc/match.md, Record and settling doubled) took 133 s with 8 workers, and the Q sweep 231 s for its four runs (doc/trends.md).
 
 ## Operating-point engine
 
@@ -104,17 +152,17 @@ Tuning C1 at the same point (`tclsh bench/point.tcl -tune -recheck no`) took 3 p
 
 From the clean-clone runs above, the agree bench at tt, 14 points with C1 tuning, on the extracted copump_n8:
 
-| item | plan's budget | native-law landing | device-law landing |
-|---|---|---|---|
-| characterisation on the run's header | about 20 s | about 20 s, before the engine starts | about 20 s |
-| ngspice process start with signoff's header | about 6 s | 0.4 s | 0.3 s |
-| the 14 optimum matches, sized side by side before the engine starts, one worker a core | | not timed apart (one match takes about 14 s, and 8 run at once on 8 cores) | not timed apart (8 to 10 s a match) |
-| points, about 3 settles each with the tuning of C1 | about 45 points | 14 points, 272 transients | 14 points, 272 transients |
-| Jacobians (the first, and those built again) | about 5 s | 112.8 s | 84.4 s |
-| settling | | 69.3 s | 49.9 s |
-| measurement | | 60.5 s | 43.9 s |
-| recheck, with its own Jacobians and the 20 µs run | 45 to 65 s | 184.9 s | 159.1 s |
-| the bench in signoff's spec check | 6.5 min | 632 s | 461 s |
-| the fault regime_swap, the bench again on the patched tool | | 626 s with the other two faults | 509 s with the other two faults |
+| item | plan's budget | match bench landing | native-law landing | device-law landing |
+|---|---|---|---|---|
+| characterisation on the run's header | about 20 s | not timed apart | about 20 s, before the engine starts | about 20 s |
+| ngspice process start with signoff's header | about 6 s | 0.2 s | 0.4 s | 0.3 s |
+| the 14 optimum matches, sized side by side before the engine starts, one worker a core | | not timed apart (iterated, a fraction of a second each; one worker inside signoff) | not timed apart (one match takes about 14 s, and 8 run at once on 8 cores) | not timed apart (8 to 10 s a match) |
+| points, about 3 settles each with the tuning of C1 | about 45 points | 14 points, 272 transients | 14 points, 272 transients | 14 points, 272 transients |
+| Jacobians (the first, and those built again) | about 5 s | 65.2 s | 112.8 s | 84.4 s |
+| settling | | 40.4 s | 69.3 s | 49.9 s |
+| measurement | | 40.7 s | 60.5 s | 43.9 s |
+| recheck, with its own Jacobians and the 20 µs run | 45 to 65 s | 118.7 s | 184.9 s | 159.1 s |
+| the bench in signoff's spec check | 6.5 min | 290 s, beside the match bench | 632 s | 461 s |
+| the fault regime_swap, the bench again on the patched tool | | 298 s with the other two faults | 626 s with the other two faults | 509 s with the other two faults |
 
 The engine's share grew by a quarter with the same transients and the same ngspice decks; its Tcl step now takes the truncated singular values of the Jacobian (doc/bench.md), whose cost was not measured apart. The measurement, whose code did not change, grew as much, and the first run of the same tool gave 132.9, 80.5, 71.8 and 233.9 s for the same four items, so most of the growth is the machine's own spread between runs. The Jacobian is built again at most points, because consecutive points lie at other powers or loads, and this costs more than the plan's one Jacobian a run. At the device-law landing the engine's own share (Jacobians, settling, measurement and recheck, 337 s) was larger than at the agree bench's landing (246 s), with the engine unchanged and the same points. The matches, which took 3.5 s each one after another at that landing and take 8 to 10 s each now, are sized side by side, so the tool's share fell. The agree bench also ran once outside CI at ss_cold and ff_hot (`signoff sim`, doc/agree.md) in 492 s and 468 s on a busy machine at the device-law landing, and in 726 s and 609 s at the native-law landing, the two side by side on clean clones of commit ccce963.

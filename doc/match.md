@@ -42,6 +42,31 @@ The trial points, with their start and tuned C1, power and Vo, are written to po
 | -workers N | the core count | trial coils run at once |
 | -record-periods N, -settle-steps N | 50, 8 | the engine's record and settling limits |
 
+## Results
+
+From signoff's spec check in the clean-clone run of .ci/run at commit 2c59620 on 2026-12-25, on the extracted copump_n8 at -15 dBm into 1 MΩ at Q = 50, with signoff's header at each corner:
+
+| corner | tool L1 (nH) | swept L1 (nH) | l_error_pct (%) | tool C1 (fF) | swept C1 (fF) | c_ratio | matched L1 error (%) | fit residual | settled_min | time (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 84.62 | 85.49 | 1.014 | 180.6 | 175.9 | 1.027 | 10.37 | 0.0164 | 1 | 197.8 |
+| ss_cold | 86.54 | 86.98 | 0.506 | 169.8 | 166.0 | 1.022 | 10.14 | 0.0170 | 1 | 209.1 |
+| ff_hot | 82.39 | 83.67 | 1.534 | 193.4 | 187.8 | 1.030 | 10.62 | 0.0178 | 1 | 145.3 |
+
+match_l is met at every corner, at most 1.53% against 5%, and match_c at 1.022 to 1.030 against 0.75 to 1.25. The tool's optimum lies 0.5 to 1.5% below the swept coil and its C1 2 to 3% above the swept C1, while the matched answer, which presents 50 Ω, lies about 10% below. Inside signoff each run saw one core (the bench's time line gives one worker), so the 15 trial coils and the point at the vertex of a corner ran one after another, and signoff ran the three corners side by side with the agree bench (doc/budget.md, Match bench).
+
+### Record and settling doubled
+
+The figures were checked once outside CI against a run with the record and the settling both doubled (`-record-periods 100 -settle-steps 16`), at tt with the kit's models, on 2026-12-25:
+
+| figure | record 50 periods, 8 steps | record 100 periods, 16 steps | change |
+|---|---|---|---|
+| swept L1 (nH) | 85.49 | 85.47 | -0.02% |
+| swept C1 (fF) | 175.9 | 175.97 | +0.04% |
+| l_error_pct (%) | 1.014 | 0.993 | -0.021 points |
+| c_ratio | 1.027 | 1.026 | -0.1% |
+
+Both figures move by less than 1%: l_error_pct by 2% of its own value, which is 0.02% of the swept coil, and c_ratio by 0.1%. The doubled run took 133 s against 63 s for the plain one, both with 8 workers.
+
 ## Checks
 
 | check | what it holds |
@@ -54,3 +79,7 @@ The trial points, with their start and tuned C1, power and Vo, are written to po
 | tests/python/test_swept.py | the hand calculation below, and four planted errors that it catches |
 
 The hand calculation replaces the rectifier by a fixed 18 kΩ ∥ 180 fF (tests/cases/rc_fixed.spice), close to the chain's Rin and Cin at the sensitivity row. With C1 cancelling the reactance, the power into the load is a ratio of polynomials in x = 1/(ωL1), and its stationary points are the roots of a cubic, which numpy solves. The bench's swept L1 on the same load, through ngspice with its C1 tuning, fits, refits and the point at the vertex, equals the largest root's coil within 1% (76.78 against 76.85 nH in the run of 2026-12-25). The same calculation with Rin halved or doubled moves the coil by -14.5% and +12.3%, with the coil's series loss written as a parallel one by +119%, and with the power into the whole network taken instead of the power into the load by -8.7%, so a factor of 2 in power, the two loss forms exchanged or the wrong power would each fail the check.
+
+## Q sweep
+
+`make q-sweep` runs the bench at tt at Q = 10, 20, 50 and 100 with `-q` (which reaches the tool and the engine's loss resistor alike) and 32 settling steps a point, and writes build/q_sweep/table.md; doc/trends.md (SKY130 Table II) holds its table and what it shows. Where the first pass's vertex falls outside its trial coils, the sweep runs the bench again with `-center` at that vertex, at most three runs a Q.
