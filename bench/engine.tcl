@@ -796,7 +796,8 @@ proc copump::engine::tune {handle point seeds} {
 }
 
 # the settled point again from every settled seed 20% high, and one long transient from its settled seeds
-proc copump::engine::recheck {handle point figures {limit ""}} {
+# unless long is 0
+proc copump::engine::recheck {handle point figures {limit ""} {long 1}} {
     variable rise
     variable long_time
     variable record_periods
@@ -806,13 +807,14 @@ proc copump::engine::recheck {handle point figures {limit ""}} {
     set vo [dict get $figures vo]
     set result [dict create recheck_vo_pct [expr {100 * abs([dict get $high vo] - $vo) / abs($vo)}] \
         recheck_rin_pct [expr {100 * abs([dict get $high rin] - [dict get $figures rin]) / abs([dict get $figures rin])}] \
-        recheck_settled [dict get $high settled]]
-    set periods [expr {int(ceil($long_time * [dict get [get $handle conditions] f_rf]))}]
-    set long [record $handle $point [dict get $figures seeds] $periods]
-    dict set result drift_pct [expr {100 * abs([dict get $long vo] - $vo) / abs($vo)}]
-    dict set result long_vo [dict get $long vo]
-    dict set result long_periods $periods
-    dict set result recheck_vo [dict get $high vo]
+        recheck_settled [dict get $high settled] recheck_vo [dict get $high vo]]
+    if {$long} {
+        set periods [expr {int(ceil($long_time * [dict get [get $handle conditions] f_rf]))}]
+        set record [record $handle $point [dict get $figures seeds] $periods]
+        dict set result drift_pct [expr {100 * abs([dict get $record vo] - $vo) / abs($vo)}]
+        dict set result long_vo [dict get $record vo]
+        dict set result long_periods $periods
+    }
     within $handle $context
     return $result
 }
@@ -878,4 +880,58 @@ proc copump::engine::rating {handle figures} {
     dict set figures over_rating [expr {$worst > $rating}]
     dict set figures over_breakdown [expr {[dict get $figures vsb_max] > [copump::device::get $device breakdown]}]
     return $figures
+}
+
+# commands side by side, at most workers at once, each a list as open | takes it; returns one dict a command,
+# in command order, with its status (0 or 1), output, seconds and, for a failure, how it ended
+proc copump::engine::pool {commands workers} {
+    variable jobs [dict create]
+    variable finished {}
+    set results [lrepeat [llength $commands] {}]
+    set next 0
+    set count 0
+    while {$count < [llength $commands]} {
+        while {$next < [llength $commands] && [dict size $jobs] < $workers} {
+            set channel [open |[lindex $commands $next] r]
+            fconfigure $channel -blocking 0
+            dict set jobs $channel [dict create index $next started [clock milliseconds] output ""]
+            fileevent $channel readable [list copump::engine::gather $channel]
+            incr next
+        }
+        if {[llength $finished] == 0} {
+            vwait ::copump::engine::finished
+        }
+        foreach job $finished {
+            lset results [dict get $job index] [dict remove $job index started]
+            incr count
+        }
+        set finished {}
+    }
+    return $results
+}
+
+proc copump::engine::gather {channel} {
+    variable jobs
+    variable finished
+    dict with jobs $channel {
+        append output [read $channel]
+    }
+    if {![eof $channel]} {
+        return
+    }
+    set job [dict get $jobs $channel]
+    dict unset jobs $channel
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message options]
+    set ending ""
+    if {$status} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {set ending "exit status [lindex $code 2]"}
+            CHILDKILLED {set ending "killed by [lindex $code 2]"}
+            default {set ending $message}
+        }
+    }
+    lappend finished [dict merge $job [dict create status $status ending $ending \
+        seconds [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]]]
 }

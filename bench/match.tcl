@@ -188,39 +188,36 @@ proc copump::swept::parse {text keys} {
 # ends the bench, and a point that did not settle is returned with its reason
 proc copump::swept::run_trials {coils arguments dir workers tag} {
     variable script
-    set results [lrepeat [llength $coils] {}]
-    set running [dict create]
-    set next 0
+    set commands {}
+    set index 0
+    foreach coil $coils {
+        set folder [file join $dir $tag[incr index]]
+        file mkdir $folder
+        lappend commands [list [info nameofexecutable] $script {*}$arguments -dir $folder -trial [format %.9g $coil] 2>@1]
+    }
+    set results {}
     set serial 0.0
-    while {$next < [llength $coils] || [dict size $running] > 0} {
-        while {$next < [llength $coils] && [dict size $running] < $workers} {
-            set folder [file join $dir $tag[expr {$next + 1}]]
-            file mkdir $folder
-            set channel [open |[list [info nameofexecutable] $script {*}$arguments -dir $folder \
-                -trial [format %.9g [lindex $coils $next]] 2>@1] r]
-            dict set running $channel [list $next [clock milliseconds]]
-            incr next
-        }
-        set channel [lindex [dict keys $running] 0]
-        set output [read $channel]
-        lassign [dict get $running $channel] index started
-        dict unset running $channel
-        set serial [expr {$serial + ([clock milliseconds] - $started) / 1000.0}]
-        if {[catch {close $channel}]} {
+    foreach coil $coils job [copump::engine::pool $commands $workers] {
+        set output [dict get $job output]
+        set serial [expr {$serial + [dict get $job seconds]}]
+        if {[dict get $job status]} {
             set lines [lmap line [split [string trim $output] \n] {
                 expr {[string match "match:*" $line] ? $line : [continue]}
             }]
-            copump::fail "trial coil [format %.5g [lindex $coils $index]] H: [join $lines {; }]"
+            if {[llength $lines] == 0} {
+                set lines [list [dict get $job ending]]
+            }
+            copump::fail "trial coil [format %.5g $coil] H: [join $lines {; }]"
         }
         set values [parse $output {settled l1 c1 c1_start}]
         if {[dict get $values settled]} {
             parse $output {p_rf vo coil_q}
         }
         if {[dict exists $values coil_q] && abs([dict get $values coil_q] / [dict get $arguments -q] - 1.0) > 1e-6} {
-            copump::fail [format "trial coil %.5g H: the engine ran at coil q %s, not %s" [lindex $coils $index] \
+            copump::fail [format "trial coil %.5g H: the engine ran at coil q %s, not %s" $coil \
                 [dict get $values coil_q] [dict get $arguments -q]]
         }
-        lset results $index $values
+        lappend results $values
     }
     return [list $results $serial]
 }

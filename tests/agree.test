@@ -66,6 +66,19 @@ agree_test::start nvt_n4 [dict create SIGNOFF_NETLIST "" SIGNOFF_HEADER $agree_t
         -netlist [list [file join $agree_test::root cells copump_nvt_half.spice] \
             [file join $agree_test::root cells copump_nvt_n4.spice]] \
         -parasitics no -recheck no -pav -10 -rl 3e5 -record-periods 20
+agree_test::start workers_one [dict create SIGNOFF_NETLIST [file join $agree_test::cases flat_n8.spice] \
+        SIGNOFF_HEADER $agree_test::header] -params [file join $agree_test::root device params nfet_01v8_lvt_tt.tcl] \
+        -pav {-16 -12 -8} -rl 1e6 -recheck no -record-periods 10 -workers 1
+agree_test::start workers_three [dict create SIGNOFF_NETLIST [file join $agree_test::cases flat_n8.spice] \
+        SIGNOFF_HEADER $agree_test::header] -params [file join $agree_test::root device params nfet_01v8_lvt_tt.tcl] \
+        -pav {-16 -12 -8} -rl 1e6 -recheck no -record-periods 10 -workers 3
+# ngspice garbles every record of p2 only; the corner name picks the limits' conditions and the recheck
+# without its long run, while the header keeps the tt models
+agree_test::start garbled_p2 [dict create SIGNOFF_NETLIST [file join $agree_test::cases flat_n8.spice] \
+        SIGNOFF_HEADER $agree_test::header SIGNOFF_CORNER ss_cold \
+        PATH [file join $agree_test::cases garbled_p2_ngspice]:$env(PATH)] \
+        -params [file join $agree_test::root device params nfet_01v8_lvt_tt.tcl] -pav {-14 -10} -rl 1e6 \
+        -record-periods 20 -workers 2
 
 proc agree_test::figures {text} {
     set values [dict create]
@@ -224,5 +237,123 @@ test agree-3.3 {an nvt schematic chain of four settles into 300 kohm at -10 dBm 
     list $code [dict get [agree_test::figures $stdout] settled_min] [dict get $row settled] \
         [expr {$answered && $simulated > 0.02}] [expr {$answered && abs($tool - $simulated) <= 0.15 * $simulated}]
 } -result {0 1 1 1 1}
+
+# workers
+
+# a record as a worker prints it, for the point p2 of a chain of eight
+proc agree_test::record {args} {
+    set row [copump::agree::blank p2 1e6 -12.0]
+    foreach key {l1 c1_start c1 va_tool va_sim vo_tool vo_sim rin_tool rin_sim cin_tool cin_sim vds reverse_tool reverse_sim vgb vsb} {
+        dict set row $key 1.25
+    }
+    dict set row vo_sim [expr {0.1 + 0.2}]
+    dict set row settled 1
+    dict set row regime high*
+    dict set row engine_settled 1
+    foreach key {time_load time_jacobian time_settle time_measure} {
+        dict set row $key 1.5
+    }
+    dict set row transients 12
+    foreach key {check_l1 check_c1 check_vo check_rin} {
+        dict set row $key 2.5e-9
+    }
+    dict set row check_admittance {1e-05 2e-06}
+    dict set row check_seeds {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8}
+    return [join [copump::agree::record_lines [dict merge $row $args]] \n]
+}
+
+test agree-4.1 {a worker's record reads back with every digit, and an empty figure stays empty} -body {
+    set record [copump::agree::parse [agree_test::record note "not settled in 8 steps"] {p2 1e6 -12} \
+        [copump::engine::chain_nodes 8]]
+    list [expr {[dict get $record vo_sim] == 0.1 + 0.2}] [dict get $record vo_low] [dict get $record regime] \
+        [dict get $record note] [dict get $record check_seeds]
+} -result {1 {} high* {not settled in 8 steps} {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8}}
+
+test agree-4.2 {a garbled or incomplete record, or one of another point, is refused} -body {
+    set nodes [copump::engine::chain_nodes 8]
+    set point {p2 1e6 -12}
+    set whole [agree_test::record]
+    set cases [list \
+        [join [lsearch -all -inline -not -glob [split $whole \n] {vsb = *}] \n] \
+        "$whole\nvo_sim = 1.0" \
+        [agree_test::record vo_sim 1.0e+00garbled] \
+        [agree_test::record vo_sim NaN] \
+        [agree_test::record settled 2] \
+        [agree_test::record regime {}] \
+        [agree_test::record check_seeds {0.1 0.2 0.3 0.4 0.5 0.6 0.7}] \
+        [join [lsearch -all -inline -not -glob [split $whole \n] {check_admittance = *}] \n] \
+        [agree_test::record name p3] \
+        [agree_test::record rl 3e5] \
+        "$whole\nvo_error = 3" \
+        "$whole\ngarbled line" \
+        [string range $whole 0 [string first "\nvgb = " $whole]]]
+    lmap text $cases {
+        list [catch {copump::agree::parse $text $point $nodes} message] $message
+    }
+} -result {{1 {the record has no vsb}} {1 {the record gives vo_sim twice}} {1 {the record's vo_sim '1.0e+00garbled' is not a number}} {1 {the record's vo_sim 'NaN' is not a number}} {1 {the record's settled '2' is not 0 or 1}} {1 {the record's regime '' is not one word}} {1 {the record has no check_seeds of 8 numbers}} {1 {the record has no check_admittance of 2 numbers}} {1 {the record is of point 'p3', not p2}} {1 {the record's rl '3e5' is not the point's 1e6}} {1 {the record gives an unknown key vo_error}} {1 {unparsed line 'garbled line'}} {1 {the record has no note}}}
+
+test agree-4.3 {a record of a point whose engine did not settle needs nothing for the recheck} -body {
+    set text [join [lsearch -all -inline -not -glob [split [agree_test::record engine_settled 0 settled 0] \n] check_*] \n]
+    dict get [copump::agree::parse $text {p2 1e6 -12} [copump::engine::chain_nodes 8]] engine_settled
+} -result 0
+
+test agree-4.4 {the pool returns every job in command order, with how a failed one ended} -body {
+    set jobs [copump::engine::pool [list {sh -c {sleep 0.5; echo slow}} {sh -c {echo quick}} \
+        {sh -c {echo partial; exit 3}} {sh -c {kill -SEGV $$}}] 4]
+    lmap job $jobs {
+        list [dict get $job status] [string trim [dict get $job output]] [dict get $job ending] \
+            [expr {[dict get $job seconds] >= 0}]
+    }
+} -result {{0 slow {} 1} {0 quick {} 1} {1 partial {exit status 3} 1} {1 {} {killed by SIGSEGV} 1}}
+
+test agree-4.5 {a failed worker's reason is its bench message, else its last line, else how it ended; a garbled record is named} -body {
+    set errors [file join $agree_test::scratch worker.stderr]
+    set out [open $errors w]
+    puts $out "agree: ngspice ended before it answered\n    while executing"
+    close $out
+    set other [file join $agree_test::scratch other.stderr]
+    set out [open $other w]
+    puts $out "first\nlast words\n"
+    close $out
+    set failed [dict create status 1 output "" ending "exit status 1"]
+    set nodes [copump::engine::chain_nodes 8]
+    list [copump::agree::outcome $failed $errors {p2 1e6 -12} $nodes] \
+        [copump::agree::outcome $failed $other {p2 1e6 -12} $nodes] \
+        [copump::agree::outcome [dict replace $failed ending "killed by SIGKILL"] [file join $agree_test::scratch none] {p2 1e6 -12} $nodes] \
+        [copump::agree::outcome [dict create status 0 output "settled = 1" ending ""] $other {p2 1e6 -12} $nodes]
+} -result {{0 {ngspice ended before it answered}} {0 {last words}} {0 {killed by SIGKILL}} {0 {garbled record: the record has no name}}}
+
+test agree-4.6 {-point without -params or with two powers is refused} -body {
+    set environment [dict create SIGNOFF_NETLIST [file join $agree_test::cases flat_n8.spice] SIGNOFF_HEADER $agree_test::header]
+    lassign [agree_test::bench point_no_params $environment -point p1 -pav -14 -rl 1e6] code stdout stderr
+    lassign [agree_test::bench point_two_powers $environment -point p1 -pav {-14 -10} -rl 1e6 \
+        -params [file join $agree_test::root device params nfet_01v8_lvt_tt.tcl]] other stdout again
+    list $code $stderr $other $again
+} -result {1 {agree: -point p1: give -params, one -pav and one -rl} 1 {agree: -point p1: give -params, one -pav and one -rl}}
+
+test agree-5.1 {one worker and three print the same figures and point table} -body {
+    lassign [child_finish workers_one] code one stderr
+    lassign [child_finish workers_three] other three again
+    set tables [lmap name {workers_one workers_three} {
+        set in [open [file join $agree_test::scratch $name points.md]]
+        set text [read $in]
+        close $in
+        set text
+    }]
+    list $code $other [expr {$one eq $three}] [string equal {*}$tables] [dict get [agree_test::figures $one] settled_min] \
+        [regexp {^time: load .* transients; \S+ s wall, \S+ s in point workers, 1 workers$} [lindex [split $stderr \n] end]] \
+        [regexp {, 3 workers$} [lindex [split $again \n] end]] [llength [glob -types d -directory [file join $agree_test::scratch workers_three] p*]]
+} -result {0 0 1 1 1 1 1 3}
+
+test agree-5.2 {a point whose worker fails has its reason and no figures, the other point and the recheck are printed and the bench fails} -body {
+    lassign [child_finish garbled_p2] code stdout stderr
+    set figures [agree_test::figures $stdout]
+    set rows [agree_test::points [file join $agree_test::scratch garbled_p2]]
+    list $code [dict get $figures p1_settled] [dict get $figures p2_settled] [dict get $figures p2_vo_error_pct] \
+        [dict get $figures settled_min] [dict get [lindex $rows 0] settled] [dict get [lindex $rows 1] {Vo sim (V)}] \
+        [string match "the worker failed: *record.txt line 3: '1.0e+00garbled' is not a number" [dict get [lindex $rows 1] note]] \
+        [dict exists $figures recheck_vo_pct] [dict exists $figures recheck_rin_pct] [dict exists $figures drift_pct] \
+        [lindex [split $stderr \n] end]
+} -result {1 1 0 100 0 1 - 1 1 1 0 {agree: failed point workers: p2}}
 
 cleanupTests

@@ -94,6 +94,18 @@ proc characterise_test::write {path text} {
     return $path
 }
 
+# sweep rows {scale vs vr ir} of a reverse table, with one diode row a level to name the levels
+proc characterise_test::reverse_sweeps {table} {
+    set levels [lsort -real -unique [lmap row $table {lindex $row 0}]]
+    return [dict create \
+        reverse [lmap row $table {lassign $row vs vr ir; list [expr {log($vr)}] $vs $vr $ir}] \
+        diode [lmap level $levels {list 0.0 $level 0.0}]]
+}
+
+proc characterise_test::lvt_context {} {
+    return [copump::characterise::context [options -device nfet_01v8_lvt -process tt -temp 27 -w 10e-6 -fingers 4 -out x.tcl]]
+}
+
 # kit over law drain current
 proc characterise_test::law_ratios {name} {
     global env
@@ -469,15 +481,40 @@ test characterise-5.8.1 {a reverse current just past the floor the wrong way is 
     characterise_test::failure {copump::characterise::fit_reverse [dict create reverse $rows]}
 } -result {{COPUMP FAIL} {reverse branch at 0.25 V: the current at 0.001 V does not flow backwards}}
 
-test characterise-5.8.2 {the deck sweeps the reverse branch at every level from 1 mV, ten points a decade, to 5 V or one window below the lowest level} -body {
+test characterise-5.8.1a {a forward current at the top of the reverse sweep fails the run's check} -body {
+    set params [copump::params::read [file join $characterise_test::root device params nfet_01v8_lvt_tt.tcl]]
+    set sweeps [characterise_test::reverse_sweeps [dict get $params reverse]]
+    set rows [dict get $sweeps reverse]
+    set last [lindex [lsearch -all -exact -real -index 1 $rows 11.0] end]
+    dict set sweeps reverse [lreplace $rows $last $last [lreplace [lindex $rows $last] 3 3 -1.1e-15]]
+    characterise_test::failure {copump::characterise::reverse_checked $sweeps [characterise_test::lvt_context]}
+} -result {{COPUMP FAIL} {reverse branch at 11 V: the current at 7.5 V does not flow backwards}}
+
+test characterise-5.8.2 {the deck sweeps the reverse branch at every level from 1 mV, ten points a decade and forty from 1 V, ends on each level's top, and steps at most 25 mV of drain below its junction's onset} -body {
     set options [characterise_test::options -device nfet_01v8_lvt -process tt -temp 27 -w 10e-6 -fingers 4 -out x.tcl]
-    set lines [lsearch -all -inline -regexp [split [copump::characterise::deck $options] \n] {^dc vreverse_x }]
-    set first [lindex $lines 0]
-    list [llength $lines] [format %.6f [expr {exp([lindex $first 2])}]] [format %.4f [expr {exp([lindex $first 4])}]] \
-        [format %.4f [expr {exp([lindex $first 3] - 0.999 * [lindex $first 4])}]] \
-        [format %.4f [expr {exp([lindex $lines 3 3] - 0.999 * [lindex $lines 3 4])}]] \
-        [format %.4f [expr {exp([lindex $lines end 3] - 0.999 * [lindex $lines end 4])}]]
-} -result {20 0.001000 1.2589 0.0250 0.6250 5.0000}
+    set lines [lsearch -all -inline -regexp [split [copump::characterise::deck $options] \n] {^(dc vreverse_x |alter vreverse_s )}]
+    set first [lindex $lines 1]
+    set ends {}
+    set widest 0.0
+    set vs ""
+    foreach line $lines {
+        if {[lindex $line 0] eq "alter"} {
+            set vs [lindex $line end]
+            continue
+        }
+        lassign $line - - start stop step
+        set points [expr {int(floor(($stop - $start) / $step + 1e-9)) + 1}]
+        set last [expr {exp($start + ($points - 1) * $step)}]
+        dict set ends $vs [format %.4f $last]
+        if {$points > 1 && $vs + 0.2 > 0 && $start >= log($vs + 0.2 - 1e-9)} {
+            set widest [expr {max($widest, $last - exp($start + ($points - 2) * $step))}]
+        }
+    }
+    list [llength [lsearch -all $lines dc*]] [format %.6f [expr {exp([lindex $first 2])}]] \
+        [format %.4f [expr {exp([lindex $first 4])}]] [dict get $ends -0.6] [dict get $ends 0] [dict get $ends 5] \
+        [dict get $ends 11] [expr {$widest <= 0.025 * (1 + 1e-6)}] \
+        [format %.4f [expr {exp([lindex [lsearch -inline $lines {dc vreverse_x 0 *}] 4])}]]
+} -result {53 0.001000 1.2589 0.0250 0.6250 5.6250 7.5000 1 1.0593}
 
 test characterise-5.8.3 {both committed tt files hold the reverse branch from 1 mV at every diode level, on the log grid} -body {
     lmap device {nfet_01v8_lvt nfet_03v3_nvt} {
@@ -493,6 +530,68 @@ test characterise-5.8.3 {both committed tt files hold the reverse branch from 1 
         list $device [llength $levels] $misses
     }
 } -result {{nfet_01v8_lvt 20 {}} {nfet_03v3_nvt 20 {}}}
+
+test characterise-5.8.3a {the reverse sweep's top is 7.5 V, one window below the lowest level, or the breakdown, whichever is least} -body {
+    lmap {vs breakdown} {-0.6 11.9 0 11.9 5 11.9 6 11.9 6.875 11.9 7 11.9 11 11.9 11 12.69 11 6.0} {
+        format %.4f [copump::characterise::reverse_top $vs $breakdown]
+    }
+} -result {0.0250 0.6250 5.6250 6.6250 7.5000 7.5000 7.5000 7.5000 6.0000}
+
+test characterise-5.8.3b {every committed file reaches the top of its reverse sweep at every source level, within a grid step} -body {
+    lmap path [lsort [glob [file join $characterise_test::root device params *.tcl]]] {
+        set params [copump::params::read $path]
+        set levels [lmap row [dict get $params diode] {lindex $row 0}]
+        set breakdown [copump::device::get [dict get $params device] breakdown]
+        list [file rootname [file tail $path]] [llength $levels] \
+            [lindex [lsearch -all -inline -exact -real -index 0 [dict get $params reverse] 11.0] end 1] \
+            [copump::characterise::reverse_reach [dict get $params reverse] $levels $breakdown]
+    }
+} -result {{nfet_01v8_lvt_ff_hot 20 7.5 {}} {nfet_01v8_lvt_ss_cold 20 7.5 {}} {nfet_01v8_lvt_tt 20 7.5 {}} {nfet_03v3_nvt_ff_hot 20 7.5 {}} {nfet_03v3_nvt_ss_cold 20 7.5 {}} {nfet_03v3_nvt_tt 20 7.5 {}}}
+
+test characterise-5.8.3c {a level one grid point short of its top, or a whole grid step past it, is reported, in either row order; its ends are not} -body {
+    set params [copump::params::read [file join $characterise_test::root device params nfet_01v8_lvt_tt.tcl]]
+    set table [dict get $params reverse]
+    set levels [lmap row [dict get $params diode] {lindex $row 0}]
+    set last [lindex [lsearch -all -exact -real -index 0 $table 9.0] end]
+    set step [expr {10.0 ** 0.1}]
+    set cases [list \
+        short [lreplace $table $last $last] \
+        short_reversed [lreverse [lreplace $table $last $last]] \
+        under_top [lreplace $table $last $last [list 9 [expr {7.5 * (1 - 2e-6)}] 1e-7]] \
+        at_top [lreplace $table $last $last {9 7.5 1e-7}] \
+        under_step [lreplace $table $last $last [list 9 [expr {7.5 * $step * (1 - 1e-6)}] 1e-7]] \
+        at_step [lreplace $table $last $last [list 9 [expr {7.5 * $step}] 1e-7]] \
+        at_step_reversed [lreverse [lreplace $table $last $last [list 9 [expr {7.5 * $step}] 1e-7]]] \
+        level_gone [lsearch -all -inline -not -exact -real -index 0 $table 9.0]]
+    lmap {name rows} $cases {
+        list $name [lmap miss [copump::characterise::reverse_reach $rows $levels 11.9] {
+            lassign $miss level largest top
+            list $level [expr {$largest eq "" ? "none" : [format %.7g $largest]}] $top
+        }]
+    }
+} -result {{short {{9 7.07946 7.5}}} {short_reversed {{9 7.07946 7.5}}} {under_top {{9 7.499985 7.5}}} {at_top {}} {under_step {}} {at_step {{9 9.441941 7.5}}} {at_step_reversed {{9 9.441941 7.5}}} {level_gone {{9 none 7.5}}}}
+
+test characterise-5.8.3d {the reverse check fails without levels or on a garbled row, and reports every level of an empty table} -body {
+    set levels {-0.6 0 9}
+    list [characterise_test::failure {copump::characterise::reverse_reach {{9 7.94328 1e-7}} {} 11.9}] \
+        [characterise_test::failure {copump::characterise::reverse_reach {{9 nan 1e-7}} $levels 11.9}] \
+        [characterise_test::failure {copump::characterise::reverse_reach {{9 7.94328}} $levels 11.9}] \
+        [characterise_test::failure {copump::characterise::reverse_reach {{9 -7.94328 1e-7}} $levels 11.9}] \
+        [llength [copump::characterise::reverse_reach {} $levels 11.9]]
+} -result {{{COPUMP FAIL} {reverse branch check: no source levels}} {{COPUMP FAIL} {reverse branch check: row '9 nan 1e-7' is not a level and a voltage above zero with its current}} {{COPUMP FAIL} {reverse branch check: row '9 7.94328' is not a level and a voltage above zero with its current}} {{COPUMP FAIL} {reverse branch check: row '9 -7.94328 1e-7' is not a level and a voltage above zero with its current}} 3}
+
+test characterise-5.8.3e {a reverse sweep that stops a grid point short at one level, or writes nothing there, fails the run naming the level} -body {
+    set params [copump::params::read [file join $characterise_test::root device params nfet_01v8_lvt_tt.tcl]]
+    set sweeps [characterise_test::reverse_sweeps [dict get $params reverse]]
+    set rows [dict get $sweeps reverse]
+    set last [lindex [lsearch -all -exact -real -index 1 $rows 9.0] end]
+    set context [characterise_test::lvt_context]
+    set whole [copump::characterise::reverse_checked $sweeps $context]
+    list [lsort -unique [lmap a [concat {*}[dict get $whole reverse]] b [concat {*}[dict get $params reverse]] {expr {$a == $b}}]] \
+        [characterise_test::failure {copump::characterise::reverse_checked [dict replace $sweeps reverse [lreplace $rows $last $last]] $context}] \
+        [characterise_test::failure {copump::characterise::reverse_checked \
+            [dict replace $sweeps reverse [lsearch -all -inline -not -exact -real -index 1 $rows 9.0]] $context}]
+} -result {1 {{COPUMP FAIL} {reverse branch at 9 V: the sweep ends at 7.07946 V, not within a grid step past its top of 7.5 V}} {{COPUMP FAIL} {reverse branch at 9 V: ngspice wrote no rows}}}
 
 test characterise-5.8.4 {the triode law is fitted at every level whose threshold lies below zero, and nowhere else} -body {
     lmap corner {ss_cold tt ff_hot} {

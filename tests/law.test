@@ -845,6 +845,22 @@ test law-6.10 {a triode row at a level whose threshold lies above zero is refuse
     string map [list $folder/ {}] [law_test::failure {copump::params::read $path}]
 } -result {{COPUMP FAIL} {parameter file lvt_triode.tcl: the threshold at 0 V lies above zero, but the triode table holds a row there}}
 
+# reverse branch at the sweep's top
+
+# at 9 V of source the top is reverse_max, with the gate and drain 1.5 V above VSS; 7.5 V lies
+# between the grid's points at 7.08 and 7.94 V, so the law interpolates there
+test law-7.1 {nfet_01v8_lvt tt at 9 V of source: the law's reverse current at the sweep's top of 7.5 V meets the kit within 10%} -body {
+    set params [law_test::params tt]
+    set law [law_test::law_of $params]
+    set vs 9.0
+    set top [copump::characterise::reverse_top $vs [copump::device::get [dict get $params device] breakdown]]
+    lassign [law_test::device_currents $params [list [list $vs -$top]] lvt_reverse_top] currents
+    set id [lindex $currents 0]
+    set i [lindex [copump::law::current $law -$top $vs] 0]
+    list $top [expr {$top == $copump::characterise::reverse_max}] \
+        [expr {abs($i / $id - 1.0) <= 0.10 ? {} : [list [format %.4g $id] [format %.4g $i]]}]
+} -result {7.5 1 {}}
+
 namespace delete law_test
 
 cleanupTests

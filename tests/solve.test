@@ -235,11 +235,11 @@ test solve-5.8 {a source that swings outside the fitted body-effect range is cou
         [dict get [solve_json {*}$point -pav -5] vsb_max]
 } -result {0 5 11}
 
-test solve-5.9 {a peak reverse voltage beyond the reverse grid's top, its first point past 5 V, is counted} -body {
+test solve-5.9 {a peak reverse voltage beyond the reverse grid's top of 7.5 V is counted} -body {
     list [dict get [solve_json {*}$point -pav -5] reverse_outside] \
         [expr {[dict get [solve_json {*}[lreplace $point 5 5 3e6] -pav 0] reverse_outside] > 0}] \
         [dict get [solve_json {*}$point -pav -5] reverse_max]
-} -result {0 1 5.01187}
+} -result {0 1 7.5}
 
 test solve-5.10 {the table prints powers in uW, Rin in kohm and Cin in fF, and the json stays in SI units} -body {
     set answer [solve_json {*}$point -pav -15]

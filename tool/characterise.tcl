@@ -3,7 +3,6 @@ namespace eval copump::characterise {
     # threshold criterion, per square, and the drain voltage it is read at
     variable criterion 1e-7
     variable vds_low 0.1
-    variable reverse_max 5.0
     variable sweep_low -1.2
     variable body_high 2.0
     variable step 0.005
@@ -16,11 +15,20 @@ namespace eval copump::characterise {
     variable diode_floor 1e-4
     variable diode_low 0.01
     variable diode_margin 0.3
-    # reverse branch from 1 mV on a log grid, ten points a decade, to the first point past
-    # reverse_max or past the gate's lowest level, and the window about v = 0 in which a device
-    # whose threshold is below zero follows the triode law
+    # reverse branch from 1 mV on a log grid, ten points a decade, ending on its top, and the window
+    # about v = 0 in which a device whose threshold is below zero follows the triode law
     variable reverse_low 1e-3
     variable reverse_points 10
+    # from 1 V the current bends up in ln-ln towards 7 V, so the grid is four times as dense there
+    variable reverse_dense 1.0
+    variable reverse_dense_points 40
+    # the drain junction conducts forward once the drain is 0.2 V below VSS, and its current then
+    # grows a decade in 60 mV, so from there to the top the steps are at most 25 mV of drain
+    variable junction_onset 0.2
+    variable junction_step 0.025
+    # the study's largest reverse |Vds| is the tool's 6.2 V at N = 4, -5 dBm into 1 MOhm (ngspice
+    # 5.5 V), and a fifth more, rounded up
+    variable reverse_max 7.5
     variable triode_window 0.025
     # the deck's abstol; a reverse current under it is noise of the junction subtraction, and is held there
     variable reverse_floor 1e-15
@@ -170,8 +178,6 @@ proc copump::characterise::deck {options} {
     variable diode_below
     variable reverse_low
     variable reverse_points
-    variable reverse_max
-    variable triode_window
 
     set rating [copump::device::get [dict get $options device] rating]
     set finger [expr {[dict get $options w] / [dict get $options fingers] * 1e6}]
@@ -250,19 +256,16 @@ xgate cd cg cs cb copump_dut
         "  let id = i(vdiode_i) - i(vdiode_j)" \
         "  wrdata diode.txt vs_diode id" \
         end reset
-    # the gate and drain go no lower than the lowest source level, which is as far below VSS as a
-    # chain node swings, and one triode window more
-    set ln_low [expr {log($reverse_low)}]
-    set ln_step [expr {log(10.0) / $reverse_points}]
-    set lowest [lindex $diode_vs 0]
+    set breakdown [copump::device::get [dict get $options device] breakdown]
     foreach vs $diode_vs {
-        set top [expr {min($reverse_max, $vs - $lowest + $triode_window)}]
-        lappend lines "alter vreverse_s dc = $vs" \
-            [format "dc vreverse_x %.9g %.9g %.9g" $ln_low [expr {log($top) + 0.999 * $ln_step}] $ln_step] \
-            "let vs_reverse = v(rs)" \
-            "let vr_reverse = v(rs) - v(rd)" \
-            "let ir = i(vreverse_j) - i(vreverse_i)" \
-            "wrdata reverse.txt vs_reverse vr_reverse ir"
+        lappend lines "alter vreverse_s dc = $vs"
+        foreach sweep [reverse_sweeps $vs $breakdown] {
+            lappend lines $sweep \
+                "let vs_reverse = v(rs)" \
+                "let vr_reverse = v(rs) - v(rd)" \
+                "let ir = i(vreverse_j) - i(vreverse_i)" \
+                "wrdata reverse.txt vs_reverse vr_reverse ir"
+        }
     }
     lappend lines reset
     lappend lines "foreach vr $junction_vr" \
@@ -302,6 +305,83 @@ xgate cd cg cs cb copump_dut
         end
     lappend lines .endc .end
     return [join $lines \n]\n
+}
+
+# top of the reverse sweep at a source level, under junction breakdown; the gate and drain go no lower
+# than the lowest source level, which is as far below VSS as a chain node swings, and one triode window more
+proc copump::characterise::reverse_top {vs breakdown} {
+    variable reverse_max
+    variable triode_window
+    variable diode_below
+    set lowest [tcl::mathfunc::min {*}$diode_below]
+    return [expr {min($reverse_max, $vs - $lowest + $triode_window, $breakdown)}]
+}
+
+# dc lines of one level's reverse sweep in ln vr: the log grid up to the drain junction's onset or
+# the top, then steps of at most junction_step of drain voltage, or the top alone, ending on the top
+proc copump::characterise::reverse_sweeps {vs breakdown} {
+    variable reverse_low
+    variable reverse_points
+    variable reverse_dense
+    variable reverse_dense_points
+    variable junction_onset
+    variable junction_step
+    set top [reverse_top $vs $breakdown]
+    set ln_low [expr {log($reverse_low)}]
+    set ln_step [expr {log(10.0) / $reverse_points}]
+    variable triode_window
+    set onset [expr {max($vs + $junction_onset, 2.0 * $triode_window)}]
+    set start [expr {$onset < $top ? $onset : $top}]
+    set sweeps {}
+    set ln_dense [expr {log($reverse_dense)}]
+    set dense_step [expr {log(10.0) / $reverse_dense_points}]
+    set ln_end [expr {log($start) - 0.1 * $dense_step}]
+    if {min($ln_end, $ln_dense - 0.1 * $ln_step) >= $ln_low} {
+        lappend sweeps [format "dc vreverse_x %.9g %.9g %.9g" $ln_low [expr {min($ln_end, $ln_dense - 0.1 * $ln_step)}] $ln_step]
+    }
+    if {$ln_end >= $ln_dense} {
+        lappend sweeps [format "dc vreverse_x %.9g %.9g %.9g" $ln_dense $ln_end $dense_step]
+    }
+    set count [expr {$start < $top ? int(ceil(log($top / $start) / log(1.0 + $junction_step / $top))) : 0}]
+    if {$count == 0} {
+        lappend sweeps [format "dc vreverse_x %.9g %.9g %.9g" [expr {log($top)}] [expr {log($top)}] $ln_step]
+    } else {
+        set fine [expr {log($top / $start) / $count}]
+        lappend sweeps [format "dc vreverse_x %.9g %.9g %.9g" [expr {log($start)}] [expr {log($top) + 0.5 * $fine}] $fine]
+    }
+    return $sweeps
+}
+
+# levels {vs largest top} of a reverse table {{vs vr ir} ...} whose largest vr is short of the
+# level's top or a whole grid step past it, a level with no rows giving an empty largest
+proc copump::characterise::reverse_reach {table levels breakdown} {
+    variable reverse_points
+    if {![llength $levels]} {
+        copump::fail "reverse branch check: no source levels"
+    }
+    foreach row $table {
+        if {[llength $row] != 3 || ![string is double -strict [lindex $row 0]]
+                || ![string is double -strict [lindex $row 1]] || !([lindex $row 1] > 0)} {
+            copump::fail "reverse branch check: row '$row' is not a level and a voltage above zero with its current"
+        }
+    }
+    set step [expr {10.0 ** (1.0 / $reverse_points)}]
+    set misses {}
+    foreach level $levels {
+        set top [reverse_top $level $breakdown]
+        set largest ""
+        foreach row $table {
+            lassign $row vs vr
+            if {abs($vs - $level) < 1e-6 && ($largest eq "" || $vr > $largest)} {
+                set largest $vr
+            }
+        }
+        # 1 ppm for the six digits that wrdata and the parameter file keep
+        if {$largest eq "" || $largest < $top * (1 - 1e-6) || $largest >= $top * $step} {
+            lappend misses [list $level $largest $top]
+        }
+    }
+    return $misses
 }
 
 # rows whose column lies in [low, high]; the margin is relative, since a window may be
@@ -605,6 +685,21 @@ proc copump::characterise::fit_reverse {sweeps} {
     return [dict create reverse $table residual {}]
 }
 
+# the reverse table, refused when a level's sweep stopped short of its top, since the law would
+# then extrapolate where it should read a measured current
+proc copump::characterise::reverse_checked {sweeps context} {
+    set group [fit_reverse $sweeps]
+    set levels [lsort -real -unique [column [dict get $sweeps diode] 1]]
+    foreach miss [reverse_reach [dict get $group reverse] $levels [dict get $context breakdown]] {
+        lassign $miss level largest top
+        if {$largest eq ""} {
+            copump::fail "reverse branch at [format %g $level] V: ngspice wrote no rows"
+        }
+        copump::fail "reverse branch at [format %g $level] V: the sweep ends at [format %g $largest] V, not within a grid step past its top of [format %g $top] V"
+    }
+    return $group
+}
+
 # the triode law at every diode level whose constant-current threshold lies below zero, on both
 # branches inside the window about v = 0
 proc copump::characterise::fit_triode {sweeps context thresholds} {
@@ -651,7 +746,7 @@ proc copump::characterise::fit {folder options} {
     set weak [fit_weak $sweeps $context $vth]
     set body [fit_body $sweeps $context]
     foreach group [list $weak [fit_saturation $sweeps $context $vth] [fit_diode $sweeps $context $vth $weak] $body \
-            [fit_gate $sweeps $context $vth] [fit_junction $sweeps $context] [fit_reverse $sweeps] \
+            [fit_gate $sweeps $context $vth] [fit_junction $sweeps $context] [reverse_checked $sweeps $context] \
             [fit_triode $sweeps $context [dict get $body vth_vsb]]] {
         set residual [dict merge $residual [dict get $group residual]]
         set result [dict merge $result [dict remove $group residual]]

@@ -12,7 +12,11 @@ The points are RL = 300 kΩ and 1 MΩ at -20 to -5 dBm in 2.5 dB steps, 14 in al
 4. The tool's prediction is `copump solve` behind the same L1, the tuned C1 and Q, with the same parasitics.
 5. The Vo error is |Vo_tool − Vo_sim| / Vo_sim, and likewise for Va and Rin.
 
-Because each point uses the tuned C1 on both sides, an error of the tool's capacitance does not detune the point and so neither hides nor fakes an error of the rectifier. A point at which the tool gives no match or no solve counts as Vo_tool = 0, an error of 100%, and as not settled, and its reason is named in the point table. So does a point that did not settle or whose tuned C1 left its window, whose error is still taken from its last record. The bench exits non-zero only when ngspice fails or an input is missing ($SIGNOFF_NETLIST, $SIGNOFF_HEADER or the kit's models in it).
+Because each point uses the tuned C1 on both sides, an error of the tool's capacitance does not detune the point and so neither hides nor fakes an error of the rectifier. A point at which the tool gives no match or no solve counts as Vo_tool = 0, an error of 100%, and as not settled, and its reason is named in the point table. So does a point that did not settle or whose tuned C1 left its window, whose error is still taken from its last record. The bench exits non-zero when ngspice fails or an input is missing ($SIGNOFF_NETLIST, $SIGNOFF_HEADER or the kit's models in it).
+
+Every point runs in a worker process of its own, which takes steps 2 to 4 in its own run folder (p1, p2 and so on, in the bench's folder) with a fresh engine and its own ngspice process of one thread. No point starts from another point's Jacobian, so the figures do not depend on the number of workers or on the order in which they finish. At most one worker a core runs at once, which is one under signoff, unless -workers gives another count. A worker prints its point as name = value lines with every digit of each figure, and the bench reads them back and prints the points in their order. A worker that fails (an ngspice error or crash, or a record that is garbled or incomplete) fails its point only. That point's row is not settled, counts as an error of 100% and names the worker's reason, the bench prints every other point and the recheck, and it then exits non-zero. The time line on the standard error sums the engine times of the workers and of the recheck, and gives the bench's wall time beside the workers' summed time.
+
+The recheck (doc/bench.md, Recheck) runs after the points in an engine of the bench's own. It starts from the tuned C1, admittance and settled seeds of the first point in point order whose engine settled. The corner is $SIGNOFF_CORNER (tt when it is not set), and it also selects the conditions of the limits. The 20 µs run is made at tt only, so at the other corners the bench prints recheck_vo_pct and recheck_rin_pct without drift_pct.
 
 | figure | rows that hold it | meaning |
 |---|---|---|
@@ -20,7 +24,7 @@ Because each point uses the tuned C1 on both sides, an error of the tool's capac
 | va_error_pct, rin_error_pct | printed, not gated | largest Va and Rin errors |
 | settled_min | agree_settled, at least 1 | 0 when any point did not settle, left its C1 window or had no answer from the tool |
 | recheck_vo_pct, recheck_rin_pct | agree_recheck_vo at most 0.5%, agree_recheck_rin at most 2% | the first settled point settled again from every seed 20% high |
-| drift_pct | agree_drift, at most 0.5% | change of Vo of the same point over 20 µs |
+| drift_pct | agree_drift, at most 0.5% | change of Vo of the same point over 20 µs, at tt only |
 | pN_vo_error_pct, pN_settled | printed | each point's error and settled flag |
 | coil_q, f_rf, rs_ohm | printed | the conditions used |
 
@@ -140,6 +144,8 @@ Under signoff the bench takes its chain, device and parameters from the design r
 | -cell | copump_n8 | chain cell in the netlist |
 | -netlist | $SIGNOFF_NETLIST | chain netlist files, a list |
 | -parasitics | yes | give the netlist to the tool as its extracted capacitors (-parasitics of `copump solve`) |
+| -workers | one a core | points run at once |
+| -point | | run the one point of -pav and -rl and print its record, as a worker does |
 
 ## Native chains
 
@@ -209,4 +215,4 @@ The fault regime_swap (tests/faults/regime_swap.patch, a deliberate test bug) in
 
 ## Tests
 
-tests/agree.test holds the choice of the largest error in both orders, a point that did not settle keeping its error, no answer counting as 100%, and a garbled error failing. It runs the bench on a flat test chain (tests/cases/flat_n8.spice, written by tests/cases/flat_n8.tcl with wiring capacitors of extracted size) and shows that a missing $SIGNOFF_NETLIST and a header without the kit's models end the bench with a message, that a point the tool cannot answer counts as 100% and the bench still prints its figures, and that at -14 dBm into 1 MΩ the tool's Cin with parasitics meets the measured Cin within 10% while without the RF net's wiring capacitors it does not (DR8).
+tests/agree.test runs the same two-point bench on the flat test chain with one worker and with three and holds the printed figures and the point table equal, character for character. A fake ngspice that garbles its record in the folder of point 2 only leaves that point unsettled with the worker's reason in its row, point 1 and the recheck still printed (without drift_pct at a corner other than tt), settled_min 0 and the exit status 1. The parent refuses a worker's record that lacks a figure, repeats one, carries an unknown or non-numeric one or belongs to another point (13 garbled records). The file also holds the choice of the largest error in both orders, a point that did not settle keeping its error, no answer counting as 100%, and a garbled error failing. It runs the bench on a flat test chain (tests/cases/flat_n8.spice, written by tests/cases/flat_n8.tcl with wiring capacitors of extracted size) and shows that a missing $SIGNOFF_NETLIST and a header without the kit's models end the bench with a message, that a point the tool cannot answer counts as 100% and the bench still prints its figures, and that at -14 dBm into 1 MΩ the tool's Cin with parasitics meets the measured Cin within 10% while without the RF net's wiring capacitors it does not (DR8).

@@ -1,6 +1,6 @@
 # Operating-point engine
 
-The engine (bench/engine.tcl, Tcl package copump::engine) finds the periodic steady state of a rectifier chain behind the L-section and measures it. It runs one ngspice process in pipe mode (`ngspice -p`) for a whole bench run, with one thread, and drives every point, seed and repeat through that process with alterparam, reset and tran. Every bench of the block stands on it. bench/point.tcl runs it from the command line on the design's chain.
+The engine (bench/engine.tcl, Tcl package copump::engine) finds the periodic steady state of a rectifier chain behind the L-section and measures it. It runs one ngspice process in pipe mode (`ngspice -p`) for each engine it starts, with one thread, and drives every point, seed and repeat of that engine through that process with alterparam, reset and tran. The agree and match benches start one engine a point in a worker process of its own, and the agree bench one more for its recheck. Every bench of the block stands on it. bench/point.tcl runs it from the command line on the design's chain.
 
 ## Deck
 
@@ -72,7 +72,7 @@ At a fixed L1, C1 is tuned by a fixed-point loop on the measured admittance at R
 
 ## Recheck
 
-One settled point of a corner run is checked twice more. It is settled again from a second seed shape, every one of its settled seeds 20% high, and the run prints recheck_vo_pct and recheck_rin_pct, the differences of Vo and Rin in percent. It is also run as one transient of 20 µs (18,300 periods) from its settled seeds, and the run prints drift_pct, the change of Vo. Behind the match the slowest time constant is 4 to 5 µs, so 20 µs is four of them. The figures are printed for project rows to hold (0.5%, 2% and 0.5%) and never end the run. A run with no settled point prints `no recheck: no point of this run settled`, and a mismatch sample prints `no recheck: a mismatch sample` and seeds from the typical corner's committed parameter file.
+One settled point of a corner run is checked twice more. It is settled again from a second seed shape, every one of its settled seeds 20% high, and the run prints recheck_vo_pct and recheck_rin_pct, the differences of Vo and Rin in percent. It is also run as one transient of 20 µs (18,300 periods) from its settled seeds, and the run prints drift_pct, the change of Vo. Behind the match the slowest time constant is 4 to 5 µs, so 20 µs is four of them. The figures are printed for project rows to hold (0.5%, 2% and 0.5%) and never end the run. A run with no settled point prints `no recheck: no point of this run settled`, and a mismatch sample prints `no recheck: a mismatch sample` and seeds from the typical corner's committed parameter file. The long run can be left out of a recheck. The agree bench makes it at tt only and rechecks in an engine of its own after its points have run in their workers (doc/agree.md, Points).
 
 ## Cold start
 
@@ -149,12 +149,13 @@ Every corner reached the settled Vo within 0.03%, and the settled Vo lies 0.019 
 | `copump::engine::start -dir D -netlist FILES -cell CELL -nodes NODES -device D -corner C ?-header H? ?-seed N? ?-mismatch 0\|1? ?-limits FILE?` | checks the netlist, writes the deck and starts ngspice; returns a handle |
 | `copump::engine::settle HANDLE POINT SEEDS ?STEPS?` | settles one point, a dict of pav (W), rl, l1, c1 and optionally rin and cin from the tool; returns its figures |
 | `copump::engine::tune HANDLE POINT SEEDS` | tunes C1 at the point's L1 from the point's c1; returns the figures with c1, c1_ratio and passes |
-| `copump::engine::recheck HANDLE POINT FIGURES ?STEPS?` | the second seed shape and the 20 µs run of a settled point |
+| `copump::engine::recheck HANDLE POINT FIGURES ?STEPS? ?LONG?` | the second seed shape and, unless LONG is 0, the 20 µs run of a settled point |
 | `copump::engine::cold HANDLE POINT DURATION` | one transient from 0 V with the source switched on at t = 0 |
 | `copump::engine::operating HANDLE EXPRESSIONS` | reset, op and the printed value of each expression, such as a device's threshold |
 | `copump::engine::rating HANDLE FIGURES` | adds over_rating and over_breakdown |
 | `copump::engine::lines FIGURES ?PREFIX?` | the figures as name = value lines, each in SI units with its unit after it |
 | `copump::engine::stop HANDLE` | ends ngspice |
+| `copump::engine::pool COMMANDS WORKERS` | runs the commands side by side, at most WORKERS at once; returns each one's status, output, seconds and ending in command order |
 
 bench/point.tcl takes the chain, match, load and drive of a row of design/match.tcl and prints each point's figures with the prefix p1_, p2_ and so on, with the tool's Vo, Cin and largest rated voltage behind the same section (tool_vo, tool_cin, tool_rated_max), the conditions, settled_min and the recheck figures. The time split goes to the standard error.
 

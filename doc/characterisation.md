@@ -33,11 +33,13 @@ Every sweep holds the body at 0 V.
 | transfer grid | Vgs from -1.2 V to the rating in 5 mV steps, at Vds of 0.05 to 0.5 V and then to the rating in 0.1 V steps, Vsb = 0 | threshold, weak inversion, saturation |
 | body | Vgs from -1.2 to 2 V in 5 mV steps at Vds = 0.1 V, with the source at 17 voltages from 0 to 11 V | threshold against Vsb |
 | diode-connected | gate and drain together, Vgs = Vds from 0 to the rating in 5 mV steps, with the source at 20 levels (-0.6, -0.4 and -0.2 V and the 17 voltages of the body sweep) | diode-connected law |
-| reverse | gate and drain together below the source, from 1 mV on a log grid of ten points a decade to 5 V or until the gate lies 25 mV below -0.6 V, with the source at the same 20 levels | reverse branch, Vgs = Vds from -1 mV down |
+| reverse | gate and drain together below the source, from 1 mV on a log grid of ten points a decade and forty from 1 V, to 7.5 V or until the gate lies 25 mV below -0.6 V, in steps of at most 25 mV once the drain is 0.2 V below VSS, with the source at the same 20 levels | reverse branch, Vgs = Vds from -1 mV down |
 | junction | source and drain together at 17 reverse voltages from 0 to 11 V, gate at the same voltage, small signal at 1 MHz into the body, three geometries | Cj, Cjsw and their grading |
 | gate | Vgs from -1.2 V to the rating in 50 mV steps at Vds = Vsb = 0, small signal at 1 MHz on the gate | overlap and oxide capacitance |
 
 The rating is 1.8 V for nfet_01v8_lvt and 3.3 V for nfet_03v3_nvt. The top source voltage of 11 V is the largest that the study and agree points reach (the top device of an N = 8 chain at -5 dBm into 1 MΩ), below the models' junction breakdown of 11.9 V (lvt) and 12.69 V (nvt). The sweeps run in the order diode-connected, reverse, junction, gate, transfer grid and body. A dc sweep is linear, so the reverse sweep drives the gate and drain from a behavioural source at exp(V) below the source and sweeps V linearly.
+
+The reverse sweep's top of 7.5 V is the largest reverse |Vds| of the paper's cases with a fifth added, rounded up. That figure is the tool's 6.2 V in the N = 4 nfet_01v8_lvt chain at -5 dBm into 1 MΩ, where ngspice gives 5.5 V (Paper's cases, Results), and no nfet_03v3_nvt point passes 1.05 V. The top is also held below the junction breakdown, which it does not reach. Each level ends exactly on its top (7.5 V at the source levels of 7 V and above, 5.625 V at 5 V). Above 1 V the current bends upward in ln-ln towards 7 V, so the grid has forty points a decade there, and once the drain lies 0.2 V below VSS its junction starts to conduct and the steps shrink to at most 25 mV of drain voltage. Each table holds 967 rows.
 
 In the diode-connected sweep a second device with its source on its drain carries the drain junction's current alone, and that current is taken off the swept device's drain current, so the sweep file (diode.txt) holds the channel's current. This matters at the negative levels, where the swept device's drain junction is forward biased while v is below the level's magnitude, and at the top levels, where it nears breakdown. The reverse sweep takes off its drain junction the same way. What remains under 1e-15 A, the deck's abstol, is noise of that subtraction (nfet_01v8_lvt at ss_cold reads -4e-17 to +6e-17 A at 1 mV), and it is held at 1e-15 A. A current more than that the wrong way fails the run.
 
@@ -242,7 +244,9 @@ In reverse the gate and drain lie below the source terminal, so the lower node i
 | 5 | 1 | 3.72e-11 | 1.27e-14 | 4.25e-09 | 4.03e-06 | 2.27e-08 | 4.58e-05 |
 | 5 | 5.01 | 2.43e-08 | 5.77e-12 | 1.37e-05 | 0.000751 | 0.000371 | 0.000914 |
 
-At 0 V of source the gate and drain lie below VSS, so the body of the reversed device is forward biased and its threshold falls with the reverse voltage. The nfet_01v8_lvt current therefore lies near the weak-inversion law below 0.1 V and 13 to 295 times above it at 0.5 V. At nfet_01v8_lvt ss_cold it lies under the deck's abstol and is held at the 1e-15 A floor at 278 of the 675 points of the table, from 1 mV up to 0.16 to 2.5 V of reverse voltage at source levels of 0.25 to 4 V (and up to 2 to 16 mV at -0.2 and 0 V), so the law there carries that floor and not a measured current. The nfet_03v3_nvt conducts 0.2 to 1.3 uA at 1 mV of reverse at 0 V of source, because its threshold lies below zero there, and up to 0.9 mA at 5 V, so a diode-connected native device blocks poorly. From 2 to 5 V of source its reverse current at 1 V falls by 4.6 times at ff_hot, 23 times at tt and 400 times at ss_cold, as the threshold rises through zero.
+At 0 V of source the gate and drain lie below VSS, so the body of the reversed device is forward biased and its threshold falls with the reverse voltage. The nfet_01v8_lvt current therefore lies near the weak-inversion law below 0.1 V and 13 to 295 times above it at 0.5 V. At nfet_01v8_lvt ss_cold it lies under the deck's abstol and is held at the 1e-15 A floor at 278 of the 967 points of the table, from 1 mV up to 0.16 to 2.5 V of reverse voltage at source levels of 0.25 to 4 V (and up to 2 to 16 mV at -0.2 and 0 V), so the law there carries that floor and not a measured current. The nfet_03v3_nvt conducts 0.2 to 1.3 uA at 1 mV of reverse at 0 V of source, because its threshold lies below zero there, and up to 0.9 mA at 5 V, so a diode-connected native device blocks poorly. From 2 to 5 V of source its reverse current at 1 V falls by 4.6 times at ff_hot, 23 times at tt and 400 times at ss_cold, as the threshold rises through zero.
+
+Past about 6 V of reverse voltage the nfet_01v8_lvt current curves upward in ln-ln, so a grid of ten points a decade, along which the law is linear in ln-ln, put the law 26% above the kit at 9 V of source and 7 V, and 47% above it at 7.5 V when the level ended on the grid point past its top. With forty points a decade and the top on the grid, the law meets the kit device at 9 V of source within 1.7% at 7 V and exactly at 7.5 V (tests/law.test, law-7.1, and a run of the same deck at 7 V on 2026-12-25). The kit's current there includes the drain junction's, which the table leaves out, so where the drain lies below VSS the two part by that junction's current, 3.4e-8 A at 0.5 V below VSS.
 
 ## Native device
 
@@ -313,7 +317,7 @@ The kit's tt section given through a header, with a seed and a temperature as a 
 
 A synthetic transfer grid with a leakage floor of 10 fA checks that the weak-inversion window of a small device (W/L = 1) leaves the floor out, and synthetic slope factors of 0.99 and 5.01 and gradings of m = -0.011 are refused while 1.01, 4.99 and -0.009 pass. A junction curve that changes by 0.9% over the sweep is held constant, and one that changes by 1.1% is graded.
 
-The command fails with a message and leaves no output file for a device that is not in the table (nokit), a missing header, a header that is a directory, a header whose .temp differs from -temp, an ngspice that writes a sweep file with a cut line, the level-1 run above, and every option just outside its range (-temp -41 and 126, -w 0.41 um in one finger and -l 0.14 um for lvt, -l 0.49 and 0.92 um for nvt, -fingers 0 and 65, -e 0.09 and 5.1 um, -process xx, and 0x10, nan and 010 as numbers). The ngspice runner fails on an ngspice killed by a signal, and the threshold fit on a sweep without its 0.1 V block.
+The command fails with a message and leaves no output file for a device that is not in the table (nokit), a missing header, a header that is a directory, a header whose .temp differs from -temp, an ngspice that writes a sweep file with a cut line, the level-1 run above, and every option just outside its range (-temp -41 and 126, -w 0.41 um in one finger and -l 0.14 um for lvt, -l 0.49 and 0.92 um for nvt, -fingers 0 and 65, -e 0.09 and 5.1 um, -process xx, and 0x10, nan and 010 as numbers). The ngspice runner fails on an ngspice killed by a signal, and the threshold fit on a sweep without its 0.1 V block. The reverse table of every committed file must reach the top of each level within a grid step. A level one grid point short of its top, a whole step past it or without rows is reported by the same check, and the command fails on such a sweep naming the level.
 
 tests/law.test holds the diode-connected law against the kit device in a second ngspice deck of its own. The deck takes the device, section, temperature, fingers, W, L and E of a committed nfet_01v8_lvt file, with the deck options of characterise, and reads the current at the drain. At the source levels of -0.4 and 3 V it simulates a weak, a moderate and a strong point about the level's own vt0 (vt0 − 0.15 V, vt0 and vt0 + 0.25 V), at tt and at ss_cold, and the law must meet the kit within 10% at every point. The same points show that the rated square law, as the high-power set used it before the diode-connected law (its threshold moved by the body effect at the source level), misses at least one point of each level by more than 10%, and gives more than 3 times the kit's current at the weak point, which lies 56 to 142 mV above that law's start. The law/kit figures below come from a run of the test on 2026-12-24 with lines added to print its points, and the rated square law's figures from the same points with the body shift, run the same day.
 

@@ -64,7 +64,7 @@ with vt0, n, is, θ and λ of the level from the diode table of the parameter fi
 
 The law replaces the square law fitted at the rated drain voltage, which is kept in the parameter file as mu_cox_rated, vth_sat_rated and lambda_sat_rated for the printed comparison form only. At Vds = 1.8 V barrier lowering put the start of that square law 148 mV below the constant-current threshold, so where the chain's devices conduct, 60 to 120 mV above its start, it gave 4 to 5.7 times the kit device's current (Design review of the architecture, R15). tests/law.test finds 4.0 to 5.2 times at its weak points for nfet_01v8_lvt at tt and ss_cold.
 
-In reverse (v < 0) the gate and drain lie below the source terminal of the forward direction, so the lower node becomes the source and the device conducts at Vgs' = 0 with its body at VSS. `copump characterise` sweeps this branch at the same 20 source levels, holding the upper node at the level and taking the gate and drain below it on a log grid of reverse voltage from 1 mV, ten points a decade, up to 5 V or until the gate lies 25 mV below the lowest level (-0.6 V), as far as a chain node swings below VSS. At one level the law reads ln|i| linearly in ln|v| between grid points and straight on past both ends, so below 1 mV it falls to zero along the first segment's power law and is never interpolated linearly to zero. Between levels ln|i| is linear in the source level, as in forward. The drain junction's current is taken off as in the forward sweep, and currents under 1e-15 A, the deck's abstol, are held there because the subtraction leaves only noise below it.
+In reverse (v < 0) the gate and drain lie below the source terminal of the forward direction, so the lower node becomes the source and the device conducts at Vgs' = 0 with its body at VSS. `copump characterise` sweeps this branch at the same 20 source levels, holding the upper node at the level and taking the gate and drain below it on a log grid of reverse voltage from 1 mV, ten points a decade and forty from 1 V, up to 7.5 V or until the gate lies 25 mV below the lowest level (-0.6 V), as far as a chain node swings below VSS (doc/characterisation.md, Sweeps). At one level the law reads ln|i| linearly in ln|v| between grid points and straight on past both ends, so below 1 mV it falls to zero along the first segment's power law and is never interpolated linearly to zero. Between levels ln|i| is linear in the source level, as in forward. The drain junction's current is taken off as in the forward sweep, and currents under 1e-15 A, the deck's abstol, are held there because the subtraction leaves only noise below it.
 
 ### Native device
 
@@ -241,7 +241,7 @@ tests/python/test_voltages.py takes the peak reverse Vds of device 4 at -10 dBm 
 | the low-power set takes the body effect at the DC source level | below the band it misses the forward-biased body of the odd devices, which the high-power set takes at each instant |
 | the law is held at its end rows outside -0.6 to 11 V of source level | a device beyond them takes the end row's law, and the point counts the devices whose source swings past either end within the period (vsb_outside) |
 | the law's fit is poorer at 6 V and more of source level for nfet_01v8_lvt | the kit's short device departs from the EKV form there (doc/characterisation.md, Diode-connected law) |
-| the reverse branch stops 25 mV below the lowest level at its gate, and at 5 V | past either end the last segment is extrapolated, and the point says how many devices lie past 5 V |
+| the reverse branch stops 25 mV below the lowest level at its gate, and at 7.5 V | past either end the last segment is extrapolated, and the point says how many devices lie past 7.5 V |
 | the native law's slope steps at ±25 mV, and its current steps where a device's source crosses the threshold's zero | the current is continuous at the window's edges, and the law changes are counted per point (law_changes) |
 | the extracted network leaves out the devices' own capacitance | the node amplitudes are solved from the wiring and MIM capacitors only, and the devices' junction and gate capacitance, about 1% of a coupler at each node, is then taken at those amplitudes |
 | the junction geometry is the characterisation's, two junctions of W·E with E = 0.29 µm and a perimeter of 2(W + 4E) at every node | the drawn leaf has 4.025 µm² and 28.22 µm of diffusion at a node against the tool's 5.80 µm² and 44.64 µm, so the tool's junction term at the four odd nodes of N = 8 is 7.6 fF (sens row) to 8.1 fF (pce row) above what the drawn figures give in the same formula. The schematic chain with the drawn junctions still meets the tool's Cin within 1% at both rows, so some other term of about the same size is missing from the model, and it was not found |
