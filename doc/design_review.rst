@@ -260,10 +260,21 @@ The landed tool was measured against ideal-drive ngspice points, as a new user w
      - serious
      - One long run a CI run, in the agree bench at tt; each budget row built from the per-run costs; make test under 3 minutes (R22); the match bench's trial coils run side by side in worker processes, at most the core count, with figures that do not depend on their number. The sens, pce and fault rows are built with their benches.
      - The match bench's budget run: signoff's spec check in the clean-clone run of .ci/run at commit 2c59620 on 2026-12-25, where the match bench took 145 to 209 s a corner, the three corners side by side with the agree bench, and the spec check 290 s against the 6.5 and 7.5 minute rows of agree and match; the whole run took 682 s (doc/budget.md). The sens, pce and fault rows stay open with their pending rows.
+   * - R26
      - The native threshold changes sign inside the chain (near 0.7 V of source level at ss_cold, 2.9 V at tt and 5.5 V at ff_hot), so a triode law for every native device gives negative forward current and a reverse current while off, and the constant-current threshold makes each device about 9 kΩ and Rin 2.7 times too high.
      - serious
      - The law is picked at each quadrature point from the sign of the constant-current threshold at the device's instantaneous source level, whose zero lies at 0.68, 2.77 and 5.47 V on the vth_vsb tables. The triode law's Vth and β are fitted at every diode level whose threshold lies below zero, on the sweep's points within 25 mV of v = 0 (-0.117 V and 6.77 mA/V² at 0 V at tt, 1.26 kΩ about v = 0). Every answer counts the devices whose source swings across the zero (law_changes) and names each device's law.
      - tests/law.test law-6.3: nfet_03v3_nvt at ss_cold with the source at 2 V is off the native law, its forward current is positive at nine voltages from 1 µV to 2 V, and its reverse current at -20 mV and -0.2 V lies within 10% of the kit device's and under 1% of its forward current. law-6.5 holds the zero at three corners and the law on either side of it, and law-6.6 the search for it. tests/characterise.test (characterise-5.8.4) holds triode rows at exactly the levels below the zero at three corners. tests/solve.test (solve-9.2, solve-9.4) flags a law change in an ss_cold chain, and law-6.1 the fitted slope against ngspice.
+   * - R30
+     - The rival chain cannot catch regime_swap, and tt cannot either. A chain with a native device takes the high-power set whatever its overdrive, so the swapped test changes no nfet_03v3_nvt answer, and at tt the low-power set lies close enough to ngspice that model_vo reached only 10.15% under the fault. At ss_cold the low-power set lies 19.5 and 24.7% below ngspice at -20 dBm on copump_n8.
+     - serious
+     - The agree bench runs at tt, ss_cold and ff_hot under signoff, each point in a worker process of its own, and the project's row model_vo_corners holds its Vo error to 15% at ss_cold and ff_hot, because copump choose takes its margins from the tool at those corners. The fault names that row. agree_settled and the recheck rows hold at all three corners, and the one 20 µs long run stays at tt.
+     - signoff's faults check in the clean-clone run of .ci/run at commit 9fcf7a7: regime_swap caught by model_vo_corners at 24.72% at ss_cold (-20 dBm into 300 kΩ), against 2.94% at ff_hot (doc/agree.md, Fault). tests/agree.test holds the figures equal with one worker and with three, and a failing worker's point.
+   * - R31
+     - The reverse branch stopped at 5.01 V, while at N = 4, -5 dBm into 1 MΩ ngspice puts 5.5 V and the tool 6.2 V of reverse |Vds| on every device, where the tool's Vo was 14.3% high and its Rin 35% high.
+     - serious
+     - characterise sweeps the reverse branch to 7.5 V (the study's 6.2 V and a fifth), under the junction breakdown, ends each level exactly on its top, takes forty points a decade above 1 V and steps of at most 25 mV of drain once the drain lies 0.2 V below VSS, and fails a sweep that stops short of a level's top. The six files were written again and the study run again.
+     - tests/characterise.test characterise-5.8.2 and 5.8.3a to 5.8.3e (the deck, the top at every level of every file, a level one point short or a step past refused, a forward current at the top refused), tests/law.test law-7.1 (the law against the kit device at 9 V of source and 7.5 V, within 10%; it meets it exactly). `make study` at commit 9fcf7a7 (doc/study.md): the point's reverse voltage now lies inside the table, but its Vo is still 13.8% high and its Rin 33.6% high, so R31's point is not closed. Its cause is not the reverse branch, and is measured but not found (doc/study.md, Results).
 
 Found while building
 --------------------

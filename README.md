@@ -84,8 +84,8 @@ The benches stand on one operating-point engine, bench/engine.tcl. It runs one n
 
 The tool's Cin is a model figure, so a board's C1 is tuned on the built chain, and `tclsh bench/point.tcl -tune` does the same on the bench. It keeps the row's L1, settles the point from the start C1 (the row's, or -c1) and replaces C1 by the series value that cancels the reactance measured at RF, for at most four passes, until C1 moves by less than 0.1%. A tuned C1 outside 0.6 to 1.5 times its start, or a shunt at RF that is not inductive, leaves the point not settled.
 
-The agree bench, bench/agree.tcl, is a command bench of signoff/rectifier.toml. At tt it runs the extracted copump_n8 at -20 to -5 dBm into 300 kΩ and 1 MΩ, each point behind the tool's optimum L1 with C1 tuned by the engine, and compares Vo, Va and Rin with `copump solve` behind the same section, with the extraction's capacitors (-parasitics) and parameters characterised on signoff's header. It also sets the tool's peak reverse |Vds| beside the bench's, within 0.8% at every point at tt (doc/agree.md, Device voltages). Its largest Vo error is the model_vo row, met at 2.18% at tt, and the same bench run once outside CI at ss_cold and ff_hot gives 2.49% and 2.72% (doc/agree.md). The same bench, given another chain, runs nfet_03v3_nvt schematic chains of N = 4 and 8, whose Vo the tool meets within 1.9% (doc/agree.md, Native chains). The fault regime_swap, which inverts the solver's regime test, reaches only 10.15% on that row, so it is not caught and stays on signoff/pending.
+The agree bench, bench/agree.tcl, is a command bench of signoff/rectifier.toml. At tt, ss_cold and ff_hot it runs the extracted copump_n8 at -20 to -5 dBm into 300 kΩ and 1 MΩ, each point in a worker process of its own behind the tool's optimum L1 with C1 tuned by the engine, and compares Vo, Va and Rin with `copump solve` behind the same section, with the extraction's capacitors (-parasitics) and parameters characterised on signoff's header. It also sets the tool's peak reverse |Vds| beside the bench's (doc/agree.md, Device voltages). Its largest Vo error is the model_vo row at tt and the project's model_vo_corners row at ss_cold and ff_hot, 2.169, 2.494 and 2.725% in the clean-clone run at commit 9fcf7a7 (doc/agree.md). The fault regime_swap, which inverts the solver's regime test, reaches 10.15% at tt and is caught at ss_cold at 24.72%. The same bench, given another chain, runs nfet_03v3_nvt schematic chains of N = 4 and 8, whose Vo the tool meets within 1.9% (doc/agree.md, Native chains).
 
 The match bench, bench/match.tcl, is a command bench of signoff/rectifier.toml on the extracted copump_n8 at the three corners, at -15 dBm into 1 MΩ at Q = 50. It finds the swept optimum L-section, the pair (L1, C1) that puts the most power into the rectifier, from 7 trial coils over ±20% of the tool's optimum with C1 tuned at each and a parabola through their powers, fitted twice, and holds the tool's optimum to it: the tool's L1 within 5% (match_l) and its C1 within 0.75 to 1.25 times the swept C1 (match_c). In the clean-clone run of .ci/run at commit 2c59620 the tool's L1 lay 0.51 to 1.53% from the swept coil and its C1 at 1.022 to 1.030 times the swept C1 at the three corners (doc/match.md, Results). The trial coils run in worker processes, each with its own folder and one ngspice thread (doc/match.md). `make q-sweep` runs the same bench at Q = 10, 20, 50 and 100 at tt for the SKY130 version of the paper's Table II (doc/trends.md).
 
-The study (doc/study.md), run by `make study` outside CI, takes the paper's cases through the tool and ngspice: both devices at N = 4, 8 and 12, into 300 kΩ and 1 MΩ, from -20 to -5 dBm at tt, 84 points, the lvt chains on their extraction and the nvt chains on their schematics. The tool's Vo lies within 6.7% of ngspice at every point but one, N = 4 in nfet_01v8_lvt at -5 dBm into 1 MΩ, where it is 14.3% high because the devices' reverse voltage passes the characterised reverse branch. nfet_01v8_lvt gives more Vo and PCE than the nvt rival at every point, and the rival stays within its rating everywhere.
+The study (doc/study.md), run by `make study` outside CI, takes the paper's cases through the tool and ngspice: both devices at N = 4, 8 and 12, into 300 kΩ and 1 MΩ, from -20 to -5 dBm at tt, 84 points, the lvt chains on their extraction and the nvt chains on their schematics. The tool's Vo lies within 6.7% of ngspice at every point but one, N = 4 in nfet_01v8_lvt at -5 dBm into 1 MΩ, where it is 13.8% high with its reverse voltage now inside the characterised branch. The loss that ngspice shows there and the tool lacks is measured and not yet traced (doc/study.md, Results). nfet_01v8_lvt gives more Vo and PCE than the nvt rival at every point, and the rival stays within its rating everywhere.

@@ -1,6 +1,6 @@
 # Agree bench
 
-The agree bench (bench/agree.tcl) proves the model against ngspice on the extracted copump_n8. It runs under signoff as a command bench at the typical corner, on $SIGNOFF_NETLIST with its extracted capacitance, and compares the tool's Vo, Va and Rin with the operating-point engine (doc/bench.md) at the paper's powers and loads. Its largest Vo error is the figure of the model_vo row.
+The agree bench (bench/agree.tcl) proves the model against ngspice on the extracted copump_n8. It runs under signoff as a command bench at tt, ss_cold and ff_hot, on $SIGNOFF_NETLIST with its extracted capacitance, and compares the tool's Vo, Va and Rin with the operating-point engine (doc/bench.md) at the paper's powers and loads. Its largest Vo error is the figure of the specification's model_vo row at tt and of the project's model_vo_corners row at ss_cold and ff_hot, because copump choose takes its margins from the tool at all three corners.
 
 ## Points
 
@@ -28,24 +28,24 @@ The recheck (doc/bench.md, Recheck) runs after the points in an engine of the be
 | pN_vo_error_pct, pN_settled | printed | each point's error and settled flag |
 | coil_q, f_rf, rs_ohm | printed | the conditions used |
 
-The project's own rows agree_settled, agree_recheck_vo, agree_recheck_rin and agree_drift are [[spec]] entries of signoff/rectifier.toml, at the typical corner only, as model_vo is. The point table, with the tool's and ngspice's Va, Vo, Rin and Cin, the regime, the Vo of each of the tool's two sets behind the same section (the evidence of the regime rule, doc/model.md, Regime), the device voltages and the count of devices whose source lies outside the fitted body-effect range of the parameter file, is written to points.md in the run folder.
+The project's own rows model_vo_corners, agree_settled, agree_recheck_vo, agree_recheck_rin and agree_drift are [[spec]] entries of signoff/rectifier.toml. model_vo_corners holds the Vo error to 15% at ss_cold and ff_hot, agree_settled and the two recheck rows hold at all three corners, and agree_drift at tt, where the one 20 µs long run of a CI run is made. The point table, with the tool's and ngspice's Va, Vo, Rin and Cin, the regime, the Vo of each of the tool's two sets behind the same section (the evidence of the regime rule, doc/model.md, Regime), the device voltages and the count of devices whose source lies outside the fitted body-effect range of the parameter file, is written to points.md in the run folder.
 
 ## Results
 
-The tool's laws are those of the native-law landing (doc/model.md, Device law and Native device): the diode-connected device fitted on its own sweep, with the body effect at each device's instantaneous source level, and the reverse branch from 1 mV at every source level. nfet_01v8_lvt has no native level, so against the device-law landing only the reverse branch changed. At tt the figures come from the clean-clone run of .ci/run at commit 6c89db4 on 2026-12-24 (`signoff run signoff/rectifier.toml`), on the extracted copump_n8 that the run's pex wrote. That run's signoff ended FAIL on its rebuilt check alone, because the committed design/match.tcl was still of the device-law landing's laws (made again at commit ccce963, which moved L1 and C1 in the fifth digit); its spec and faults checks ran whole. The ss_cold and ff_hot figures come from one run each outside CI, `signoff sim signoff/rectifier.toml agree --corner ss_cold` and `--corner ff_hot` on clean clones of commit ccce963 on the same day, which run `tclsh bench/agree.tcl` with that corner's header and characterise on it. Q 50, f 915 MHz and Rs 50 Ω, from the locked limits, at every corner.
+All three corners come from one clean-clone run of .ci/run at commit 9fcf7a7 on 2026-12-25, signoff's spec check, on the extracted copump_n8 that the run's pex wrote, with signoff's header at each corner and the tool's parameters characterised on it. The tool's laws are those of the native-law landing with the reverse branch to 7.5 V (doc/characterisation.md, Sweeps). Each point ran in a worker process of its own, and the recheck in the bench's own engine. Q 50, f 915 MHz and Rs 50 Ω, from the locked limits, at every corner.
 
-| figure | tt | ss_cold (outside CI) | ff_hot (outside CI) | row |
+| figure | tt | ss_cold | ff_hot | row |
 |---|---|---|---|---|
-| vo_error_pct | 2.18% at -15 dBm into 1 MΩ | 2.49% at -20 dBm into 300 kΩ | 2.72% at -20 dBm into 1 MΩ | model_vo, at most 15%, at tt: met |
-| Vo error, signed | -0.19 to +2.18% | -2.43 to +2.00% | -0.65 to +2.73% | |
-| va_error_pct | 2.37% at -20 dBm into 300 kΩ | 2.38% at -20 dBm into 300 kΩ | 2.83% at -7.5 dBm into 1 MΩ | printed |
-| rin_error_pct | 6.00% at -5 dBm into 300 kΩ | 5.51% at -5 dBm into 300 kΩ | 6.74% at -20 and -17.5 dBm into 300 kΩ | printed |
-| Rin error, signed | -6.02 to -1.41% | -5.66 to +0.27% | -6.76 to -0.96% | |
+| vo_error_pct | 2.169% at -17.5 dBm into 1 MΩ | 2.494% at -20 dBm into 300 kΩ | 2.725% at -20 dBm into 1 MΩ | model_vo, at most 15%, at tt; model_vo_corners, at most 15%, at ss_cold and ff_hot: met |
+| Vo error, signed | -0.19 to +2.17% | -2.43 to +1.99% | -0.53 to +2.73% | |
+| va_error_pct | 2.371% at -20 dBm into 300 kΩ | 2.38% at -20 dBm into 300 kΩ | 2.752% at -7.5 dBm into 1 MΩ | printed |
+| rin_error_pct | 5.958% at -5 dBm into 300 kΩ | 5.543% at -5 dBm into 300 kΩ | 6.741% at -20 dBm into 300 kΩ | printed |
+| Rin error, signed | -6.02 to -1.19% | -5.66 to +0.27% | -6.73 to +1.75% | |
 | settled_min | 1 | 1 | 1 | agree_settled: met |
-| recheck_vo_pct, recheck_rin_pct | 0.127%, 0.037% | 0.022%, 0.0093% | 0.106%, 0.043% | agree_recheck_vo and agree_recheck_rin: met |
-| drift_pct | 0.029% | 0.19% | 0.020% | agree_drift: met |
+| recheck_vo_pct, recheck_rin_pct | 0.127%, 0.0366% | 0.0219%, 0.0092% | 0.106%, 0.043% | agree_recheck_vo and agree_recheck_rin: met |
+| drift_pct | 0.0288% | not run | not run | agree_drift, at tt: met |
 
-The signed errors are taken from the rounded point tables, and the largest errors from the bench's own figures, so the two can differ in the second decimal. Against the device-law landing the tool's figures moved by at most 0.3% of Vo and 0.7% of Rin at tt and ss_cold, and by 1.5% of Vo and 3.6% of Rin at ff_hot, all at -5 dBm into 1 MΩ, where the reverse voltage is largest and the reverse branch now follows the source level; ngspice's moved by under 0.05%. The tool's Vo lies within 2.8% of ngspice at every point of the three corners, against 3.0 to 11.1% above it at tt before the device-law landing, and its Rin lies up to 6.8% below ngspice, and 0.3% above it at the two ss_cold points at -20 dBm, against 9 to 17% below before. Its Cin, with the extracted network, lies within -1.9 to +4.1% of the measured Cin, and the C1 that the engine tunes lies within 0.97 to 1.03 times the tool's own C1. The largest errors stand at the lowest powers, where the chain's devices conduct in weak and moderate inversion, and the Rin error grows with power at 300 kΩ. At 5 of the 14 points of each corner (-7.5 and -5 dBm into 300 kΩ, -10 to -5 dBm into 1 MΩ) the largest reverse |Vds| passes the 1.8 V rating, up to 3.71 to 3.78 V at -5 dBm into 1 MΩ, which puts those points over rating. That count is read from the largest Vds column of the tables below, under the rating of |Vgs|, |Vgd| and |Vds| (doc/bench.md, Measurement); the runs themselves flagged 9 or 10 points a corner, because they also counted the gate's voltage above the body. At -5 dBm into 1 MΩ the largest source-to-body voltage that the bench measures reaches 11.6 to 11.7 V, while the tool's top level stays inside the 11 V of the fit. No device's peak reverse voltage passes the 5.01 V of the characterised reverse branch.
+The signed errors are taken from the rounded point tables, and the largest errors from the bench's own figures, so the two can differ in the second decimal. Against the run of the native-law landing, in which every point shared one engine and the reverse branch stopped at 5.01 V, ngspice's Vo moved by at most 0.06% at every corner. The tool's moved by at most 0.06% at tt and ss_cold, and at ff_hot by 1.0% at -5 dBm into 1 MΩ (10.65 to 10.76 V, where the largest reverse |Vds| is 3.7 V), 0.28% at -5 dBm into 300 kΩ and 0.15% at -7.5 dBm into 1 MΩ, the three points of largest reverse voltage, where the reverse table changed most. model_vo fell from 2.18 to 2.169% at tt, and the ss_cold and ff_hot figures, then made outside CI, stand at 2.494 and 2.725% against 2.49 and 2.72%. The tool's Vo lies within 2.8% of ngspice at every point of the three corners, and its Rin from 6.7% below to 1.8% above it. Its Cin, with the extracted network, lies within -1.9 to +4.1% of the measured Cin, and the C1 that the engine tunes lies within 0.97 to 1.03 times the tool's own C1. The largest errors stand at the lowest powers, where the chain's devices conduct in weak and moderate inversion. At 5 of the 14 points of each corner (-7.5 and -5 dBm into 300 kΩ, -10 to -5 dBm into 1 MΩ) the largest reverse |Vds| passes the 1.8 V rating, up to 3.71 to 3.78 V at -5 dBm into 1 MΩ.
 
 At every corner each point lies inside the regime band or above it, so the high-power set answers everywhere (marked * inside the band). At ss_cold the two points at -20 dBm lie 2.2 and 2.4 n'VT below zero peak overdrive. With the first band of ±2n'VT they took the low-power answer, 24.7 and 19.5% below ngspice, and inside the band of ±4n'VT they take the high-power answer, 2.5 and 1.0% below it (doc/model.md, Regime). The columns of the two sets show the low-power set up to 10% low at tt and up to 24.5% low at ss_cold at the lowest powers, and within 3% of ngspice at ff_hot.
 
@@ -54,57 +54,57 @@ At every corner each point lies inside the regime band or above it, so the high-
 | point | RL (kohm) | Pav (dBm) | L1 (nH) | C1 tuned (fF) | regime | Va tool (V) | Va sim (V) | Vo tool (V) | Vo sim (V) | Vo error (%) | Vo low set (V) | Vo high set (V) | Rin tool (kohm) | Rin sim (kohm) | Cin tool (fF) | Cin sim (fF) | largest Vds (V) | largest Vsb (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | p1 | 300 | -20 | 87.19 | 156.3 | high* | 0.5609 | 0.5745 | 0.2163 | 0.2140 | 1.10 | 0.1927 | 0.2163 | 51.16 | 53.84 | 187.8 | 191.2 | 0.641 | 0.785 |
-| p2 | 300 | -17.5 | 80.71 | 187.3 | high* | 0.6481 | 0.6626 | 0.4837 | 0.4770 | 1.40 | 0.4540 | 0.4837 | 26.33 | 27.89 | 185.0 | 188.5 | 0.775 | 1.107 |
-| p3 | 300 | -15 | 74.33 | 223.3 | high* | 0.7554 | 0.7697 | 0.9147 | 0.8971 | 1.96 | 0.8767 | 0.9147 | 16.17 | 17.18 | 183.7 | 185.0 | 0.951 | 1.586 |
+| p2 | 300 | -17.5 | 80.71 | 187.3 | high* | 0.6481 | 0.6626 | 0.4837 | 0.4769 | 1.41 | 0.4540 | 0.4837 | 26.33 | 27.89 | 185.0 | 188.5 | 0.775 | 1.107 |
+| p3 | 300 | -15 | 74.33 | 223.3 | high* | 0.7554 | 0.7697 | 0.9147 | 0.8971 | 1.96 | 0.8767 | 0.9147 | 16.17 | 17.18 | 183.7 | 185.0 | 0.951 | 1.585 |
 | p4 | 300 | -12.5 | 68.98 | 259.0 | high* | 0.8894 | 0.9062 | 1.5581 | 1.5355 | 1.47 | 1.5240 | 1.5581 | 11.14 | 11.79 | 181.2 | 181.6 | 1.185 | 2.281 |
-| p5 | 300 | -10 | 64.29 | 294.9 | high* | 1.0624 | 1.0839 | 2.5042 | 2.4803 | 0.96 | 2.4802 | 2.5042 | 8.26 | 8.74 | 179.5 | 178.4 | 1.496 | 3.278 |
-| p6 | 300 | -7.5 | 60.43 | 328.6 | high* | 1.2885 | 1.3166 | 3.8702 | 3.8401 | 0.79 | 3.8590 | 3.8702 | 6.47 | 6.86 | 177.5 | 175.7 | 1.908 | 4.684 |
-| p7 | 300 | -5 | 57.31 | 359.1 | high | 1.5871 | 1.6242 | 5.7994 | 5.7602 | 0.68 | 5.8173 | 5.7994 | 5.31 | 5.65 | 175.6 | 173.5 | 2.459 | 6.653 |
+| p5 | 300 | -10 | 64.29 | 294.9 | high* | 1.0624 | 1.0839 | 2.5043 | 2.4802 | 0.97 | 2.4802 | 2.5043 | 8.26 | 8.74 | 179.5 | 178.4 | 1.496 | 3.278 |
+| p6 | 300 | -7.5 | 60.43 | 328.6 | high* | 1.2885 | 1.3166 | 3.8707 | 3.8401 | 0.80 | 3.8590 | 3.8707 | 6.47 | 6.86 | 177.5 | 175.7 | 1.909 | 4.684 |
+| p7 | 300 | -5 | 57.36 | 358.6 | high | 1.5873 | 1.6243 | 5.8015 | 5.7603 | 0.71 | 5.8174 | 5.8015 | 5.31 | 5.65 | 175.6 | 173.5 | 2.459 | 6.653 |
 | p8 | 1000 | -20 | 91.96 | 142.0 | high* | 0.6060 | 0.6183 | 0.5125 | 0.5034 | 1.82 | 0.4655 | 0.5125 | 77.49 | 81.37 | 184.7 | 187.4 | 0.738 | 1.088 |
 | p9 | 1000 | -17.5 | 88.32 | 160.1 | high* | 0.7403 | 0.7529 | 1.0850 | 1.0620 | 2.17 | 1.0286 | 1.0850 | 44.47 | 46.98 | 180.7 | 183.0 | 0.965 | 1.716 |
-| p10 | 1000 | -15 | 84.62 | 179.5 | high* | 0.9092 | 0.9219 | 1.9617 | 1.9199 | 2.18 | 1.8959 | 1.9617 | 30.09 | 31.78 | 177.7 | 178.7 | 1.264 | 2.634 |
-| p11 | 1000 | -12.5 | 81.14 | 199.0 | high* | 1.1217 | 1.1384 | 3.2275 | 3.1811 | 1.46 | 3.1702 | 3.2275 | 22.49 | 23.65 | 175.6 | 174.8 | 1.657 | 3.944 |
-| p12 | 1000 | -10 | 78.08 | 217.2 | high* | 1.3943 | 1.4195 | 5.0145 | 4.9850 | 0.59 | 4.9998 | 5.0145 | 17.96 | 18.77 | 174.1 | 171.4 | 2.175 | 5.782 |
-| p13 | 1000 | -7.5 | 75.51 | 233.5 | high* | 1.7513 | 1.7901 | 7.4963 | 7.5107 | 0.19 | 7.6004 | 7.4963 | 15.09 | 15.71 | 172.9 | 168.5 | 2.866 | 8.340 |
-| p14 | 1000 | -5 | 73.58 | 246.6 | high | 2.2299 | 2.2684 | 10.7954 | 10.7904 | 0.05 | 11.0514 | 10.7954 | 13.28 | 13.47 | 172.0 | 166.1 | 3.764 | 11.712 |
+| p10 | 1000 | -15 | 84.63 | 179.5 | high* | 0.9092 | 0.9219 | 1.9618 | 1.9203 | 2.16 | 1.8959 | 1.9618 | 30.09 | 31.79 | 177.7 | 178.7 | 1.264 | 2.634 |
+| p11 | 1000 | -12.5 | 81.14 | 199.0 | high* | 1.1217 | 1.1384 | 3.2276 | 3.1812 | 1.46 | 3.1702 | 3.2276 | 22.49 | 23.65 | 175.6 | 174.8 | 1.657 | 3.944 |
+| p12 | 1000 | -10 | 78.08 | 217.2 | high* | 1.3943 | 1.4195 | 5.0147 | 4.9850 | 0.60 | 4.9998 | 5.0147 | 17.97 | 18.77 | 174.1 | 171.4 | 2.175 | 5.782 |
+| p13 | 1000 | -7.5 | 75.51 | 233.5 | high* | 1.7514 | 1.7901 | 7.4968 | 7.5108 | 0.19 | 7.6004 | 7.4968 | 15.09 | 15.71 | 172.9 | 168.5 | 2.866 | 8.340 |
+| p14 | 1000 | -5 | 73.66 | 246.2 | high | 2.2308 | 2.2683 | 10.8016 | 10.7887 | 0.12 | 11.0511 | 10.8016 | 13.30 | 13.46 | 172.0 | 166.1 | 3.763 | 11.711 |
 
 ### ss_cold
 
 | point | RL (kohm) | Pav (dBm) | L1 (nH) | C1 tuned (fF) | regime | Va tool (V) | Va sim (V) | Vo tool (V) | Vo sim (V) | Vo error (%) | Vo low set (V) | Vo high set (V) | Rin tool (kohm) | Rin sim (kohm) | Cin tool (fF) | Cin sim (fF) | largest Vds (V) | largest Vsb (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| p1 | 300 | -20 | 91.07 | 137.1 | high* | 0.6185 | 0.6336 | 0.1126 | 0.1154 | 2.49 | 0.0871 | 0.1126 | 107.26 | 106.97 | 192.0 | 195.4 | 0.698 | 0.770 |
-| p2 | 300 | -17.5 | 84.22 | 167.4 | high* | 0.7086 | 0.7235 | 0.3516 | 0.3495 | 0.61 | 0.3154 | 0.3516 | 39.26 | 40.89 | 189.0 | 192.6 | 0.835 | 1.068 |
-| p3 | 300 | -15 | 77.38 | 203.3 | high* | 0.8159 | 0.8296 | 0.7552 | 0.7404 | 2.01 | 0.7071 | 0.7552 | 21.00 | 22.20 | 186.9 | 188.7 | 1.013 | 1.521 |
+| p1 | 300 | -20 | 91.08 | 137.1 | high* | 0.6185 | 0.6336 | 0.1126 | 0.1154 | 2.49 | 0.0871 | 0.1126 | 107.26 | 106.97 | 192.0 | 195.4 | 0.698 | 0.770 |
+| p2 | 300 | -17.5 | 84.22 | 167.3 | high* | 0.7086 | 0.7235 | 0.3516 | 0.3495 | 0.61 | 0.3154 | 0.3516 | 39.26 | 40.89 | 189.0 | 192.6 | 0.835 | 1.068 |
+| p3 | 300 | -15 | 77.38 | 203.3 | high* | 0.8159 | 0.8296 | 0.7552 | 0.7405 | 1.99 | 0.7071 | 0.7552 | 21.00 | 22.20 | 186.9 | 188.7 | 1.012 | 1.521 |
 | p4 | 300 | -12.5 | 71.48 | 240.2 | high* | 0.9486 | 0.9641 | 1.3674 | 1.3468 | 1.53 | 1.3233 | 1.3674 | 13.46 | 14.18 | 183.9 | 184.7 | 1.247 | 2.186 |
 | p5 | 300 | -10 | 66.38 | 277.3 | high* | 1.1194 | 1.1386 | 2.2827 | 2.2580 | 1.09 | 2.2517 | 2.2827 | 9.50 | 10.00 | 181.1 | 181.0 | 1.557 | 3.148 |
-| p6 | 300 | -7.5 | 61.96 | 313.7 | high* | 1.3408 | 1.3659 | 3.6251 | 3.5935 | 0.88 | 3.6124 | 3.6251 | 7.16 | 7.54 | 178.9 | 177.9 | 1.963 | 4.519 |
-| p7 | 300 | -5 | 58.29 | 348.0 | high* | 1.6304 | 1.6641 | 5.5570 | 5.5152 | 0.76 | 5.5670 | 5.5570 | 5.67 | 6.01 | 176.8 | 175.4 | 2.499 | 6.455 |
+| p6 | 300 | -7.5 | 61.96 | 313.7 | high* | 1.3408 | 1.3662 | 3.6252 | 3.5957 | 0.82 | 3.6124 | 3.6252 | 7.16 | 7.55 | 178.9 | 177.9 | 1.964 | 4.520 |
+| p7 | 300 | -5 | 58.34 | 347.5 | high* | 1.6304 | 1.6645 | 5.5571 | 5.5175 | 0.72 | 5.5671 | 5.5571 | 5.67 | 6.01 | 176.8 | 175.4 | 2.500 | 6.456 |
 | p8 | 1000 | -20 | 93.97 | 129.4 | high* | 0.6451 | 0.6597 | 0.2743 | 0.2771 | 1.01 | 0.2226 | 0.2743 | 152.77 | 152.36 | 189.9 | 192.9 | 0.758 | 0.941 |
 | p9 | 1000 | -17.5 | 90.29 | 148.0 | high* | 0.7852 | 0.7980 | 0.8015 | 0.7882 | 1.68 | 0.7333 | 0.8015 | 63.42 | 66.12 | 185.0 | 187.6 | 0.991 | 1.532 |
-| p10 | 1000 | -15 | 86.54 | 167.8 | high* | 0.9551 | 0.9677 | 1.6361 | 1.6054 | 1.91 | 1.5614 | 1.6361 | 37.68 | 39.47 | 180.6 | 182.3 | 1.294 | 2.417 |
-| p11 | 1000 | -12.5 | 82.70 | 188.9 | high* | 1.1689 | 1.1826 | 2.8816 | 2.8338 | 1.69 | 2.8074 | 2.8816 | 26.13 | 27.32 | 177.9 | 177.7 | 1.689 | 3.694 |
-| p12 | 1000 | -10 | 79.25 | 209.1 | high* | 1.4386 | 1.4588 | 4.6637 | 4.6249 | 0.84 | 4.6242 | 4.6637 | 19.85 | 20.62 | 175.6 | 173.7 | 2.203 | 5.504 |
-| p13 | 1000 | -7.5 | 76.25 | 227.7 | high* | 1.7885 | 1.8200 | 7.1885 | 7.1867 | 0.02 | 7.2304 | 7.1885 | 16.00 | 16.58 | 173.9 | 170.4 | 2.880 | 8.055 |
-| p14 | 1000 | -5 | 73.90 | 243.4 | high | 2.2547 | 2.2972 | 10.6531 | 10.7302 | 0.72 | 11.0382 | 10.6531 | 13.63 | 14.01 | 172.7 | 167.6 | 3.780 | 11.589 |
+| p10 | 1000 | -15 | 86.54 | 167.8 | high* | 0.9551 | 0.9677 | 1.6361 | 1.6053 | 1.92 | 1.5614 | 1.6361 | 37.68 | 39.47 | 180.6 | 182.3 | 1.294 | 2.417 |
+| p11 | 1000 | -12.5 | 82.70 | 188.9 | high* | 1.1689 | 1.1826 | 2.8816 | 2.8335 | 1.69 | 2.8074 | 2.8816 | 26.13 | 27.31 | 177.9 | 177.7 | 1.689 | 3.694 |
+| p12 | 1000 | -10 | 79.25 | 209.1 | high* | 1.4386 | 1.4588 | 4.6637 | 4.6250 | 0.84 | 4.6242 | 4.6637 | 19.85 | 20.62 | 175.6 | 173.7 | 2.203 | 5.504 |
+| p13 | 1000 | -7.5 | 76.25 | 227.7 | high* | 1.7885 | 1.8200 | 7.1884 | 7.1874 | 0.01 | 7.2304 | 7.1884 | 16.00 | 16.58 | 173.9 | 170.4 | 2.879 | 8.054 |
+| p14 | 1000 | -5 | 73.95 | 243.1 | high | 2.2546 | 2.2973 | 10.6529 | 10.7306 | 0.72 | 11.0383 | 10.6529 | 13.63 | 14.01 | 172.7 | 167.6 | 3.780 | 11.590 |
 
 ### ff_hot
 
 | point | RL (kohm) | Pav (dBm) | L1 (nH) | C1 tuned (fF) | regime | Va tool (V) | Va sim (V) | Vo tool (V) | Vo sim (V) | Vo error (%) | Vo low set (V) | Vo high set (V) | Rin tool (kohm) | Rin sim (kohm) | Cin tool (fF) | Cin sim (fF) | largest Vds (V) | largest Vsb (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | p1 | 300 | -20 | 82.31 | 181.7 | high* | 0.4982 | 0.5112 | 0.3449 | 0.3383 | 1.95 | 0.3281 | 0.3449 | 28.82 | 30.90 | 183.3 | 186.5 | 0.583 | 0.821 |
-| p2 | 300 | -17.5 | 76.35 | 213.5 | high* | 0.5844 | 0.5984 | 0.6460 | 0.6335 | 1.97 | 0.6259 | 0.6460 | 17.94 | 19.24 | 181.2 | 183.9 | 0.717 | 1.170 |
+| p2 | 300 | -17.5 | 76.35 | 213.5 | high* | 0.5844 | 0.5983 | 0.6460 | 0.6331 | 2.03 | 0.6259 | 0.6460 | 17.94 | 19.23 | 181.2 | 183.9 | 0.717 | 1.169 |
 | p3 | 300 | -15 | 70.78 | 248.2 | high* | 0.6912 | 0.7065 | 1.1070 | 1.0876 | 1.78 | 1.0860 | 1.1070 | 12.32 | 13.16 | 180.2 | 181.0 | 0.893 | 1.678 |
-| p4 | 300 | -12.5 | 65.98 | 283.0 | high* | 0.8267 | 0.8454 | 1.7825 | 1.7622 | 1.16 | 1.7692 | 1.7825 | 9.11 | 9.69 | 179.2 | 178.0 | 1.129 | 2.408 |
-| p5 | 300 | -10 | 61.98 | 316.0 | high* | 1.0027 | 1.0266 | 2.7566 | 2.7352 | 0.78 | 2.7552 | 2.7566 | 7.12 | 7.56 | 178.0 | 175.4 | 1.443 | 3.439 |
-| p6 | 300 | -7.5 | 58.76 | 346.0 | high* | 1.2343 | 1.2655 | 4.1347 | 4.1090 | 0.62 | 4.1525 | 4.1347 | 5.82 | 6.20 | 176.4 | 173.1 | 1.865 | 4.878 |
-| p7 | 300 | -5 | 56.21 | 372.1 | high | 1.5421 | 1.5844 | 6.0267 | 6.0065 | 0.34 | 6.0970 | 6.0267 | 4.96 | 5.31 | 174.9 | 171.1 | 2.436 | 6.870 |
+| p4 | 300 | -12.5 | 65.98 | 283.0 | high* | 0.8267 | 0.8454 | 1.7827 | 1.7622 | 1.16 | 1.7692 | 1.7827 | 9.11 | 9.69 | 179.2 | 178.0 | 1.129 | 2.408 |
+| p5 | 300 | -10 | 61.98 | 316.0 | high* | 1.0028 | 1.0265 | 2.7573 | 2.7349 | 0.82 | 2.7553 | 2.7573 | 7.12 | 7.56 | 178.0 | 175.4 | 1.443 | 3.439 |
+| p6 | 300 | -7.5 | 58.82 | 345.4 | high* | 1.2348 | 1.2656 | 4.1380 | 4.1093 | 0.70 | 4.1526 | 4.1380 | 5.82 | 6.20 | 176.4 | 173.1 | 1.865 | 4.878 |
+| p7 | 300 | -5 | 56.31 | 371.1 | high | 1.5447 | 1.5845 | 6.0434 | 6.0071 | 0.60 | 6.0972 | 6.0434 | 4.98 | 5.31 | 174.9 | 171.1 | 2.436 | 6.870 |
 | p8 | 1000 | -20 | 89.15 | 157.9 | high* | 0.5612 | 0.5721 | 0.7953 | 0.7742 | 2.72 | 0.7606 | 0.7953 | 46.60 | 49.82 | 179.7 | 182.0 | 0.716 | 1.270 |
-| p9 | 1000 | -17.5 | 85.81 | 174.9 | high* | 0.6919 | 0.7047 | 1.4119 | 1.3803 | 2.29 | 1.3748 | 1.4119 | 32.14 | 34.26 | 176.4 | 178.3 | 0.940 | 1.935 |
-| p10 | 1000 | -15 | 82.39 | 193.4 | high* | 0.8591 | 0.8733 | 2.3235 | 2.2752 | 2.12 | 2.2835 | 2.3235 | 24.11 | 25.63 | 174.7 | 174.8 | 1.237 | 2.887 |
-| p11 | 1000 | -12.5 | 79.31 | 211.0 | high* | 1.0709 | 1.0921 | 3.5995 | 3.5609 | 1.09 | 3.5855 | 3.5995 | 19.33 | 20.40 | 173.7 | 171.6 | 1.631 | 4.225 |
-| p12 | 1000 | -10 | 76.72 | 226.9 | high* | 1.3457 | 1.3790 | 5.3644 | 5.3604 | 0.08 | 5.4239 | 5.3644 | 16.24 | 17.06 | 172.9 | 168.7 | 2.157 | 6.082 |
-| p13 | 1000 | -7.5 | 74.61 | 240.7 | high | 1.7081 | 1.7577 | 7.7440 | 7.7943 | 0.65 | 7.9224 | 7.7440 | 14.14 | 14.83 | 172.0 | 166.2 | 2.861 | 8.609 |
-| p14 | 1000 | -5 | 72.45 | 254.7 | high | 2.1752 | 2.2155 | 10.6523 | 10.6104 | 0.39 | 10.8195 | 10.6523 | 12.44 | 12.56 | 171.4 | 164.6 | 3.708 | 11.621 |
+| p9 | 1000 | -17.5 | 85.81 | 174.9 | high* | 0.6919 | 0.7047 | 1.4120 | 1.3802 | 2.30 | 1.3748 | 1.4120 | 32.14 | 34.25 | 176.4 | 178.3 | 0.940 | 1.935 |
+| p10 | 1000 | -15 | 82.40 | 193.4 | high* | 0.8592 | 0.8733 | 2.3240 | 2.2753 | 2.14 | 2.2836 | 2.3240 | 24.12 | 25.63 | 174.7 | 174.8 | 1.236 | 2.887 |
+| p11 | 1000 | -12.5 | 79.31 | 211.0 | high* | 1.0709 | 1.0921 | 3.5998 | 3.5609 | 1.09 | 3.5855 | 3.5998 | 19.33 | 20.40 | 173.7 | 171.6 | 1.631 | 4.225 |
+| p12 | 1000 | -10 | 76.72 | 226.9 | high* | 1.3458 | 1.3790 | 5.3654 | 5.3608 | 0.09 | 5.4239 | 5.3654 | 16.25 | 17.06 | 172.9 | 168.7 | 2.157 | 6.082 |
+| p13 | 1000 | -7.5 | 74.74 | 240.0 | high | 1.7098 | 1.7582 | 7.7558 | 7.7974 | 0.53 | 7.9231 | 7.7558 | 14.19 | 14.84 | 172.0 | 166.2 | 2.862 | 8.612 |
+| p14 | 1000 | -5 | 73.10 | 251.0 | high | 2.1945 | 2.2161 | 10.7611 | 10.6137 | 1.39 | 10.8182 | 10.7611 | 12.78 | 12.56 | 171.3 | 164.6 | 3.709 | 11.625 |
 
 ### Device voltages
 
@@ -211,7 +211,11 @@ In the first attempt all seven boundary points lay 6.8 to 30.3% below ngspice, a
 
 ## Fault
 
-The fault regime_swap (tests/faults/regime_swap.patch, a deliberate test bug) inverts the regime test of the solver, so that every point below the band takes the high-power set and every other point the low-power set. With both sets on one fit of the diode-connected device they lie within a few percent of each other at the agree points (doc/model.md, The two sets), and signoff's faults check of the same clean-clone run measured model_vo at 10.15% under the fault, at -20 dBm into 300 kΩ, where the low-power set lies 10% below ngspice. That is under the 15% bar, so the fault is no longer caught. It stays on the pending list as copump:fault:regime_swap and rectifier:faults:regime_swap with that figure, and neither the model nor the bench was made worse to catch it. Before the device-law landing the same fault was caught at 30.35%, through the boundary points where the low-power answer then lay up to 30% below ngspice. The rival chain cannot catch it either: since the native-law landing a chain with a device whose threshold lies below zero takes the high-power set whatever its overdrive, because the weak-inversion law has no meaning there (doc/model.md, Regime), so the swapped test changes no answer of an nfet_03v3_nvt chain.
+The fault regime_swap (tests/faults/regime_swap.patch, a deliberate test bug) inverts the regime test of the solver, so that every point below the band takes the high-power set and every other point the low-power set. It names the row model_vo_corners, so signoff's faults check runs the agree bench on the patched tool at ss_cold and ff_hot.
+
+model_vo at tt alone does not catch the swap. With both sets on one fit of the diode-connected device they lie within a few percent of each other at the tt points (doc/model.md, The two sets), and the faults check of the clean-clone run at commit 3325418, the last whose fault named model_vo, measured 10.15% under the fault at tt, at -20 dBm into 300 kΩ, under the 15% bar. The rival chain cannot catch it either, because a chain with a device whose threshold lies below zero takes the high-power set whatever its overdrive (doc/model.md, Regime), so the swap changes no answer of an nfet_03v3_nvt chain.
+
+At ss_cold the low-power set lies far below ngspice at the lowest powers, and the swap puts it there. In the clean-clone run at commit 9fcf7a7 the patched tool reached 24.72% at ss_cold at -20 dBm into 300 kΩ and 19.54% at -20 dBm into 1 MΩ, against 2.494% unpatched, so model_vo_corners fails and the fault is caught. At ff_hot it reached 2.942%, against 2.725% unpatched. Under the fault the point at -5 dBm into 1 MΩ did not settle within 8 steps at either corner, from the patched tool's seeds, so settled_min fell to 0 there too. The regime band, the two sets and the bench's points were not changed to catch it.
 
 ## Tests
 

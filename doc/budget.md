@@ -1,14 +1,14 @@
 # Budget
 
-CI runs .ci/run on a clean clone. The times below come from that script, run on a clean clone of main with an empty HOME on the 8-core development machine, at the match bench landing (commit 2c59620, 2026-12-25, with single-thread profiling runs of the tool beside it for a few minutes), at the paper's cases landing (commit 091bbb7, 2026-12-25, with nothing else running), at the repairs issue's landing (commit fac8cd9, 2026-12-25), at the native-law landing (commit 3dbb44c, 2026-12-25) and at the device-law landing (commit 0bed261, 2026-12-24). At the repairs landing a run of tests/engine.test and its edits shared the machine for about a minute of make test; at the native-law landing the nvt trend tables of doc/trends.md were computed beside it for its first 7 minutes, on one core; the device-law landing's run had the machine to itself. CI may get a 2-core machine, where the build's parallel characterisation, the tests and the signoff checks take longer.
+CI runs .ci/run on a clean clone. The times below come from that script, run on a clean clone of main with an empty HOME on the 8-core development machine, at the corner-agreement landing (commit 9fcf7a7, 2026-12-25, with nothing else running), at the match bench landing (commit 2c59620, 2026-12-25, with single-thread profiling runs of the tool beside it for a few minutes), at the paper's cases landing (commit 091bbb7, 2026-12-25, with nothing else running), at the repairs issue's landing (commit fac8cd9, 2026-12-25), at the native-law landing (commit 3dbb44c, 2026-12-25) and at the device-law landing (commit 0bed261, 2026-12-24). At the repairs landing a run of tests/engine.test and its edits shared the machine for about a minute of make test; at the native-law landing the nvt trend tables of doc/trends.md were computed beside it for its first 7 minutes, on one core; the device-law landing's run had the machine to itself. CI may get a 2-core machine, where the build's parallel characterisation, the tests and the signoff checks take longer.
 
-| step of .ci/run | match bench landing | paper's cases landing | repairs landing | native-law landing | device-law landing | budget |
-|---|---|---|---|---|---|---|
-| packages (apt-get, tool look-up) | 2 s | 2 s | 3 s | 3 s | 4 s | |
-| build of the chain layouts, netlists, six parameter files and the match | 33 s | 57 s (three lvt chains and three nvt netlists) | 78 s | 80 s | 65 s | 4 min |
-| make test (tcltest and pytest side by side) | 58 s (425 tcltest cases, and 85 pytest checks with one listed miss) | 113 s (391 tcltest cases, and 78 pytest checks with one listed miss) | 133 s (354 tcltest cases, and 78 pytest checks with one listed miss, 100 s) | 1,525 s (316 and 76 cases, one after the other) | 1,007 s (287 and 68 cases) | 3 min |
-| signoff run, whole | 589 s | 955 s | 1,143 s | 1,258 s | 971 s | |
-| all of .ci/run | 682 s | 1,127 s | 1,357 s | 2,866 s | 2,047 s | 51 min |
+| step of .ci/run | corner-agreement landing | match bench landing | paper's cases landing | repairs landing | native-law landing | device-law landing | budget |
+|---|---|---|---|---|---|---|---|
+| packages (apt-get, tool look-up) | 3 s | 2 s | 2 s | 3 s | 3 s | 4 s | |
+| build of the chain layouts, netlists, six parameter files and the match | 40 s | 33 s | 57 s (three lvt chains and three nvt netlists) | 78 s | 80 s | 65 s | 4 min |
+| make test (tcltest and pytest side by side) | 90 s (440 tcltest cases, and 85 pytest checks with one listed miss) | 58 s (425 tcltest cases, and 85 pytest checks with one listed miss) | 113 s (391 tcltest cases, and 78 pytest checks with one listed miss) | 133 s (354 tcltest cases, and 78 pytest checks with one listed miss, 100 s) | 1,525 s (316 and 76 cases, one after the other) | 1,007 s (287 and 68 cases) | 3 min |
+| signoff run, whole | 700 s | 589 s | 955 s | 1,143 s | 1,258 s | 971 s | |
+| all of .ci/run | 833 s | 682 s | 1,127 s | 1,357 s | 2,866 s | 2,047 s | 51 min |
 
 ## make test
 
@@ -26,15 +26,17 @@ The whole run stays under the 60 minute limit, and make test is inside its 3 min
 
 The signoff run's own step times:
 
-| signoff check | match bench landing | paper's cases landing | repairs landing | native-law landing | device-law landing | budget |
-|---|---|---|---|---|---|---|
-| drc of the leaf and the chains (KLayout deck and Magic's full rules), copump_n4 and copump_n12 since the paper's cases landing | 13 s | 11 s | 8 s | 8 s | 7 s | |
-| lvs | 1 s | 2 s | 2 s | 1 s | 1 s | |
-| pex | 1 s | 2 s | 2 s | 1 s | 1 s | |
-| drc, lvs and pex together | 15 s | 15 s | 12 s | 10 s | 9 s | 2 min |
-| spec (the agree bench at tt and the area; since the match bench landing also the match bench at three corners, all four runs side by side) | 290 s | 473 s | 578 s | 632 s | 461 s | 6.5 min |
-| faults, gate_miswired, ring_removed and regime_swap (the agree bench again on the patched tool) | 298 s | 481 s | 564 s | 626 s | 509 s | |
-| lock and rebuilt (the chain netlists, six parameter files and the match) | under 1 s | under 1 s | under 1 s | under 1 s | under 1 s | |
+| signoff check | corner-agreement landing | match bench landing | paper's cases landing | repairs landing | native-law landing | device-law landing | budget |
+|---|---|---|---|---|---|---|---|
+| drc of the leaf and the chains (KLayout deck and Magic's full rules), copump_n4 and copump_n12 since the paper's cases landing | 13 s | 13 s | 11 s | 8 s | 8 s | 7 s | |
+| lvs | 2 s | 1 s | 2 s | 2 s | 1 s | 1 s | |
+| pex | 2 s | 1 s | 2 s | 2 s | 1 s | 1 s | |
+| drc, lvs and pex together | 17 s | 15 s | 15 s | 12 s | 10 s | 9 s | 2 min |
+| spec (the agree bench at tt and the area; since the match bench landing also the match bench at three corners, and since the corner-agreement landing the agree bench at ss_cold and ff_hot, all runs side by side) | 375 s | 290 s | 473 s | 578 s | 632 s | 461 s | 6.5 min |
+| faults, gate_miswired, ring_removed and regime_swap (the agree bench again on the patched tool, at ss_cold and ff_hot since the corner-agreement landing) | 325 s | 298 s | 481 s | 564 s | 626 s | 509 s | |
+| lock and rebuilt (the chain netlists, six parameter files and the match) | under 1 s | under 1 s | under 1 s | under 1 s | under 1 s | under 1 s | |
+
+At the corner-agreement landing signoff ran the agree bench at all three corners and the match bench at its three corners side by side, one core each, and the spec check took 375 s. The agree runs of the three corners together took no longer than the tt run alone at review (522 s, commit 2660f15), but 85 s longer than that run at the match bench landing (290 s), because every point now starts its own ngspice and builds its own Jacobian, and inside signoff the points of a corner run one after another (Agree bench, below). The fault's rerun at ss_cold and ff_hot took 325 s against 608 s at review and 298 s at the match bench landing for its tt rerun. make test took 90 s against 58 s. The tcltest files ended after 82 s, characterise.test last (the reverse branch's new cases) and agree.test after 58 s against 44 s (its eight new cases), and pytest took 86 s beside them against 40 s, with no pytest file changed.
 
 At the match bench landing signoff started the agree bench at tt and the match bench at its three corners at once, and the spec check took 290 s, the time of the agree bench, which ended last (the match corners ended after 145 to 209 s). The agree bench made the same 272 transients and model_vo of 2.18% again, and its 14 optimum matches now take a few solves each, so the bench fits its 6.5 minute row with 100 s to spare. regime_swap reached 10.15% again in 301 transients. make test took 58 s with the new swept.test (20 cases, its fixed-load bench runs ending 28 s after the start) and test_swept.py.
 
@@ -48,7 +50,7 @@ At the device-law landing a second clean-clone run, at commit e8aec69 (a worker 
 
 ## Study
 
-`make study` runs outside CI (doc/study.md). On a clean clone of commit 8b70921 on 2026-12-25, after `make`, with nothing else on the 8-core machine, it took 366 s: signoff's pex about 2 s, the 84 points 363 s with 8 at once, and the tables and plots under a second. Each point is an agree bench run of its own, so it pays its own ngspice start (3.3 to 5.6 s in the engine's time lines), its own optimum lossy match and at least one Jacobian. A first run of the same points, at commit bbb5fc9 the same day, took 397 s for the points and gave the same tables.
+`make study` runs outside CI (doc/study.md). On the clean clone of commit 9fcf7a7, after its run of .ci/run, it took 187 s with nothing else running, against 366 s before: each point's optimum match takes a few solves since the match bench landing, and each point runs in a worker of its own. On a clean clone of commit 8b70921 on 2026-12-25, after `make`, with nothing else on the 8-core machine, it took 366 s: signoff's pex about 2 s, the 84 points 363 s with 8 at once, and the tables and plots under a second. Each point is an agree bench run of its own, so it pays its own ngspice start (3.3 to 5.6 s in the engine's time lines), its own optimum lossy match and at least one Jacobian. A first run of the same points, at commit bbb5fc9 the same day, took 397 s for the points and gave the same tables.
 
 ## Characterisation
 
@@ -150,7 +152,21 @@ Tuning C1 at the same point (`tclsh bench/point.tcl -tune -recheck no`) took 3 p
 
 ## Agree bench
 
-From the clean-clone runs above, the agree bench at tt, 14 points with C1 tuning, on the extracted copump_n8:
+Since the corner-agreement landing the bench runs at tt, ss_cold and ff_hot, each of its 14 points in a worker process of its own with its own ngspice and Jacobian, and the recheck in one more engine. Inside signoff a run sees one core, so its points run one after another, and signoff runs the three corners side by side. From the clean-clone run at commit 9fcf7a7:
+
+| run | wall time | points, summed over their workers | transients | recheck |
+|---|---|---|---|---|
+| agree at tt | 372.7 s | 228.0 s | 334 | 129.7 s, with the 20 µs long run |
+| agree at ss_cold | 266.8 s | 244.3 s | 363 | 6.5 s |
+| agree at ff_hot | 224.5 s | 202.6 s | 297 | 5.5 s |
+| the spec check, with the match bench's three corners | 375 s | | | |
+| regime_swap at ss_cold, patched tool | 323.2 s | 302.0 s | 479 | 8.4 s |
+| regime_swap at ff_hot, patched tool | 232.0 s | 213.4 s | 326 | 5.2 s |
+| the faults check | 325 s | | | |
+
+Outside signoff the points run side by side, at most the core count: at tt with the committed parameter file, 4 workers took 206 s of wall and 269 s in the workers, and 1 worker 403 s and 262 s, with the same printed figures. The run of the match bench landing, with every point in one engine, took about 267 s with one process on the same inputs, so a point's own ngspice start (about 3.5 s) and its own Jacobian cost about a third more with one worker.
+
+From the clean-clone runs of the earlier landings, the agree bench at tt, 14 points with C1 tuning, on the extracted copump_n8:
 
 | item | plan's budget | match bench landing | native-law landing | device-law landing |
 |---|---|---|---|---|
