@@ -5,7 +5,7 @@ CHAINS = copump_n4 copump_n8 copump_n12
 NVT_CHAINS = copump_nvt_n4 copump_nvt_n8 copump_nvt_n12
 LAYOUTS = layout/copump_half.mag $(CHAINS:%=build/mag/%.mag)
 
-.PHONY: all packages layouts netlists cells params build-params match build-match leaf check-ring magic test signoff cold-start study clean q-sweep
+.PHONY: all packages layouts netlists cells params build-params match build-match leaf check-ring magic test signoff cold-start study clean q-sweep leaf-parasitics
 
 all: packages layouts netlists build-params build-match
 	tclsh design/print_match.tcl build/match.tcl
@@ -76,6 +76,11 @@ study: packages layouts netlists
 q-sweep: packages layouts
 	signoff run signoff/rectifier.toml --only pex
 	tclsh study/q_sweep.tcl -dir build/q_sweep
+
+# the per-leaf parasitic table of undrawn chains, from the extraction of copump_n8
+leaf-parasitics: packages layouts
+	signoff run signoff/rectifier.toml --only pex
+	tclsh design/build_leaf.tcl design/leaf_parasitics.tcl build/signoff/rectifier/netlists/copump_n8.spice 8
 
 signoff: layouts
 	signoff run signoff/rectifier.toml

@@ -136,4 +136,92 @@ test parasitics-3.1 {the match takes the parasitics too} -body {
     list $code $code2 [expr {[dict get $with cin] > [dict get $without cin]}] [expr {[dict get $with l1] < [dict get $without l1]}]
 } -result {0 0 1 1}
 
+# per-leaf table
+proc parasitics_test::leaf {} {
+    set table [dict create]
+    set value 1e-15
+    foreach class $copump::parasitics::leaf_classes {
+        dict set table $class $value
+        set value [expr {$value * 1.5}]
+    }
+    return $table
+}
+
+proc parasitics_test::write_leaf {name text} {
+    variable scratch
+    set path [file join $scratch $name.tcl]
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+    return $path
+}
+
+test parasitics-4.1 {an undrawn chain's capacitors from the table, with the fold at n/2 and the rows facing} -body {
+    set table [parasitics_test::leaf]
+    set counts [lmap n {4 8 12} {llength [copump::parasitics::from_leaf $table $n]}]
+    set classes [lmap pair {{n4 n5} {n3 n4} {n3 n5} {n2 n7} {n4 vss} {n5 rf} {n5 vss} {n1 vss} {n3 vss} {rf vss}} {
+        copump::parasitics::leaf_class {*}$pair 8
+    }]
+    list $counts $classes [copump::parasitics::leaf_class n2 n3 4] [copump::parasitics::leaf_class n1 n4 8]
+} -result {{14 30 46} {fold_adjacent adjacent facing diagonal fold_coupler_vss fold_coupler_rf fold_odd_vss first_vss odd_vss rf_vss_leaf} fold_adjacent {}}
+
+test parasitics-4.2 {the table read back from the capacitors it gives, at n = 8, with the rf rail per leaf} -body {
+    set table [parasitics_test::leaf]
+    set back [copump::parasitics::leaf_table [copump::parasitics::from_leaf $table 8] 8]
+    lsort -unique [lmap class $copump::parasitics::leaf_classes {
+        expr {abs([dict get $back $class] / [dict get $table $class] - 1) < 1e-12}
+    }]
+} -result 1
+
+test parasitics-4.3 {parallel capacitors add, and a class takes the median of unequal values in either order} -body {
+    set capacitors [copump::parasitics::from_leaf [parasitics_test::leaf] 8]
+    lappend capacitors {vss out 4e-13}
+    set odd {{n3 vss 5e-15} {n7 vss 9e-15}}
+    set first [dict get [copump::parasitics::leaf_table [concat [lsearch -all -inline -not -regexp $capacitors {^n[37] vss}] $odd] 8] odd_vss]
+    set second [dict get [copump::parasitics::leaf_table [concat [lsearch -all -inline -not -regexp $capacitors {^n[37] vss}] [lreverse $odd]] 8] odd_vss]
+    set storage [expr {[dict get [copump::parasitics::leaf_table $capacitors 8] out_vss] - [dict get [parasitics_test::leaf] out_vss]}]
+    list [format %.3g $first] [format %.3g $second] [format %.3g $storage]
+} -result {7e-15 7e-15 4e-13}
+
+test parasitics-4.4 {a chain with a capacitor of no class, without a class or of odd n is refused} -body {
+    set capacitors [copump::parasitics::from_leaf [parasitics_test::leaf] 8]
+    list [catch {copump::parasitics::leaf_table [linsert $capacitors 0 {n1 n4 1e-16}] 8} one] $one \
+        [catch {copump::parasitics::leaf_table [lsearch -all -inline -not -regexp $capacitors {^(n1 n7|n2 n6|n3 n5) }] 8} two] $two \
+        [catch {copump::parasitics::from_leaf [parasitics_test::leaf] 7} three] $three
+} -result {1 {leaf table: a capacitor between n1 and n4 of an n = 8 chain has no class} 1 {leaf table: the chain has no facing capacitor} 1 {leaf table: n 7 must be even and at least 4}}
+
+test parasitics-4.5 {the committed table reads, and a missing, garbled, repeated, unknown or out-of-range entry fails} -body {
+    set good [copump::parasitics::read_leaf [file join $parasitics_test::root design leaf_parasitics.tcl]]
+    set lines [lmap {class value} [parasitics_test::leaf] {list $class $value}]
+    set cases [list \
+        missing [lrange $lines 1 end] \
+        garbled [lreplace $lines 0 0 {coupler_rf 1e-12 extra}] \
+        repeated [linsert $lines 0 [lindex $lines 0]] \
+        unknown [linsert $lines 0 {coupler_xx 1e-15}] \
+        negative [lreplace $lines 0 0 {coupler_rf -1e-15}] \
+        too_large [lreplace $lines 0 0 {coupler_rf 2e-9}] \
+        not_number [lreplace $lines 0 0 {coupler_rf 0x10}]]
+    list [dict size $good] [lmap {name case} $cases {
+        catch {copump::parasitics::read_leaf [parasitics_test::write_leaf $name [join $case \n]\n]} message
+        string map [list $parasitics_test::scratch/ {}] $message
+    }] [catch {copump::parasitics::read_leaf [file join $parasitics_test::scratch none.tcl]}]
+} -result {16 {{leaf table: no coupler_rf} {leaf table garbled.tcl line 1: 'coupler_rf 1e-12 extra' is not a class and a value} {leaf table repeated.tcl line 2: coupler_rf given twice} {leaf table: unknown class coupler_xx} {leaf table: coupler_rf '-1e-15' is not a capacitance from 0 to 1 nF} {leaf table: coupler_rf '2e-9' is not a capacitance from 0 to 1 nF} {leaf table: coupler_rf '0x10' is not a capacitance from 0 to 1 nF}} 1}
+
+test parasitics-4.6 {solve takes the table as it takes the same capacitors from a netlist, and refuses both at once} -body {
+    set table [copump::parasitics::read_leaf [file join $parasitics_test::root design leaf_parasitics.tcl]]
+    set lines {"* the table's capacitors of an n = 4 chain" ".subckt copump_n4 RF OUT VSS"}
+    set index 0
+    foreach capacitor [copump::parasitics::from_leaf $table 4] {
+        lassign $capacitor first second value
+        lappend lines [format "C%d %s %s %.9g" [incr index] $first $second $value]
+    }
+    lappend lines .ends
+    set path [parasitics_test::write_leaf from_table [join $lines \n]\n]
+    lassign [run_copump_apart solve {*}$parasitics_test::point -n 4 -leaf [file join $parasitics_test::root design leaf_parasitics.tcl] -json] code one
+    lassign [run_copump_apart solve {*}$parasitics_test::point -n 4 -parasitics $path -json] code2 two
+    lassign [run_copump_apart solve {*}$parasitics_test::point -n 4 -parasitics $path -leaf $path] code3 - stderr3
+    list $code $code2 [expr {[dict get [json::json2dict $one] cin] == [dict get [json::json2dict $two] cin]}] \
+        [expr {[dict get [json::json2dict $one] vo] == [dict get [json::json2dict $two] vo]}] $code3 $stderr3
+} -result {0 0 1 1 2 {copump solve: -parasitics and -leaf: give one or neither}}
+
 cleanupTests

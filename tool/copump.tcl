@@ -16,6 +16,7 @@ namespace eval copump {
         {name -f kind number min 1e6 max 100e9 unit Hz help "frequency, default f_rf of the locked limits"}
         {name -rs kind number unit ohm help "source resistance, default rs_ohm of the locked limits"}
         {name -parasitics kind file help "flat extracted netlist whose capacitors load the chain nodes and RF"}
+        {name -leaf kind file help "per-leaf parasitic table (design/leaf_parasitics.tcl) for a chain that is not drawn, instead of -parasitics"}
         {name -form kind choice choices {stage single} default stage help "threshold per device from its source level, or one threshold"}
         {name -iterations kind integer default 50 min 1 max 1000 help "newton iterations for each set"}
     }

@@ -171,3 +171,197 @@ proc copump::parasitics::network {capacitors n} {
     }
     return [dict create amplitudes $amplitudes ratios $ratios cin $rf_charge]
 }
+
+namespace eval copump::parasitics {
+    # the per-leaf table's classes, in farads, as the tiler's two rows place them: the couplers and the
+    # other rail's small capacitor of each node, the fold where the rows turn at node n/2, node to node
+    # along the chain, the rows facing each other (k and n-k) and across one place (k and n+1-k), and
+    # the rails
+    variable leaf_classes {coupler_rf coupler_vss odd_vss first_vss even_rf adjacent fold_coupler_rf
+        fold_coupler_vss fold_odd_vss fold_even_rf fold_adjacent facing diagonal out_rf rf_vss_leaf out_vss}
+}
+
+# the class of a capacitor between two nets of an n chain, or "" for one the table does not hold
+proc copump::parasitics::leaf_class {first second n} {
+    set ends [lsort [list $first $second]]
+    set index {}
+    foreach net $ends {
+        if {[regexp {^n([0-9]+)$} $net -> k]} {
+            lappend index $k
+        } elseif {$net eq "out"} {
+            lappend index $n
+        }
+    }
+    set fold [expr {$n / 2}]
+    if {[llength $index] == 2} {
+        lassign [lsort -integer $index] i j
+        if {$j == $i + 1} {
+            return [expr {$i == $fold ? "fold_adjacent" : "adjacent"}]
+        }
+        if {$i + $j == $n} {
+            return facing
+        }
+        if {$i + $j == $n + 1} {
+            return diagonal
+        }
+        return ""
+    }
+    if {$ends eq {rf vss}} {
+        return rf_vss_leaf
+    }
+    if {$ends eq {out vss}} {
+        return out_vss
+    }
+    if {$ends eq {out rf}} {
+        return out_rf
+    }
+    if {[llength $index] != 1 || [lindex $index 0] == $n} {
+        return ""
+    }
+    set k [lindex $index 0]
+    set rail [lindex [lsearch -all -inline -not -regexp $ends {^n[0-9]+$}] 0]
+    set odd [expr {$k % 2}]
+    set prefix [expr {$k == $fold || $k == $fold + 1 ? "fold_" : ""}]
+    if {$odd && $rail eq "rf"} {
+        return ${prefix}coupler_rf
+    }
+    if {!$odd && $rail eq "vss"} {
+        return ${prefix}coupler_vss
+    }
+    if {!$odd && $rail eq "rf"} {
+        return ${prefix}even_rf
+    }
+    if {$k == 1} {
+        return first_vss
+    }
+    return ${prefix}odd_vss
+}
+
+# the per-leaf table of a drawn chain's capacitors {net net farads}: the median of each class, the rf
+# rail's capacitance to vss per leaf, and the storage capacitor
+proc copump::parasitics::leaf_table {capacitors n} {
+    variable leaf_classes
+    if {![string is integer -strict $n] || $n < 4 || $n % 2} {
+        copump::fail "leaf table: n $n must be even and at least 4"
+    }
+    # capacitors in parallel first, so that a coupler is its mim and its wiring together
+    set pairs [dict create]
+    foreach capacitor $capacitors {
+        lassign $capacitor first second value
+        dict set pairs [lsort [list $first $second]] \
+            [expr {[dict exists $pairs [lsort [list $first $second]]] ? [dict get $pairs [lsort [list $first $second]]] + $value : $value}]
+    }
+    set values [dict create]
+    dict for {pair value} $pairs {
+        set class [leaf_class {*}$pair $n]
+        if {$class eq ""} {
+            copump::fail "leaf table: a capacitor between [join $pair { and }] of an n = $n chain has no class"
+        }
+        dict lappend values $class $value
+    }
+    set table [dict create]
+    foreach class $leaf_classes {
+        if {![dict exists $values $class]} {
+            copump::fail "leaf table: the chain has no $class capacitor"
+        }
+        set sorted [lsort -real [dict get $values $class]]
+        set median [lindex $sorted [expr {[llength $sorted] / 2}]]
+        if {[llength $sorted] % 2 == 0} {
+            set median [expr {($median + [lindex $sorted [expr {[llength $sorted] / 2 - 1}]]) / 2.0}]
+        }
+        dict set table $class $median
+    }
+    dict set table rf_vss_leaf [expr {([join [dict get $values rf_vss_leaf] +]) / double($n)}]
+    return $table
+}
+
+proc copump::parasitics::check_leaf {table} {
+    variable leaf_classes
+    if {[catch {dict size $table}]} {
+        copump::fail "leaf table: not a dict of classes and values"
+    }
+    foreach class $leaf_classes {
+        if {![dict exists $table $class]} {
+            copump::fail "leaf table: no $class"
+        }
+        set value [dict get $table $class]
+        if {![string is double -strict $value] || !($value >= 0) || $value > 1e-9} {
+            copump::fail "leaf table: $class '$value' is not a capacitance from 0 to 1 nF"
+        }
+    }
+    foreach class [dict keys $table] {
+        if {$class ni $leaf_classes} {
+            copump::fail "leaf table: unknown class $class"
+        }
+    }
+}
+
+# the capacitors {net net farads} of an undrawn n chain from the per-leaf table, as leaf_table reads them
+proc copump::parasitics::from_leaf {table n} {
+    check_leaf $table
+    if {![string is integer -strict $n] || $n < 4 || $n % 2} {
+        copump::fail "leaf table: n $n must be even and at least 4"
+    }
+    set capacitors {}
+    for {set k 1} {$k < $n} {incr k} {
+        if {$k % 2} {
+            lappend capacitors [list n$k rf] [list n$k vss]
+        } else {
+            lappend capacitors [list n$k vss] [list n$k rf]
+        }
+    }
+    for {set k 1} {$k < $n} {incr k} {
+        lappend capacitors [list n$k [node [expr {$k + 1}] $n]]
+    }
+    for {set k 1} {2 * $k < $n} {incr k} {
+        lappend capacitors [list n$k n[expr {$n - $k}]]
+    }
+    for {set k 1} {2 * $k < $n + 1} {incr k} {
+        if {$n + 1 - $k != $k + 1} {
+            lappend capacitors [list n$k [node [expr {$n + 1 - $k}] $n]]
+        }
+    }
+    lappend capacitors {out rf} {rf vss} {out vss}
+    return [lmap pair $capacitors {
+        lassign $pair first second
+        set class [leaf_class $first $second $n]
+        set value [dict get $table $class]
+        if {$class eq "rf_vss_leaf"} {
+            set value [expr {$value * $n}]
+        }
+        list $first $second $value
+    }]
+}
+
+proc copump::parasitics::node {k n} {
+    return [expr {$k == $n ? "out" : "n$k"}]
+}
+
+# the committed per-leaf table, class and farads a line
+proc copump::parasitics::read_leaf {path} {
+    if {![file readable $path]} {
+        copump::fail "leaf table $path cannot be read"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set table [dict create]
+    set count 0
+    foreach line [split $text \n] {
+        incr count
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 2} {
+            copump::fail "leaf table $path line $count: '$line' is not a class and a value"
+        }
+        lassign $line class value
+        if {[dict exists $table $class]} {
+            copump::fail "leaf table $path line $count: $class given twice"
+        }
+        dict set table $class $value
+    }
+    check_leaf $table
+    return $table
+}

@@ -110,7 +110,17 @@ proc copump::solve::setup {options} {
     set settings [dict create n $n w [dict get $options w] l $length \
         rl $rl pin $pin form [dict get $options form] high [dict get $options high]]
     set network ""
-    if {[dict exists $options parasitics]} {
+    if {[dict exists $options parasitics] && [dict exists $options leaf]} {
+        usage "-parasitics and -leaf: give one or neither"
+    }
+    if {[dict exists $options leaf]} {
+        set path [dict get $options leaf]
+        set network [copump::parasitics::network [copump::parasitics::from_leaf [copump::parasitics::read_leaf $path] $n] $n]
+        dict set network file $path
+        dict set settings ratios [dict get $network ratios]
+        dict set settings amplitudes [dict get $network amplitudes]
+        dict set settings cin_network [dict get $network cin]
+    } elseif {[dict exists $options parasitics]} {
         set path [dict get $options parasitics]
         set network [copump::parasitics::network [copump::parasitics::capacitors $path $n] $n]
         dict set network file $path

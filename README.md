@@ -58,6 +58,7 @@ packages: no sky130A under PDK_ROOT (/opt/pdk). The SKY130 kit comes with the ma
 | `make signoff` | runs `signoff run signoff/rectifier.toml` |
 | `make cells` | copies the built chain netlists over the committed ones in cells/ |
 | `make study` | runs the paper's cases through the tool and ngspice and draws doc/study_lvt.png and doc/study_nvt.png, once outside CI (doc/study.md) |
+| `make leaf-parasitics` | writes design/leaf_parasitics.tcl again, the per-leaf parasitic table of undrawn chains, from the extraction of copump_n8 (doc/model.md, Per-leaf table) |
 | `make q-sweep` | runs the match bench on the extracted copump_n8 at tt at Q = 10, 20, 50 and 100, once outside CI, for doc/trends.md (SKY130 Table II) |
 | `make cold-start` | starts the schematic chain from 0 V at tt, ss_cold and ff_hot and compares it with the engine's settled point, once outside CI (15 to 21 minutes) |
 
@@ -70,7 +71,7 @@ bin/copump is a Tcl 8.6 script that loads the package in tool/ and dispatches it
 | command | does |
 |---|---|
 | `copump characterise -device NAME -process P -temp C [-header FILE] [-w W -l L] [-fingers N] [-e E] -out FILE` | runs one ngspice deck on a single device and fits the device parameters of the model into a Tcl dict file |
-| `copump solve -device NAME -corner C -pav DBM -rl OHM -n N -w M -l M [-params FILE] [-f HZ] [-l1 H -c1 F [-q Q]] [-l1 H -cancel [-q Q]] [-parasitics FILE] [-form stage\|single] [-high derived\|printed] [-json]` | Va, Vo, regime, Rin, Cin and the level of every chain node for an available power and load, with a lossless match or behind a given L-section |
+| `copump solve -device NAME -corner C -pav DBM -rl OHM -n N -w M -l M [-params FILE] [-f HZ] [-l1 H -c1 F [-q Q]] [-l1 H -cancel [-q Q]] [-parasitics FILE \| -leaf FILE] [-form stage\|single] [-high derived\|printed] [-json]` | Va, Vo, regime, Rin, Cin and the level of every chain node for an available power and load, with a lossless match or behind a given L-section |
 | `copump sweep` with the options of solve, one of -pav, -rl, -n, -w, -l or -f given as a list | solve at each value, in one table |
 | `copump match` with the options of solve, and -q Q for a lossy coil [-optimum iterated\|trials] | L1 and C1 of the L-section: lossless, or the optimum and the matched answer with their powers; the optimum is iterated about a few solves of the rectifier, or found over 32 trial coils with -optimum trials |
 

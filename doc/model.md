@@ -178,6 +178,23 @@ On the extracted copump_n8 of the signoff run of the engine's landing (commit 2e
 
 Cin is 172.3 fF with the network against 46.5 fF without it. The network gives 127.1 fF of it: the 79.4 fF from RF to VSS, mostly the couplers' bottom plates, counts whole, and each of the four RF couplers (999 fF with 42.5 fF of wiring beside it) counts 1.1% of its value, because its node follows RF to 98.9%. Command: `bin/copump solve -device nfet_01v8_lvt -corner tt -pav -14 -rl 1e6 -n 8 -w 10e-6 -l 0.15e-6 -parasitics FILE`, run on 2026-12-24. The agree bench measures Cin on the same extraction in ngspice and compares it point by point (doc/agree.md).
 
+
+### Per-leaf table
+
+A chain that is not drawn has no extraction, so `-leaf FILE` (solve and match) builds its capacitors from the per-leaf table design/leaf_parasitics.tcl, which `make leaf-parasitics` writes from the extraction of copump_n8 (design/build_leaf.tcl, generated). The tiler places the leaves in two rows that turn at node N/2, and the table holds one value a class of that floorplan, the median over the chain where a class occurs more than once, with capacitors between the same two nets added first.
+
+| class | nets | copump_n8 (fF) |
+|---|---|---|
+| coupler_rf, coupler_vss | each odd node to RF, each even node to VSS, the MIM coupler with its wiring | 1041.55, 1047.91 |
+| odd_vss, first_vss, even_rf | each odd node to VSS (node 1 apart), each even node to RF | 6.32, 9.04, 0.17 |
+| fold_coupler_rf, fold_coupler_vss, fold_odd_vss, fold_even_rf | the same at nodes N/2 and N/2 + 1, where the rows turn | 1041.59, 1049.20, 6.78, 0.31 |
+| adjacent, fold_adjacent | node k to node k + 1 (OUT as node N), and across the turn | 2.72, 2.31 |
+| facing, diagonal | node k to node N − k, and to node N + 1 − k, across the rows | 0.109, 0.141 |
+| out_rf, out_vss | OUT to RF, and OUT to VSS (the storage capacitor) | 0.14, 6334.4 |
+| rf_vss_leaf | RF to VSS, per leaf | 9.92 |
+
+The table is measured on copump_n8 only, and the other drawn chains check it. Built from the table, the capacitors of copump_n4 and copump_n12 give every device's swing as their own extractions do, to the digits printed, and the network's part of Cin 6.4% low at N = 4 and 2.3% high at N = 12 (63.55 against 67.92 fF and 190.55 against 186.18 fF), because the RF rail's capacitance to VSS holds a part that does not grow with N (44.0, 79.4 and 114.7 fF at N = 4, 8 and 12) and the table puts all of it per leaf. At -14 dBm into 1 MΩ the solve's Vo is the same with either, its Cin 4.8% low at N = 4 and 1.7% high at N = 12, and the optimum match at Q = 50 moves L1 by +2.6% and -1.0% and Vo by +1.1% and -0.5%. These figures come from runs on 2026-12-25 of design/build_leaf.tcl and of `copump solve` and `copump match -q 50` with -leaf against -parasitics on the extractions of signoff's pex. The table is drawn at W = 10 um, and a chain of other fingers has another leaf, whose parasitics it does not follow.
+
 ## Match
 
 `copump match` sizes the L-section of the paper's Fig. 8 for the solved rectifier: C1 in series from a source of available power Pav behind Rs, and L1 from RF to ground with its series loss resistor R1 = ωL1/Q. It takes the options of solve except -l1, -c1 and -high, and adds -q and -printed. Without -q the coil is lossless. With -q the tool reports two lossy answers and prints them beside the lossless one. No Q is assumed: `make match` and every bench read coil_q, f_rf and rs_ohm from SIGNOFF_COIL_Q, SIGNOFF_F_RF and SIGNOFF_RS_OHM under signoff and from the corners' params in signoff/rectifier.limits.toml otherwise, and pass them on.
