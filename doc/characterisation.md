@@ -62,6 +62,7 @@ In the diode-connected sweep a second device with its source on its drain carrie
 | cedge | table, F/m | what remains of the nominal geometry's body capacitance per width and per junction after the area and perimeter parts, against V_R; it holds the gate-edge junction and intrinsic charge, follows no grading law, and is kept as a table |
 | reverse | table, A | rows {vs vr ir}: the reverse current at every source level of the diode table, on the log grid from 1 mV |
 | triode, triode_window | table, V | rows {vs vth beta worst} of the triode law i = (W/L)·beta·(v²/2 − vth·v) about v = 0 at every diode level whose constant-current threshold (vth_vsb, straight on past its ends) lies below zero, and the half-width of its window, 25 mV; beta is per square and worst the largest relative error over the window |
+
 | residual | 01v8_lvt tt | 01v8_lvt ss_cold | 01v8_lvt ff_hot | 03v3_nvt tt | 03v3_nvt ss_cold | 03v3_nvt ff_hot |
 |---|---|---|---|---|---|---|
 | weak | 0.011 | 0.0121 | 0.0114 | 0.0103 | 0.0109 | 0.00937 |
