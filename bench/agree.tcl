@@ -74,7 +74,7 @@ proc copump::agree::error_pct {tool simulated} {
 # the tool's answers to a list of commands, in their order, from at most one worker a core
 proc copump::agree::tools {commands} {
     variable root
-    set jobs [copump::engine::pool [lmap command $commands {
+    set jobs [copump::pool [lmap command $commands {
         list [info nameofexecutable] [file join $root bin copump] {*}$command -json 2>@1
     }] [copump::workers]]
     return [lmap job $jobs {
@@ -462,7 +462,7 @@ proc copump::agree::main {argv} {
         }
     }
     set workers [expr {[dict exists $options workers] ? [dict get $options workers] : [copump::workers]}]
-    set jobs [copump::engine::pool $commands $workers]
+    set jobs [copump::pool $commands $workers]
 
     set rows {}
     set records {}

@@ -197,7 +197,7 @@ proc copump::swept::run_trials {coils arguments dir workers tag} {
     }
     set results {}
     set serial 0.0
-    foreach coil $coils job [copump::engine::pool $commands $workers] {
+    foreach coil $coils job [copump::pool $commands $workers] {
         set output [dict get $job output]
         set serial [expr {$serial + [dict get $job seconds]}]
         if {[dict get $job status]} {

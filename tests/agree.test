@@ -298,7 +298,7 @@ test agree-4.3 {a record of a point whose engine did not settle needs nothing fo
 } -result 0
 
 test agree-4.4 {the pool returns every job in command order, with how a failed one ended} -body {
-    set jobs [copump::engine::pool [list {sh -c {sleep 0.5; echo slow}} {sh -c {echo quick}} \
+    set jobs [copump::pool [list {sh -c {sleep 0.5; echo slow}} {sh -c {echo quick}} \
         {sh -c {echo partial; exit 3}} {sh -c {kill -SEGV $$}}] 4]
     lmap job $jobs {
         list [dict get $job status] [string trim [dict get $job output]] [dict get $job ending] \

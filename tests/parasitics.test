@@ -158,12 +158,12 @@ proc parasitics_test::write_leaf {name text} {
 
 test parasitics-4.1 {an undrawn chain's capacitors from the table, with the fold at n/2 and the rows facing} -body {
     set table [parasitics_test::leaf]
-    set counts [lmap n {4 8 12} {llength [copump::parasitics::from_leaf $table $n]}]
+    set counts [lmap n {2 4 8 12} {llength [copump::parasitics::from_leaf $table $n]}]
     set classes [lmap pair {{n4 n5} {n3 n4} {n3 n5} {n2 n7} {n4 vss} {n5 rf} {n5 vss} {n1 vss} {n3 vss} {rf vss}} {
         copump::parasitics::leaf_class {*}$pair 8
     }]
     list $counts $classes [copump::parasitics::leaf_class n2 n3 4] [copump::parasitics::leaf_class n1 n4 8]
-} -result {{14 30 46} {fold_adjacent adjacent facing diagonal fold_coupler_vss fold_coupler_rf fold_odd_vss first_vss odd_vss rf_vss_leaf} fold_adjacent {}}
+} -result {{6 14 30 46} {fold_adjacent adjacent facing diagonal fold_coupler_vss fold_coupler_rf fold_odd_vss first_vss odd_vss rf_vss_leaf} fold_adjacent {}}
 
 test parasitics-4.2 {the table read back from the capacitors it gives, at n = 8, with the rf rail per leaf} -body {
     set table [parasitics_test::leaf]
@@ -188,7 +188,7 @@ test parasitics-4.4 {a chain with a capacitor of no class, without a class or of
     list [catch {copump::parasitics::leaf_table [linsert $capacitors 0 {n1 n4 1e-16}] 8} one] $one \
         [catch {copump::parasitics::leaf_table [lsearch -all -inline -not -regexp $capacitors {^(n1 n7|n2 n6|n3 n5) }] 8} two] $two \
         [catch {copump::parasitics::from_leaf [parasitics_test::leaf] 7} three] $three
-} -result {1 {leaf table: a capacitor between n1 and n4 of an n = 8 chain has no class} 1 {leaf table: the chain has no facing capacitor} 1 {leaf table: n 7 must be even and at least 4}}
+} -result {1 {leaf table: a capacitor between n1 and n4 of an n = 8 chain has no class} 1 {leaf table: the chain has no facing capacitor} 1 {leaf table: n 7 must be even and at least 2}}
 
 test parasitics-4.5 {the committed table reads, and a missing, garbled, repeated, unknown or out-of-range entry fails} -body {
     set good [copump::parasitics::read_leaf [file join $parasitics_test::root design leaf_parasitics.tcl]]

@@ -220,5 +220,13 @@ test study-8.3 {a first vertex outside the trial coils gives the next run's cent
         [copump::q_sweep::outside [study_test::q_run e.txt "swept_l1 = 9.1e-08 H\n"]]
 } -result {{-center 8.91522e-08} {} {}}
 
+
+test study-9.1 {the held-section check fails on a missing extraction and on a bad option} -body {
+    set script [file join $study_test::root study held_check.tcl]
+    list [catch {exec tclsh $script -netlist [file join $study_test::scratch none.spice] 2>@1} one] \
+        [string match "held-check: no extracted chain */none.spice; run signoff's pex first*" $one] \
+        [catch {exec tclsh $script -n 3x 2>@1} two] [string match "held-check: -n*" $two]
+} -result {1 1 1 1}
+
 file delete -force $study_test::scratch
 cleanupTests

@@ -165,6 +165,60 @@ proc copump::main {argv} {
     return 1
 }
 
+# commands side by side, at most workers at once, each a list as open | takes it; returns one dict a command,
+# in command order, with its status (0 or 1), output, seconds and, for a failure, how it ended
+proc copump::pool {commands workers} {
+    variable pool_jobs [dict create]
+    variable pool_finished {}
+    set results [lrepeat [llength $commands] {}]
+    set next 0
+    set count 0
+    while {$count < [llength $commands]} {
+        while {$next < [llength $commands] && [dict size $pool_jobs] < $workers} {
+            set channel [open |[lindex $commands $next] r]
+            fconfigure $channel -blocking 0
+            dict set pool_jobs $channel [dict create index $next started [clock milliseconds] output ""]
+            fileevent $channel readable [list copump::gather $channel]
+            incr next
+        }
+        if {[llength $pool_finished] == 0} {
+            vwait ::copump::pool_finished
+        }
+        foreach job $pool_finished {
+            lset results [dict get $job index] [dict remove $job index started]
+            incr count
+        }
+        set pool_finished {}
+    }
+    return $results
+}
+
+proc copump::gather {channel} {
+    variable pool_jobs
+    variable pool_finished
+    dict with pool_jobs $channel {
+        append output [read $channel]
+    }
+    if {![eof $channel]} {
+        return
+    }
+    set job [dict get $pool_jobs $channel]
+    dict unset pool_jobs $channel
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message options]
+    set ending ""
+    if {$status} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {set ending "exit status [lindex $code 2]"}
+            CHILDKILLED {set ending "killed by [lindex $code 2]"}
+            default {set ending $message}
+        }
+    }
+    lappend pool_finished [dict merge $job [dict create status $status ending $ending \
+        seconds [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]]]
+}
+
 # the other tool files only define procs and register subcommands, so any order works
 apply {{directory} {
     foreach path [lsort [glob -nocomplain -directory $directory *.tcl]] {

@@ -299,8 +299,8 @@ proc copump::parasitics::check_leaf {table} {
 # the capacitors {net net farads} of an undrawn n chain from the per-leaf table, as leaf_table reads them
 proc copump::parasitics::from_leaf {table n} {
     check_leaf $table
-    if {![string is integer -strict $n] || $n < 4 || $n % 2} {
-        copump::fail "leaf table: n $n must be even and at least 4"
+    if {![string is integer -strict $n] || $n < 2 || $n % 2} {
+        copump::fail "leaf table: n $n must be even and at least 2"
     }
     set capacitors {}
     for {set k 1} {$k < $n} {incr k} {

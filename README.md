@@ -74,6 +74,7 @@ bin/copump is a Tcl 8.6 script that loads the package in tool/ and dispatches it
 | `copump solve -device NAME -corner C -pav DBM -rl OHM -n N -w M -l M [-params FILE] [-f HZ] [-l1 H -c1 F [-q Q]] [-l1 H -cancel [-q Q]] [-parasitics FILE \| -leaf FILE] [-form stage\|single] [-high derived\|printed] [-json]` | Va, Vo, regime, Rin, Cin and the level of every chain node for an available power and load, with a lossless match or behind a given L-section |
 | `copump sweep` with the options of solve, one of -pav, -rl, -n, -w, -l or -f given as a list | solve at each value, in one table |
 | `copump match` with the options of solve, and -q Q for a lossy coil [-optimum iterated\|trials] | L1 and C1 of the L-section: lossless, or the optimum and the matched answer with their powers; the optimum is iterated about a few solves of the rectifier, or found over 32 trial coils with -optimum trials |
+| `copump choose -device NAME [-n LIST] [-w LIST] [-workers N] [-json]` | scores every candidate chain of N and W behind its own matches held at every corner, admits those inside the rating, and picks the smallest within 0.1 dB of the best score (doc/model.md, Choice) |
 
 The committed parameter files device/params/DEVICE_CORNER.tcl hold nfet_01v8_lvt (W = 10 um, L = 0.15 um) and nfet_03v3_nvt (W = 10 um, L = 0.5 um), each in four fingers of 2.5 um as the leaf draws them, at the three locked corners. Both equation sets take the law of the diode-connected device, fitted on its own sweep (Vgs = Vds) at 20 source levels from -0.6 to 11 V, and the high-power set takes its body effect at each device's source level at each instant of the period. A device whose threshold lies below zero at its source level, as nfet_03v3_nvt's does at low levels, takes the triode law about v = 0, continuous through it, and no low-power answer is returned for it (doc/model.md, Native device). doc/characterisation.md gives the sweeps, the fitted parameters and their residuals. doc/model.md gives the equations of solve and match, their derivation from the paper, the regime rule and the model's figures for the paper's cases, and doc/trends.md the match trends of the paper's Tables I and II recomputed for SKY130. With -parasitics the tool reads the capacitors of an extracted netlist, solves the RF amplitude of every chain node from them, and adds their charge to Cin. Solve, sweep and match print the largest peak |Vds|, |Vgs| or |Vgd| of each answer with its device and a flag against the device's rating, and the largest |Vgb| and |Vsb| apart, because the body of every device is VSS (doc/model.md, Device voltages).
 

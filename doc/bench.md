@@ -155,7 +155,7 @@ Every corner reached the settled Vo within 0.03%, and the settled Vo lies 0.019 
 | `copump::engine::rating HANDLE FIGURES` | adds over_rating and over_breakdown |
 | `copump::engine::lines FIGURES ?PREFIX?` | the figures as name = value lines, each in SI units with its unit after it |
 | `copump::engine::stop HANDLE` | ends ngspice |
-| `copump::engine::pool COMMANDS WORKERS` | runs the commands side by side, at most WORKERS at once; returns each one's status, output, seconds and ending in command order |
+| `copump::pool COMMANDS WORKERS` (the tool's package) | runs the commands side by side, at most WORKERS at once; returns each one's status, output, seconds and ending in command order |
 
 bench/point.tcl takes the chain, match, load and drive of a row of design/match.tcl and prints each point's figures with the prefix p1_, p2_ and so on, with the tool's Vo, Cin and largest rated voltage behind the same section (tool_vo, tool_cin, tool_rated_max), the conditions, settled_min and the recheck figures. The time split goes to the standard error.
 

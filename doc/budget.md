@@ -117,6 +117,8 @@ Since the match bench landing `copump match -q` finds the optimum in a few solve
 
 The iterated optimum equals the 32-trial search within 0.061% in L1 and 0.055% in C1 at every point, against the 0.5% asked. The optimum alone takes 0.028 to 0.178 s, 2.09 s for all 26 points against 73.98 s by trials. The whole command takes 0.123 to 0.624 s, 7.87 s against 78.15 s, and is over 0.3 s at 11 of the 26 points: nfet_01v8_lvt at N = 8 (0.322 s), 10 and 12 (0.501 s), and nfet_03v3_nvt at N = 4 to 12 and at three of its other points. The rest of the command is the lossless and matched answers, whose high-power sets walk the chain 6 and 9 times: at N = 12 in nfet_01v8_lvt one high-power walk takes 8 to 30 ms, about 36 balances of a device step of 40 law evaluations each, and the command walks 26 times. A first run of the same script, before a converged set stopped walking its answer a second time, gave 0.16 to 0.57 s for the whole command and 3.84 s for the optimum alone in all. The 0.3 s is met by the optimum, which `copump choose` calls twice a candidate, and not by the whole command at the larger chains.
 
+`copump choose -device nfet_01v8_lvt` over the default grid of 96 candidates took 17 min 47 s of one core on 2026-12-25 (one process, beside a clean-clone run of .ci/run for its first 12 minutes), against the 2 minutes of the plan's Choice section, and 4 min 37 s of wall with `-workers 8`, 22 min 12 s of processor time, each candidate in its own process (doc/model.md, Choice).
+
 A point costs two Newton solves, one for each set, of three to five iterations, and each iteration walks the chain three times. The high-power walk takes most of it: every device's step is a Newton search over two 20-point quadratures, and each forward point now evaluates the diode-connected law at two source levels and interpolates between them, about 13 µs a point against a few for the square law.
 
 At the native-law landing every reverse point of the quadrature evaluates the reverse table at two source levels, and every point first asks whether the device is native there. On 2026-12-25, with nothing else running, the same solve took 0.42 to 0.58 s against 0.26 to 0.45 s on the device-law landing's tool (three runs each, side by side), and the optimum lossy match at -15 dBm into 1 MΩ took 13.8 s against 8.2 s. The tables of doc/model.md took 137 s and those of doc/trends.md 435 s, both beside other runs. A rectifier whose high-power set cannot converge costs most: the leaky-reverse fixture's match took 298 s (make test, above).

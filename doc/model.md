@@ -242,6 +242,37 @@ At -15 dBm into 1 MΩ (nfet_01v8_lvt, tt, N = 8, W = 10 um, Q = 50, `bin/copump 
 
 The optimum coil is 17% larger than the matched one and delivers 0.18 dB more power, although it reflects 3.0% of Pav. All three answers lie inside the boundary band and are the high-power set's. The answers were recomputed with the laws of the device-law landing, and the command took 9.6 s on a shared machine with the search over trial coils. With the iterated optimum the same command gives the same table, and in `tclsh study/optimum.tcl -workers 1` on 2026-12-25 it took 0.32 s in one tclsh process, of which 0.11 s was the optimum (doc/budget.md, Model tool).
 
+
+## Choice
+
+`copump choose -device NAME [-n LIST] [-w LIST] [-workers N] [-json]` scores every candidate chain of the grid, N even from 2 to 12 and W from 2.5 to 40 um in whole fingers of the leaf's 2.5 um, at the kit's minimum L, with the capacitors of the per-leaf table (-leaf, default design/leaf_parasitics.tcl). For each candidate the optimum lossy match of each binding row is sized at tt (the sensitivity row at -14 dBm into 1 MΩ, the efficiency row at -10 dBm into 200 kΩ, with Q, f and Rs from the locked limits) and held at every corner of the limits, each with its own committed parameter file.
+
+| figure | how it is found |
+|---|---|
+| sensitivity | the least available power at which Vo reaches sens_vo (1.0 V) into 1 MΩ behind the held sensitivity section: 1 dB steps from -14 dBm, down while it is reached and up while it is not, then bisection to 0.01 dB, each solve started from the answer before it |
+| efficiency | Vo²/RL over the available power at -10 dBm into 200 kΩ behind the held efficiency section |
+| margins | -14 dBm less the sensitivity, and 10·log10(PCE/15%), at each corner, six in all |
+| score | the smallest margin, with its row and corner |
+| rating | a candidate is refused when any device's |Vgs|, |Vgd| or |Vds| passes the rating at either row's point at any corner |
+| choice | among admitted candidates within 0.1 dB of the best score, the smallest bounding box |
+| flag | the sensitivity lies within 1 dB of -14 dBm where Vo jumps over 1.0 V inside the last bisection step (a rise of more than a tenth of 1.0 V) |
+
+The bounding box is the tiler's floorplan: two rows of 25 um leaves beside the storage capacitor, (70.12 + 12.5·N) × 76 um, which gives copump_n8's signed-off 12,929 um². The leaf's device is 2.2 um wide at four fingers and 8.0 um at sixteen (Magic's generator for nfet_01v8_lvt at W = 2.5 um a finger, measured on 2026-12-25), so the 25 um leaf holds every width of the grid and the box depends on N alone. A candidate whose match or whose solve at a row's point has no answer is refused with the reason, and a grid in which every candidate is refused ends with that list and exit status 1. Each candidate runs in a process of its own, at most -workers at once, so the answer does not depend on their number.
+
+On 2026-12-25 the default grid for nfet_01v8_lvt took 17 min 47 s of one core (`bin/copump choose -device nfet_01v8_lvt`, one process before the workers were added, beside a clean-clone run of .ci/run for its first 12 minutes) and chose N = 6 at W = 12.5 um, with a score of 1.19 dB, limited by the efficiency at ss_cold (PCE margins 1.95, 1.19 and 2.68 dB and sensitivity margins 4.02, 2.56 and 5.54 dB at tt, ss_cold and ff_hot), largest device voltage 1.68 V and 11,029 um². N = 6 at 15, 10, 17.5 and 7.5 um lie within 0.1 dB of it in the same box, so the larger score decides. Every N = 4 candidate is refused for its rating (2.0 to 2.25 V). N = 6 at 20 and 22.5 um are flagged: their Vo jumps at ss_cold from 0.09 to 1.41 V at -14.80 dBm and from 0.10 to 1.85 V at -14.08 dBm. N = 2 was refused in that run for want of a leaf table of two leaves, which was mended after it. Run again on its own at 2.5, 10 and 40 um, N = 2 is refused for its rating (3.27 to 3.49 V), and the run with eight workers below gave the same table.
+
+The grid's 17.8 minutes of one core are nine times the 2 minutes asked. Each candidate sizes two matches and then, at each corner, searches the sensitivity and solves the efficiency point, every solve taking both sets, and a walk of the chain's high-power set takes 8 to 30 ms. The same grid with `-workers 8` gave the same answer in 4 min 37 s of wall and 22 min 12 s of processor time, each candidate in a process of its own.
+
+The tool's sensitivity was compared once with the engine on the extracted copump_n8 at tt, behind the held sensitivity section of choose's N = 8, W = 10 um candidate (L1 83.17 nH, C1 187.78 fF, Q 50), with the tool's node levels as seeds, C1 not tuned and up to 16 settling steps (`tclsh study/held_check.tcl -pav "-17.6171875 -16 -14"`, run outside CI on 2026-12-25 on the extraction of signoff's pex, every point settled):
+
+| available power (dBm) | tool Vo (V) | engine Vo (V) | tool against engine |
+|---|---|---|---|
+| -14.00 | 2.416 | 2.366 | +2.1% |
+| -16.00 | 1.566 | 1.457 | +7.5% |
+| -17.62, the tool's sensitivity | 1.000 | 0.818 | +22% |
+
+At the power where the tool puts Vo at 1.0 V the engine puts it 18% lower, so the check of 5% fails. Interpolating ln Vo between the two lower points puts the engine's 1.0 V near -17.05 dBm, so the tool's sensitivity margin of this chain at tt is about 0.6 dB too large. The agree bench, which tunes C1 at each of its points, holds the tool within 2.2% at the same powers, so the error lies in the held section, where the tool's Rin and Cin set how far the chain detunes below the power at which the match was sized.
+
 ## Independent checks
 
 tests/python solves both sets again in Python with its own parameter reader, its own evaluation of the diode-connected law, its reverse branch, the native law and its weak-inversion limit, its own quadrature of the period (split at v = 0, at the reverse grid's points, at the native window's edges, where the source crosses a level of the tables or the threshold's zero, and checked against mpmath.quad to 1e-9 for odd and even devices of both kinds) and bisection on a scalar reduction: for each Va the step or Vo that closes the charge line, then Va from the power. At five points in the single form (-20 dBm into 300 kΩ, -15 and -8 dBm into 1 MΩ, -12 and -5 dBm into 300 kΩ) and at two in the stage form it agrees with the tool's Va and Vo within 0.1% for both sets, and with the node levels where the tool's regime is the set's. At the nfet_03v3_nvt chain of N = 8 into 300 kΩ at -20 dBm, every device on the native law, it agrees with the tool's high-power Va, Vo and node levels within 1e-4. It holds the reverse branch exact at the grid's points and on its power law below 1 mV, the native law's slope at v = 0 equal to β·|Vth| of the file within 1%, and its current continuous at the window's edges within 0.1%. It also holds the law continuous across a level of the table and its weak-inversion limit, with the drain term 1 − exp(−v/VT), within 1% at 20 mV. A case that compares the law at 20 mV with α·exp(v/n'VT) alone, the paper's form without the drain term, is kept as a listed miss: the law lies at 0.538 of it there, which is that drain term. The Bessel functions are compared with mpmath, and the power line with the worked value above.
