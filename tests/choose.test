@@ -106,4 +106,25 @@ test choose-3.5 {-record takes one candidate} -body {
     list $code [string trim $stderr]
 } -result {2 {copump choose: -record: give one -n and one -w}}
 
+proc choose_test::chain {pav lean} {
+    set options [copump::options::parse $copump::solve::spec [list -device nfet_01v8_lvt -corner tt -pav $pav -rl 1e6 \
+        -n 8 -w 10e-6 -l 0.15e-6]]
+    set chain [dict get [copump::solve::setup $options] chain]
+    dict set chain lean $lean
+    return [copump::model::solve $chain 50]
+}
+
+test choose-4.1 {a lean solve below the band skips the high-power set and gives the same answer} -body {
+    set full [choose_test::chain -40 0]
+    set lean [choose_test::chain -40 1]
+    list [dict get $full regime] [dict get $lean regime] [expr {[dict get $full vo] == [dict get $lean vo]}] \
+        [dict get $full high converged] [dict get $lean high reason]
+} -result {low low 1 1 {not solved below the band}}
+
+test choose-4.2 {a lean solve inside or above the band still solves the high-power set} -body {
+    set full [choose_test::chain -14 0]
+    set lean [choose_test::chain -14 1]
+    list [dict get $lean regime] [dict get $lean high converged] [expr {abs([dict get $lean vo] / [dict get $full vo] - 1) < 1e-9}]
+} -result {high 1 1}
+
 cleanupTests

@@ -216,7 +216,9 @@ proc copump::choose::held {options candidate corner rl section conditions leaf} 
     set parsed [arguments solve $options $candidate $corner -14 $rl $conditions $leaf \
         [list -l1 $l1 -c1 $c1 -q [dict get $conditions coil_q]]]
     set point [copump::solve::setup $parsed]
-    return [dict create chain [dict get $point chain] iterations [dict get $options iterations] first {}]
+    set chain [dict get $point chain]
+    dict set chain lean 1
+    return [dict create chain $chain iterations [dict get $options iterations] first {}]
 }
 
 proc copump::choose::solve_at {state_name pav} {

@@ -782,6 +782,18 @@ proc copump::model::solve {chain {iterations 50} {first ""}} {
         return $result
     }
 
+    # a chain marked lean skips the high-power set where the low-power answer lies below the band,
+    # whose answer that set cannot change; only the high set's own summary is then missing
+    if {[dict exists $chain lean] && [dict get $chain lean] && [dict get $low converged] && !$native_chain} {
+        set low_va [dict get $low va]
+        set low_levels [dict get $low levels]
+        lassign [regime [overdrives $chain $low_va $low_levels] [dict get $result band]] low_regime
+        if {$low_regime eq "low" && ![llength [natives $chain $low_va $low_levels]]} {
+            dict set result high [dict create converged 0 reason "not solved below the band" residual inf iterations 0]
+            set skip_high 1
+        }
+    }
+
     # the high-power set starts from the low-power answer, and else from the closed form
     set starts [list [list $start_va $start_vo]]
     if {[dict get $low converged]} {
@@ -789,6 +801,10 @@ proc copump::model::solve {chain {iterations 50} {first ""}} {
     }
     if {[llength $first] >= 4} {
         set starts [linsert $starts 0 [lrange $first 2 3]]
+    }
+    if {[info exists skip_high]} {
+        set high [dict get $result high]
+        set starts {}
     }
     foreach pair $starts {
         set high [solve_set $chain $high_set {*}$pair $iterations [lindex $first 4]]

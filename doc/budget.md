@@ -117,7 +117,7 @@ Since the match bench landing `copump match -q` finds the optimum in a few solve
 
 The iterated optimum equals the 32-trial search within 0.061% in L1 and 0.055% in C1 at every point, against the 0.5% asked. The optimum alone takes 0.028 to 0.178 s, 2.09 s for all 26 points against 73.98 s by trials. The whole command takes 0.123 to 0.624 s, 7.87 s against 78.15 s, and is over 0.3 s at 11 of the 26 points: nfet_01v8_lvt at N = 8 (0.322 s), 10 and 12 (0.501 s), and nfet_03v3_nvt at N = 4 to 12 and at three of its other points. The rest of the command is the lossless and matched answers, whose high-power sets walk the chain 6 and 9 times: at N = 12 in nfet_01v8_lvt one high-power walk takes 8 to 30 ms, about 36 balances of a device step of 40 law evaluations each, and the command walks 26 times. A first run of the same script, before a converged set stopped walking its answer a second time, gave 0.16 to 0.57 s for the whole command and 3.84 s for the optimum alone in all. The 0.3 s is met by the optimum, which `copump choose` calls twice a candidate, and not by the whole command at the larger chains.
 
-`copump choose -device nfet_01v8_lvt` over the default grid of 96 candidates took 17 min 47 s of one core on 2026-12-25 (one process, beside a clean-clone run of .ci/run for its first 12 minutes), against the 2 minutes of the plan's Choice section, and 4 min 37 s of wall with `-workers 8`, 22 min 12 s of processor time, each candidate in its own process (doc/model.md, Choice).
+`copump choose -device nfet_01v8_lvt` over the default grid of 96 candidates took 17 min 47 s of one core on 2026-12-25 (one process, beside a clean-clone run of .ci/run for its first 12 minutes), against the 2 minutes of the plan's Choice section, and 4 min 37 s of wall with `-workers 8`, 22 min 12 s of processor time, each candidate in its own process (doc/model.md, Choice). With the lean solve, which leaves out the high-power set below the regime band, the same grid took 10 min 30 s with one worker, beside a clean-clone run of .ci/run for most of it, and gave the same table.
 
 A point costs two Newton solves, one for each set, of three to five iterations, and each iteration walks the chain three times. The high-power walk takes most of it: every device's step is a Newton search over two 20-point quadratures, and each forward point now evaluates the diode-connected law at two source levels and interpolates between them, about 13 µs a point against a few for the square law.
 

@@ -261,7 +261,9 @@ The bounding box is the tiler's floorplan: two rows of 25 um leaves beside the s
 
 On 2026-12-25 the default grid for nfet_01v8_lvt took 17 min 47 s of one core (`bin/copump choose -device nfet_01v8_lvt`, one process before the workers were added, beside a clean-clone run of .ci/run for its first 12 minutes) and chose N = 6 at W = 12.5 um, with a score of 1.19 dB, limited by the efficiency at ss_cold (PCE margins 1.95, 1.19 and 2.68 dB and sensitivity margins 4.02, 2.56 and 5.54 dB at tt, ss_cold and ff_hot), largest device voltage 1.68 V and 11,029 um². N = 6 at 15, 10, 17.5 and 7.5 um lie within 0.1 dB of it in the same box, so the larger score decides. Every N = 4 candidate is refused for its rating (2.0 to 2.25 V). N = 6 at 20 and 22.5 um are flagged: their Vo jumps at ss_cold from 0.09 to 1.41 V at -14.80 dBm and from 0.10 to 1.85 V at -14.08 dBm. N = 2 was refused in that run for want of a leaf table of two leaves, which was mended after it. Run again on its own at 2.5, 10 and 40 um, N = 2 is refused for its rating (3.27 to 3.49 V), and the run with eight workers below gave the same table.
 
-The grid's 17.8 minutes of one core are nine times the 2 minutes asked. Each candidate sizes two matches and then, at each corner, searches the sensitivity and solves the efficiency point, every solve taking both sets, and a walk of the chain's high-power set takes 8 to 30 ms. The same grid with `-workers 8` gave the same answer in 4 min 37 s of wall and 22 min 12 s of processor time, each candidate in a process of its own.
+Each candidate sizes two matches and then, at each corner, searches the sensitivity (11 to 14 solves for copump_n8's candidate) and solves the efficiency point, and a walk of the chain's high-power set takes 8 to 30 ms. The same grid with `-workers 8` gave the same answer in 4 min 37 s of wall and 22 min 12 s of processor time, each candidate in a process of its own.
+
+Below turn-on, behind a section that the chain's own state detunes, the high-power set often fails and still runs to its iteration count, and the searches of the larger chains pass through such points. choose therefore solves lean: where the low-power answer lies below the regime band, whose answer the high-power set cannot change, that set is not solved (tests/choose.test, choose-4.1 and 4.2). N = 12 at 40 um then took 5.8 to 9.5 s against 45 to 50 s, with the same margins to 1e-13 dB. With it the default grid took 10 min 30 s with one worker (`bin/copump choose -device nfet_01v8_lvt -workers 1`, beside a clean-clone run of .ci/run for most of it) and printed the same table, still five times the 2 minutes asked. The plan's rule skips the high-power set from -2nV_T, inside today's band of ±4n'V_T, which would change the answers of points in the band (the ss_cold agree points at -2.2 and -2.4 n'V_T take the high-power set), so it is not applied.
 
 The tool's sensitivity was compared once with the engine on the extracted copump_n8 at tt, behind the held sensitivity section of choose's N = 8, W = 10 um candidate (L1 83.17 nH, C1 187.78 fF, Q 50), with the tool's node levels as seeds, C1 not tuned and up to 16 settling steps (`tclsh study/held_check.tcl -pav "-17.6171875 -16 -14"`, run outside CI on 2026-12-25 on the extraction of signoff's pex, every point settled):
 
