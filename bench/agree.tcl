@@ -70,7 +70,6 @@ proc copump::agree::error_pct {tool simulated} {
     return [expr {100.0 * abs($tool - $simulated) / $simulated}]
 }
 
-
 # the tool's answers to a list of commands, in their order, from at most one worker a core
 proc copump::agree::tools {commands} {
     variable root

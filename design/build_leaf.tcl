@@ -12,7 +12,7 @@ set status [catch {
     }
     set text [join $lines \n]\n
 
-    # the other drawn chains, held out of the table
+    # the other drawn chains against the table
     foreach other {4 12} {
         set path [file join [file dirname $netlist] copump_n$other.spice]
         if {![file readable $path]} {

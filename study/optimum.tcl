@@ -116,46 +116,21 @@ proc copump::optimum::answer {status elapsed optimum output} {
 
 # every job in a worker of its own, at most workers at once, and the answers in job order
 proc copump::optimum::run {jobs workers} {
-    variable answers [dict create]
-    variable texts [dict create]
-    set started [clock milliseconds]
-    set next 0
-    while {[dict size $answers] < [llength $jobs]} {
-        while {$next < [llength $jobs] && $next - [dict size $answers] < $workers} {
-            set channel [open |[list [info nameofexecutable] << [timed [dict get [lindex $jobs $next] command]] 2>@1] r]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list copump::optimum::collect $channel $next [lindex $jobs $next] $started]
-            dict set texts $channel ""
-            incr next
+    set commands [lmap job $jobs {list [info nameofexecutable] << [timed [dict get $job command]] 2>@1}]
+    return [lmap job $jobs result [copump::pool $commands $workers] {
+        set text [dict get $result output]
+        set lines [split [string trim $text] \n]
+        set output [join [lrange $lines 0 end-1] \n]
+        if {[dict get $result status] || [catch {lassign [lindex $lines end] status elapsed optimum}]
+                || ![string is integer -strict $elapsed] || ![string is integer -strict $optimum]} {
+            set answer [dict create time 0.0 optimum 0.0 failed "worker: [first_line $text]"]
+        } else {
+            set answer [answer $status $elapsed $optimum $output]
         }
-        vwait copump::optimum::answers
-    }
-    return [lmap index [lsort -integer [dict keys $answers]] {dict get $answers $index}]
-}
-
-proc copump::optimum::collect {channel index job started} {
-    variable answers
-    variable texts
-    dict append texts $channel [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set failed [catch {close $channel}]
-    set text [dict get $texts $channel]
-    dict unset texts $channel
-    set lines [split [string trim $text] \n]
-    set output [join [lrange $lines 0 end-1] \n]
-    if {$failed || [catch {lassign [lindex $lines end] status elapsed optimum}]
-            || ![string is integer -strict $elapsed] || ![string is integer -strict $optimum]} {
-        set answer [dict create time 0.0 optimum 0.0 failed "worker: [first_line $text]"]
-    } else {
-        set answer [answer $status $elapsed $optimum $output]
-    }
-    puts stderr [format "optimum: %s, %s %s in %.1f s, %.0f s after the start" [label [dict get $job point]] \
-        [dict get $job method] [expr {[dict exists $answer failed] ? "failed" : "ended"}] [dict get $answer time] \
-        [expr {([clock milliseconds] - $started) / 1000.0}]]
-    dict set answers $index $answer
+        puts stderr [format "optimum: %s, %s %s in %.1f s" [label [dict get $job point]] [dict get $job method] \
+            [expr {[dict exists $answer failed] ? "failed" : "ended"}] [dict get $answer time]]
+        set answer
+    }]
 }
 
 # a point's row with the iterated optimum's differences from the trials, or why it has none

@@ -211,9 +211,9 @@ proc copump::choose::arguments {command options candidate corner pav rl conditio
 
 # the chain behind a held section at one corner and load, solved at any power; the answer before
 # starts the next solve
-proc copump::choose::held {options candidate corner rl section conditions leaf} {
+proc copump::choose::held {options candidate corner pav rl section conditions leaf} {
     lassign $section l1 c1
-    set parsed [arguments solve $options $candidate $corner -14 $rl $conditions $leaf \
+    set parsed [arguments solve $options $candidate $corner $pav $rl $conditions $leaf \
         [list -l1 $l1 -c1 $c1 -q [dict get $conditions coil_q]]]
     set point [copump::solve::setup $parsed]
     set chain [dict get $point chain]
@@ -231,16 +231,7 @@ proc copump::choose::solve_at {state_name pav} {
     if {![dict get $result answer]} {
         return $result
     }
-    set first {}
-    if {[dict get $result low converged]} {
-        set first [list [dict get $result low va] [dict get $result low vo]]
-    } else {
-        set first [list [dict get $result va] [dict get $result vo]]
-    }
-    if {[dict exists $result high converged] && [dict get $result high converged]} {
-        lappend first [dict get $result high va] [dict get $result high vo] [dict get $result high jacobian]
-    }
-    dict set state first $first
+    dict set state first [copump::model::first_of $result]
     return $result
 }
 
@@ -278,13 +269,13 @@ proc copump::choose::candidate {options candidate corners conditions leaf limits
     set voltages {}
     foreach corner $corners {
         # sensitivity behind the sens section
-        set state [held $options $candidate $corner $sens_rl [dict get $sections sens] $conditions $leaf]
+        set state [held $options $candidate $corner $sens_pav $sens_rl [dict get $sections sens] $conditions $leaf]
         set row_point [solve_at state $sens_pav]
         if {![dict get $row_point answer]} {
             dict set record refused "no answer at the sensitivity row's point at $corner: [dict get $row_point reason]"
             return $record
         }
-        lappend voltages [list sens $corner [dict get $row_point voltages rated_max] [dict get $row_point voltages over_rating]]
+        lappend voltages [list sens $corner [dict get $row_point voltages rated_max]]
         variable searched $state
         set found [search copump::choose::vo_at $target $sens_pav]
         if {![dict exists $found pin_dbm]} {
@@ -302,7 +293,7 @@ proc copump::choose::candidate {options candidate corners conditions leaf limits
         }
 
         # efficiency behind the pce section
-        set state [held $options $candidate $corner $pce_rl [dict get $sections pce] $conditions $leaf]
+        set state [held $options $candidate $corner $pce_pav $pce_rl [dict get $sections pce] $conditions $leaf]
         set result [solve_at state $pce_pav]
         if {![dict get $result answer]} {
             dict set record refused "no answer at the efficiency row's point at $corner: [dict get $result reason]"
@@ -315,7 +306,7 @@ proc copump::choose::candidate {options candidate corners conditions leaf limits
         }
         lappend margins [list pce $corner [expr {10 * log10($pce / ([dict get $limits pce_m10] / 100.0))}]]
         dict set record corners $corner pce_pct [expr {100 * $pce}]
-        lappend voltages [list pce $corner [dict get $result voltages rated_max] [dict get $result voltages over_rating]]
+        lappend voltages [list pce $corner [dict get $result voltages rated_max]]
     }
     dict set record margins $margins
     dict set record voltages $voltages

@@ -216,13 +216,7 @@ proc copump::match::iterated {chain q rs omega pav start iterations first} {
         if {![dict get $result answer]} {
             copump::fail [format "optimum answer: no answer behind L1 %.4g H: %s" $l1 [dict get $result reason]]
         }
-        set warm [list [dict get $result va] [dict get $result vo]]
-        if {[dict get $result low converged]} {
-            set warm [list [dict get $result low va] [dict get $result low vo]]
-        }
-        if {[dict exists $result high converged] && [dict get $result high converged]} {
-            lappend warm [dict get $result high va] [dict get $result high vo] [dict get $result high jacobian]
-        }
+        set warm [copump::model::first_of $result]
         set next [best_coil [dict get $result rin] [dict get $result cin] $q $rs $omega]
         set moved [expr {abs($next / $l1 - 1)}]
         set solved $l1

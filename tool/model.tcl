@@ -756,6 +756,20 @@ proc copump::model::retry {chain set failed iterations} {
     return [expr {[dict get $result converged] ? $result : $failed}]
 }
 
+# the first guess that an answer gives the next solve nearby: its low-power set, or else its own va
+# and vo, then the high-power set's va, vo and jacobian where that set converged
+proc copump::model::first_of {result} {
+    if {[dict get $result low converged]} {
+        set first [list [dict get $result low va] [dict get $result low vo]]
+    } else {
+        set first [list [dict get $result va] [dict get $result vo]]
+    }
+    if {[dict exists $result high converged] && [dict get $result high converged]} {
+        lappend first [dict get $result high va] [dict get $result high vo] [dict get $result high jacobian]
+    }
+    return $first
+}
+
 # the whole solve: low set, then the high set from it, then the regime rule; a first guess holds
 # va and vo of the low-power set, and may hold those of the high-power set and its jacobian after them
 proc copump::model::solve {chain {iterations 50} {first ""}} {
@@ -788,10 +802,7 @@ proc copump::model::solve {chain {iterations 50} {first ""}} {
         set low_va [dict get $low va]
         set low_levels [dict get $low levels]
         lassign [regime [overdrives $chain $low_va $low_levels] [dict get $result band]] low_regime
-        if {$low_regime eq "low" && ![llength [natives $chain $low_va $low_levels]]} {
-            dict set result high [dict create converged 0 reason "not solved below the band" residual inf iterations 0]
-            set skip_high 1
-        }
+        set skip_high [expr {$low_regime eq "low" && ![llength [natives $chain $low_va $low_levels]]}]
     }
 
     # the high-power set starts from the low-power answer, and else from the closed form
@@ -802,8 +813,8 @@ proc copump::model::solve {chain {iterations 50} {first ""}} {
     if {[llength $first] >= 4} {
         set starts [linsert $starts 0 [lrange $first 2 3]]
     }
-    if {[info exists skip_high]} {
-        set high [dict get $result high]
+    if {[info exists skip_high] && $skip_high} {
+        set high [dict create converged 0 reason "not solved below the band" residual inf iterations 0]
         set starts {}
     }
     foreach pair $starts {

@@ -193,7 +193,7 @@ A chain that is not drawn has no extraction, so `-leaf FILE` (solve and match) b
 | out_rf, out_vss | OUT to RF, and OUT to VSS (the storage capacitor) | 0.14, 6334.4 |
 | rf_vss_leaf | RF to VSS, per leaf | 9.92 |
 
-The table is measured on copump_n8 only, and the other drawn chains check it. Built from the table, the capacitors of copump_n4 and copump_n12 give every device's swing as their own extractions do, to the digits printed, and the network's part of Cin 6.4% low at N = 4 and 2.3% high at N = 12 (63.55 against 67.92 fF and 190.55 against 186.18 fF), because the RF rail's capacitance to VSS holds a part that does not grow with N (44.0, 79.4 and 114.7 fF at N = 4, 8 and 12) and the table puts all of it per leaf. At -14 dBm into 1 MΩ the solve's Vo is the same with either, its Cin 4.8% low at N = 4 and 1.7% high at N = 12, and the optimum match at Q = 50 moves L1 by +2.6% and -1.0% and Vo by +1.1% and -0.5%. These figures come from runs on 2026-12-25 of design/build_leaf.tcl and of `copump solve` and `copump match -q 50` with -leaf against -parasitics on the extractions of signoff's pex. The table is drawn at W = 10 um, and a chain of other fingers has another leaf, whose parasitics it does not follow.
+The table's values are measured on copump_n8 only, and the other drawn chains check them. Its classes were chosen after reading the capacitor lists of all three drawn chains, so the check holds the values and not the classes out. Built from the table, the capacitors of copump_n4 and copump_n12 give every device's swing as their own extractions do, to the digits printed, and the network's part of Cin 6.4% low at N = 4 and 2.3% high at N = 12 (63.55 against 67.92 fF and 190.55 against 186.18 fF), because the RF rail's capacitance to VSS holds a part that does not grow with N (44.0, 79.4 and 114.7 fF at N = 4, 8 and 12) and the table puts all of it per leaf. At -14 dBm into 1 MΩ the solve's Vo is the same with either, its Cin 4.8% low at N = 4 and 1.7% high at N = 12, and the optimum match at Q = 50 moves L1 by +2.6% and -1.0% and Vo by +1.1% and -0.5%. These figures come from runs on 2026-12-25 of design/build_leaf.tcl and of `copump solve` and `copump match -q 50` with -leaf against -parasitics on the extractions of signoff's pex. The table is drawn at W = 10 um, and a chain of other fingers has another leaf, whose parasitics it does not follow.
 
 ## Match
 
