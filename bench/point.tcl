@@ -4,7 +4,7 @@ package require copump::engine
 package require json
 
 set spec {
-    {name -design kind choice choices {sens pce} default sens help "row of design/match.tcl: its chain, match, load and drive"}
+    {name -design kind choice choices {sens pce} default sens help "row of design/match.tcl, the schematic chain's sections: its chain, match, load and drive"}
     {name -pav kind string help "available powers in dBm, a list; default the row's"}
     {name -c1 kind number unit F help "start c1 instead of the row's"}
     {name -tune kind flag help "tune c1 at the row's l1 from the start c1"}

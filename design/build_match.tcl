@@ -3,7 +3,7 @@ lappend auto_path [file join $root tool]
 package require copump
 package require json
 
-# the drawn chain, copump_n8
+# the schematic of copump_n8, without its extraction
 set design {-device nfet_01v8_lvt -corner tt -n 8 -w 10e-6 -l 0.15e-6}
 
 lassign $argv out limits

@@ -20,7 +20,7 @@ set status [catch {
             [format %.4g [expr {[dict get $row l1] * 1e9}]] [format %.4g [expr {[dict get $row c1] * 1e15}]] \
             [format %.3f [dict get $row vo]] [format %.1f [expr {[dict get $row pce] * 100}]]]
     }
-    puts "the tool's answer at tt behind the optimum L-section of $path"
+    puts "the tool's answer for the schematic chain at tt behind the optimum L-section of $path"
     puts [copump::report::table {point {Pav dBm} {RL kohm} {L1 nH} {C1 fF} {Vo V} {PCE %}} $rows]
 } message]
 if {$status} {

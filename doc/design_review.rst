@@ -119,7 +119,7 @@ Four cases came from a second reading of the plan. Each was run as the shortest 
      - Only the match bench fixed the coil Q, and the sensitivity row turns on it. At the chain's 1 V point a consistent lossy match needs -11.4 dBm at Q = 10 and -19.4 dBm at Q = 50, so a bench with its own Q could pass or fail the -14 dBm row.
      - serious
      - The coil is Q = 50 at 915 MHz for the sens, pce, agree and match benches and for the tool, held in one committed file that all of them read and printed with each figure.
-     - `tclsh inductor_q.tcl` in bench/review. The tool and `make match` read coil_q, f_rf and rs_ohm from SIGNOFF_ variables or the locked limits file and print them with their figures; tests/match.test (match-5.11, 5.12 and 6.1) holds the order of the two, and a garbled value, a garbled params line and a missing coil_q fail. The agree bench takes the same three from signoff and prints them with its figures. Not built yet: the sens and pce benches (rectifier:spec:sensitivity, pce_m10).
+     - `tclsh inductor_q.tcl` in bench/review. The tool and `make match` read coil_q, f_rf and rs_ohm from the ``SIGNOFF_*`` variables or the locked limits file and print them with their figures; tests/match.test (match-5.11, 5.12 and 6.1) holds the order of the two, and a garbled value, a garbled params line and a missing coil_q fail. The agree bench takes the same three from signoff and prints them with its figures. Not built yet: the sens and pce benches (rectifier:spec:sensitivity, pce_m10).
    * - R2
      - The swept optimum was the 50 Ω match, which with a lossy coil is not the point of most power into the rectifier. For Rin = 30 kΩ, Cin = 0.15 pF and Q = 50 the two lie at 83.4 and 93.2 nH, and at the chain's 1 V point at 147.5 and 182.8 nH.
      - serious
@@ -328,3 +328,8 @@ Found while building
      - minor
      - The table holds the passes made, and a reason is read whole.
      - tests/swept.test swept-3.1.1, swept-3.2.1 and swept-4.6 (a first pass whose vertex falls outside, on the fixed load).
+   * - B9
+     - The documents called design/match.tcl the drawn chain's match. It holds the schematic chain's, behind which the drawn chain does not start.
+     - serious
+     - The README and doc/bench.md name it the schematic chain's.
+     - `copump solve -parasitics` behind its sections, 2026-12-26.

@@ -39,7 +39,7 @@ make
 make test
 ```
 
-`make` installs any missing Debian packages, builds the default design (the chain layouts, GDS and netlists, the parameter files in build/params and the match in build/match.tcl) and prints the tool's answer at tt for the specification's sensitivity and efficiency points, behind the optimum L-section: Pav, RL, L1, C1, Vo and PCE. `make test` runs the tcltest suites (tests/all.tcl, every file in a child of its own, one a core) and, beside them, the independent Python checks of the model (tests/python, pytest).
+`make` installs any missing Debian packages, builds the default design (the chain layouts, GDS and netlists, the parameter files in build/params and the match in build/match.tcl) and prints the tool's answer for the schematic chain of copump_n8 at tt (build/match.tcl, built as design/match.tcl) for the specification's sensitivity and efficiency points, behind the optimum L-section: Pav, RL, L1, C1, Vo and PCE. These sections leave out the drawn chain's wiring and plate capacitance (`make match`, below). `make test` runs the tcltest suites (tests/all.tcl, every file in a child of its own, one a core) and, beside them, the independent Python checks of the model (tests/python, pytest).
 
 The Debian packages that `make` installs when they are missing are tcl (tclsh 8.6), tcllib (json and math::linearalgebra), python3-numpy, python3-mpmath and python3-pytest. bin/packages checks them with dpkg-query and installs the missing ones in one apt-get call, as root or through sudo, and prints one line naming them. When none is missing it prints nothing and does not run apt-get. Magic 8.3, Netgen, KLayout, ngspice, the SKY130 kit under $PDK_ROOT and the sign-off command `signoff` come with the machine and are never installed by `make`. If one is missing, `make` stops with a one-line message that names it, for example
 
@@ -51,7 +51,7 @@ packages: no sky130A under PDK_ROOT (/opt/pdk). The SKY130 kit comes with the ma
 | command | does |
 |---|---|
 | `make params` | writes the committed parameter files in device/params again |
-| `make match` | writes design/match.tcl again: the optimum and matched L-sections of the drawn chain at tt for the sensitivity and efficiency rows, with Q, f and Rs from the locked limits |
+| `make match` | writes design/match.tcl again: the optimum and matched L-sections of the schematic chain of copump_n8 at tt for the sensitivity and efficiency rows, with Q, f and Rs from the locked limits. They leave out the drawn chain's wiring and plate capacitance, and the drawn chain does not start behind them at either row's power (`copump solve -parasitics` on its extraction, 2026-12-26). Its sections come from `copump match` with -parasitics on its extraction |
 | `make check-ring` | runs the guard-ring check on the leaf and every chain |
 | `make leaf` | draws layout/copump_half.mag again from layout/draw_half.tcl |
 | `make magic SCRIPT=FILE` | runs one Magic Tcl script in batch, failing on any Tcl error |
@@ -82,7 +82,7 @@ The committed parameter files device/params/DEVICE_CORNER.tcl hold nfet_01v8_lvt
 
 The benches stand on one operating-point engine, bench/engine.tcl. It runs one ngspice process in pipe mode for a whole bench run, places the bench's ideal L-section with its loss resistor ωL1/Q in front of the chain, seeds every chain node from the tool's node levels, settles the periodic steady state by a quasi-Newton step on all node drifts, and measures power, Va, Rin, Cin, the reflection and the device voltages over whole RF periods. It also tunes C1 at a fixed L1 and rechecks a settled point from a second seed and over a 20 µs transient. Q, f and Rs come from the locked limits. doc/bench.md is its reference, with its hand check, a settled chain point and the cold starts.
 
-`tclsh bench/point.tcl` runs the engine on the drawn chain behind a row of design/match.tcl and prints each point's figures as name = value lines, each in SI units with its unit after it; `tclsh bench/point.tcl --help` lists its options. The schematic leaf cells/copump_half.spice gives every finger the diffusion areas and perimeters of its drawn strips, which are the figures Magic extracts, so the schematic chain meets the tool's Cin within 1% at the sens and pce rows. A bench flags a point over rating when a device's |Vgs|, |Vgd| or |Vds| passes its rating, as the tool does, and prints |Vgb| and |Vsb| apart.
+`tclsh bench/point.tcl` runs the engine on the schematic chain, or on the netlist that it is given, behind the schematic chain's section of a row of design/match.tcl and prints each point's figures as name = value lines, each in SI units with its unit after it; `tclsh bench/point.tcl --help` lists its options. The schematic leaf cells/copump_half.spice gives every finger the diffusion areas and perimeters of its drawn strips, which are the figures Magic extracts, so the schematic chain meets the tool's Cin within 1% at the sens and pce rows. A bench flags a point over rating when a device's |Vgs|, |Vgd| or |Vds| passes its rating, as the tool does, and prints |Vgb| and |Vsb| apart.
 
 The tool's Cin is a model figure, so a board's C1 is tuned on the built chain, and `tclsh bench/point.tcl -tune` does the same on the bench. It keeps the row's L1, settles the point from the start C1 (the row's, or -c1) and replaces C1 by the series value that cancels the reactance measured at RF, for at most four passes, until C1 moves by less than 0.1%. A tuned C1 outside 0.6 to 1.5 times its start, or a shunt at RF that is not inductive, leaves the point not settled.
 

@@ -76,7 +76,7 @@ One settled point of a corner run is checked twice more. It is settled again fro
 
 ## Cold start
 
-`make cold-start` runs the schematic chain once from 0 V on every node, with the match at rest and the source switched on at t = 0, for 50 µs behind the sens match (design/match.tcl) at -14 dBm into 1 MΩ, at tt, ss_cold and ff_hot. Vo over the last 50 periods must lie within 0.5% of the engine's settled Vo at the same point, and the script exits non-zero otherwise. It runs outside CI.
+`make cold-start` runs the schematic chain once from 0 V on every node, with the match at rest and the source switched on at t = 0, for 50 µs behind the schematic chain's sens match (design/match.tcl) at -14 dBm into 1 MΩ, at tt, ss_cold and ff_hot. Vo over the last 50 periods must lie within 0.5% of the engine's settled Vo at the same point, and the script exits non-zero otherwise. It runs outside CI.
 
 ## Results
 
@@ -157,11 +157,11 @@ Every corner reached the settled Vo within 0.03%, and the settled Vo lies 0.019 
 | `copump::engine::stop HANDLE` | ends ngspice |
 | `copump::pool COMMANDS WORKERS` (the tool's package) | runs the commands side by side, at most WORKERS at once; returns each one's status, output, seconds and ending in command order |
 
-bench/point.tcl takes the chain, match, load and drive of a row of design/match.tcl and prints each point's figures with the prefix p1_, p2_ and so on, with the tool's Vo, Cin and largest rated voltage behind the same section (tool_vo, tool_cin, tool_rated_max), the conditions, settled_min and the recheck figures. The time split goes to the standard error.
+bench/point.tcl takes the chain, match, load and drive of a row of design/match.tcl, whose sections are the schematic chain's, and prints each point's figures with the prefix p1_, p2_ and so on, with the tool's Vo, Cin and largest rated voltage behind the same section (tool_vo, tool_cin, tool_rated_max), the conditions, settled_min and the recheck figures. The time split goes to the standard error.
 
 | option | default | meaning |
 |---|---|---|
-| -design sens\|pce | sens | row of design/match.tcl |
+| -design sens\|pce | sens | row of design/match.tcl, the schematic chain's sections |
 | -pav LIST | the row's | available powers in dBm |
 | -c1 F | the row's | start C1 |
 | -tune | off | tune C1 at the row's L1 |
