@@ -1,14 +1,14 @@
 # Budget
 
-CI runs .ci/run on a clean clone. The times below come from that script, run on a clean clone of main with an empty HOME on the 8-core development machine, at the corner-agreement landing (commit 9fcf7a7, 2026-12-25, with nothing else running), at the match bench landing (commit 2c59620, 2026-12-25, with single-thread profiling runs of the tool beside it for a few minutes), at the paper's cases landing (commit 091bbb7, 2026-12-25, with nothing else running), at the repairs issue's landing (commit fac8cd9, 2026-12-25), at the native-law landing (commit 3dbb44c, 2026-12-25) and at the device-law landing (commit 0bed261, 2026-12-24). At the repairs landing a run of tests/engine.test and its edits shared the machine for about a minute of make test; at the native-law landing the nvt trend tables of doc/trends.md were computed beside it for its first 7 minutes, on one core; the device-law landing's run had the machine to itself. CI may get a 2-core machine, where the build's parallel characterisation, the tests and the signoff checks take longer.
+CI runs .ci/run on a clean clone. The times below come from that script, run on a clean clone of main with an empty HOME on the 8-core development machine, at the design match wording landing (commit eb15ea5, 2026-12-26, documents only, with nothing else running), at the corner-agreement landing (commit 9fcf7a7, 2026-12-25, with nothing else running), at the match bench landing (commit 2c59620, 2026-12-25, with single-thread profiling runs of the tool beside it for a few minutes), at the paper's cases landing (commit 091bbb7, 2026-12-25, with nothing else running), at the repairs issue's landing (commit fac8cd9, 2026-12-25), at the native-law landing (commit 3dbb44c, 2026-12-25) and at the device-law landing (commit 0bed261, 2026-12-24). At the repairs landing a run of tests/engine.test and its edits shared the machine for about a minute of make test; at the native-law landing the nvt trend tables of doc/trends.md were computed beside it for its first 7 minutes, on one core; the device-law landing's run had the machine to itself. The landings of copump choose and its review (commits 09b95a5, ec2992d and 20d6382, 2026-12-25) have no column: only their whole runs were kept, 710, 670 and 690 s. CI may get a 2-core machine, where the build's parallel characterisation, the tests and the signoff checks take longer.
 
-| step of .ci/run | corner-agreement landing | match bench landing | paper's cases landing | repairs landing | native-law landing | device-law landing | budget |
-|---|---|---|---|---|---|---|---|
-| packages (apt-get, tool look-up) | 3 s | 2 s | 2 s | 3 s | 3 s | 4 s | |
-| build of the chain layouts, netlists, six parameter files and the match | 40 s | 33 s | 57 s (three lvt chains and three nvt netlists) | 78 s | 80 s | 65 s | 4 min |
-| make test (tcltest and pytest side by side) | 90 s (440 tcltest cases, and 85 pytest checks with one listed miss) | 58 s (425 tcltest cases, and 85 pytest checks with one listed miss) | 113 s (391 tcltest cases, and 78 pytest checks with one listed miss) | 133 s (354 tcltest cases, and 78 pytest checks with one listed miss, 100 s) | 1,525 s (316 and 76 cases, one after the other) | 1,007 s (287 and 68 cases) | 3 min |
-| signoff run, whole | 700 s | 589 s | 955 s | 1,143 s | 1,258 s | 971 s | |
-| all of .ci/run | 833 s | 682 s | 1,127 s | 1,357 s | 2,866 s | 2,047 s | 51 min |
+| step of .ci/run | design match wording landing | corner-agreement landing | match bench landing | paper's cases landing | repairs landing | native-law landing | device-law landing | budget |
+|---|---|---|---|---|---|---|---|---|
+| packages (apt-get, tool look-up) | 3 s | 3 s | 2 s | 2 s | 3 s | 3 s | 4 s | |
+| build of the chain layouts, netlists, six parameter files and the match | 43 s | 40 s | 33 s | 57 s (three lvt chains and three nvt netlists) | 78 s | 80 s | 65 s | 4 min |
+| make test (tcltest and pytest side by side) | 95 s (463 tcltest cases, and 85 pytest checks with one listed miss) | 90 s (440 tcltest cases, and 85 pytest checks with one listed miss) | 58 s (425 tcltest cases, and 85 pytest checks with one listed miss) | 113 s (391 tcltest cases, and 78 pytest checks with one listed miss) | 133 s (354 tcltest cases, and 78 pytest checks with one listed miss, 100 s) | 1,525 s (316 and 76 cases, one after the other) | 1,007 s (287 and 68 cases) | 3 min |
+| signoff run, whole | 748 s | 700 s | 589 s | 955 s | 1,143 s | 1,258 s | 971 s | |
+| all of .ci/run | 889 s | 833 s | 682 s | 1,127 s | 1,357 s | 2,866 s | 2,047 s | 51 min |
 
 ## make test
 
@@ -26,15 +26,15 @@ The whole run stays under the 60 minute limit, and make test is inside its 3 min
 
 The signoff run's own step times:
 
-| signoff check | corner-agreement landing | match bench landing | paper's cases landing | repairs landing | native-law landing | device-law landing | budget |
-|---|---|---|---|---|---|---|---|
-| drc of the leaf and the chains (KLayout deck and Magic's full rules), copump_n4 and copump_n12 since the paper's cases landing | 13 s | 13 s | 11 s | 8 s | 8 s | 7 s | |
-| lvs | 2 s | 1 s | 2 s | 2 s | 1 s | 1 s | |
-| pex | 2 s | 1 s | 2 s | 2 s | 1 s | 1 s | |
-| drc, lvs and pex together | 17 s | 15 s | 15 s | 12 s | 10 s | 9 s | 2 min |
-| spec (the agree bench at tt and the area; since the match bench landing also the match bench at three corners, and since the corner-agreement landing the agree bench at ss_cold and ff_hot, all runs side by side) | 375 s | 290 s | 473 s | 578 s | 632 s | 461 s | 6.5 min |
-| faults, gate_miswired, ring_removed and regime_swap (the agree bench again on the patched tool, at ss_cold and ff_hot since the corner-agreement landing) | 325 s | 298 s | 481 s | 564 s | 626 s | 509 s | |
-| lock and rebuilt (the chain netlists, six parameter files and the match) | under 1 s | under 1 s | under 1 s | under 1 s | under 1 s | under 1 s | |
+| signoff check | design match wording landing | corner-agreement landing | match bench landing | paper's cases landing | repairs landing | native-law landing | device-law landing | budget |
+|---|---|---|---|---|---|---|---|---|
+| drc of the leaf and the chains (KLayout deck and Magic's full rules), copump_n4 and copump_n12 since the paper's cases landing | 15 s | 13 s | 13 s | 11 s | 8 s | 8 s | 7 s | |
+| lvs | 2 s | 2 s | 1 s | 2 s | 2 s | 1 s | 1 s | |
+| pex | 2 s | 2 s | 1 s | 2 s | 2 s | 1 s | 1 s | |
+| drc, lvs and pex together | 19 s | 17 s | 15 s | 15 s | 12 s | 10 s | 9 s | 2 min |
+| spec (the agree bench at tt and the area; since the match bench landing also the match bench at three corners, and since the corner-agreement landing the agree bench at ss_cold and ff_hot, all runs side by side) | 419 s | 375 s | 290 s | 473 s | 578 s | 632 s | 461 s | 6.5 min |
+| faults, gate_miswired, ring_removed and regime_swap (the agree bench again on the patched tool, at ss_cold and ff_hot since the corner-agreement landing) | 328 s | 325 s | 298 s | 481 s | 564 s | 626 s | 509 s | |
+| lock and rebuilt (the chain netlists, six parameter files and the match) | under 1 s | under 1 s | under 1 s | under 1 s | under 1 s | under 1 s | under 1 s | |
 
 At the corner-agreement landing signoff ran the agree bench at all three corners and the match bench at its three corners side by side, one core each, and the spec check took 375 s. The agree runs of the three corners together took no longer than the tt run alone at review (522 s, commit 2660f15), but 85 s longer than that run at the match bench landing (290 s), because every point now starts its own ngspice and builds its own Jacobian, and inside signoff the points of a corner run one after another (Agree bench, below). The fault's rerun at ss_cold and ff_hot took 325 s against 608 s at review and 298 s at the match bench landing for its tt rerun. make test took 90 s against 58 s. The tcltest files ended after 82 s, characterise.test last (the reverse branch's new cases) and agree.test after 58 s against 44 s (its eight new cases), and pytest took 86 s beside them against 40 s, with no pytest file changed.
 
