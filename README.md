@@ -39,7 +39,7 @@ make
 make test
 ```
 
-`make` installs any missing Debian packages, builds the default design (the chain layouts, GDS and netlists, the parameter files in build/params and the match in build/match.tcl) and prints the tool's answer for the schematic chain of copump_n8 at tt (build/match.tcl, built as design/match.tcl) for the specification's sensitivity and efficiency points, behind the optimum L-section: Pav, RL, L1, C1, Vo and PCE. These sections leave out the drawn chain's wiring and plate capacitance (`make match`, below). `make test` runs the tcltest suites (tests/all.tcl, every file in a child of its own, one a core) and, beside them, the independent Python checks of the model (tests/python, pytest).
+`make` installs any missing Debian packages, builds the default design (the chain layouts, GDS and netlists, the parameter files in build/params and the match in build/match.tcl) and prints the tool's answer for the schematic chain of copump_n8 at tt (build/match.tcl, built as design/match.tcl) for the specification's sensitivity and efficiency points, behind the optimum L-section: Pav, RL, L1, C1, Vo and PCE. `make test` runs the tcltest suites (tests/all.tcl, every file in a child of its own, one a core) and, beside them, the independent Python checks of the model (tests/python, pytest).
 
 The Debian packages that `make` installs when they are missing are tcl (tclsh 8.6), tcllib (json and math::linearalgebra), python3-numpy, python3-mpmath and python3-pytest. bin/packages checks them with dpkg-query and installs the missing ones in one apt-get call, as root or through sudo, and prints one line naming them. When none is missing it prints nothing and does not run apt-get. Magic 8.3, Netgen, KLayout, ngspice, the SKY130 kit under $PDK_ROOT and the sign-off command `signoff` come with the machine and are never installed by `make`. If one is missing, `make` stops with a one-line message that names it, for example
 
